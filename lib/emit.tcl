@@ -1,0 +1,33 @@
+package provide ortho::emit 1.0
+package require ortho::pair
+
+namespace eval ::ortho::emit {
+    namespace export input_pair_spice
+}
+
+proc ::ortho::emit::um {value} {
+    return [format %gu $value]
+}
+
+# The cell's SPICE schematic, one kit device per drawn finger, dummies included
+proc ::ortho::emit::input_pair_spice {params {source ""}} {
+    set device [dict get $params device]
+    set w [um [dict get $params w]]
+    set l [um [dict get $params l]]
+    set lines {}
+    lappend lines "* input_pair, written by ortho-sizer from $source"
+    lappend lines ".subckt input_pair [ortho::pair::ports]"
+    set counts [dict create A 0 B 0 D 0]
+    set row_index 0
+    foreach row [ortho::pair::rows [dict get $params fingers]] {
+        lappend lines "* row $row_index: [join $row {}]"
+        foreach role $row {
+            dict incr counts $role
+            set name XM$role[dict get $counts $role]
+            lappend lines "$name [ortho::pair::terminals $role] $device w=$w l=$l ng=1 m=1"
+        }
+        incr row_index
+    }
+    lappend lines ".ends input_pair"
+    return [join $lines \n]\n
+}

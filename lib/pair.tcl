@@ -1,0 +1,45 @@
+package provide ortho::pair 1.0
+
+namespace eval ::ortho::pair {
+    namespace export rows terminals ports
+
+    variable ports {ga gb da db s b}
+}
+
+# Finger order of each row, left to right: A and B are the two sides, D a dummy.
+# Rows alternate ABBA and BAAB so that both sides share one centroid.
+proc ::ortho::pair::rows {fingers {count 2}} {
+    set per_row [expr {$fingers / $count}]
+    if {$fingers % $count != 0 || $per_row % 2 != 0} {
+        error "$fingers fingers per side don't split into $count rows of ABBA groups"
+    }
+    set result {}
+    for {set row 0} {$row < $count} {incr row} {
+        if {$row % 2 == 0} {
+            set group {A B B A}
+        } else {
+            set group {B A A B}
+        }
+        set order {}
+        for {set index 0} {$index < $per_row / 2} {incr index} {
+            lappend order {*}$group
+        }
+        lappend result [list D {*}$order D]
+    }
+    return $result
+}
+
+# Nets on the drain, gate, source and bulk of a finger
+proc ::ortho::pair::terminals {role} {
+    switch -- $role {
+        A {return {da ga s b}}
+        B {return {db gb s b}}
+        D {return {b b b b}}
+        default {error "unknown finger role '$role'"}
+    }
+}
+
+proc ::ortho::pair::ports {} {
+    variable ports
+    return $ports
+}

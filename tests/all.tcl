@@ -1,0 +1,67 @@
+# Runs every tests/*.test file; a failure listed as a miss: row in signoff/pending does not fail the run.
+
+package require tcltest 2.5
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+
+# LISTED MISSES
+set misses {}
+set channel [open [file join $root signoff pending] r]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^miss:(\S+)} $line -> name]} {
+        lappend misses $name
+    }
+}
+close $channel
+
+# RUN
+set failed {}
+set passed 0
+set skipped 0
+set files [lsort [glob -directory $here *.test]]
+foreach file $files {
+    catch {exec [info nameofexecutable] $file -verbose e << "" 2>@1} output
+    puts $output
+    foreach line [split $output \n] {
+        if {[regexp {^==== (\S+) FAILED} $line -> name]} {
+            lappend failed $name
+        }
+        if {[regexp {Total\s+\d+\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+\d+} $line -> p s]} {
+            incr passed $p
+            incr skipped $s
+        }
+    }
+    if {![regexp {Total\s+\d+\s+Passed} $output]} {
+        lappend failed [file tail $file]:crashed
+    }
+}
+
+# VERDICT
+set unlisted {}
+set listed {}
+foreach name $failed {
+    if {$name in $misses} {
+        lappend listed $name
+    } else {
+        lappend unlisted $name
+    }
+}
+set mended {}
+foreach name $misses {
+    if {$name ni $failed} {
+        lappend mended $name
+    }
+}
+foreach name $listed {
+    puts "listed miss: $name"
+}
+foreach name $mended {
+    puts "miss:$name passes now or no longer exists: remove its row from signoff/pending"
+}
+puts "[expr {$passed}] passed, [llength $failed] failed, $skipped skipped"
+if {[llength $unlisted] > 0 || [llength $mended] > 0} {
+    puts "failed and not listed: [join $unlisted {, }]"
+    exit 1
+}
+exit 0

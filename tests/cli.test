@@ -1,0 +1,33 @@
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+set sizer [file join $root bin ortho-sizer]
+
+test cli-help {help names the commands} -body {
+    run $sizer help
+} -match glob -result {0 {usage: ortho-sizer COMMAND*layout input_pair*}}
+
+test cli-unknown-command {an unknown command fails with a hint} -body {
+    run $sizer draw
+} -result {1 {ortho-sizer: unknown command 'draw'; try 'ortho-sizer help'}}
+
+test cli-unknown-cell {a cell without a generator fails} -body {
+    run $sizer layout nocell
+} -result {1 {ortho-sizer: no layout generator for cell 'nocell' (known: input_pair)}}
+
+test cli-unknown-option {an unknown option fails} -body {
+    run $sizer layout input_pair --colour red
+} -result {1 {ortho-sizer: unknown option '--colour'}}
+
+test cli-bad-params-keep-views {bad parameters fail and leave the last views in place} -body {
+    set build [file join $scratch keep]
+    lassign [run $sizer layout input_pair --build $build] status
+    set gds [file join $build gds input_pair.gds]
+    set before [file mtime $gds][file size $gds]
+    set bad [write_case bad.params "device sg13_hv_pmos\nw 2.0\nl 1.0\nfingers 6\n"]
+    after 1100
+    lassign [run $sizer layout input_pair --build $build --params $bad] status output
+    list $status $output [expr {"[file mtime $gds][file size $gds]" eq $before}] \
+        [file exists [file join $build netlist input_pair.spice]]
+} -match glob -result {1 {ortho-sizer: fingers 6 per side is not a multiple of 4*} 1 1}
+
+cleanupTests

@@ -1,0 +1,84 @@
+"""Writes a damaged copy of a generated input-pair GDS, as a test input for the layout rule check."""
+
+import argparse
+import sys
+
+import klayout.db as db
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+PSD = (14, 0)
+
+
+def ring_box(layout, top):
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*ACTIV))).merged()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY)))
+    return activ.not_interacting(poly).bbox()
+
+
+def replace_local(layout, top, spec, region):
+    shapes = top.shapes(layout.layer(*spec))
+    shapes.clear()
+    shapes.insert(region)
+
+
+def gap(layout, top, width_um):
+    box = ring_box(layout, top)
+    width = round(width_um / layout.dbu)
+    y = (box.bottom + box.top) // 2
+    cut = db.Box(box.left - 100, y, box.left + 1000, y + width)
+    local = db.Region(top.shapes(layout.layer(*ACTIV)))
+    replace_local(layout, top, ACTIV, local - db.Region(cut))
+
+
+def no_ring(layout, top):
+    local = db.Region(top.shapes(layout.layer(*ACTIV)))
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY)))
+    replace_local(layout, top, ACTIV, local.interacting(poly))
+
+
+def p_ring(layout, top):
+    box = ring_box(layout, top)
+    top.shapes(layout.layer(*PSD)).insert(box)
+
+
+def drop_end(layout, top, row_number, side):
+    instances = sorted(top.each_inst(), key=lambda inst: inst.bbox().center().y)
+    rows = []
+    for inst in instances:
+        box = inst.bbox()
+        if rows and box.bottom < rows[-1][-1].bbox().top:
+            rows[-1].append(inst)
+        else:
+            rows.append([inst])
+    row = sorted(rows[row_number - 1], key=lambda inst: inst.bbox().left)
+    victim = row[0] if side == "left" else row[-1]
+    victim.delete()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("source")
+    parser.add_argument("target")
+    parser.add_argument("damage", choices=["gap", "no_ring", "p_ring", "no_left", "no_right"])
+    parser.add_argument("--row", type=int, default=1)
+    parser.add_argument("--width", type=float, default=0.005, help="gap width in um")
+    args = parser.parse_args()
+
+    layout = db.Layout()
+    layout.read(args.source)
+    top = layout.cell("input_pair")
+    if args.damage == "gap":
+        gap(layout, top, args.width)
+    elif args.damage == "no_ring":
+        no_ring(layout, top)
+    elif args.damage == "p_ring":
+        p_ring(layout, top)
+    else:
+        drop_end(layout, top, args.row, args.damage[3:])
+    layout.write(args.target)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
