@@ -61,7 +61,7 @@ load $cellname -silent
 box values 0 0 0 0
 magic::gencell sg13g2::$device probe \
     w [dict get $params w] l [dict get $params l] nf 1 m 1 \
-    guard 0 topc 1 botc 0 doports 0
+    guard 0 topc 1 botc 0 viagate 0 doports 0
 set devcell [instance list celldef probe]
 select cell probe
 delete
@@ -74,14 +74,15 @@ lassign $diffusion dx0 dy0 dx1 dy1
 set xmid [expr {($dx0 + $dx1) / 2.0}]
 set source_m2 [paint_bbox m2 $dx0 $dy0 $xmid $dy1]
 set drain_m2  [paint_bbox m2 $xmid $dy0 $dx1 $dy1]
-set gate_m2   [paint_bbox m2 $dx0 $dy1 $dx1 $cy1]
+set gate_m1   [paint_bbox m1 $dx0 $dy1 $dx1 $cy1]
 load $cellname -silent
 
 set xs [expr {([lindex $source_m2 0] + [lindex $source_m2 2]) / 2.0}]
 set xd [expr {([lindex $drain_m2 0] + [lindex $drain_m2 2]) / 2.0}]
-set xg [expr {([lindex $gate_m2 0] + [lindex $gate_m2 2]) / 2.0}]
+set xg [expr {([lindex $gate_m1 0] + [lindex $gate_m1 2]) / 2.0}]
 set sd_bottom [lindex $source_m2 1]
-set gate_top  [lindex $gate_m2 3]
+set gate_top  [lindex $gate_m1 3]
+set gate_via  [expr {$gate_top + 0.45}]   ;# Via1 of the gate, clear of the source and drain Metal2
 set finger_pitch [snap [expr {$dx1 - $dx0 + $diff_gap}]]
 
 # PLACEMENT
@@ -98,7 +99,6 @@ set y 0.0
 set tracks {}      ;# {net y} of every Metal3 track
 set instances {}   ;# {name role x y}
 set counts [dict create A 0 B 0 D 0]
-set row_index 0
 foreach row $rows {
     # source and drain tracks below the row
     set channel_top [expr {$y + [llength $sd_nets] * $track_pitch}]
@@ -111,7 +111,7 @@ foreach row $rows {
         incr index
     }
     set origin_y [expr {$channel_top + 0.4 - $sd_bottom}]
-    set gate_channel [expr {$origin_y + $gate_top + 0.4}]
+    set gate_channel [expr {$origin_y + $gate_via + $via_size / 2 + 0.4}]
     set index 0
     foreach net $gate_nets {
         set ty [expr {$gate_channel + ($index + 0.5) * $track_pitch}]
@@ -140,13 +140,15 @@ foreach row $rows {
         }
         set gx [expr {$origin_x + $xg}]
         set ty [dict get $track_y g:$gate_net]
-        rect m2 [expr {$gx - $stripe / 2}] [expr {$origin_y + $gate_top - 0.1}] \
-            [expr {$gx + $stripe / 2}] [expr {$ty + $via_size / 2}]
+        set vy [expr {$origin_y + $gate_via}]
+        rect m1 [expr {$gx - $stripe / 2}] [expr {$origin_y + $gate_top - 0.1}] \
+            [expr {$gx + $stripe / 2}] $vy
+        via via1 $gx $vy
+        rect m2 [expr {$gx - $stripe / 2}] $vy [expr {$gx + $stripe / 2}] [expr {$ty + $via_size / 2}]
         via via2 $gx $ty
         incr column
     }
     set y [expr {$gate_channel + [llength $gate_nets] * $track_pitch}]
-    incr row_index
 }
 set top_y $y
 set devices_x1 [expr {$devices_x0 + ($columns - 1) * $finger_pitch + $dx1}]

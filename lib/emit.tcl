@@ -18,7 +18,7 @@ proc ::ortho::emit::input_pair_spice {params {source ""}} {
     lappend lines "* input_pair, written by ortho-sizer from $source"
     lappend lines ".subckt input_pair [ortho::pair::ports]"
     set counts [dict create A 0 B 0 D 0]
-    set row_index 0
+    set row_index 1
     foreach row [ortho::pair::rows [dict get $params fingers]] {
         lappend lines "* row $row_index: [join $row {}]"
         foreach role $row {

@@ -1,13 +1,19 @@
 # Runs every tests/*.test file; a failure listed as a miss: row in signoff/pending does not fail the run.
-
-package require tcltest 2.5
+# Arguments, for the runner's own tests: a folder of .test files and a pending list.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+set pending [file join $root signoff pending]
+if {[llength $argv] == 2} {
+    lassign $argv here pending
+}
 
 # LISTED MISSES
 set misses {}
-set channel [open [file join $root signoff pending] r]
+if {[catch {open $pending r} channel]} {
+    puts "tests: the pending list can't be read: $channel"
+    exit 1
+}
 foreach line [split [read $channel] \n] {
     if {[regexp {^miss:(\S+)} $line -> name]} {
         lappend misses $name

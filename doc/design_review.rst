@@ -1,0 +1,176 @@
+Design review findings
+======================
+
+The switched integrator of the PMT read-out channel is sized, drawn and signed off as set out in
+*ortho-sizer architecture*. Two reviews of that plan found cases in which it would fail as written. The
+first table keeps the twelve findings of *Design review of the integrator plan* (section Findings), and the
+second keeps the five cases of *Cases from a second review of the plan*.
+
+Each finding gets a test or a run once the part it concerns is built. Until then its row stays on the
+pending list under the key given in the last column, and CI prints it there.
+
+Design review of the integrator plan
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 32 32 14
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1, SC-CMFB and virtual grounds without a DC point
+     - high
+     - With the switches frozen, a 1 µA branch imbalance over about 2 MΩ on the CMFB control node moves the
+       output common mode by 2 V, and the static benches rail or stop on a singular matrix.
+     - DC and small-signal benches give these nets a DC path that is open at AC and agrees with a long
+       clocked transient within a few mV. Transient benches clock the SC-CMFB before the first measured
+       frame, and one run counts the frames to settle from uncharged capacitors.
+     - Not built yet, ``unbuilt:review:R1``.
+   * - R2, gain predicted at the swing ends but measured at mid-swing
+     - high
+     - The sizer held 66 dB with gds read at vocm ± 1 V while openloop measured 4 to 14 dB higher at the
+       operating point, which breaks the factor-1.5 agreement and over-sizes the output stack.
+     - dc_gain is predicted and measured at the operating point, and the nonlinearity row sets a separate
+       gain floor at the swing ends, taken at cap bcs and 3.0 V.
+     - Not built yet, ``unbuilt:review:R2``.
+   * - R3, W/2 fault not caught
+     - high
+     - W/2 raises a hold noise of 0.15 to 0.2 mV at most 1.4 times against a 2 mV limit, and the mid-swing
+       gain sits far above the 1 to 3 dB that the cut removes.
+     - The fault has one entry, on spec:dc_gain, and the sizer predicts the W/2 gain at each corner. A
+       predicted escape is still written and listed as a miss, with the design left as sized.
+     - Not built yet, ``unbuilt:review:R3``.
+   * - R4, phase margins taken only in integrate
+     - high
+     - In hold and reset csrc sits on the dump node, β rises from 0.86 to 0.96 or 1.0 and the load falls from
+       2.3 to 1.5 pF. A DM margin of 55° in integrate becomes about 39° to 44° in hold, and the CM margin
+       falls from 50° to about 38° to 41°.
+     - The loop bench breaks both loops in reset, integrate and hold and reports the least margins. The sizer
+       sizes the margins in the state with the largest β over load.
+     - Not built yet, ``unbuilt:review:R4``.
+   * - R5, table interpolation and grid
+     - high
+     - Linear interpolation of ID is 50 % high at VSB 0.25 V and 15 S/A, and 6.6 % off between L of 3 and
+       5 µm at 20 S/A. The NMOS switch near VSB 1.65 V lies outside a 0 to 1.0 V grid.
+     - The grid spans VSB 0 to 2.0 V in 0.25 V steps, adds VDS 0.1, 0.25 and 0.3 V and L of 4 µm, and lookup
+       interpolates log ID at equal gm/ID. A lookup off the grid stops with an error, and the accuracy points
+       lie mid-cell.
+     - Not built yet, ``unbuilt:review:R5``.
+   * - R6, junction capacitance missing from the tables
+     - medium
+     - Junctions are about 27 % of the folding-node capacitance, so the non-dominant pole is predicted about
+       1.37 times high and a predicted 55° becomes about 46°.
+     - The tables store Cdb/W and Csb/W at the as, ad, ps and pd that the layout generator draws, and the
+       predicted pole is compared once with simulation.
+     - Not built yet, ``unbuilt:review:R6``.
+   * - R7, swing ends without cap corner and low supply
+     - medium
+     - At cap bcs Cf is 6.975 pF, and a zero-differential reset moves each output 1.11 V. That leaves 0.27 V
+       per stacked device at 3.3 V, and at 3.0 V the lower device leaves saturation and nonlinearity exceeds
+       5 mV.
+     - The reset pre-charges Cf so that full scale spans −1 V to +1 V differential, and the sizer takes its
+       swing ends from the drawn scheme at cap bcs and 3.0 V with vocm at vdd/2.
+     - Not built yet, ``unbuilt:review:R7``.
+   * - R8, trnoise sources blind to switch state
+     - medium
+     - Sized in static hold, the reset and track switches are off and their kT/C is lost. A fixed source sized
+       with the switch on keeps injecting 4kT/Ron and puts about 0.5 mV per side onto Cf.
+     - The trnoise source of a switch is gated by the switch phase and sized in the conducting phase, and the
+       sampled reset noise is compared once with the kT/C estimate.
+     - Not built yet, ``unbuilt:review:R8``.
+   * - R9, noise bench and CI ledger not closed
+     - high
+     - At about 12 s per 2 µs transient of a 30-device block with trnoise, 200 cycles cost about 30 minutes a
+       run and the sign-off about 225 CPU-minutes. The ledger also left out stretch samples and fault runs.
+     - Thirty cycles decide hold_noise and the ±15 % method check runs on a short static case. Each bench is
+       budgeted from a timed run on the extracted netlist, and the budget ledger counts all runs of signoff.
+     - Not built yet, ``unbuilt:review:R9``.
+   * - R10, exhaustive sizing search
+     - high
+     - Seven roles with 32 choices each give 3.4e10 candidates, about 400 days at 1 ms a candidate.
+     - Roles are pruned one by one on headroom and on the rows each decides alone, and the product of the
+       survivors is searched and refined locally. The sizer prints its candidate count and a test bounds it.
+     - Not built yet, ``unbuilt:review:R10``.
+   * - R11, output current unchecked
+     - medium
+     - At 1 mA the output sinks about 225 µA per side after bias branches, while a full-scale charge in 20 ns
+       needs about 460 µA, and any full-scale pulse shorter than about 41 ns slews.
+     - The sizer checks min(I_tail/2, I_branch) against peak input current plus load C dV/dt, and linearity
+       uses a 200 ns rectangular pulse in the 440 ns gate. The 20 ns settling case is expected out of reach
+       and stays printed.
+     - Not built yet, ``unbuilt:review:R11``.
+   * - R12, MIM area and dummy overhead
+     - medium
+     - The Cf of sixteen channels nearly fills the recommended MIM area per chip. Full dummy units around the
+       Cf array would take 21,000 to 27,000 µm² at about 1.8 µm between bottom plates.
+     - The plan states the limit, the SC-CMFB and SAR capacitors are kept small, and the Cf array has dummy
+       strips at its edges.
+     - Not built yet, ``unbuilt:review:R12``.
+
+Cases from a second review of the plan
+--------------------------------------
+
+Each case holds for the plan as written. Sections Channel and signal path, Specification, Benches and SAR
+neighbour of *ortho-sizer architecture* are the ones concerned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 32 32 14
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1, residue of the previous event after reset
+     - high
+     - With a 500 ns reset and a 14 kΩ reset switch on Cf of 7.75 pF, tau is 109 ns and 1 % of the last event
+       remains. A zero-charge event after full scale then reads about 20 mV (2.6 LSB) wrong, which nine rising
+       charges in linearity cannot show.
+     - One reset time is fixed for the sizer, the benches and the port description, and the reset path is
+       sized to settle within it at each corner. Linearity adds a zero-charge frame straight after a qfs frame
+       and counts it in nonlinearity_pct.
+     - Not built yet, ``unbuilt:review2:reset_residue``.
+   * - 2, reset defined two ways
+     - medium
+     - The phase table shorts Cf with Vd at 0, while the full-scale text pre-charges Cf so that each output
+       starts 0.5 V from vocm. The sign of Vd is open and the ports offer only vocm and ibias as references
+       for the pre-charge levels.
+     - The phase table states the pre-charge, the integrator gains two reset reference ports, and Vd is
+       −1 V at zero charge and +1 V at qfs. Linearity checks the value and sign of Vd at zero charge.
+     - Not built yet, ``unbuilt:review2:reset_reference``.
+   * - 3, crossings run on the op bench alone
+     - high
+     - The op bench prints only supply current, so a crossing cannot show a cap corner or a failure at the
+       swing ends. The crossing ss at −40 °C and 3.0 V is missing.
+     - At each crossing the openloop, loop and linearity benches run beside op against the binding limits,
+       and ss at −40 °C and 3.0 V with cap bcs joins the crossings.
+     - Not built yet, ``unbuilt:review2:crossing_benches``.
+   * - 4, SAR range clips at cap bcs
+     - high
+     - At ff_cold with cap bcs the gain is 287 mV/pC and qfs moves the output 2.22 V, while 256 codes of
+       7.8 mV span 2.0 V. The top tenth of the charge range is lost to clipping.
+     - The SAR span covers the output at qfs for the largest allowed gain of 297 mV/pC, which is 2.3 V with an
+       LSB of 9 mV, placed from the zero-charge level. A run checks the code at qfs with cap bcs.
+     - Not built yet, ``unbuilt:review2:sar_span``.
+   * - 5, CM margin taken in the easier SC-CMFB phase
+     - high
+     - The plan does not say which of cm1 and cm2 is high while the loop bench is frozen. The divider is 0.33
+       with the refresh capacitors disconnected and 0.5 with them connected, so the CM loop gain is 1.5 times
+       higher and a 55° margin falls to about 47°, under the 50° limit.
+     - The phase table gives the cm1 and cm2 levels and their edge order in each phase. The loop bench
+       reports the least CM and DM margins over all cm1 and cm2 states in reset, integrate and hold.
+     - Not built yet, ``unbuilt:review2:cmfb_phase_states``.
+
+The severities of these five cases are our own judgement from their numbers, high where a binding row or the
+usable SAR range would be lost without any figure failing.
+
+Status
+------
+
+The project holds only the ``input_pair`` cell, its Magic generator, the layout rule check with its tests and
+two faults, and ``signoff run`` in CI for that cell. None of the findings above has a test or a run yet. None
+of the five cases of the second review was simulated, because no part they concern exists yet.

@@ -1,0 +1,61 @@
+# ortho-sizer
+
+ortho-sizer sizes the analog blocks of a gamma-camera PMT read-out channel on IHP SG13G2 for least area
+against a fixed specification. It uses only the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) and cap_cmim. For
+each block it writes the views that the open analog flow reads (SPICE and xschem schematics, Magic layouts,
+LEF, Verilog-A and a CACE datasheet) and proves the block in ngspice and in sign-off after extraction.
+
+The central block is the channel's switched integrator, a fully differential folded-cascode OTA with
+switched-capacitor common-mode feedback. Its specification is locked in `signoff/integrator.limits.toml`.
+
+Today the tool draws the first cell of the integrator, the OTA's input pair, and takes it through sign-off.
+The cell is described in `doc/input_pair.md`. Everything that the specification asks for and that is not
+built yet is listed in `signoff/pending`.
+
+## Set-up
+
+The project runs on a machine with the open analog tools and the IHP kit installed:
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification rows and the faults |
+| Magic 8.3 | drawing layouts with the kit's device generators |
+| KLayout and its Python module | the layout rule check of our own |
+| tclsh 8.6 with tcltest | the tool itself and its tests |
+| GNU make | the two commands below |
+
+`PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2`.
+`PYTHON_EXE` names a Python with the `klayout` module (default `python3`).
+
+Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failing item is on the pending list, which is the state of this release.
+
+## Use
+
+A newcomer runs exactly two commands from a fresh clone:
+
+```
+make        # build the input pair views and run sign-off on them
+make test   # every test, then signoff run whole
+```
+
+The tool itself is `bin/ortho-sizer`. `bin/ortho-sizer help` lists its commands, and
+`bin/ortho-sizer layout input_pair --params FILE` draws the pair from a parameter file.
+
+## Folders
+
+| folder | holds |
+|---|---|
+| `bin/` | the `ortho-sizer` entry script |
+| `lib/` | Tcl packages: parameter files, the pair's finger plan, netlist emission |
+| `layout/` | Magic Tcl generators and the layout rule check |
+| `signoff/` | `integrator.toml`, the locked limits copy and the pending list |
+| `tests/` | tcltest files, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
+| `doc/` | design notes, the design review table and run reports |
+| `build/` | everything generated; ignored by git |
+
+## Tests
+
+`make test` runs `tests/all.tcl` and then `signoff run signoff/integrator.toml`. A test that fails and is
+listed as a `miss:` row in `signoff/pending` is printed as a listed miss and does not fail the run. A
+listed miss that passes again fails the run until its row is removed.
