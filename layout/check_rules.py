@@ -167,7 +167,7 @@ def check_dummies(pair, ring):
         if len(row) < 3:
             faults.append(f"{where}: only {len(row)} finger(s), no room for a dummy at each end")
             continue
-        for side, box in (("left", row[0]), ("right", row[-1])):
+        for side, box, neighbour in (("left", row[0], row[1]), ("right", row[-1], row[-2])):
             nets = finger_nets(pair, box)
             if ring_net is None:
                 tied = None not in nets and len(set(nets)) == 1
@@ -176,7 +176,14 @@ def check_dummies(pair, ring):
             if not tied:
                 faults.append(f"{where}: no dummy at the {side} end, the finger at x {pair.um(box.left):.2f} um "
                               "does not have its gate, source and drain on the guard ring")
+            elif (box.width(), box.height()) != (neighbour.width(), neighbour.height()):
+                faults.append(f"{where}: the dummy at the {side} end is {size(pair, box)}, "
+                              f"unlike the {size(pair, neighbour)} finger beside it")
     return faults
+
+
+def size(pair, box):
+    return f"L {pair.um(box.width()):.3f} x W {pair.um(box.height()):.3f} um"
 
 
 def check(path, cell_name):

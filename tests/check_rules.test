@@ -61,6 +61,10 @@ test rules-right-dummy-row2 {row 2 without its right dummy fails} -body {
     run $python $check [damaged right2 no_right --row 2]
 } -match regexp -result {^1 \{[^\n]*row 2 [^\n]*no dummy at the right end}
 
+test rules-dummy-size {an end dummy 5 nm narrower than its neighbour fails} -body {
+    run $python $check [damaged narrow narrow_left --row 1 --width 0.005]
+} -match glob -result {1 {*row 1 *the dummy at the left end is L 1.000 x W 1.995 um, unlike the L 1.000 x W 2.000 um finger*}}
+
 # INPUT FILES
 test rules-missing-file {a missing layout fails} -body {
     run $python $check [file join $scratch no_such.gds]

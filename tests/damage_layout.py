@@ -53,16 +53,29 @@ def drop_end(layout, top, row_number, side):
             rows.append([inst])
     row = sorted(rows[row_number - 1], key=lambda inst: inst.bbox().left)
     victim = row[0] if side == "left" else row[-1]
-    victim.delete()
+    return victim
+
+
+def narrow_end(layout, top, row_number, width_um):
+    """Flattens the left end finger of a row and takes width_um off the top of its diffusion."""
+    victim = drop_end(layout, top, row_number, "left")
+    box = victim.bbox()
+    victim.flatten()
+    activ = db.Region(top.shapes(layout.layer(*ACTIV)))
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY)))
+    diffusion = activ.interacting(poly) & db.Region(box)
+    top_edge = diffusion.bbox().top
+    cut = db.Box(box.left, top_edge - round(width_um / layout.dbu), box.right, top_edge)
+    replace_local(layout, top, ACTIV, activ - db.Region(cut))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source")
     parser.add_argument("target")
-    parser.add_argument("damage", choices=["gap", "no_ring", "p_ring", "no_left", "no_right"])
+    parser.add_argument("damage", choices=["gap", "no_ring", "p_ring", "no_left", "no_right", "narrow_left"])
     parser.add_argument("--row", type=int, default=1)
-    parser.add_argument("--width", type=float, default=0.005, help="gap width in um")
+    parser.add_argument("--width", type=float, default=0.005, help="gap or cut width in um")
     args = parser.parse_args()
 
     layout = db.Layout()
@@ -74,8 +87,10 @@ def main():
         no_ring(layout, top)
     elif args.damage == "p_ring":
         p_ring(layout, top)
+    elif args.damage == "narrow_left":
+        narrow_end(layout, top, args.row, args.width)
     else:
-        drop_end(layout, top, args.row, args.damage[3:])
+        drop_end(layout, top, args.row, args.damage[3:]).delete()
     layout.write(args.target)
     return 0
 
