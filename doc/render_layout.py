@@ -1,5 +1,3 @@
-"""Writes a PNG picture of a GDS layout for the design notes: render_layout.py LAYOUT.gds PICTURE.png"""
-
 import sys
 
 import klayout.lay as lay

@@ -1,5 +1,3 @@
-"""Layout rule check of the input pair: a closed, contacted guard ring and a dummy at both ends of every row."""
-
 import argparse
 import os
 import sys
@@ -197,7 +195,9 @@ def check(path, cell_name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Layout rule check of the input pair: a closed, contacted guard ring and a dummy "
+                    "at both ends of every row.")
     parser.add_argument("layout", help="GDS file")
     parser.add_argument("--cell", default="input_pair")
     args = parser.parse_args(argv)

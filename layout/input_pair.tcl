@@ -1,6 +1,4 @@
-# Magic generator of the input pair: run by "ortho-sizer layout input_pair", never by hand.
-# It reads ORTHO_ROOT, ORTHO_PARAMS, ORTHO_LAYOUT_DIR and ORTHO_GDS from the environment.
-
+# ortho-sizer passes the project root, the parameter file and the output paths in the environment
 lappend auto_path [file join $env(ORTHO_ROOT) lib]
 package require ortho::params
 package require ortho::pair

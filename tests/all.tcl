@@ -1,9 +1,7 @@
-# Runs every tests/*.test file; a failure listed as a miss: row in signoff/pending does not fail the run.
-# Arguments, for the runner's own tests: a folder of .test files and a pending list.
-
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set pending [file join $root signoff pending]
+# a folder of .test files and a pending list, for the runner's own tests
 if {[llength $argv] == 2} {
     lassign $argv here pending
 }
@@ -44,6 +42,7 @@ foreach file $files {
 }
 
 # VERDICT
+# A failure listed as a miss: row stays in and does not fail the run.
 set unlisted {}
 set listed {}
 foreach name $failed {

@@ -1,5 +1,3 @@
-"""Writes a damaged copy of a generated input-pair GDS, as a test input for the layout rule check."""
-
 import argparse
 import sys
 
@@ -70,7 +68,7 @@ def narrow_end(layout, top, row_number, width_um):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Write a damaged copy of an input-pair GDS for the rule check's tests.")
     parser.add_argument("source")
     parser.add_argument("target")
     parser.add_argument("damage", choices=["gap", "no_ring", "p_ring", "no_left", "no_right", "narrow_left"])
