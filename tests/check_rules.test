@@ -15,8 +15,12 @@ foreach {variant params} {pmos input_pair.params nmos input_pair_nmos.params} {
 set clean [file join $scratch pmos gds input_pair.gds]
 
 proc damaged {name args} {
+    damaged_from $::clean $name {*}$args
+}
+
+proc damaged_from {source name args} {
     set target [file join $::scratch $name.gds]
-    lassign [run $::python $::damage $::clean $target {*}$args] status output
+    lassign [run $::python $::damage $source $target {*}$args] status output
     if {$status != 0} {
         error "damage $args failed: $output"
     }
@@ -43,6 +47,14 @@ test rules-ring-missing {a pair without tap diffusion fails} -body {
 test rules-ring-type {a p+ ring around NWell devices ties nothing} -body {
     run $python $check [damaged p_ring p_ring]
 } -match glob -result {1 {*guard ring: p+ diffusion around NWell devices*}}
+
+test rules-ring-type-nmos {an n+ ring around substrate devices ties nothing} -body {
+    run $python $check [damaged_from [file join $scratch nmos gds input_pair.gds] n_ring n_ring]
+} -match glob -result {1 {*guard ring: n+ diffusion around substrate devices*}}
+
+test rules-ring-uncontacted {a ring without contacts fails} -body {
+    run $python $check [damaged uncontacted uncontacted_ring]
+} -match glob -result {1 {*guard ring: not contacted*}}
 
 # END DUMMIES
 test rules-left-dummy-row1 {row 1 without its left dummy fails} -body {

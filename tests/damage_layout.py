@@ -5,6 +5,7 @@ import klayout.db as db
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+CONT = (6, 0)
 PSD = (14, 0)
 
 
@@ -40,6 +41,19 @@ def p_ring(layout, top):
     top.shapes(layout.layer(*PSD)).insert(box)
 
 
+def n_ring(layout, top):
+    local = db.Region(top.shapes(layout.layer(*PSD)))
+    replace_local(layout, top, PSD, local - db.Region(ring_box(layout, top)))
+
+
+def uncontacted_ring(layout, top):
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*ACTIV))).merged()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY)))
+    ring = activ.not_interacting(poly)
+    local = db.Region(top.shapes(layout.layer(*CONT)))
+    replace_local(layout, top, CONT, local - ring)
+
+
 def drop_end(layout, top, row_number, side):
     instances = sorted(top.each_inst(), key=lambda inst: inst.bbox().center().y)
     rows = []
@@ -71,7 +85,8 @@ def main():
     parser = argparse.ArgumentParser(description="Write a damaged copy of an input-pair GDS for the rule check's tests.")
     parser.add_argument("source")
     parser.add_argument("target")
-    parser.add_argument("damage", choices=["gap", "no_ring", "p_ring", "no_left", "no_right", "narrow_left"])
+    parser.add_argument("damage", choices=["gap", "no_ring", "p_ring", "n_ring", "uncontacted_ring",
+                                           "no_left", "no_right", "narrow_left"])
     parser.add_argument("--row", type=int, default=1)
     parser.add_argument("--width", type=float, default=0.005, help="gap or cut width in um")
     args = parser.parse_args()
@@ -85,6 +100,10 @@ def main():
         no_ring(layout, top)
     elif args.damage == "p_ring":
         p_ring(layout, top)
+    elif args.damage == "n_ring":
+        n_ring(layout, top)
+    elif args.damage == "uncontacted_ring":
+        uncontacted_ring(layout, top)
     elif args.damage == "narrow_left":
         narrow_end(layout, top, args.row, args.width)
     else:
