@@ -96,8 +96,7 @@ set devices_x0 [expr {$straps_x0 + [llength $strap_nets] * $track_pitch + 1.0 - 
 set y 0.0
 set tracks {}      ;# {net y} of every Metal3 track
 set instances {}   ;# {name role x y}
-set counts [dict create A 0 B 0 D 0]
-foreach row $rows {
+foreach row $rows row_names [ortho::pair::names $rows] {
     # source and drain tracks below the row
     set channel_top [expr {$y + [llength $sd_nets] * $track_pitch}]
     set track_y {}
@@ -119,10 +118,8 @@ foreach row $rows {
     }
 
     set column 0
-    foreach role $row {
+    foreach role $row name $row_names {
         set origin_x [expr {$devices_x0 + $column * $finger_pitch}]
-        dict incr counts $role
-        set name XM$role[dict get $counts $role]
         box values 0 0 0 0
         getcell $devcell child 0 0 parent [snap $origin_x] [snap $origin_y]
         identify $name

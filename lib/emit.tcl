@@ -17,13 +17,11 @@ proc ::ortho::emit::input_pair_spice {params {source ""}} {
     set lines {}
     lappend lines "* input_pair, written by ortho-sizer from $source"
     lappend lines ".subckt input_pair [ortho::pair::ports]"
-    set counts [dict create A 0 B 0 D 0]
+    set rows [ortho::pair::rows [dict get $params fingers]]
     set row_index 1
-    foreach row [ortho::pair::rows [dict get $params fingers]] {
+    foreach row $rows row_names [ortho::pair::names $rows] {
         lappend lines "* row $row_index: [join $row {}]"
-        foreach role $row {
-            dict incr counts $role
-            set name XM$role[dict get $counts $role]
+        foreach role $row name $row_names {
             lappend lines "$name [ortho::pair::terminals $role] $device w=$w l=$l ng=1 m=1"
         }
         incr row_index

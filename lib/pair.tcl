@@ -1,7 +1,7 @@
 package provide ortho::pair 1.0
 
 namespace eval ::ortho::pair {
-    namespace export rows terminals ports
+    namespace export rows names terminals ports
 
     variable ports {ga gb da db s b}
 }
@@ -37,6 +37,21 @@ proc ::ortho::pair::terminals {role} {
         D {return {b b b b}}
         default {error "unknown finger role '$role'"}
     }
+}
+
+# Instance names in the same shape as the rows, shared by the layout and the schematic
+proc ::ortho::pair::names {rows} {
+    set counts [dict create A 0 B 0 D 0]
+    set result {}
+    foreach row $rows {
+        set names {}
+        foreach role $row {
+            dict incr counts $role
+            lappend names XM$role[dict get $counts $role]
+        }
+        lappend result $names
+    }
+    return $result
 }
 
 proc ::ortho::pair::ports {} {

@@ -73,9 +73,17 @@ test rules-right-dummy-row2 {row 2 without its right dummy fails} -body {
     run $python $check [damaged right2 no_right --row 2]
 } -match regexp -result {^1 \{[^\n]*row 2 [^\n]*no dummy at the right end}
 
-test rules-dummy-size {an end dummy 5 nm narrower than its neighbour fails} -body {
-    run $python $check [damaged narrow narrow_left --row 1 --width 0.005]
+test rules-dummy-narrower {a left end dummy 5 nm narrower than its neighbour fails} -body {
+    run $python $check [damaged narrow_dummy narrow --row 1 --position 0 --width 0.005]
 } -match glob -result {1 {*row 1 *the dummy at the left end is L 1.000 x W 1.995 um, unlike the L 1.000 x W 2.000 um finger*}}
+
+test rules-dummy-wider {a left end dummy 5 nm wider than its neighbour fails} -body {
+    run $python $check [damaged narrow_neighbour narrow --row 1 --position 1 --width 0.005]
+} -match glob -result {1 {*row 1 *the dummy at the left end is L 1.000 x W 2.000 um, unlike the L 1.000 x W 1.995 um finger*}}
+
+test rules-dummy-narrower-right {a right end dummy 5 nm narrower than its neighbour fails} -body {
+    run $python $check [damaged narrow_right narrow --row 2 --position -1 --width 0.005]
+} -match glob -result {1 {*row 2 *the dummy at the right end is L 1.000 x W 1.995 um*}}
 
 # INPUT FILES
 test rules-missing-file {a missing layout fails} -body {

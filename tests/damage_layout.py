@@ -9,10 +9,14 @@ CONT = (6, 0)
 PSD = (14, 0)
 
 
-def ring_box(layout, top):
+def ring_region(layout, top):
     activ = db.Region(top.begin_shapes_rec(layout.layer(*ACTIV))).merged()
     poly = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY)))
-    return activ.not_interacting(poly).bbox()
+    return activ.not_interacting(poly)
+
+
+def ring_box(layout, top):
+    return ring_region(layout, top).bbox()
 
 
 def replace_local(layout, top, spec, region):
@@ -32,8 +36,7 @@ def gap(layout, top, width_um):
 
 def no_ring(layout, top):
     local = db.Region(top.shapes(layout.layer(*ACTIV)))
-    poly = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY)))
-    replace_local(layout, top, ACTIV, local.interacting(poly))
+    replace_local(layout, top, ACTIV, local - ring_region(layout, top))
 
 
 def p_ring(layout, top):
@@ -47,14 +50,12 @@ def n_ring(layout, top):
 
 
 def uncontacted_ring(layout, top):
-    activ = db.Region(top.begin_shapes_rec(layout.layer(*ACTIV))).merged()
-    poly = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY)))
-    ring = activ.not_interacting(poly)
     local = db.Region(top.shapes(layout.layer(*CONT)))
-    replace_local(layout, top, CONT, local - ring)
+    replace_local(layout, top, CONT, local - ring_region(layout, top))
 
 
-def drop_end(layout, top, row_number, side):
+def finger(layout, top, row_number, position):
+    """The instance at a position of a row: 0 is the left end, -1 the right end."""
     instances = sorted(top.each_inst(), key=lambda inst: inst.bbox().center().y)
     rows = []
     for inst in instances:
@@ -64,13 +65,12 @@ def drop_end(layout, top, row_number, side):
         else:
             rows.append([inst])
     row = sorted(rows[row_number - 1], key=lambda inst: inst.bbox().left)
-    victim = row[0] if side == "left" else row[-1]
-    return victim
+    return row[position]
 
 
-def narrow_end(layout, top, row_number, width_um):
-    """Flattens the left end finger of a row and takes width_um off the top of its diffusion."""
-    victim = drop_end(layout, top, row_number, "left")
+def narrow(layout, top, row_number, position, width_um):
+    """Flattens one finger and takes width_um off the top of its diffusion."""
+    victim = finger(layout, top, row_number, position)
     box = victim.bbox()
     victim.flatten()
     activ = db.Region(top.shapes(layout.layer(*ACTIV)))
@@ -86,8 +86,9 @@ def main():
     parser.add_argument("source")
     parser.add_argument("target")
     parser.add_argument("damage", choices=["gap", "no_ring", "p_ring", "n_ring", "uncontacted_ring",
-                                           "no_left", "no_right", "narrow_left"])
+                                           "no_left", "no_right", "narrow"])
     parser.add_argument("--row", type=int, default=1)
+    parser.add_argument("--position", type=int, default=0, help="finger to narrow: 0 left end, -1 right end")
     parser.add_argument("--width", type=float, default=0.005, help="gap or cut width in um")
     args = parser.parse_args()
 
@@ -104,10 +105,10 @@ def main():
         n_ring(layout, top)
     elif args.damage == "uncontacted_ring":
         uncontacted_ring(layout, top)
-    elif args.damage == "narrow_left":
-        narrow_end(layout, top, args.row, args.width)
+    elif args.damage == "narrow":
+        narrow(layout, top, args.row, args.position, args.width)
     else:
-        drop_end(layout, top, args.row, args.damage[3:]).delete()
+        finger(layout, top, args.row, 0 if args.damage == "no_left" else -1).delete()
     layout.write(args.target)
     return 0
 

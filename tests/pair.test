@@ -42,6 +42,10 @@ test pair-rows-bad {fingers that don't split are an error} -body {
     ortho::pair::rows 6
 } -returnCodes error -match glob -result {*don't split*}
 
+test pair-names {names count each role across rows, as the schematic and layout both use them} -body {
+    ortho::pair::names [ortho::pair::rows 4]
+} -result {{XMD1 XMA1 XMB1 XMB2 XMA2 XMD2} {XMD3 XMB3 XMA3 XMA4 XMB4 XMD4}}
+
 test pair-terminals {sides and dummies connect as drawn} -body {
     list [ortho::pair::terminals A] [ortho::pair::terminals B] [ortho::pair::terminals D]
 } -result {{da ga s b} {db gb s b} {b b b b}}
