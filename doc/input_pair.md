@@ -80,7 +80,7 @@ dummies from the finger plan and must be reported as a row without its left dumm
 ## Sign-off figures
 
 These are the figures of `signoff run signoff/integrator.toml` (signoff 1.6c) on the default case, with the
-layout sources of commit c7a45be.
+layout sources of commit 934e113.
 
 | figure | value |
 |---|---|
