@@ -4,18 +4,25 @@ PYTHON_EXE ?= python3
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 PARAMS ?= tests/cases/input_pair.params
+JOBS ?= $(shell nproc 2>/dev/null || echo 1)
 
-.PHONY: all views layout check-layout unit signoff test clean
+.PHONY: all views layout tables check-layout check-tables unit signoff test clean
 
-all: views signoff
+all: views tables signoff
 
 views: layout
 
 layout:
 	bin/ortho-sizer layout input_pair --params $(PARAMS)
 
+tables:
+	bin/ortho-sizer tables --jobs $(JOBS)
+
 check-layout: layout
 	$(PYTHON_EXE) layout/check_rules.py build/gds/input_pair.gds
+
+check-tables:
+	bin/ortho-sizer accuracy --jobs $(JOBS)
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -23,7 +30,7 @@ unit:
 signoff: views
 	$(SIGNOFF) run signoff/integrator.toml
 
-test: unit signoff
+test: tables unit signoff
 
 clean:
 	rm -rf build

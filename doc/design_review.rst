@@ -58,14 +58,18 @@ Design review of the integrator plan
      - The grid spans VSB 0 to 2.0 V in 0.25 V steps, adds VDS 0.1, 0.25 and 0.3 V and L of 4 µm, and lookup
        interpolates log ID at equal gm/ID. A lookup off the grid stops with an error, and the accuracy points
        lie mid-cell.
-     - Not built yet, ``unbuilt:review:R5``.
+     - ``tests/tables.test`` (``lookup-log-length``, ``lookup-log-current-vsb``, ``lookup-off-*``) and the
+       six mid-cell points of ``tests/accuracy.test``, whose worst error is 3.6 % (gds) in the run named in
+       *Device tables*. The ``tables_swap`` fault is caught by the same comparison.
    * - R6, junction capacitance missing from the tables
      - medium
      - Junctions are about 27 % of the folding-node capacitance, so the non-dominant pole is predicted about
        1.37 times high and a predicted 55° becomes about 46°.
      - The tables store Cdb/W and Csb/W at the as, ad, ps and pd that the layout generator draws, and the
        predicted pole is compared once with simulation.
-     - Not built yet, ``unbuilt:review:R6``.
+     - Cdb/W and Csb/W are in the tables, and ``tests/accuracy.test`` holds them within 10 % of the bulk
+       current of the device biased off (worst 2.4 %). The pole comparison needs the ota and stays on the
+       pending list as ``unbuilt:review:R6``.
    * - R7, swing ends without cap corner and low supply
      - medium
      - At cap bcs Cf is 6.975 pF, and a zero-differential reset moves each output 1.11 V. That leaves 0.27 V
@@ -171,6 +175,7 @@ usable SAR range would be lost without any figure failing.
 Status
 ------
 
-The project holds only the ``input_pair`` cell, its Magic generator, the layout rule check with its tests and
-two faults, and ``signoff run`` in CI for that cell. None of the findings above has a test or a run yet. None
-of the five cases of the second review was simulated, because no part they concern exists yet.
+The project holds the ``input_pair`` cell with its Magic generator, the layout rule check and two faults, and
+the device tables with their lookup, accuracy test and swap fault. Finding R5 is covered. R6 is covered for
+the tables, and its pole comparison waits for the ota. The other findings have no test or run yet. None of
+the five cases of the second review was simulated, because no part they concern exists yet.

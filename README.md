@@ -8,9 +8,10 @@ LEF, Verilog-A and a CACE datasheet) and proves the block in ngspice and in sign
 The central block is the channel's switched integrator, a fully differential folded-cascode OTA with
 switched-capacitor common-mode feedback. Its specification is locked in `signoff/integrator.limits.toml`.
 
-Today the tool draws the first cell of the integrator, the OTA's input pair, and takes it through sign-off.
-The cell is described in `doc/input_pair.md`. Everything that the specification asks for and that is not
-built yet is listed in `signoff/pending`.
+Today the tool builds the device tables of the two 3.3 V devices from ngspice sweeps and answers lookups in
+them (`doc/device_tables.md`), and it draws the first cell of the integrator, the OTA's input pair, and takes
+it through sign-off (`doc/input_pair.md`). Everything that the specification asks for and that is not built
+yet is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -19,6 +20,7 @@ The project runs on a machine with the open analog tools and the IHP kit install
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification rows and the faults |
+| ngspice 45 | device sweeps and the table accuracy runs |
 | Magic 8.3 | drawing layouts with the kit's device generators |
 | KLayout and its Python module | the layout rule check of our own |
 | tclsh 8.6 with tcltest | the tool itself and its tests |
@@ -35,19 +37,27 @@ failing item is on the pending list, which is the state of this release.
 A newcomer runs exactly two commands from a fresh clone:
 
 ```
-make        # build the input pair views and run sign-off on them
-make test   # every test, then signoff run whole
+make        # build the input pair views and the device tables, then run sign-off
+make test   # the device tables, every test, then signoff run whole
 ```
 
-The tool itself is `bin/ortho-sizer`. `bin/ortho-sizer help` lists its commands, and
-`bin/ortho-sizer layout input_pair --params FILE` draws the pair from a parameter file.
+The tool itself is `bin/ortho-sizer`, and `bin/ortho-sizer help` lists its commands:
+
+| command | does |
+|---|---|
+| `ortho-sizer tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at every corner and writes `build/tables/` |
+| `ortho-sizer lookup DEVICE ...` | prints every table figure of a device at one bias point |
+| `ortho-sizer accuracy` | simulates the table accuracy points and compares them with the tables |
+| `ortho-sizer layout input_pair --params FILE` | draws the input pair from a parameter file |
+
+`make JOBS=N` sets how many ngspice runs go side by side (default: the cores of the machine).
 
 ## Folders
 
 | folder | holds |
 |---|---|
 | `bin/` | the `ortho-sizer` entry script |
-| `lib/` | Tcl packages: parameter files, the pair's finger plan, netlist emission |
+| `lib/` | Tcl packages: parameter files, the pair's finger plan, netlist emission, tables, lookup, runs |
 | `layout/` | Magic Tcl generators and the layout rule check |
 | `signoff/` | `integrator.toml`, the locked limits copy and the pending list |
 | `tests/` | tcltest files, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
@@ -56,6 +66,6 @@ The tool itself is `bin/ortho-sizer`. `bin/ortho-sizer help` lists its commands,
 
 ## Tests
 
-`make test` runs `tests/all.tcl` and then `signoff run signoff/integrator.toml`. A test that fails and is
+`make test` builds the device tables, runs `tests/all.tcl` and then `signoff run signoff/integrator.toml`. A test that fails and is
 listed as a `miss:` row in `signoff/pending` is printed as a listed miss and does not fail the run. A
 listed miss that passes again fails the run until its row is removed.
