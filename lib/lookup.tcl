@@ -4,9 +4,12 @@ package require ortho::tables
 namespace eval ::ortho::lookup {
     namespace export load at table_path
 
-    # Columns every table must hold, and how each is interpolated
+    # Columns every table must hold, and how each is interpolated along VGS
     variable logarithmic {id_w gm_gds sid_w sfl_w}
     variable linear {cgg_w cgd_w cdb_w csb_w}
+
+    # Quantities that are interpolated in log between nodes
+    variable across_log {id_w gds_w sid_w sfl_w}
     variable header_keys {device corner process temp finger_w junctions columns}
 
     # Loaded tables by path: header, grid and one list per column along VGS for each node
@@ -201,74 +204,128 @@ proc ::ortho::lookup::node_at {path node target} {
     set result [dict create vgs [expr {[lindex $vgs $index] * (1 - $fraction) + [lindex $vgs $index+1] * $fraction}]]
     foreach name $logarithmic {
         set values [dict get $data [list {*}$node $name]]
-        dict set result $name [expr {log([lindex $values $index]) * (1 - $fraction) + log([lindex $values $index+1]) * $fraction}]
+        dict set result $name [expr {exp(log([lindex $values $index]) * (1 - $fraction) + log([lindex $values $index+1]) * $fraction)}]
     }
     foreach name $linear {
         set values [dict get $data [list {*}$node $name]]
         dict set result $name [expr {[lindex $values $index] * (1 - $fraction) + [lindex $values $index+1] * $fraction}]
     }
-    return $result
+    dict set result gds_w [expr {$target * [dict get $result id_w] / [dict get $result gm_gds]}]
+    return [dict remove $result gm_gds]
 }
 
-# Weights of the eight nodes around (l, vds, vsb)
+# The grid nodes around (l, vds, vsb), each as {node weight vds_index}, weight being
+# its share in log L and linear VSB. Across VDS the two points on each side are
+# taken too, for the cubic below.
 proc ::ortho::lookup::corners_of {path l vds vsb} {
     lassign [bracket [grid $path l] $l l um log] il fl
     lassign [bracket [grid $path vds] $vds vds V] ivds fvds
     lassign [bracket [grid $path vsb] $vsb vsb V] ivsb fvsb
+    set last [expr {[llength [grid $path vds]] - 1}]
     set result {}
-    foreach {dl wl} [list 0 [expr {1 - $fl}] 1 $fl] {
-        foreach {dd wd} [list 0 [expr {1 - $fvds}] 1 $fvds] {
+    for {set index [expr {max($ivds - 1, 0)}]} {$index <= min($ivds + 2, $last)} {incr index} {
+        foreach {dl wl} [list 0 [expr {1 - $fl}] 1 $fl] {
             foreach {db wb} [list 0 [expr {1 - $fvsb}] 1 $fvsb] {
-                set node [list [lindex [grid $path l] $il+$dl] [lindex [grid $path vds] $ivds+$dd] \
+                set node [list [lindex [grid $path l] $il+$dl] [lindex [grid $path vds] $index] \
                     [lindex [grid $path vsb] $ivsb+$db]]
-                lappend result $node [expr {$wl * $wd * $wb}]
+                lappend result [list $node [expr {$wl * $wb}] $index]
             }
         }
     }
     return $result
 }
 
-# gm/ID range that all eight nodes reach: {least greatest}
+# gm/ID range that all the nodes reach: {least greatest}
 proc ::ortho::lookup::reach {path nodes} {
     set least -1e300
     set greatest 1e300
-    foreach {node weight} $nodes {
-        lassign [node_reach $path $node] low high
+    foreach item $nodes {
+        lassign [node_reach $path [lindex $item 0]] low high
         set least [expr {max($least, $low)}]
         set greatest [expr {min($greatest, $high)}]
     }
     return [list $least $greatest]
 }
 
+# Monotone cubic (Fritsch and Carlson) through rising xs at x. Current and gds
+# bend the other way below saturation than above it, and a straight line between
+# two VDS points reads one of them 5 % off.
+proc ::ortho::lookup::pchip {xs ys x} {
+    set count [llength $xs]
+    set segment [expr {min(max([lsearch -sorted -real -bisect $xs $x], 0), $count - 2)}]
+    set slopes {}
+    set widths {}
+    for {set index 0} {$index < $count - 1} {incr index} {
+        set width [expr {double([lindex $xs $index+1] - [lindex $xs $index])}]
+        lappend widths $width
+        lappend slopes [expr {([lindex $ys $index+1] - [lindex $ys $index]) / $width}]
+    }
+    set derivatives {}
+    foreach node [list $segment [expr {$segment + 1}]] {
+        if {$node == 0} {
+            lappend derivatives [lindex $slopes 0]
+        } elseif {$node == $count - 1} {
+            lappend derivatives [lindex $slopes end]
+        } else {
+            set left [lindex $slopes $node-1]
+            set right [lindex $slopes $node]
+            if {$left * $right <= 0} {
+                lappend derivatives 0.0
+            } else {
+                set w1 [expr {2 * [lindex $widths $node] + [lindex $widths $node-1]}]
+                set w2 [expr {[lindex $widths $node] + 2 * [lindex $widths $node-1]}]
+                lappend derivatives [expr {($w1 + $w2) / ($w1 / $left + $w2 / $right)}]
+            }
+        }
+    }
+    set h [lindex $widths $segment]
+    set t [expr {($x - [lindex $xs $segment]) / $h}]
+    lassign $derivatives d0 d1
+    set y0 [lindex $ys $segment]
+    set y1 [lindex $ys $segment+1]
+    return [expr {(2*$t**3 - 3*$t**2 + 1) * $y0 + ($t**3 - 2*$t**2 + $t) * $h * $d0
+        + (-2*$t**3 + 3*$t**2) * $y1 + ($t**3 - $t**2) * $h * $d1}]
+}
+
 # Interpolated quantities at equal gm/ID, per metre of width
-proc ::ortho::lookup::blend {path nodes gm_id} {
-    variable logarithmic
-    variable linear
+proc ::ortho::lookup::blend {path nodes gm_id vds} {
+    variable across_log
     set sums [dict create]
-    foreach {node weight} $nodes {
+    foreach item $nodes {
+        lassign $item node weight index
         set values [node_at $path $node $gm_id]
         if {$values eq ""} {
             error "gm/ID $gm_id S/A is not reached at l [lindex $node 0] um, vds [lindex $node 1] V, vsb [lindex $node 2] V"
         }
         dict for {name value} $values {
-            dict set sums $name [expr {[dict exists $sums $name] ? [dict get $sums $name] + $weight * $value : $weight * $value}]
+            if {$name in $across_log} {
+                set value [expr {log($value)}]
+            }
+            dict set sums $name $index [expr {[dict exists $sums $name $index] ? [dict get $sums $name $index] + $weight * $value : $weight * $value}]
         }
     }
+    set axis [grid $path vds]
     set result [dict create gm_id $gm_id]
-    dict for {name value} $sums {
-        dict set result $name [expr {$name in $logarithmic ? exp($value) : $value}]
+    dict for {name by_index} $sums {
+        set xs {}
+        foreach index [dict keys $by_index] {
+            lappend xs [lindex $axis $index]
+        }
+        set value [pchip $xs [dict values $by_index] $vds]
+        dict set result $name [expr {$name in $across_log ? exp($value) : $value}]
     }
+    dict set result gm_gds [expr {$gm_id * [dict get $result id_w] / [dict get $result gds_w]}]
     return $result
 }
 
 # VGS falls as gm/ID rises, so bisection on gm/ID finds a VGS
-proc ::ortho::lookup::solve_vgs {path nodes vgs} {
+proc ::ortho::lookup::solve_vgs {path nodes vds vgs} {
     lassign [reach $path $nodes] least greatest
     if {$least >= $greatest} {
         error "no gm/ID is reached at all the grid nodes around this point"
     }
-    set bottom [dict get [blend $path $nodes $greatest] vgs]
-    set top [dict get [blend $path $nodes $least] vgs]
+    set bottom [dict get [blend $path $nodes $greatest $vds] vgs]
+    set top [dict get [blend $path $nodes $least $vds] vgs]
     if {$vgs < $bottom - 1e-9 || $vgs > $top + 1e-9} {
         error "vgs $vgs V is outside the [format %.4f $bottom] to [format %.4f $top] V in which gm/ID falls with VGS at this point"
     }
@@ -276,7 +333,7 @@ proc ::ortho::lookup::solve_vgs {path nodes vgs} {
     set high $greatest
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[dict get [blend $path $nodes $middle] vgs] > $vgs} {
+        if {[dict get [blend $path $nodes $middle $vds] vgs] > $vgs} {
             set low $middle
         } else {
             set high $middle
@@ -300,7 +357,7 @@ proc ::ortho::lookup::at {path l vds vsb w args} {
     if {[dict exists $given vgs]} {
         set vgs [dict get $given vgs]
         bracket [grid $path vgs] $vgs vgs V
-        set gm_id [solve_vgs $path $nodes $vgs]
+        set gm_id [solve_vgs $path $nodes $vds $vgs]
     } else {
         set gm_id [dict get $given gm_id]
         lassign [reach $path $nodes] least greatest
@@ -308,7 +365,7 @@ proc ::ortho::lookup::at {path l vds vsb w args} {
             error "gm/ID $gm_id S/A is outside the [format %.3f $least] to [format %.3f $greatest] S/A that every grid node around this point reaches"
         }
     }
-    set per_metre [blend $path $nodes $gm_id]
+    set per_metre [blend $path $nodes $gm_id $vds]
 
     set width [expr {$w * 1e-6}]
     set id [expr {[dict get $per_metre id_w] * $width}]

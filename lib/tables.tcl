@@ -147,8 +147,9 @@ proc ::ortho::tables::sweep_rows {folder l} {
                 if {[llength $values] != [llength $saved]} {
                     error "$path row $index: expected [llength $saved] values, got '$line'"
                 }
+                # Tcl reads nan and inf as doubles, and no plain number holds an n
                 foreach value $line {
-                    if {![ortho::runs::finite $value]} {
+                    if {![string is double -strict $value] || [string match -nocase *n* $value]} {
                         error "$path row $index: '$value' is not a number"
                     }
                 }

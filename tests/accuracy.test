@@ -3,6 +3,7 @@ package require ortho::accuracy
 
 set sizer [file join $root bin ortho-sizer]
 set points_file [file join $cases table_points.txt]
+set triode_file [file join $cases table_points_triode.txt]
 set tables [file join $root build tables]
 
 proc figures {args} {
@@ -88,21 +89,22 @@ test points-bad-fingers {a fraction of a finger is an error} -body {
 # SIMULATION AGAINST THE TABLES
 # Each point is held against its own limits in a test of its own, so that a
 # failing point can be listed by name.
+set points [concat [ortho::accuracy::read_points $points_file] [ortho::accuracy::read_points $triode_file]]
 if {[catch {
-    set results [ortho::accuracy::run [ortho::accuracy::read_points $points_file] \
-        [file join $root signoff integrator.limits.toml] $tables [file join $scratch accuracy] 2]
+    set all [ortho::accuracy::run $points [file join $root signoff integrator.limits.toml] $tables \
+        [file join $scratch accuracy] 2]
 } message]} {
-    set results [dict create]
+    set all [dict create]
     set failure $message
 }
 
-foreach point [ortho::accuracy::read_points $points_file] {
+foreach point $points {
     set name [dict get $point name]
     test accuracy-$name "the tables agree with a single-point simulation at $name" -body {
         if {[info exists failure]} {
             error $failure
         }
-        set rows [dict get $results $name]
+        set rows [dict get $all $name]
         list [llength $rows] [ortho::accuracy::misses $rows]
     } -result {10 {}}
 }
@@ -110,6 +112,10 @@ foreach point [ortho::accuracy::read_points $points_file] {
 test accuracy-report {the report names the worst figure of each point and its verdict} -body {
     if {[info exists failure]} {
         error $failure
+    }
+    set results [dict create]
+    foreach point [ortho::accuracy::read_points $points_file] {
+        dict set results [dict get $point name] [dict get $all [dict get $point name]]
     }
     set report [ortho::accuracy::report $results]
     list [llength [regexp -all -inline -line {^\w+: worst \w+ [-+][0-9.]+ % against [0-9]+ %$} $report]] \

@@ -303,6 +303,30 @@ test lookup-width {figures scale with the width, ratios do not} -body {
         [near [dict get $five gm_id] [dict get $one gm_id]] [near [dict get $five ft] [dict get $one ft]]
 } -result {1 1 1 1}
 
+test pchip-line {the cubic across VDS keeps a straight line straight} -body {
+    near [ortho::lookup::pchip {0.1 0.2 0.25 0.3} {1.0 2.0 2.5 3.0} 0.22] 2.2 1e-12
+} -result 1
+
+test pchip-no-overshoot {the cubic stays between its two points where the data bend hard} -body {
+    set value [ortho::lookup::pchip {0.1 0.2 0.25 0.3} {0.0 1.0 1.0 1.0} 0.15]
+    list [expr {$value > 0.5 && $value <= 1.0}] [ortho::lookup::pchip {0.1 0.2 0.25 0.3} {0.0 1.0 1.0 1.0} 0.225]
+} -result {1 1.0}
+
+test pchip-two-points {with two points the cubic is the chord} -body {
+    near [ortho::lookup::pchip {1 2} {4.0 6.0} 1.25] 4.5 1e-12
+} -result 1
+
+test pchip-bend {between VDS points the cubic follows a bend that the chord misses} -body {
+    set xs {0.4 0.6 0.8 1.2}
+    set ys {}
+    foreach x $xs {
+        lappend ys [expr {1.0 / $x}]
+    }
+    set cubic [ortho::lookup::pchip $xs $ys 0.7]
+    set chord [expr {([lindex $ys 1] + [lindex $ys 2]) / 2}]
+    list [expr {abs($cubic * 0.7 - 1) < 0.01}] [expr {abs($chord * 0.7 - 1) > 0.02}]
+} -result {1 1}
+
 # REACH
 # The greatest gm/ID at a point is the least of the nodes' peaks, whichever node has it.
 foreach {name peaks} {low-first {1 1.6 4 1.2} low-second {1 1.2 4 1.6}} {

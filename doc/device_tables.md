@@ -1,0 +1,158 @@
+# Device tables
+
+The sizer works by the gm/ID method, so it needs the small-signal figures of sg13_hv_nmos and sg13_hv_pmos
+over every bias a device of the integrator can see. `ortho-sizer tables` sweeps one drawn finger of each
+device in ngspice at every corner of the locked specification and writes one table per device and corner
+to `build/tables/`. The tables are rebuilt from source by `make test` and are never committed.
+
+## Sweep
+
+Each table is the sweep of a single finger 2 um wide, drawn as the layout generators draw it: one gate
+with its own diffusion, 0.34 um of source and drain beyond the gate (as = ad = 0.68 pm², ps = pd = 4.68 um)
+and `pre_layout=0`, which is how Magic's extraction writes every finger (`signoff extract` of the input
+pair at commit 8a980cb gave exactly these values). A device of n fingers is therefore n times the table.
+The wiring is not in the table, because extraction adds it.
+
+| axis | points |
+|---|---|
+| L | 0.45 (PMOS 0.40), 0.6, 0.8, 1.0, 1.5, 2, 3, 4, 5 um |
+| VGS | 0 to 3.3 V in 25 mV steps |
+| VDS | 0.1, 0.2, 0.25, 0.3, 0.4, 0.6, 0.8, 1.2, 1.65, 2.5, 3.3 V |
+| VSB | 0 to 2.0 V in 0.25 V steps |
+| corner | the corners of the locked specification: tt at 27 °C, ss at 85 °C (ss_hot), ff at −40 °C (ff_cold) |
+
+Voltages are magnitudes, so a PMOS table reads like an NMOS one. Models come from `cornerMOShv.lib`. One
+deck covers one device, corner and length (54 decks), and each runs in its own folder under
+`build/runs/tables/` with a copy of the kit's `.spiceinit` and `set num_threads=1`. `--jobs N` (or
+`make JOBS=N`) runs N of them side by side. On one core the whole build took 40 s, sweeps and assembly
+together, at commit b27e56a.
+
+## What a table holds
+
+Every row is one bias point. Figures are per metre of width where they scale with width.
+
+| column | meaning | unit |
+|---|---|---|
+| id_w | drain current per width | A/m |
+| gm_id | gm/ID | S/A |
+| gm_gds | intrinsic gain gm/gds | |
+| ft | gm / (2π Cgg) | Hz |
+| cgg_w | total gate capacitance per width, overlaps included | F/m |
+| cgd_w | gate-drain capacitance per width, overlap included | F/m |
+| cdb_w, csb_w | drain and source junction capacitance per width, at the drawn geometry | F/m |
+| sid_w | drain thermal noise current density per width | A²/(Hz m) |
+| sfl_w | drain flicker noise current density at 1 Hz per width | A²/(Hz m) |
+
+The values come from the operating-point outputs of the kit's PSP model during the DC sweep. The PSP `cgg`
+leaves out the overlaps, so the table adds `cgsol`, `cgdol` and the gate-bulk overlap `lp_cgbov`, and the
+accuracy test below measures Cgg from the AC gate current, overlaps included. The junctions are `cjd` and
+`cjs`, whose bias is the reverse voltage of each junction, so they do not depend on VGS.
+
+Each file starts with a short header (device, corner, process, temperature, finger width, junction
+geometry and the column names), and the rows run through VGS fastest, then VSB, VDS and L.
+
+## Lookup
+
+`lib/lookup.tcl` answers, for a device and corner, every figure at one L, VDS and VSB and either a VGS or a
+gm/ID. The command line prints the same answer:
+
+```
+bin/ortho-sizer lookup sg13_hv_nmos --corner tt --l 1.2 --vgs 1.1 --vds 1.0 --vsb 0.4 --w 7
+```
+
+It prints one `name = value unit` line per figure (vgs, id, gm, gds, gm_id, gm_gds, ft, id_w, cgg, cgd,
+cdb, csb, sid, sfl), for the width given in um.
+
+Interpolation happens at equal gm/ID, because ID falls exponentially with VSB and with VGS below threshold
+while ID/W at a fixed gm/ID hardly moves.
+
+- At each of the eight grid nodes around (L, VDS, VSB) the VGS of the wanted gm/ID is found on the falling
+  branch of gm/ID, above its peak. Along VGS, log ID, log gm/gds and the log noise densities are
+  interpolated linearly, the capacitances and VGS itself linearly.
+- The eight nodes are then weighted in log L, VDS and VSB, again with log ID, log gm/gds and log noise.
+- A VGS request is turned into the gm/ID whose interpolated VGS equals it, by bisection.
+- gm, gds, Cgg and fT follow from the interpolated gm/ID, ID/W, gm/gds and Cgg/W.
+
+A point off the grid stops the caller with an error that names the axis and its range, and the lookup
+never extrapolates. The same holds for a gm/ID that one of the eight nodes cannot reach, and for a VGS below
+the peak of gm/ID, where gm/ID no longer falls with VGS. On a table whose ID/W goes exactly as 1/L at equal
+gm/ID, log interpolation between L of 1 and 4 um is exact where linear interpolation is 25 % high
+(`tests/tables.test`).
+
+## Accuracy
+
+`ortho-sizer accuracy` holds the tables against simulations of their own. For each point of
+`tests/cases/table_points.txt` it writes a separate deck with the point's fingers repeated as instances,
+biased by ideal sources, and measures:
+
+| figure | measured by | limit |
+|---|---|---|
+| ID | drain current of the operating point | 5 % |
+| gm, Cgg | AC drive on the gate: real drain current and imaginary gate current at 1 kHz | 5 % |
+| gds, Cgd | AC drive on the drain: real drain current and imaginary gate current at 1 kHz | 5 % (gds), 10 % (Cgd) |
+| Cdb, Csb | AC drive on drain or source of a copy with VGS = 0, imaginary bulk current | 10 % |
+| sid, sfl | `.noise` of the drain current from 1 Hz to 10 GHz: the least density, and the 1 Hz density less it | 10 % |
+| fT | gm / (2π Cgg) of the simulation | 10 % |
+
+The 5 % limit on ID, gm, gds and Cgg is the plan's. The other figures are held to 10 %, which is enough to
+catch a factor of two or an exchanged drain and source (the two junctions differ by 35 % at `nmos_ss`).
+The copy with its gate at the source has no channel, so the bulk current under a drain or source drive
+flows through the junction alone. The least density of the drain noise lies between the flicker corner and
+the rise that gate resistance gives above fT, so no fixed frequency has to suit every point.
+
+The six points lie mid-cell in L (geometric middle), VGS, VDS and VSB, at three unequal sizes per device
+and one at each corner:
+
+| point | device | corner | L (um) | fingers | VGS (V) | VDS (V) | VSB (V) |
+|---|---|---|---|---|---|---|---|
+| nmos_tt | sg13_hv_nmos | tt | 1.225 | 3 | 0.8375 | 1.0 | 0.375 |
+| nmos_ss | sg13_hv_nmos | ss_hot | 0.695 | 1 | 0.7375 | 2.075 | 0.125 |
+| nmos_ff | sg13_hv_nmos | ff_cold | 3.465 | 7 | 1.1125 | 0.275 | 1.625 |
+| pmos_tt | sg13_hv_pmos | tt | 2.45 | 5 | 1.0375 | 0.7 | 0.625 |
+| pmos_ss | sg13_hv_pmos | ss_hot | 0.895 | 2 | 0.7625 | 1.425 | 0.125 |
+| pmos_ff | sg13_hv_pmos | ff_cold | 4.47 | 4 | 1.2375 | 0.35 | 1.125 |
+
+The largest errors of `bin/ortho-sizer accuracy` at commit b27e56a, table against simulation:
+
+| figure | largest error | at |
+|---|---|---|
+| ID | +2.41 % | pmos_ss |
+| gm | +1.55 % | pmos_ss |
+| gds | +3.59 % | pmos_tt |
+| Cgg | +2.23 % | pmos_tt |
+| Cgd | +3.73 % | nmos_ff |
+| Cdb | −2.44 % | nmos_ss |
+| Csb | +1.81 % | nmos_tt |
+| fT | −1.48 % | pmos_tt |
+| sid | +1.49 % | pmos_ss |
+| sfl | +3.84 % | pmos_ss |
+
+Every figure is within its limit. gds is high at every point, by 2.8 % to 3.6 %. We take this to be the
+bend of gm/gds between the VDS points, which the interpolation replaces by its chord: in one scratch run
+outside CI, a point on a grid node (NMOS at ff_cold, L = 3 um, VGS = 1.1 V, VDS = 0.3 V, VSB = 1.5 V)
+agreed within 0.01 % in ID, gm, gds and Cgg.
+
+`make test` runs the six points as `tests/accuracy.test`, one test per point, so that a point that misses
+can be listed by name. `make check-tables` runs the same comparison and prints the full report.
+
+The fault `tables_swap` in `signoff/integrator.toml` patches the table writer so that each device's table
+is filled from the other device's sweeps. `signoff run` builds the tables with the patch and must see the
+accuracy comparison fail. In the run of commit b27e56a it failed with 48 of 60 figures over their limits.
+
+## Plots
+
+The plots show the tt tables at VDS = 1.2 V and VSB = 0, above the peak of gm/ID. They are made by
+`doc/plot_tables.py build/tables doc`, which needs matplotlib, from the tables of commit b27e56a.
+
+![gm/ID against ID/W](tables_gm_id.png)
+
+![intrinsic gain](tables_gain.png)
+
+![transit frequency](tables_ft.png)
+
+## Unit-test fixture
+
+`tests/cases/tables/sg13_hv_nmos_tt.tab` is a corner of the tt NMOS table (L of 1 and 1.5 um, VDS of 0.8
+and 1.2 V, VSB of 0 and 0.25 V, VGS from 0.5 to 1.5 V) for the lookup tests. It is cut from
+`build/tables/sg13_hv_nmos_tt.tab` by `tclsh tests/cases/table_fixture.tcl`, run from the project root,
+and says so in its first line.
