@@ -59,7 +59,7 @@ Design review of the integrator plan
        interpolates log ID at equal gm/ID. A lookup off the grid stops with an error, and the accuracy points
        lie mid-cell.
      - ``tests/tables.test`` (``lookup-log-length``, ``lookup-log-current-vsb``, ``lookup-off-*``) and the
-       six mid-cell points of ``tests/accuracy.test``, whose worst error is 3.6 % (gds) in the run named in
+       six mid-cell points of ``tests/accuracy.test``, whose worst error is 3.4 % (gds) in the run named in
        *Device tables*. The ``tables_swap`` fault is caught by the same comparison.
    * - R6, junction capacitance missing from the tables
      - medium
@@ -68,7 +68,7 @@ Design review of the integrator plan
      - The tables store Cdb/W and Csb/W at the as, ad, ps and pd that the layout generator draws, and the
        predicted pole is compared once with simulation.
      - Cdb/W and Csb/W are in the tables, and ``tests/accuracy.test`` holds them within 10 % of the bulk
-       current of the device biased off (worst 2.4 %). The pole comparison needs the ota and stays on the
+       current of the device biased off (worst 2.8 %). The pole comparison needs the ota and stays on the
        pending list as ``unbuilt:review:R6``.
    * - R7, swing ends without cap corner and low supply
      - medium

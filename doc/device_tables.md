@@ -24,8 +24,8 @@ The wiring is not in the table, because extraction adds it.
 Voltages are magnitudes, so a PMOS table reads like an NMOS one. Models come from `cornerMOShv.lib`. One
 deck covers one device, corner and length (54 decks), and each runs in its own folder under
 `build/runs/tables/` with a copy of the kit's `.spiceinit` and `set num_threads=1`. `--jobs N` (or
-`make JOBS=N`) runs N of them side by side. On one core the whole build took 40 s, sweeps and assembly
-together, at commit b27e56a.
+`make JOBS=N`) runs N of them side by side. On one core the whole build took 42 s, sweeps and assembly
+together, at commit 5d30d4a.
 
 ## What a table holds
 
@@ -66,12 +66,15 @@ cdb, csb, sid, sfl), for the width given in um.
 Interpolation happens at equal gm/ID, because ID falls exponentially with VSB and with VGS below threshold
 while ID/W at a fixed gm/ID hardly moves.
 
-- At each of the eight grid nodes around (L, VDS, VSB) the VGS of the wanted gm/ID is found on the falling
-  branch of gm/ID, above its peak. Along VGS, log ID, log gm/gds and the log noise densities are
-  interpolated linearly, the capacitances and VGS itself linearly.
-- The eight nodes are then weighted in log L, VDS and VSB, again with log ID, log gm/gds and log noise.
+- At each grid node around (L, VDS, VSB) the VGS of the wanted gm/ID is found on the falling branch of
+  gm/ID, above its peak. Along VGS, log ID, log gm/gds and the log noise densities are interpolated
+  linearly, the capacitances and VGS itself linearly.
+- The nodes are weighted in log L and in VSB, with log ID, log gds and log noise.
+- Across VDS a monotone cubic (Fritsch and Carlson) runs through up to four VDS points, two on each side.
+  ID and gds bend one way below saturation and the other way above it, and a straight line between two
+  VDS points read ID 5 % to 6 % low at VDS = 0.15 V in strong inversion.
 - A VGS request is turned into the gm/ID whose interpolated VGS equals it, by bisection.
-- gm, gds, Cgg and fT follow from the interpolated gm/ID, ID/W, gm/gds and Cgg/W.
+- gm, gds, Cgg and fT follow from the interpolated gm/ID, ID/W, gds/W and Cgg/W.
 
 A point off the grid stops the caller with an error that names the axis and its range, and the lookup
 never extrapolates. The same holds for a gm/ID that one of the eight nodes cannot reach, and for a VGS below
@@ -112,37 +115,61 @@ and one at each corner:
 | pmos_ss | sg13_hv_pmos | ss_hot | 0.895 | 2 | 0.7625 | 1.425 | 0.125 |
 | pmos_ff | sg13_hv_pmos | ff_cold | 4.47 | 4 | 1.2375 | 0.35 | 1.125 |
 
-The largest errors of `bin/ortho-sizer accuracy` at commit b27e56a, table against simulation:
+The largest errors of `bin/ortho-sizer accuracy` at commit 5d30d4a, table against simulation:
 
 | figure | largest error | at |
 |---|---|---|
-| ID | +2.41 % | pmos_ss |
-| gm | +1.55 % | pmos_ss |
-| gds | +3.59 % | pmos_tt |
-| Cgg | +2.23 % | pmos_tt |
-| Cgd | +3.73 % | nmos_ff |
-| Cdb | −2.44 % | nmos_ss |
+| ID | +2.42 % | pmos_ss |
+| gm | +1.56 % | pmos_ss |
+| gds | +3.41 % | nmos_ss |
+| Cgg | +2.22 % | pmos_tt |
+| Cgd | +0.83 % | nmos_ff |
+| Cdb | −2.77 % | nmos_ss |
 | Csb | +1.81 % | nmos_tt |
-| fT | −1.48 % | pmos_tt |
+| fT | −1.47 % | pmos_tt |
 | sid | +1.49 % | pmos_ss |
-| sfl | +3.84 % | pmos_ss |
+| sfl | +3.87 % | pmos_ss |
 
-Every figure is within its limit. gds is high at every point, by 2.8 % to 3.6 %. We take this to be the
-bend of gm/gds between the VDS points, which the interpolation replaces by its chord: in one scratch run
-outside CI, a point on a grid node (NMOS at ff_cold, L = 3 um, VGS = 1.1 V, VDS = 0.3 V, VSB = 1.5 V)
-agreed within 0.01 % in ID, gm, gds and Cgg.
+Every figure is within its limit. gds reads high at every point, by 0.4 % to 3.4 %. In scratch runs outside
+CI that moved one axis at a time off the grid, each of L, VDS and VSB added 0.5 % to 1.6 % to the gds error
+at nmos_ss and pmos_tt, so no single axis carries it.
 
-`make test` runs the six points as `tests/accuracy.test`, one test per point, so that a point that misses
-can be listed by name. `make check-tables` runs the same comparison and prints the full report.
+Four more points lie below saturation and at its edge, in strong inversion, where the switches and the
+output stack sit (`tests/cases/table_points_triode.txt`):
+
+| point | device | corner | L (um) | fingers | VGS (V) | VDS (V) | VSB (V) |
+|---|---|---|---|---|---|---|---|
+| nmos_triode | sg13_hv_nmos | tt | 1.225 | 2 | 1.2125 | 0.15 | 0.125 |
+| pmos_triode | sg13_hv_pmos | tt | 1.225 | 2 | 1.3125 | 0.15 | 0.125 |
+| nmos_switch | sg13_hv_nmos | tt | 0.52 | 2 | 1.6375 | 0.15 | 1.625 |
+| nmos_edge | sg13_hv_nmos | ss_hot | 0.52 | 2 | 1.4125 | 0.35 | 0.125 |
+
+There the largest errors of the same commit are −3.36 % in ID (pmos_triode), −4.31 % in gm
+(nmos_switch), +1.94 % in gds (nmos_edge), −5.59 % in fT (pmos_triode) and −7.03 % in sfl (nmos_switch),
+all within their limits.
+
+`make test` runs the ten points as `tests/accuracy.test`, one test per point, so that a point that misses
+can be listed by name. `make check-tables` runs the six mid-cell points and prints the full report.
+
+## Limits of the tables
+
+- VDS starts at 0.1 V, so a switch that conducts at VDS near 0 lies off the grid, and the lookup refuses it.
+- A VGS below the peak of gm/ID is refused, because gm/ID no longer falls with VGS there. Deep weak
+  inversion is reached by gm/ID instead, up to the peak.
+- ID is the channel current. The drain junction's reverse current is not in the table, and it can
+  outweigh a channel current of picoamperes: in one scratch run of a PMOS at ss_hot, L = 4.47 um, VGS = 0.79 V, VDS = 2.9 V and
+  VSB = 1.875 V, the terminal current was 1.5 pA against 0.16 pA in the table.
 
 The fault `tables_swap` in `signoff/integrator.toml` patches the table writer so that each device's table
 is filled from the other device's sweeps. `signoff run` builds the tables with the patch and must see the
-accuracy comparison fail. In the run of commit b27e56a it failed with 48 of 60 figures over their limits.
+accuracy comparison fail. In the `signoff run` of commit b27e56a it failed with 48 of 60 figures over their
+limits.
 
 ## Plots
 
 The plots show the tt tables at VDS = 1.2 V and VSB = 0, above the peak of gm/ID. They are made by
-`doc/plot_tables.py build/tables doc`, which needs matplotlib, from the tables of commit b27e56a.
+`doc/plot_tables.py build/tables doc`, which needs matplotlib, from the tables of commit b27e56a. The
+sweep has not changed since.
 
 ![gm/ID against ID/W](tables_gm_id.png)
 
