@@ -3,6 +3,7 @@ package require ortho::tables
 package require ortho::lookup
 package require ortho::limits
 package require ortho::runs
+package require ortho::params
 
 namespace eval ::ortho::accuracy {
     namespace export read_points deck compare
@@ -19,12 +20,7 @@ namespace eval ::ortho::accuracy {
 # One point a line: name device corner l(um) fingers vgs vds vsb (V, magnitudes)
 proc ::ortho::accuracy::read_points {path} {
     variable point_keys
-    if {![file exists $path]} {
-        error "point file $path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [ortho::params::read_text $path "point file"]
     set points {}
     set number 0
     foreach line [split $text \n] {

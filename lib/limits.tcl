@@ -1,4 +1,5 @@
 package provide ortho::limits 1.0
+package require ortho::params
 
 namespace eval ::ortho::limits {
     namespace export corners
@@ -7,12 +8,7 @@ namespace eval ::ortho::limits {
 # Corner blocks of a limits file. Only the keys of a corner are read, and the
 # flat TOML subset that the locked file uses is enough for them.
 proc ::ortho::limits::corners {path} {
-    if {![file exists $path]} {
-        error "limits file $path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [ortho::params::read_text $path "limits file"]
 
     set result {}
     set corner {}

@@ -1,7 +1,7 @@
 package provide ortho::params 1.0
 
 namespace eval ::ortho::params {
-    namespace export read_file parse
+    namespace export read_file read_text parse
 
     # KEY TYPES
     # Each key maps to {type args}: enum takes the allowed words, real and int take a range.
@@ -16,16 +16,21 @@ namespace eval ::ortho::params {
     variable lmin {sg13_hv_nmos 0.45 sg13_hv_pmos 0.40}
 }
 
-proc ::ortho::params::read_file {path schema} {
+# Text of a file, or an error that names what it was meant to be
+proc ::ortho::params::read_text {path what} {
     if {![file exists $path]} {
-        error "parameter file $path does not exist"
+        error "$what $path does not exist"
     }
     if {[catch {open $path r} channel]} {
-        error "parameter file $path can't be read: $channel"
+        error "$what $path can't be read: $channel"
     }
     set text [read $channel]
     close $channel
-    return [parse $text $schema $path]
+    return $text
+}
+
+proc ::ortho::params::read_file {path schema} {
+    return [parse [read_text $path "parameter file"] $schema $path]
 }
 
 proc ::ortho::params::parse {text schema {source "parameters"}} {
