@@ -71,16 +71,16 @@ while ID/W at a fixed gm/ID hardly moves.
   linearly, the capacitances and VGS itself linearly.
 - The nodes are weighted in log L and in VSB, with log ID, log gds and log noise.
 - Across VDS a monotone cubic (Fritsch and Carlson) runs through up to four VDS points, two on each side.
-  ID and gds bend one way below saturation and the other way above it, and a straight line between two
-  VDS points read ID 5 % to 6 % low at VDS = 0.15 V in strong inversion.
+  ID and gds bend one way below saturation and the other way above it. The straight line in log ID of
+  commit b27e56a read ID 5.3 % and gm 5.8 % low at the point nmos_triode below, in a scratch run.
 - A VGS request is turned into the gm/ID whose interpolated VGS equals it, by bisection.
 - gm, gds, Cgg and fT follow from the interpolated gm/ID, ID/W, gds/W and Cgg/W.
 
 A point off the grid stops the caller with an error that names the axis and its range, and the lookup
-never extrapolates. The same holds for a gm/ID that one of the eight nodes cannot reach, and for a VGS below
-the peak of gm/ID, where gm/ID no longer falls with VGS. On a table whose ID/W goes exactly as 1/L at equal
-gm/ID, log interpolation between L of 1 and 4 um is exact where linear interpolation is 25 % high
-(`tests/tables.test`).
+never extrapolates. The same holds for a gm/ID that one of the nodes around the point cannot reach, and for
+a VGS below the peak of gm/ID, where gm/ID no longer falls with VGS. On a table whose ID/W goes exactly as
+1/L at equal gm/ID, log interpolation between L of 1 and 4 um is exact where linear interpolation is 25 %
+high (`tests/tables.test`).
 
 ## Accuracy
 
