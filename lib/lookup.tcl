@@ -8,8 +8,11 @@ namespace eval ::ortho::lookup {
     variable logarithmic {id_w gm_gds sid_w sfl_w}
     variable linear {cgg_w cgd_w cdb_w csb_w}
 
-    # Quantities that are interpolated in log between nodes
-    variable across_log {id_w gds_w sid_w sfl_w}
+    # Form of a quantity between nodes: {across L and VSB, across VDS}, value
+    # for those not named. Across VDS the current runs close to linear down to
+    # VDS = 0 and the flicker density as its square, while gds and the thermal
+    # density stay finite there and fall steeply at the knee.
+    variable forms {id_w {log value} gds_w {log log} sid_w {log log} sfl_w {log root}}
     variable header_keys {device corner process temp finger_w junctions columns}
 
     # Loaded tables by path: header, grid and one list per column along VGS for each node
@@ -166,17 +169,15 @@ proc ::ortho::lookup::bracket {axis value name unit {scale linear}} {
     return [list $index [expr {min(max($fraction, 0.0), 1.0)}]]
 }
 
-# gm/ID above the peak of a node's sweep falls with VGS. Returns {least greatest}.
+# gm/ID falls with VGS above its peak. The peak is the first maximum met walking
+# down from the top of the sweep, because below about 1 fA the PSP model gives
+# gm/ID far above q/kT. Returns {least greatest peak_index}.
 proc ::ortho::lookup::node_reach {path node} {
     variable tables
     set gm_id [dict get $tables($path) data [list {*}$node gm_id]]
-    set peak 0
-    set index 0
-    foreach value $gm_id {
-        if {$value > [lindex $gm_id $peak]} {
-            set peak $index
-        }
-        incr index
+    set peak [expr {[llength $gm_id] - 1}]
+    while {$peak > 0 && [lindex $gm_id $peak-1] > [lindex $gm_id $peak]} {
+        incr peak -1
     }
     return [list [lindex $gm_id end] [lindex $gm_id $peak] $peak]
 }
@@ -214,21 +215,22 @@ proc ::ortho::lookup::node_at {path node target} {
     return [dict remove $result gm_gds]
 }
 
-# The grid nodes around (l, vds, vsb), each as {node weight vds_index}, weight being
-# its share in log L and linear VSB. Across VDS the two points on each side are
-# taken too, for the cubic below.
+# The grid nodes around (l, vds, vsb), each as {node weight l_index vds_index}, weight
+# being its share in VSB. Across L and VDS two points on each side are taken, for
+# the cubic below.
 proc ::ortho::lookup::corners_of {path l vds vsb} {
-    lassign [bracket [grid $path l] $l l um log] il fl
-    lassign [bracket [grid $path vds] $vds vds V] ivds fvds
+    lassign [bracket [grid $path l] $l l um log] il
+    lassign [bracket [grid $path vds] $vds vds V] ivds
     lassign [bracket [grid $path vsb] $vsb vsb V] ivsb fvsb
-    set last [expr {[llength [grid $path vds]] - 1}]
+    set last_l [expr {[llength [grid $path l]] - 1}]
+    set last_vds [expr {[llength [grid $path vds]] - 1}]
     set result {}
-    for {set index [expr {max($ivds - 1, 0)}]} {$index <= min($ivds + 2, $last)} {incr index} {
-        foreach {dl wl} [list 0 [expr {1 - $fl}] 1 $fl] {
+    for {set li [expr {max($il - 1, 0)}]} {$li <= min($il + 2, $last_l)} {incr li} {
+        for {set di [expr {max($ivds - 1, 0)}]} {$di <= min($ivds + 2, $last_vds)} {incr di} {
             foreach {db wb} [list 0 [expr {1 - $fvsb}] 1 $fvsb] {
-                set node [list [lindex [grid $path l] $il+$dl] [lindex [grid $path vds] $index] \
+                set node [list [lindex [grid $path l] $li] [lindex [grid $path vds] $di] \
                     [lindex [grid $path vsb] $ivsb+$db]]
-                lappend result [list $node [expr {$wl * $wb}] $index]
+                lappend result [list $node $wb $li $di]
             }
         }
     }
@@ -287,53 +289,95 @@ proc ::ortho::lookup::pchip {xs ys x} {
         + (-2*$t**3 + 3*$t**2) * $y1 + ($t**3 - $t**2) * $h * $d1}]
 }
 
-# Interpolated quantities at equal gm/ID, per metre of width
-proc ::ortho::lookup::blend {path nodes gm_id vds} {
-    variable across_log
+proc ::ortho::lookup::form {name axis} {
+    variable forms
+    if {![dict exists $forms $name]} {
+        return value
+    }
+    return [lindex [dict get $forms $name] [expr {$axis eq "vds"}]]
+}
+
+proc ::ortho::lookup::convert {value from to} {
+    switch -- $from {
+        log {set value [expr {exp($value)}]}
+        root {set value [expr {$value ** 2}]}
+    }
+    switch -- $to {
+        log {set value [expr {log($value)}]}
+        root {set value [expr {sqrt($value)}]}
+    }
+    return $value
+}
+
+# Interpolated quantities at equal gm/ID, per metre of width: linear in VSB, then
+# cubic in VDS, then cubic in log L
+proc ::ortho::lookup::blend {path nodes gm_id l vds} {
     set sums [dict create]
     foreach item $nodes {
-        lassign $item node weight index
+        lassign $item node weight li di
         set values [node_at $path $node $gm_id]
         if {$values eq ""} {
             error "gm/ID $gm_id S/A is not reached at l [lindex $node 0] um, vds [lindex $node 1] V, vsb [lindex $node 2] V"
         }
         dict for {name value} $values {
-            if {$name in $across_log} {
-                set value [expr {log($value)}]
-            }
-            dict set sums $name $index [expr {[dict exists $sums $name $index] ? [dict get $sums $name $index] + $weight * $value : $weight * $value}]
+            set value [convert $value value [form $name l]]
+            set key [list $name $li $di]
+            dict set sums $key [expr {[dict exists $sums $key] ? [dict get $sums $key] + $weight * $value : $weight * $value}]
         }
     }
-    set axis [grid $path vds]
+
+    set l_axis [grid $path l]
+    set vds_axis [grid $path vds]
+    set by_length [dict create]
+    dict for {key value} $sums {
+        lassign $key name li di
+        dict lappend by_length [list $name $li] [lindex $vds_axis $di] \
+            [convert $value [form $name l] [form $name vds]]
+    }
+    set by_name [dict create]
+    dict for {key pairs} $by_length {
+        lassign $key name li
+        set value [pchip {*}[columns $pairs] $vds]
+        dict lappend by_name $name [expr {log([lindex $l_axis $li])}] \
+            [convert $value [form $name vds] [form $name l]]
+    }
+
     set result [dict create gm_id $gm_id]
-    dict for {name by_index} $sums {
-        set xs {}
-        foreach index [dict keys $by_index] {
-            lappend xs [lindex $axis $index]
-        }
-        set value [pchip $xs [dict values $by_index] $vds]
-        dict set result $name [expr {$name in $across_log ? exp($value) : $value}]
+    dict for {name pairs} $by_name {
+        set value [pchip {*}[columns $pairs] [expr {log($l)}]]
+        dict set result $name [convert $value [form $name l] value]
     }
     dict set result gm_gds [expr {$gm_id * [dict get $result id_w] / [dict get $result gds_w]}]
     return $result
 }
 
+# {x y x y ...} as {xs ys}
+proc ::ortho::lookup::columns {pairs} {
+    set xs {}
+    set ys {}
+    foreach {x y} $pairs {
+        lappend xs $x
+        lappend ys $y
+    }
+    return [list $xs $ys]
+}
+
 # VGS falls as gm/ID rises, so bisection on gm/ID finds a VGS
-proc ::ortho::lookup::solve_vgs {path nodes vds vgs} {
+proc ::ortho::lookup::solve_vgs {path nodes l vds vgs} {
     lassign [reach $path $nodes] least greatest
     if {$least >= $greatest} {
         error "no gm/ID is reached at all the grid nodes around this point"
     }
-    set bottom [dict get [blend $path $nodes $greatest $vds] vgs]
-    set top [dict get [blend $path $nodes $least $vds] vgs]
+    set bottom [dict get [blend $path $nodes $greatest $l $vds] vgs]
+    set top [dict get [blend $path $nodes $least $l $vds] vgs]
     if {$vgs < $bottom - 1e-9 || $vgs > $top + 1e-9} {
         error "vgs $vgs V is outside the [format %.4f $bottom] to [format %.4f $top] V in which gm/ID falls with VGS at this point"
     }
     set low $least
     set high $greatest
-    for {set step 0} {$step < 60} {incr step} {
+    for {set step 0} {$step < 45} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[dict get [blend $path $nodes $middle $vds] vgs] > $vgs} {
+        if {[dict get [blend $path $nodes $middle $l $vds] vgs] > $vgs} {
             set low $middle
         } else {
             set high $middle
@@ -357,7 +401,7 @@ proc ::ortho::lookup::at {path l vds vsb w args} {
     if {[dict exists $given vgs]} {
         set vgs [dict get $given vgs]
         bracket [grid $path vgs] $vgs vgs V
-        set gm_id [solve_vgs $path $nodes $vds $vgs]
+        set gm_id [solve_vgs $path $nodes $l $vds $vgs]
     } else {
         set gm_id [dict get $given gm_id]
         lassign [reach $path $nodes] least greatest
@@ -365,7 +409,7 @@ proc ::ortho::lookup::at {path l vds vsb w args} {
             error "gm/ID $gm_id S/A is outside the [format %.3f $least] to [format %.3f $greatest] S/A that every grid node around this point reaches"
         }
     }
-    set per_metre [blend $path $nodes $gm_id $vds]
+    set per_metre [blend $path $nodes $gm_id $l $vds]
 
     set width [expr {$w * 1e-6}]
     set id [expr {[dict get $per_metre id_w] * $width}]

@@ -7,13 +7,15 @@ namespace eval ::ortho::tables {
 
     # GRID
     variable devices {sg13_hv_nmos sg13_hv_pmos}
+    # The plan's grid with L 0.5 um and VDS 0.01, 0.15 and 2.9 V added, where the
+    # lookup missed 5 % in gds and where a conducting switch sits
     variable lengths {
-        sg13_hv_nmos {0.45 0.6 0.8 1.0 1.5 2 3 4 5}
-        sg13_hv_pmos {0.40 0.6 0.8 1.0 1.5 2 3 4 5}
+        sg13_hv_nmos {0.45 0.5 0.6 0.8 1.0 1.5 2 3 4 5}
+        sg13_hv_pmos {0.40 0.5 0.6 0.8 1.0 1.5 2 3 4 5}
     }
     variable vgs_step 0.025
     variable vgs_max 3.3
-    variable vds {0.1 0.2 0.25 0.3 0.4 0.6 0.8 1.2 1.65 2.5 3.3}
+    variable vds {0.01 0.1 0.15 0.2 0.25 0.3 0.4 0.6 0.8 1.2 1.65 2.5 2.9 3.3}
     variable vsb {0 0.25 0.5 0.75 1.0 1.25 1.5 1.75 2.0}
 
     # FINGER AS DRAWN (um)

@@ -3,7 +3,7 @@ package require ortho::accuracy
 
 set sizer [file join $root bin ortho-sizer]
 set points_file [file join $cases table_points.txt]
-set triode_file [file join $cases table_points_triode.txt]
+set edges_file [file join $cases table_points_edges.txt]
 set tables [file join $root build tables]
 
 proc figures {args} {
@@ -89,7 +89,7 @@ test points-bad-fingers {a fraction of a finger is an error} -body {
 # SIMULATION AGAINST THE TABLES
 # Each point is held against its own limits in a test of its own, so that a
 # failing point can be listed by name.
-set points [concat [ortho::accuracy::read_points $points_file] [ortho::accuracy::read_points $triode_file]]
+set points [concat [ortho::accuracy::read_points $points_file] [ortho::accuracy::read_points $edges_file]]
 if {[catch {
     set all [ortho::accuracy::run $points [file join $root signoff integrator.limits.toml] $tables \
         [file join $scratch accuracy] 2]

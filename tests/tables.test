@@ -14,7 +14,7 @@ set locked [file join $root signoff integrator.limits.toml]
 # VGS step for each VSB step, so every node samples the same curve.
 proc ekv_table {name args} {
     set o [dict merge {
-        lengths {1 4} vds {1 2} vsb {0 0.25} power 1.0 k 2.0 n {} drop {} swap {} value {}
+        lengths {1 4} vds {1 2} vsb {0 0.25} power 1.0 k 2.0 n {} drop {} value {} spike {}
     } $args]
     set ut 0.025
     set lines [list "device sg13_hv_nmos" "corner tt" "process tt" "temp 27" "finger_w 2e-06" \
@@ -42,6 +42,9 @@ proc ekv_table {name args} {
                         [expr {1e-9 * $l}] 2e-10 3e-10 [expr {3e-10 + 1e-10 * $vsb}] 1e-21 1e-17]
                     if {[dict exists $o value $row]} {
                         lset fields 4 [dict get $o value $row]
+                    }
+                    if {[dict exists $o spike $row]} {
+                        lset fields 5 [dict get $o spike $row]
                     }
                     lappend lines [join $fields]
                 }
@@ -98,18 +101,18 @@ test limits-bad-process {a process that is no kit corner is an error} -body {
 # SWEEP DECKS
 set tt_corner {name tt process tt vdd 3.3 temp 27}
 
-test deck-nmos {the NMOS deck sweeps the plan's grid on one drawn finger} -body {
+test deck-nmos {the NMOS deck sweeps the table grid on one drawn finger} -body {
     set deck [ortho::tables::deck sg13_hv_nmos $tt_corner 1.5]
     list [regexp {\.lib cornerMOShv\.lib mos_tt} $deck] [regexp {\.temp 27} $deck] \
         [regexp {xm d g 0 b sg13_hv_nmos w=2u l=1\.5u ng=1 as=0\.68p ad=0\.68p ps=4\.68u pd=4\.68u pre_layout=0} $deck] \
-        [regexp {foreach drain 0\.1 0\.2 0\.25 0\.3 0\.4 0\.6 0\.8 1\.2 1\.65 2\.5 3\.3\n} $deck] \
+        [regexp {foreach drain 0\.01 0\.1 0\.15 0\.2 0\.25 0\.3 0\.4 0\.6 0\.8 1\.2 1\.65 2\.5 2\.9 3\.3\n} $deck] \
         [regexp {foreach bulk 0 -0\.25 -0\.5 -0\.75 -1\.0 -1\.25 -1\.5 -1\.75 -2\.0\n} $deck] \
         [regexp {dc vg 0 3\.3 0\.025} $deck]
 } -result {1 1 1 1 1 1}
 
 test deck-pmos {the PMOS deck turns every source the other way} -body {
     set deck [ortho::tables::deck sg13_hv_pmos $tt_corner 0.4]
-    list [regexp {foreach drain -0\.1 -0\.2 } $deck] [regexp {foreach bulk 0 0\.25 0\.5 } $deck] \
+    list [regexp {foreach drain -0\.01 -0\.1 -0\.15 } $deck] [regexp {foreach bulk 0 0\.25 0\.5 } $deck] \
         [regexp {dc vg 0 -3\.3 -0\.025} $deck] [regexp {sg13_hv_pmos w=2u l=0\.4u} $deck]
 } -result {1 1 1 1}
 
@@ -128,6 +131,8 @@ test deck-spiceinit {every run folder gets the kit's .spiceinit with one thread}
 } -result {1 1 1}
 
 # SWEEP OUTPUT
+set sweep_count [expr {[llength $ortho::tables::vds] * [llength $ortho::tables::vsb] * 133}]
+
 proc sweep_case {name lines} {
     set folder [file join $::scratch sweeps $name]
     file mkdir $folder
@@ -146,12 +151,12 @@ test sweep-missing {a run without output is an error} -body {
 
 test sweep-short {a sweep with rows missing is an error} -body {
     ortho::tables::sweep_rows [sweep_case short {"0 1 2 3"}] 1.0
-} -returnCodes error -match glob -result {*holds 1 rows, not the 13167 of the grid}
+} -returnCodes error -match glob -result "*holds 1 rows, not the $sweep_count of the grid"
 
 test sweep-rows {one full sweep gives its rows per metre of width} -body {
     set line "0 1e-6 1e-5 1e-7 5e-15 4e-16 4e-16 2e-16 -1e-17 5e-16 6e-16 1e-24 1e-18"
-    set lines [lrepeat 13167 $line]
-    for {set index 0} {$index < 13167} {incr index} {
+    set lines [lrepeat $sweep_count $line]
+    for {set index 0} {$index < $sweep_count} {incr index} {
         lset lines $index 0 [expr {($index % 133) * 0.025}]
     }
     set rows [ortho::tables::sweep_rows [sweep_case full $lines] 1.0]
@@ -160,24 +165,24 @@ test sweep-rows {one full sweep gives its rows per metre of width} -body {
         [near $cgg_w 3e-9] [near $cgd_w 1.95e-10] [near $cdb_w 2.5e-10] [near $csb_w 3e-10] \
         [near $ft [expr {1e-5 / (2 * acos(-1) * 6e-15)}]] [near $sid_w 5e-19] [near $sfl_w 5e-13] \
         [lrange [lindex $rows end] 0 3]
-} -result {13167 1 0.0000 0.1 0 1 1 1 1 1 1 1 1 1 1 {1 3.3000 3.3 2}}
+} -result [list $sweep_count 1 0.0000 0.01 0 1 1 1 1 1 1 1 1 1 1 {1 3.3000 3.3 2}]
 
 test sweep-negative-current {a non-positive ID is an error} -body {
-    set lines [lrepeat 13167 "0 -0 1e-5 1e-7 5e-15 4e-16 4e-16 2e-16 -1e-17 5e-16 6e-16 1e-24 1e-18"]
-    for {set index 0} {$index < 13167} {incr index} {
+    set lines [lrepeat $sweep_count "0 -0 1e-5 1e-7 5e-15 4e-16 4e-16 2e-16 -1e-17 5e-16 6e-16 1e-24 1e-18"]
+    for {set index 0} {$index < $sweep_count} {incr index} {
         lset lines $index 0 [expr {($index % 133) * 0.025}]
     }
     ortho::tables::sweep_rows [sweep_case zero $lines] 1.0
 } -returnCodes error -match glob -result {*must be positive*}
 
 test sweep-gate-off-grid {a gate voltage off the step is an error} -body {
-    set lines [lrepeat 13167 "0.01 1e-6 1e-5 1e-7 5e-15 4e-16 4e-16 2e-16 -1e-17 5e-16 6e-16 1e-24 1e-18"]
+    set lines [lrepeat $sweep_count "0.01 1e-6 1e-5 1e-7 5e-15 4e-16 4e-16 2e-16 -1e-17 5e-16 6e-16 1e-24 1e-18"]
     ortho::tables::sweep_rows [sweep_case gate $lines] 1.0
 } -returnCodes error -match glob -result {*gate at 0.01 V, expected 0.0 V}
 
 test sweep-garbled {a value in a sweep that is no number is an error} -body {
-    set lines [lrepeat 13167 "0 1e-6 1e-5 nan 5e-15 4e-16 4e-16 2e-16 -1e-17 5e-16 6e-16 1e-24 1e-18"]
-    for {set index 0} {$index < 13167} {incr index} {
+    set lines [lrepeat $sweep_count "0 1e-6 1e-5 nan 5e-15 4e-16 4e-16 2e-16 -1e-17 5e-16 6e-16 1e-24 1e-18"]
+    for {set index 0} {$index < $sweep_count} {incr index} {
         lset lines $index 0 [expr {($index % 133) * 0.025}]
     }
     ortho::tables::sweep_rows [sweep_case garbled $lines] 1.0
@@ -338,6 +343,14 @@ foreach {name peaks} {low-first {1 1.6 4 1.2} low-second {1 1.2 4 1.6}} {
             [string match {gm/ID * S/A is outside the * to 24.* S/A*} $message]
     } -result {1 1 1}
 }
+
+# The PSP model gives gm/ID far above q/kT below about 1 fA. Such a spike at the
+# foot of a sweep must not be taken for the peak.
+test lookup-spike {a gm/ID spike at the foot of a sweep is not the peak} -body {
+    set path [ekv_table spike spike {1 1500.0 2 300.0 3 12.0}]
+    lassign [ortho::lookup::reach $path [ortho::lookup::corners_of $path 2 1 0]] least greatest
+    list [expr {$greatest < 30}] [near [figure $path gm_id 2 1 0 2 gm_id 20] 20]
+} -result {1 1}
 
 # OFF THE GRID
 foreach {name arguments message} {
