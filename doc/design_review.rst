@@ -4,7 +4,8 @@ Design review findings
 The switched integrator of the PMT read-out channel is sized, drawn and signed off as set out in
 *ortho-sizer architecture*. Two reviews of that plan found cases in which it would fail as written. The
 first table keeps the twelve findings of *Design review of the integrator plan* (section Findings), and the
-second keeps the five cases of *Cases from a second review of the plan*.
+second keeps the five cases of *Cases from a second review of the plan*. The third keeps the four findings
+of a review of the changed device-table plan, *Device tables*.
 
 Each finding gets a test or a run once the part it concerns is built. Until then its row stays on the
 pending list under the key given in the last column, and CI prints it there.
@@ -172,10 +173,56 @@ neighbour of *ortho-sizer architecture* are the ones concerned.
 The severities of these five cases are our own judgement from their numbers, high where a binding row or the
 usable SAR range would be lost without any figure failing.
 
+Review of the device-table plan
+-------------------------------
+
+The tables grew past the plan, with points added to the grid and a cubic lookup, so the changed plan was
+read once more against the specification. The review worked the cases at ss_hot and ff_cold in scratch
+ngspice runs of single fingers and rebuilt the lookup from its description. The figures in the second
+column are that review's, and each row names the test that now covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 32 32 14
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1, no switch on-resistance
+     - high
+     - The VDS axis started at 0.1 V, where gds of an NMOS of L = 0.45 um at ss_hot, VSB = 1.65 V and
+       VGS = 1.65 V is 20 % under its value at 1 mV (34 % for PMOS). The lookup refused anything lower, so
+       the reset RC, which sets the residue that zero_level and nonlinearity count, had no figure.
+     - VDS = 0.01 V is added to the grid, and ID goes through the cubic across VDS as a value, so it runs
+       down to 0 correctly.
+     - ``accuracy-nmos_switch`` and ``accuracy-pmos_switch`` at VDS = 0.055 V, ss_hot.
+   * - T2, gds low at the knee
+     - high
+     - A PMOS at ss_hot, L = 2 um, VSB = 0.5 V, gm/ID = 12 S/A and VDS = 0.15 V read gds 19 % low, the
+       optimistic side, and could overstate the gain at the swing ends by up to 1.9 dB. No check point
+       lay there.
+     - VDS = 0.15 V is added, and gds goes in log through the cubic across VDS.
+     - ``accuracy-pmos_knee``, ``accuracy-nmos_triode`` and ``accuracy-pmos_triode``.
+   * - T3, cells that no check point visits
+     - medium
+     - gds read 11.7 % high at VDS = 2.9 V (PMOS, ss_hot, L = 2 um, gm/ID = 5 S/A) and 7.3 % high at a PMOS
+       L of 0.49 um, on the pessimistic side.
+     - VDS = 2.9 V and L = 0.5 um are added, and the lookup runs a cubic across log L.
+     - ``accuracy-pmos_top`` at VDS = 3.1 V and ``accuracy-pmos_short`` at L = 0.445 um.
+   * - T4, gm/ID spikes at the foot of the PMOS sweeps
+     - medium
+     - Below about 1 fA the PSP model gives gm/ID far above q/kT in many ff_cold PMOS nodes. Taken as the
+       peak, such a spike makes the falling branch of gm/ID start at VGS = 0.
+     - The peak is the first maximum met walking down from the top of the sweep.
+     - ``lookup-spike`` in ``tests/tables.test``.
+
 Status
 ------
 
 The project holds the ``input_pair`` cell with its Magic generator, the layout rule check and two faults, and
-the device tables with their lookup, accuracy test and swap fault. Finding R5 is covered. R6 is covered for
-the tables, and its pole comparison waits for the ota. The other findings have no test or run yet. None of
-the five cases of the second review was simulated, because no part they concern exists yet.
+the device tables with their lookup, accuracy test and swap fault. Finding R5 and the four findings of the
+device-table review are covered. R6 is covered for the tables, and its pole comparison waits for the ota.
+The other findings have no test or run yet. None of the five cases of the second review was simulated,
+because no part they concern exists yet.

@@ -10,9 +10,11 @@ namespace eval ::ortho::lookup {
 
     # Form of a quantity between nodes: {across L and VSB, across VDS}, value
     # for those not named. Across VDS the current runs close to linear down to
-    # VDS = 0 and the flicker density as its square, while gds and the thermal
+    # VDS = 0 and the flicker density as its square, while gds, Cgd and the thermal
     # density stay finite there and fall steeply at the knee.
-    variable forms {id_w {log value} gds_w {log log} sid_w {log log} sfl_w {log root}}
+    variable forms {
+        id_w {log value} gds_w {log log} sid_w {log log} sfl_w {log root} cgd_w {value log}
+    }
     variable header_keys {device corner process temp finger_w junctions columns}
 
     # Loaded tables by path: header, grid and one list per column along VGS for each node

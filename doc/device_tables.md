@@ -15,14 +15,18 @@ The wiring is not in the table, because extraction adds it.
 
 | axis | points |
 |---|---|
-| L | 0.45 (PMOS 0.40), 0.6, 0.8, 1.0, 1.5, 2, 3, 4, 5 um |
+| L | 0.45 (PMOS 0.40), 0.5, 0.6, 0.8, 1.0, 1.5, 2, 3, 4, 5 um |
 | VGS | 0 to 3.3 V in 25 mV steps |
-| VDS | 0.1, 0.2, 0.25, 0.3, 0.4, 0.6, 0.8, 1.2, 1.65, 2.5, 3.3 V |
+| VDS | 0.01, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.6, 0.8, 1.2, 1.65, 2.5, 2.9, 3.3 V |
 | VSB | 0 to 2.0 V in 0.25 V steps |
 | corner | the corners of the locked specification: tt at 27 °C, ss at 85 °C (ss_hot), ff at −40 °C (ff_cold) |
 
+This is the grid of *ortho-sizer architecture* (section Device tables) with four points added. VDS = 0.01 V
+gives the on-resistance of a conducting switch, which the lookup would otherwise refuse. VDS = 0.15 V
+and 2.9 V and L = 0.5 um close cells in which gds missed 5 % (see *Design review findings*, third table).
+
 Voltages are magnitudes, so a PMOS table reads like an NMOS one. Models come from `cornerMOShv.lib`. One
-deck covers one device, corner and length (54 decks), and each runs in its own folder under
+deck covers one device, corner and length (60 decks), and each runs in its own folder under
 `build/runs/tables/` with a copy of the kit's `.spiceinit` and `set num_threads=1`. `--jobs N` (or
 `make JOBS=N`) runs N of them side by side. On one core the whole build took 42 s, sweeps and assembly
 together, at commit 5d30d4a.
@@ -67,14 +71,22 @@ Interpolation happens at equal gm/ID, because ID falls exponentially with VSB an
 while ID/W at a fixed gm/ID hardly moves.
 
 - At each grid node around (L, VDS, VSB) the VGS of the wanted gm/ID is found on the falling branch of
-  gm/ID, above its peak. Along VGS, log ID, log gm/gds and the log noise densities are interpolated
-  linearly, the capacitances and VGS itself linearly.
-- The nodes are weighted in log L and in VSB, with log ID, log gds and log noise.
-- Across VDS a monotone cubic (Fritsch and Carlson) runs through up to four VDS points, two on each side.
-  ID and gds bend one way below saturation and the other way above it. The straight line in log ID of
-  commit b27e56a read ID 5.3 % and gm 5.8 % low at the point nmos_triode below, in a scratch run.
+  gm/ID. The branch starts at the first maximum met walking down from VGS = 3.3 V, because below about
+  1 fA the PSP model gives gm/ID far above q/kT (up to 1e18 S/A in the ff_cold PMOS table). Along VGS,
+  log ID, log gm/gds and the log noise densities are interpolated linearly, the capacitances and VGS
+  itself linearly.
+- The nodes are weighted linearly in VSB, with log ID, log gds and log noise.
+- Across VDS a monotone cubic (Fritsch and Carlson) runs through four VDS points, two on each side. ID
+  goes through it as a value, because below saturation it is close to linear in VDS down to 0. The
+  flicker density goes as its square root, because it grows as VDS squared there. gds and the thermal
+  density go in log, because they stay finite at VDS = 0 and fall steeply at the knee.
+- Across L the same cubic runs in log L, on log ID, log gds and log noise.
 - A VGS request is turned into the gm/ID whose interpolated VGS equals it, by bisection.
 - gm, gds, Cgg and fT follow from the interpolated gm/ID, ID/W, gds/W and Cgg/W.
+
+The straight line in log ID and log gm/gds of commit b27e56a read ID 5.3 % and gm 5.8 % low at
+VDS = 0.15 V in strong inversion, and gds 8 % to 18 % off at the knee and at the top of VDS, in scratch
+runs of points like those of the edge set below.
 
 A point off the grid stops the caller with an error that names the axis and its range, and the lookup
 never extrapolates. The same holds for a gm/ID that one of the nodes around the point cannot reach, and for
