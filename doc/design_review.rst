@@ -60,8 +60,8 @@ Design review of the integrator plan
        interpolates log ID at equal gm/ID. A lookup off the grid stops with an error, and the accuracy points
        lie mid-cell.
      - ``tests/tables.test`` (``lookup-log-length``, ``lookup-log-current-vsb``, ``lookup-off-*``) and the
-       six mid-cell points of ``tests/accuracy.test``, whose worst error is 3.4 % (gds) in the run named in
-       *Device tables*. The ``tables_swap`` fault is caught by the same comparison.
+       six mid-cell points of ``tests/accuracy.test``, whose worst error is 3.2 % (sfl) and 2.3 % among ID,
+       gm, gds and Cgg in the run named in *Device tables*. The ``tables_swap`` fault is caught by the same comparison.
    * - R6, junction capacitance missing from the tables
      - medium
      - Junctions are about 27 % of the folding-node capacitance, so the non-dominant pole is predicted about

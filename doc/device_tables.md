@@ -28,8 +28,8 @@ and 2.9 V and L = 0.5 um close cells in which gds missed 5 % (see *Design review
 Voltages are magnitudes, so a PMOS table reads like an NMOS one. Models come from `cornerMOShv.lib`. One
 deck covers one device, corner and length (60 decks), and each runs in its own folder under
 `build/runs/tables/` with a copy of the kit's `.spiceinit` and `set num_threads=1`. `--jobs N` (or
-`make JOBS=N`) runs N of them side by side. On one core the whole build took 42 s, sweeps and assembly
-together, at commit 5d30d4a.
+`make JOBS=N`) runs N of them side by side. On one core the whole build took 62 s, sweeps and assembly
+together, at commit 39c88c6.
 
 ## What a table holds
 
@@ -72,7 +72,8 @@ while ID/W at a fixed gm/ID hardly moves.
 
 - At each grid node around (L, VDS, VSB) the VGS of the wanted gm/ID is found on the falling branch of
   gm/ID. The branch starts at the first maximum met walking down from VGS = 3.3 V, because below about
-  1 fA the PSP model gives gm/ID far above q/kT (up to 1e18 S/A in the ff_cold PMOS table). Along VGS,
+  1 fA the PSP model gives gm/ID far above q/kT (up to 2.9e18 S/A in the ff_cold PMOS table of commit
+  03e9aaa). Along VGS,
   log ID, log gm/gds and the log noise densities are interpolated linearly, the capacitances and VGS
   itself linearly.
 - The nodes are weighted linearly in VSB, with log ID, log gds and log noise.
@@ -84,9 +85,10 @@ while ID/W at a fixed gm/ID hardly moves.
 - A VGS request is turned into the gm/ID whose interpolated VGS equals it, by bisection.
 - gm, gds, Cgg and fT follow from the interpolated gm/ID, ID/W, gds/W and Cgg/W.
 
-The straight line in log ID and log gm/gds of commit b27e56a read ID 5.3 % and gm 5.8 % low at
-VDS = 0.15 V in strong inversion, and gds 8 % to 18 % off at the knee and at the top of VDS, in scratch
-runs of points like those of the edge set below.
+In scratch runs, the straight line in log ID and log gm/gds of commit b27e56a read ID 5.3 % and gm 5.8 %
+low at VDS = 0.15 V in strong inversion. A cubic across VDS on the plan's grid alone (commit 2029781 with
+the peak rule above) still read gds 8 % low at the knee (PMOS, ss_hot, L = 2 um, VDS = 0.15 V) and 18 %
+high at VDS = 2.9 V, which the added VDS points mended.
 
 A point off the grid stops the caller with an error that names the axis and its range, and the lookup
 never extrapolates. The same holds for a gm/ID that one of the nodes around the point cannot reach, and for
@@ -127,61 +129,64 @@ and one at each corner:
 | pmos_ss | sg13_hv_pmos | ss_hot | 0.895 | 2 | 0.7625 | 1.425 | 0.125 |
 | pmos_ff | sg13_hv_pmos | ff_cold | 4.47 | 4 | 1.2375 | 0.35 | 1.125 |
 
-The largest errors of `bin/ortho-sizer accuracy` at commit 5d30d4a, table against simulation:
+The largest errors of `bin/ortho-sizer accuracy` at commit 39c88c6, table against simulation:
 
 | figure | largest error | at |
 |---|---|---|
-| ID | +2.42 % | pmos_ss |
-| gm | +1.56 % | pmos_ss |
-| gds | +3.41 % | nmos_ss |
-| Cgg | +2.22 % | pmos_tt |
-| Cgd | +0.83 % | nmos_ff |
-| Cdb | −2.77 % | nmos_ss |
+| ID | +2.14 % | pmos_ss |
+| gm | +1.34 % | pmos_ss |
+| gds | +2.29 % | nmos_ss |
+| Cgg | +0.31 % | pmos_ff |
+| Cgd | +0.80 % | nmos_ff |
+| Cdb | −2.75 % | nmos_ss |
 | Csb | +1.81 % | nmos_tt |
-| fT | −1.47 % | pmos_tt |
-| sid | +1.49 % | pmos_ss |
-| sfl | +3.87 % | pmos_ss |
+| fT | +1.14 % | pmos_ss |
+| sid | +1.31 % | pmos_ss |
+| sfl | +3.19 % | pmos_ss |
 
-Every figure is within its limit. gds reads high at every point, by 0.4 % to 3.4 %. In scratch runs outside
-CI that moved one axis at a time off the grid, each of L, VDS and VSB added 0.5 % to 1.6 % to the gds error
-at nmos_ss and pmos_tt, so no single axis carries it.
+Every figure is within its limit. gds reads high at every point, by 0.3 % to 2.3 %.
 
-Four more points lie below saturation and at its edge, in strong inversion, where the switches and the
-output stack sit (`tests/cases/table_points_triode.txt`):
+Eight more points lie where the amplifier's devices seldom sit but switches and the output stack can: below
+saturation, at its knee and edge, at the top of VDS and at the shortest lengths
+(`tests/cases/table_points_edges.txt`). They are mid-cell in the grid above.
 
 | point | device | corner | L (um) | fingers | VGS (V) | VDS (V) | VSB (V) |
 |---|---|---|---|---|---|---|---|
-| nmos_triode | sg13_hv_nmos | tt | 1.225 | 2 | 1.2125 | 0.15 | 0.125 |
-| pmos_triode | sg13_hv_pmos | tt | 1.225 | 2 | 1.3125 | 0.15 | 0.125 |
-| nmos_switch | sg13_hv_nmos | tt | 0.52 | 2 | 1.6375 | 0.15 | 1.625 |
-| nmos_edge | sg13_hv_nmos | ss_hot | 0.52 | 2 | 1.4125 | 0.35 | 0.125 |
+| nmos_triode | sg13_hv_nmos | tt | 1.225 | 2 | 1.2125 | 0.125 | 0.125 |
+| pmos_triode | sg13_hv_pmos | tt | 1.225 | 2 | 1.3125 | 0.175 | 0.125 |
+| nmos_switch | sg13_hv_nmos | ss_hot | 0.475 | 2 | 1.6375 | 0.055 | 1.625 |
+| pmos_switch | sg13_hv_pmos | ss_hot | 0.445 | 2 | 1.6375 | 0.055 | 1.375 |
+| nmos_edge | sg13_hv_nmos | ss_hot | 0.55 | 2 | 1.4125 | 0.35 | 0.125 |
+| pmos_knee | sg13_hv_pmos | ss_hot | 2.45 | 1 | 0.9375 | 0.125 | 0.625 |
+| pmos_top | sg13_hv_pmos | ss_hot | 2.45 | 1 | 0.9875 | 3.1 | 0.125 |
+| pmos_short | sg13_hv_pmos | tt | 0.445 | 1 | 1.6625 | 0.225 | 1.375 |
 
-There the largest errors of the same commit are −3.36 % in ID (pmos_triode), −4.31 % in gm
-(nmos_switch), +1.94 % in gds (nmos_edge), −5.59 % in fT (pmos_triode) and −7.03 % in sfl (nmos_switch),
-all within their limits.
+Their largest errors in the same commit are +1.04 % in ID (pmos_top), +2.63 % in gds (pmos_top),
++2.85 % in Cgd (pmos_knee) and +2.72 % in Csb (nmos_edge), and every figure is within its limit.
 
-`make test` runs the ten points as `tests/accuracy.test`, one test per point, so that a point that misses
-can be listed by name. `make check-tables` runs the six mid-cell points and prints the full report.
-
-## Limits of the tables
-
-- VDS starts at 0.1 V, so a switch that conducts at VDS near 0 lies off the grid, and the lookup refuses it.
-- A VGS below the peak of gm/ID is refused, because gm/ID no longer falls with VGS there. Deep weak
-  inversion is reached by gm/ID instead, up to the peak.
-- ID is the channel current. The drain junction's reverse current is not in the table, and it can
-  outweigh a channel current of picoamperes: in one scratch run of a PMOS at ss_hot, L = 4.47 um, VGS = 0.79 V, VDS = 2.9 V and
-  VSB = 1.875 V, the terminal current was 1.5 pA against 0.16 pA in the table.
+`make test` runs all fourteen points as `tests/accuracy.test`, one test per point, so that a point that
+misses can be listed by name. `make check-tables` runs the six mid-cell points and prints the full report.
 
 The fault `tables_swap` in `signoff/integrator.toml` patches the table writer so that each device's table
 is filled from the other device's sweeps. `signoff run` builds the tables with the patch and must see the
-accuracy comparison fail. In the `signoff run` of commit b27e56a it failed with 48 of 60 figures over their
+accuracy comparison fail. In the `signoff run` of commit 03e9aaa it failed with 48 of 60 figures over their
 limits.
+
+## Limits of the tables
+
+- VDS starts at 0.01 V. The lookup refuses a lower VDS, and the 10 mV row stands in for a switch at rest.
+- A VGS below the peak of gm/ID is refused, because gm/ID no longer falls with VGS there. Deep weak
+  inversion is reached by gm/ID instead, up to the peak.
+- ID is the channel current. The drain junction's reverse current is not in the table, and it can outweigh
+  a channel current of picoamperes. In one scratch run at commit b27e56a, a PMOS at ss_hot with
+  L = 4.47 um, VGS = 0.79 V, VDS = 2.9 V and VSB = 1.875 V drew 1.5 pA at its drain against 0.16 pA in
+  the table.
 
 ## Plots
 
 The plots show the tt tables at VDS = 1.2 V and VSB = 0, above the peak of gm/ID. They are made by
 `doc/plot_tables.py build/tables doc`, which needs matplotlib, from the tables of commit b27e56a. The
-sweep has not changed since.
+plotted sweeps are the same in the tables of the grid above.
 
 ![gm/ID against ID/W](tables_gm_id.png)
 
