@@ -22,6 +22,7 @@ proc ::ortho::accuracy::read_points {path} {
     variable point_keys
     set text [ortho::params::read_text $path "point file"]
     set points {}
+    set names {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -35,6 +36,15 @@ proc ::ortho::accuracy::read_points {path} {
         foreach key $point_keys value $values {
             dict set point $key $value
         }
+        # the name is also the run folder
+        set name [dict get $point name]
+        if {![regexp {^\w+$} $name]} {
+            error "$path line $number: point name '$name' is not letters, digits and underscores"
+        }
+        if {$name in $names} {
+            error "$path line $number: point name '$name' is given twice"
+        }
+        lappend names $name
         ortho::tables::polarity [dict get $point device]
         foreach key {l vgs vds vsb} {
             if {![string is double -strict [dict get $point $key]] || [dict get $point $key] < 0} {

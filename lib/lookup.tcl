@@ -1,5 +1,6 @@
 package provide ortho::lookup 1.0
 package require ortho::tables
+package require ortho::runs
 
 namespace eval ::ortho::lookup {
     namespace export load at table_path
@@ -80,10 +81,9 @@ proc ::ortho::lookup::load {path} {
         if {[llength $values] != $count} {
             error "$path line $number: expected $count values, got [llength $values]"
         }
-        foreach value $values {
-            if {![string is double -strict $value]} {
-                error "$path line $number: '$value' is not a number"
-            }
+        set bad [ortho::runs::not_finite $values]
+        if {$bad ne ""} {
+            error "$path line $number: '$bad' is not a number"
         }
         set row [dict create]
         foreach name $columns value $values {

@@ -1,7 +1,7 @@
 package provide ortho::runs 1.0
 
 namespace eval ::ortho::runs {
-    namespace export spiceinit prepare run_all run_or_fail figures finite
+    namespace export spiceinit prepare run_all run_or_fail figures finite not_finite
 }
 
 # The kit's .spiceinit with one thread per run
@@ -106,9 +106,22 @@ proc ::ortho::runs::log_errors {folder} {
 }
 
 
-# Tcl takes nan and inf as doubles
+# First value of a list that is no finite number, or "" when there is none.
+# Tcl takes nan and inf as doubles, and no plain number holds an n.
+proc ::ortho::runs::not_finite {values} {
+    foreach value $values {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            if {$value eq ""} {
+                return "{}"
+            }
+            return $value
+        }
+    }
+    return ""
+}
+
 proc ::ortho::runs::finite {value} {
-    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+    return [expr {[not_finite [list $value]] eq ""}]
 }
 
 # Figures a deck prints as "name = value"

@@ -149,11 +149,9 @@ proc ::ortho::tables::sweep_rows {folder l} {
                 if {[llength $values] != [llength $saved]} {
                     error "$path row $index: expected [llength $saved] values, got '$line'"
                 }
-                # Tcl reads nan and inf as doubles, and no plain number holds an n
-                foreach value $line {
-                    if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-                        error "$path row $index: '$value' is not a number"
-                    }
+                set bad [ortho::runs::not_finite $line]
+                if {$bad ne ""} {
+                    error "$path row $index: '$bad' is not a number"
                 }
                 lassign $values ids gm gds cgg cgsol cgdol cgbov cgd cjd cjs sid sfl
                 set gate [expr {$step * $vgs_step}]

@@ -31,6 +31,17 @@ test compare-wider-limit {the pole and noise figures are held to 10 %} -body {
         [llength [ortho::accuracy::misses [ortho::accuracy::compare [figures] [figures csb 0.899]]]]
 } -result {0 1}
 
+foreach {name table verdict} {
+    high-inside  1.099 0
+    high-outside 1.101 1
+    low-inside   0.901 0
+    low-outside  0.899 1
+} {
+    test compare-wide-$name "a noise figure 9.9 % off passes and 10.1 % off fails ($name)" -body {
+        llength [ortho::accuracy::misses [ortho::accuracy::compare [figures] [figures sfl $table]]]
+    } -result $verdict
+}
+
 test compare-sense {the error is the table against the simulation} -body {
     set row [lsearch -inline -index 0 [ortho::accuracy::compare [figures id 2.0] [figures id 1.0]] id]
     lindex $row 3
@@ -81,6 +92,15 @@ test points-garbled {a point line with a value missing is an error} -body {
 test points-bad-device {a point of a device with no table is an error} -body {
     ortho::accuracy::read_points [write_case device.points "a nokit_nmos tt 1.2 3 0.8 1.0 0.1\n"]
 } -returnCodes error -match glob -result {no table for device 'nokit_nmos'*}
+
+test points-twice {a point name given twice is an error, because it names the run folder} -body {
+    ortho::accuracy::read_points [write_case twice.points \
+        "a sg13_hv_nmos tt 1.2 3 0.8 1.0 0.1\na sg13_hv_pmos tt 1.2 3 0.8 1.0 0.1\n"]
+} -returnCodes error -match glob -result {*line 2: point name 'a' is given twice}
+
+test points-bad-name {a point name that is no plain word is an error} -body {
+    ortho::accuracy::read_points [write_case name.points "../a sg13_hv_nmos tt 1.2 3 0.8 1.0 0.1\n"]
+} -returnCodes error -match glob -result {*point name '../a' is not letters, digits and underscores}
 
 test points-bad-fingers {a fraction of a finger is an error} -body {
     ortho::accuracy::read_points [write_case fingers.points "a sg13_hv_nmos tt 1.2 2.5 0.8 1.0 0.1\n"]

@@ -249,6 +249,10 @@ test load-garbled-value {a value that is no number is an error} -body {
     ortho::lookup::load [ekv_table garbled value {5 1e-3x}]
 } -returnCodes error -match glob -result {*line 12: '1e-3x' is not a number}
 
+test load-nan {a table value of nan is an error} -body {
+    ortho::lookup::load [ekv_table nan value {5 nan}]
+} -returnCodes error -match glob -result {*line 12: 'nan' is not a number}
+
 test load-short-row {a row with a value missing is an error} -body {
     set path [ekv_table shortrow]
     set channel [open $path a]
