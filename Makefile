@@ -3,34 +3,51 @@ export PDK
 PYTHON_EXE ?= python3
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
-PARAMS ?= tests/cases/input_pair.params
 JOBS ?= $(shell nproc 2>/dev/null || echo 1)
 
-.PHONY: all views layout tables check-layout check-tables unit signoff test clean
+TABLES := build/tables/.built
+SIZING := build/integrator/sizing.tcl
+PAIR_PARAMS := build/integrator/input_pair.params
 
-all: views tables signoff
+.PHONY: all views size schematic layout tables check-layout check-tables unit signoff test clean
 
-views: layout
+all: views signoff
 
-layout:
-	bin/ortho-sizer layout input_pair --params $(PARAMS)
+views: schematic layout
+
+$(TABLES): lib/tables.tcl signoff/integrator.limits.toml
+	bin/ortho-sizer tables --jobs $(JOBS)
+	touch $@
 
 tables:
 	bin/ortho-sizer tables --jobs $(JOBS)
+	touch $(TABLES)
+
+$(SIZING): $(TABLES) spec/integrator.tcl lib/sizer.tcl lib/lookup.tcl lib/limits.tcl
+	bin/ortho-sizer size integrator
+
+size: $(SIZING)
+
+# Written to build/xschem and compared by signoff with the committed xschem/
+schematic: $(SIZING)
+	bin/ortho-sizer schematic integrator --xschem build/xschem
+
+layout: $(SIZING)
+	bin/ortho-sizer layout input_pair --params $(PAIR_PARAMS)
 
 check-layout: layout
 	$(PYTHON_EXE) layout/check_rules.py build/gds/input_pair.gds
 
-check-tables:
+check-tables: $(TABLES)
 	bin/ortho-sizer accuracy --jobs $(JOBS)
 
-unit:
+unit: $(SIZING)
 	$(TCLSH) tests/all.tcl
 
 signoff: views
 	$(SIGNOFF) run signoff/integrator.toml
 
-test: tables unit signoff
+test: views unit signoff
 
 clean:
 	rm -rf build

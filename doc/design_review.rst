@@ -29,21 +29,28 @@ Design review of the integrator plan
      - DC and small-signal benches give these nets a DC path that is open at AC and agrees with a long
        clocked transient within a few mV. Transient benches clock the SC-CMFB before the first measured
        frame, and one run counts the frames to settle from uncharged capacitors.
-     - Not built yet, ``unbuilt:review:R1``.
+     - The op and openloop benches close the DM loop through 1 GH inductors and hold the output common mode
+       with a servo on vcmfb behind another 1 GH inductor (``benches/op.sp``, ``benches/openloop.sp``). The
+       comparison with a long clocked transient needs the integrator and stays pending as
+       ``unbuilt:review:R1``.
    * - R2, gain predicted at the swing ends but measured at mid-swing
      - high
      - The sizer held 66 dB with gds read at vocm ± 1 V while openloop measured 4 to 14 dB higher at the
        operating point, which breaks the factor-1.5 agreement and over-sizes the output stack.
      - dc_gain is predicted and measured at the operating point, and the nonlinearity row sets a separate
        gain floor at the swing ends, taken at cap bcs and 3.0 V.
-     - Not built yet, ``unbuilt:review:R2``.
+     - The sizer predicts the gain at the operating point and ``openloop`` measures it there. They agree
+       within 1.37 times at every corner in ``predicted-simulated`` of ``tests/ota.test``, and the swing-end
+       floor is the nonlinearity figure of ``hand-nonlinearity`` in ``tests/sizer.test``.
    * - R3, W/2 fault not caught
      - high
      - W/2 raises a hold noise of 0.15 to 0.2 mV at most 1.4 times against a 2 mV limit, and the mid-swing
        gain sits far above the 1 to 3 dB that the cut removes.
      - The fault has one entry, on spec:dc_gain, and the sizer predicts the W/2 gain at each corner. A
        predicted escape is still written and listed as a miss, with the design left as sized.
-     - Not built yet, ``unbuilt:review:R3``.
+     - The sizer predicts the W/2 gain at each corner (``sized-half`` in ``tests/sizer.test``). It predicts
+       68.7 to 68.9 dB, an escape at the 66 dB limit. The fault entry waits for the ota layout and stays
+       pending as ``unbuilt:review:R3``.
    * - R4, phase margins taken only in integrate
      - high
      - In hold and reset csrc sits on the dump node, β rises from 0.86 to 0.96 or 1.0 and the load falls from
@@ -69,8 +76,10 @@ Design review of the integrator plan
      - The tables store Cdb/W and Csb/W at the as, ad, ps and pd that the layout generator draws, and the
        predicted pole is compared once with simulation.
      - Cdb/W and Csb/W are in the tables, and ``tests/accuracy.test`` holds them within 10 % of the bulk
-       current of the device biased off (worst 2.8 %). The pole comparison needs the ota and stays on the
-       pending list as ``unbuilt:review:R6``.
+       current of the device biased off (worst 2.8 %). The predicted folding-node pole is compared with
+       the pole that the openloop phase at unity gain places, within 1.5 times at every corner, in
+       ``predicted-simulated`` of ``tests/ota.test`` (1.13 to 1.17 times in the run named in *Integrator
+       OTA*).
    * - R7, swing ends without cap corner and low supply
      - medium
      - At cap bcs Cf is 6.975 pF, and a zero-differential reset moves each output 1.11 V. That leaves 0.27 V
@@ -78,7 +87,9 @@ Design review of the integrator plan
        5 mV.
      - The reset pre-charges Cf so that full scale spans −1 V to +1 V differential, and the sizer takes its
        swing ends from the drawn scheme at cap bcs and 3.0 V with vocm at vdd/2.
-     - Not built yet, ``unbuilt:review:R7``.
+     - The sizer takes the gain at Vd = −1 V, the middle and full scale with Cf at cap bcs and vdd at 3.0 V,
+       and every cascode must stay in saturation there (``hand-nonlinearity``, ``sized-rows`` in
+       ``tests/sizer.test``).
    * - R8, trnoise sources blind to switch state
      - medium
      - Sized in static hold, the reset and track switches are off and their kT/C is lost. A fixed source sized
@@ -98,7 +109,8 @@ Design review of the integrator plan
      - Seven roles with 32 choices each give 3.4e10 candidates, about 400 days at 1 ms a candidate.
      - Roles are pruned one by one on headroom and on the rows each decides alone, and the product of the
        survivors is searched and refined locally. The sizer prints its candidate count and a test bounds it.
-     - Not built yet, ``unbuilt:review:R10``.
+     - ``sized-count`` in ``tests/sizer.test`` holds the role options at most 4,000 and the joint candidates at
+       most 2,500. The run named in *Integrator OTA* evaluated 3,087 and 1,237.
    * - R11, output current unchecked
      - medium
      - At 1 mA the output sinks about 225 µA per side after bias branches, while a full-scale charge in 20 ns
@@ -106,7 +118,8 @@ Design review of the integrator plan
      - The sizer checks min(I_tail/2, I_branch) against peak input current plus load C dV/dt, and linearity
        uses a 200 ns rectangular pulse in the 440 ns gate. The 20 ns settling case is expected out of reach
        and stays printed.
-     - Not built yet, ``unbuilt:review:R11``.
+     - ``output-current-*`` in ``tests/sizer.test`` pass 0.1 % inside and fail 0.1 % past the need of
+       54.69 µA a side, with the smaller of tail/2 and branch taken in both orders.
    * - R12, MIM area and dummy overhead
      - medium
      - The Cf of sixteen channels nearly fills the recommended MIM area per chip. Full dummy units around the
@@ -221,8 +234,8 @@ column are that review's, and each row names the test that now covers the case.
 Status
 ------
 
-The project holds the ``input_pair`` cell with its Magic generator, the layout rule check and two faults, and
-the device tables with their lookup, accuracy test and swap fault. Finding R5 and the four findings of the
-device-table review are covered. R6 is covered for the tables, and its pole comparison waits for the ota.
-The other findings have no test or run yet. None of the five cases of the second review was simulated,
-because no part they concern exists yet.
+The project holds the ``input_pair`` cell with its Magic generator, the layout rule check and two faults, the
+device tables with their lookup, accuracy test and swap fault, and the sized OTA with its schematic and the op
+and openloop benches. Findings R2, R5, R6, R7, R10 and R11 and the four findings of the device-table review
+are covered. R1 and R3 are covered in part. The other findings have no test or run yet. None of the five cases
+of the second review was simulated, because no part they concern exists yet.

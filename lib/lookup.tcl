@@ -21,6 +21,10 @@ namespace eval ::ortho::lookup {
     # Loaded tables by path: header, grid and one list per column along VGS for each node
     variable tables
     array set tables {}
+
+    # Quantities of one grid node at one gm/ID, kept because sizing asks for the same ones often
+    variable memo
+    array set memo {}
 }
 
 proc ::ortho::lookup::table_path {folder device corner} {
@@ -189,10 +193,16 @@ proc ::ortho::lookup::node_at {path node target} {
     variable tables
     variable logarithmic
     variable linear
+    variable memo
+    set key [list $path $node $target]
+    if {[info exists memo($key)]} {
+        return $memo($key)
+    }
     set data [dict get $tables($path) data]
     set gm_id [dict get $data [list {*}$node gm_id]]
     lassign [node_reach $path $node] least greatest peak
     if {$target > $greatest || $target < $least} {
+        set memo($key) ""
         return ""
     }
     set branch [lrange $gm_id $peak end]
@@ -214,21 +224,22 @@ proc ::ortho::lookup::node_at {path node target} {
         dict set result $name [expr {[lindex $values $index] * (1 - $fraction) + [lindex $values $index+1] * $fraction}]
     }
     dict set result gds_w [expr {$target * [dict get $result id_w] / [dict get $result gm_gds]}]
-    return [dict remove $result gm_gds]
+    set memo($key) [dict remove $result gm_gds]
+    return $memo($key)
 }
 
 # The grid nodes around (l, vds, vsb), each as {node weight l_index vds_index}, weight
 # being its share in VSB. Across L and VDS two points on each side are taken, for
 # the cubic below.
 proc ::ortho::lookup::corners_of {path l vds vsb} {
-    lassign [bracket [grid $path l] $l l um log] il
-    lassign [bracket [grid $path vds] $vds vds V] ivds
+    lassign [bracket [grid $path l] $l l um log] il fl
+    lassign [bracket [grid $path vds] $vds vds V] ivds fvds
     lassign [bracket [grid $path vsb] $vsb vsb V] ivsb fvsb
-    set last_l [expr {[llength [grid $path l]] - 1}]
-    set last_vds [expr {[llength [grid $path vds]] - 1}]
+    lassign [span $il $fl [llength [grid $path l]]] first_l last_l
+    lassign [span $ivds $fvds [llength [grid $path vds]]] first_vds last_vds
     set result {}
-    for {set li [expr {max($il - 1, 0)}]} {$li <= min($il + 2, $last_l)} {incr li} {
-        for {set di [expr {max($ivds - 1, 0)}]} {$di <= min($ivds + 2, $last_vds)} {incr di} {
+    for {set li $first_l} {$li <= $last_l} {incr li} {
+        for {set di $first_vds} {$di <= $last_vds} {incr di} {
             foreach {db wb} [list 0 [expr {1 - $fvsb}] 1 $fvsb] {
                 set node [list [lindex [grid $path l] $li] [lindex [grid $path vds] $di] \
                     [lindex [grid $path vsb] $ivsb+$db]]
@@ -237,6 +248,17 @@ proc ::ortho::lookup::corners_of {path l vds vsb} {
         }
     }
     return $result
+}
+
+# Indices that the cubic takes around a point: one node when the point sits on it
+proc ::ortho::lookup::span {index fraction count} {
+    if {$fraction < 1e-12} {
+        return [list $index $index]
+    }
+    if {$fraction > 1 - 1e-12} {
+        return [list [expr {$index + 1}] [expr {$index + 1}]]
+    }
+    return [list [expr {max($index - 1, 0)}] [expr {min($index + 2, $count - 1)}]]
 }
 
 # gm/ID range that all the nodes reach: {least greatest}
@@ -291,6 +313,13 @@ proc ::ortho::lookup::pchip {xs ys x} {
         + (-2*$t**3 + 3*$t**2) * $y1 + ($t**3 - $t**2) * $h * $d1}]
 }
 
+proc ::ortho::lookup::through {xs ys x} {
+    if {[llength $xs] == 1} {
+        return [lindex $ys 0]
+    }
+    return [pchip $xs $ys $x]
+}
+
 proc ::ortho::lookup::form {name axis} {
     variable forms
     if {![dict exists $forms $name]} {
@@ -339,14 +368,14 @@ proc ::ortho::lookup::blend {path nodes gm_id l vds} {
     set by_name [dict create]
     dict for {key pairs} $by_length {
         lassign $key name li
-        set value [pchip {*}[columns $pairs] $vds]
+        set value [through {*}[columns $pairs] $vds]
         dict lappend by_name $name [expr {log([lindex $l_axis $li])}] \
             [convert $value [form $name vds] [form $name l]]
     }
 
     set result [dict create gm_id $gm_id]
     dict for {name pairs} $by_name {
-        set value [pchip {*}[columns $pairs] [expr {log($l)}]]
+        set value [through {*}[columns $pairs] [expr {log($l)}]]
         dict set result $name [convert $value [form $name l] value]
     }
     dict set result gm_gds [expr {$gm_id * [dict get $result id_w] / [dict get $result gds_w]}]
@@ -429,6 +458,21 @@ proc ::ortho::lookup::at {path l vds vsb w args} {
         csb [expr {[dict get $per_metre csb_w] * $width}] \
         sid [expr {[dict get $per_metre sid_w] * $width}] \
         sfl [expr {[dict get $per_metre sfl_w] * $width}]]
+}
+
+# Quantities per metre of width at each of a rising list of gm/ID values, for
+# callers that interpolate along gm/ID themselves. A value that some grid node
+# around the point does not reach is left out.
+proc ::ortho::lookup::curve {path l vds vsb gm_ids} {
+    load $path
+    set nodes [corners_of $path $l $vds $vsb]
+    lassign [reach $path $nodes] least greatest
+    set result {}
+    foreach gm_id $gm_ids {
+        if {$gm_id < $least || $gm_id > $greatest} continue
+        lappend result [blend $path $nodes $gm_id $l $vds]
+    }
+    return $result
 }
 
 # Units of the figures that `at` returns

@@ -58,3 +58,23 @@ proc ::ortho::pair::ports {} {
     variable ports
     return $ports
 }
+
+# Description of the cell for ortho::xschem, one kit device per drawn finger as in the SPICE schematic
+proc ::ortho::pair::cell {params} {
+    set directions {ga in gb in da out db out s inout b inout}
+    set port_list {}
+    foreach port [ports] {
+        lappend port_list [list $port [dict get $directions $port]]
+    }
+    set rows [rows [dict get $params fingers]]
+    set instances {}
+    foreach row $rows row_names [names $rows] {
+        foreach role $row name $row_names {
+            lassign [terminals $role] drain gate source bulk
+            lappend instances [dict create kind mos name $name model [dict get $params device] \
+                d $drain g $gate s $source b $bulk \
+                w [dict get $params w] l [dict get $params l] ng 1]
+        }
+    }
+    return [dict create cell input_pair ports $port_list instances $instances]
+}

@@ -251,3 +251,8 @@ proc ::ortho::tables::build {limits out runs jobs} {
     file rename $scratch $out
     return $written
 }
+
+proc ::ortho::tables::finger_width {} {
+    variable finger_w
+    return $finger_w
+}

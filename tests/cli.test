@@ -26,8 +26,7 @@ test cli-bad-params-keep-views {bad parameters fail and leave the last views in 
     set bad [write_case bad.params "device sg13_hv_pmos\nw 2.0\nl 1.0\nfingers 6\n"]
     after 1100
     lassign [run $sizer layout input_pair --build $build --params $bad] status output
-    list $status $output [expr {"[file mtime $gds][file size $gds]" eq $before}] \
-        [file exists [file join $build netlist input_pair.spice]]
-} -match glob -result {1 {ortho-sizer: fingers 6 per side is not a multiple of 4*} 1 1}
+    list $status $output [expr {"[file mtime $gds][file size $gds]" eq $before}]
+} -match glob -result {1 {ortho-sizer: fingers 6 per side is not a multiple of 4*} 1}
 
 cleanupTests

@@ -1,0 +1,127 @@
+package provide ortho::compare 1.0
+package require ortho::runs
+package require ortho::limits
+package require ortho::params
+package require ortho::tables
+
+namespace eval ::ortho::compare {
+    namespace export deck run within
+
+    # Prediction and simulation must agree within this factor
+    variable factor 1.5
+}
+
+# A bench deck made plain for ngspice at one corner: models, temperature and the
+# corner's parameters in front, the netlists included, the bench's title dropped
+proc ::ortho::compare::deck {bench corner netlists} {
+    set text [ortho::params::read_text $bench "bench deck"]
+    set body [lrange [split $text \n] 1 end]
+    set lines [list "* [file rootname [file tail $bench]] at [dict get $corner name], written by ortho-sizer compare"]
+    lappend lines [ortho::tables::model_line [dict get $corner process]]
+    lappend lines ".lib cornerCAP.lib cap_[dict get $corner cap]"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    dict for {key value} [ortho::limits::parameters $corner] {
+        lappend lines ".param $key=$value"
+    }
+    foreach netlist $netlists {
+        if {![file exists $netlist]} {
+            error "netlist $netlist does not exist (ortho-sizer schematic integrator writes it)"
+        }
+        lappend lines ".include [file normalize $netlist]"
+    }
+    return [join [concat $lines $body] \n]
+}
+
+# Ratio of simulated to predicted, and whether it lies within the factor either way
+proc ::ortho::compare::within {predicted simulated {limit ""}} {
+    variable factor
+    if {$limit eq ""} {
+        set limit $factor
+    }
+    foreach value [list $predicted $simulated] {
+        if {![ortho::runs::finite $value] || $value <= 0} {
+            error "'$value' is not a positive figure to compare"
+        }
+    }
+    set ratio [expr {double($simulated) / $predicted}]
+    return [list $ratio [expr {$ratio <= $limit && $ratio >= 1.0 / $limit}]]
+}
+
+# Non-dominant pole from the open-loop phase at unity gain: with one dominant
+# pole far below, the phase is -90 degrees less atan(ugf / pole).
+proc ::ortho::compare::pole {ugf margin} {
+    set lag [expr {90.0 - $margin}]
+    if {$lag <= 0.5} {
+        error "the open-loop phase margin $margin deg leaves no lag to place a second pole"
+    }
+    return [expr {$ugf / tan($lag * acos(-1.0) / 180.0)}]
+}
+
+# Runs the op and openloop benches at every corner and compares them with the
+# prediction and the limits. Returns one row per corner and figure:
+# {corner figure predicted simulated ratio pass}
+proc ::ortho::compare::run {predicted limits_path benches netlists runs jobs} {
+    set corners [ortho::limits::corners $limits_path]
+    set rows [ortho::limits::rows $limits_path]
+    set folders {}
+    foreach corner $corners {
+        foreach bench {op openloop} {
+            set folder [file join $runs [dict get $corner name] $bench]
+            ortho::runs::prepare $folder [deck [file join $benches $bench.sp] $corner $netlists]
+            lappend folders $folder
+        }
+    }
+    ortho::runs::run_or_fail $folders $jobs "bench"
+
+    set result {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        if {![dict exists $predicted $name]} {
+            error "the sizing predicts nothing at corner $name"
+        }
+        set expected [dict get $predicted $name]
+        set op [ortho::runs::figures [file join $runs $name op]]
+        set loop [ortho::runs::figures [file join $runs $name openloop]]
+        foreach {figures key} [list $op supply_current_ma $loop gain_db $loop ugf_hz $loop openloop_pm_deg] {
+            if {![dict exists $figures $key]} {
+                error "the $name run printed no $key"
+            }
+        }
+
+        # LIMITS
+        set supply [dict get $op supply_current_ma]
+        set gain [dict get $loop gain_db]
+        lappend result [list $name supply_current_ma [dict get $rows supply_current max] $supply "" \
+            [expr {$supply <= [dict get $rows supply_current max]}]]
+        lappend result [list $name gain_db_limit [dict get $rows dc_gain min] $gain "" \
+            [expr {$gain >= [dict get $rows dc_gain min]}]]
+
+        # PREDICTION
+        set predicted_gain [expr {10 ** ([dict get $expected gain_db] / 20.0)}]
+        lassign [within $predicted_gain [expr {10 ** ($gain / 20.0)}]] ratio pass
+        lappend result [list $name gain_db [dict get $expected gain_db] $gain $ratio $pass]
+        set ugf [dict get $loop ugf_hz]
+        lassign [within [dict get $expected ugf_hz] $ugf] ratio pass
+        lappend result [list $name ugf_hz [dict get $expected ugf_hz] $ugf $ratio $pass]
+        set simulated_pole [pole $ugf [dict get $loop openloop_pm_deg]]
+        lassign [within [dict get $expected fold_pole_hz] $simulated_pole] ratio pass
+        lappend result [list $name fold_pole_hz [dict get $expected fold_pole_hz] $simulated_pole $ratio $pass]
+    }
+    return $result
+}
+
+proc ::ortho::compare::report {rows} {
+    set lines [list [format "%-8s %-18s %12s %12s %7s  %s" corner figure "limit or pred." simulated ratio verdict]]
+    foreach row $rows {
+        lassign $row corner figure expected simulated ratio pass
+        set verdict [expr {$pass ? "ok" : "MISS"}]
+        if {$ratio eq ""} {
+            set verdict [expr {$pass ? "meets the limit" : "FAILS the limit"}]
+            lappend lines [format "%-8s %-18s %12.4g %12.4g %7s  %s" $corner $figure $expected $simulated "" $verdict]
+        } else {
+            lappend lines [format "%-8s %-18s %12.4g %12.4g %7.3f  %s" $corner $figure $expected $simulated $ratio $verdict]
+        }
+    }
+    return [join $lines \n]
+}

@@ -1,0 +1,1318 @@
+package provide ortho::sizer 1.0
+package require ortho::params
+package require ortho::limits
+package require ortho::lookup
+package require ortho::tables
+
+namespace eval ::ortho::sizer {
+    namespace export read_spec size
+
+    variable scalars {
+        vocm_fraction vicm_fraction ibias vdd_low cap_bcs cf zero_vd pulse cvg_extra cout_extra
+        cmfb_share bias_branches survivors
+    }
+    variable lists {pair_currents branch_currents fold_voltages source_voltages}
+    variable role_names {pair tail sink cascn cascp source}
+    variable margin_names {supply_current dc_gain swing_gain diff_phase_margin output_current hold_noise headroom}
+    variable rows_used {supply_current dc_gain diff_phase_margin nonlinearity hold_noise}
+
+    # gm/ID samples of the cached curves (S/A)
+    variable samples {1.5 2.0 2.5}
+    for {set value 3.0} {$value <= 28.0} {set value [expr {$value + 1.0}]} {
+        lappend samples $value
+    }
+
+    # Area of one finger row, from the drawn input pair: 706.46 um2 for twenty
+    # 2 um fingers of L 1 um in two rows, ring and routing channels included.
+    variable finger_pitch 1.6
+    variable row_height 13.3
+
+    variable boltzmann 1.380649e-23
+    variable curves
+    array set curves {}
+    variable evaluated 0
+    variable tables_folder ""
+    variable corner_names {}
+}
+
+# SPECIFICATION FILE
+# The file is Tcl run in a safe interpreter, so it can set variables and nothing else.
+proc ::ortho::sizer::read_spec {path} {
+    variable scalars
+    variable lists
+    variable role_names
+    variable margin_names
+    set text [ortho::params::read_text $path "specification file"]
+    set interp [interp create -safe]
+    if {[catch {$interp eval $text} message]} {
+        interp delete $interp
+        error "specification file $path: $message"
+    }
+    set names [$interp eval {info vars}]
+    set known [concat $scalars $lists roles margins input_device]
+    foreach name $names {
+        if {$name ni $known && $name ni {tcl_version tcl_patchLevel tcl_platform tcl_interactive errorInfo errorCode env auto_path}} {
+            interp delete $interp
+            error "specification file $path: unknown choice '$name' (known: [join [lsort $known] {, }])"
+        }
+    }
+    set spec [dict create]
+    foreach name $known {
+        if {[$interp eval [list info exists $name]]} {
+            dict set spec $name [$interp eval [list set $name]]
+        }
+    }
+    interp delete $interp
+
+    foreach name $known {
+        if {![dict exists $spec $name]} {
+            error "specification file $path: choice '$name' is missing"
+        }
+    }
+    foreach name $scalars {
+        set value [dict get $spec $name]
+        if {![string is double -strict $value]} {
+            error "specification file $path: $name '$value' is not a number"
+        }
+    }
+    foreach name $lists {
+        set values [dict get $spec $name]
+        if {[catch {llength $values} count] || $count == 0} {
+            error "specification file $path: $name must be a list of numbers"
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "specification file $path: $name holds '$value', not a positive number"
+            }
+        }
+    }
+    if {[dict get $spec input_device] ni {sg13_hv_nmos sg13_hv_pmos}} {
+        error "specification file $path: input_device '[dict get $spec input_device]' is not sg13_hv_nmos or sg13_hv_pmos"
+    }
+    if {[dict get $spec input_device] ne "sg13_hv_pmos"} {
+        error "specification file $path: the sizer draws the folded cascode with a sg13_hv_pmos input pair only"
+    }
+    foreach {name low high} {vocm_fraction 0.3 0.7 vicm_fraction 0.3 0.7 cap_bcs 0.5 1.0 cmfb_share 0.1 0.9} {
+        set value [dict get $spec $name]
+        if {$value < $low || $value > $high} {
+            error "specification file $path: $name $value is outside $low to $high"
+        }
+    }
+    foreach name {ibias cf pulse survivors vdd_low} {
+        if {[dict get $spec $name] <= 0} {
+            error "specification file $path: $name must be positive"
+        }
+    }
+
+    set roles [dict get $spec roles]
+    if {[catch {dict size $roles}]} {
+        error "specification file $path: roles is not a list of role names and settings"
+    }
+    foreach role $role_names {
+        if {![dict exists $roles $role]} {
+            error "specification file $path: role '$role' is missing"
+        }
+        set settings [dict get $roles $role]
+        if {[catch {dict size $settings}]} {
+            error "specification file $path: role $role is not a list of keys and values"
+        }
+        foreach key {device l gm_id} {
+            if {![dict exists $settings $key]} {
+                error "specification file $path: role $role has no $key"
+            }
+        }
+        if {[dict get $settings device] ni {sg13_hv_nmos sg13_hv_pmos}} {
+            error "specification file $path: role $role device '[dict get $settings device]' is not sg13_hv_nmos or sg13_hv_pmos"
+        }
+        foreach key {l gm_id} {
+            foreach value [dict get $settings $key] {
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "specification file $path: role $role $key holds '$value', not a positive number"
+                }
+            }
+        }
+        foreach value [dict get $settings gm_id] {
+            if {$value < 4 || $value > 25} {
+                error "specification file $path: role $role gm/ID $value S/A is outside 4 to 25 S/A"
+            }
+        }
+    }
+    foreach role [dict keys $roles] {
+        if {$role ni $role_names} {
+            error "specification file $path: unknown role '$role' (known: [join $role_names {, }])"
+        }
+    }
+    set expected {pair sg13_hv_pmos tail sg13_hv_pmos sink sg13_hv_nmos cascn sg13_hv_nmos cascp sg13_hv_pmos source sg13_hv_pmos}
+    dict for {role device} $expected {
+        if {[dict get $roles $role device] ne $device} {
+            error "specification file $path: role $role must be a $device in this folded cascode"
+        }
+    }
+
+    set margins [dict get $spec margins]
+    if {[catch {dict size $margins}]} {
+        error "specification file $path: margins is not a list of names and values"
+    }
+    foreach name $margin_names {
+        if {![dict exists $margins $name] || ![string is double -strict [dict get $margins $name]]
+                || [dict get $margins $name] < 0} {
+            error "specification file $path: margin '$name' is missing or not a number of zero or more"
+        }
+    }
+    foreach name [dict keys $margins] {
+        if {$name ni $margin_names} {
+            error "specification file $path: unknown margin '$name' (known: [join $margin_names {, }])"
+        }
+    }
+    return $spec
+}
+
+# LIMITS
+# Corners with their parameters, and the bounds of the rows the sizer predicts
+proc ::ortho::sizer::read_limits {path} {
+    variable rows_used
+    set corners {}
+    foreach corner [ortho::limits::corners $path] {
+        set params [ortho::limits::parameters $corner]
+        foreach key {qfs cload csrc tgate thold treset} {
+            if {![dict exists $params $key]} {
+                error "limits file $path: corner [dict get $corner name] has no parameter $key"
+            }
+        }
+        if {![dict exists $corner cap] || [dict get $corner cap] ni {typ bcs wcs}} {
+            error "limits file $path: corner [dict get $corner name] has no cap of typ, bcs or wcs"
+        }
+        lappend corners [dict merge $corner $params]
+    }
+    if {[lsearch -exact [lmap corner $corners {dict get $corner name}] tt] < 0} {
+        error "limits file $path: no corner is named tt"
+    }
+    set rows [ortho::limits::rows $path]
+    set bounds [dict create]
+    foreach name $rows_used {
+        if {![dict exists $rows $name]} {
+            error "limits file $path: row $name is missing"
+        }
+        dict set bounds $name [dict get $rows $name]
+    }
+    if {![dict exists $bounds supply_current max] || ![dict exists $bounds dc_gain min]
+            || ![dict exists $bounds diff_phase_margin min] || ![dict exists $bounds nonlinearity max]
+            || ![dict exists $bounds hold_noise max]} {
+        error "limits file $path: supply_current, nonlinearity and hold_noise need a max, dc_gain and diff_phase_margin a min"
+    }
+    return [dict create corners $corners bounds $bounds]
+}
+
+# DEVICE CURVES
+# Per-metre quantities along gm/ID at one point, cached by device, corner and
+# bias rounded to 5 mV.
+proc ::ortho::sizer::curve {device corner l vds vsb} {
+    variable curves
+    variable samples
+    variable tables_folder
+    set vds [format %.3f [expr {round($vds * 200) / 200.0}]]
+    set vsb [format %.3f [expr {round(max($vsb, 0.0) * 200) / 200.0}]]
+    set key [list $device $corner $l $vds $vsb]
+    if {![info exists curves($key)]} {
+        set path [ortho::lookup::table_path $tables_folder $device $corner]
+        set points [ortho::lookup::curve $path $l $vds $vsb $samples]
+        if {[llength $points] < 2} {
+            error "$device at $corner, l $l um, vds $vds V, vsb $vsb V reaches too few gm/ID values"
+        }
+        set curves($key) $points
+    }
+    return $curves($key)
+}
+
+# Quantities at a gm/ID between two samples, log for the steep ones
+proc ::ortho::sizer::mix {first second fraction} {
+    set result [dict create]
+    dict for {name value} $first {
+        set other [dict get $second $name]
+        if {$name in {id_w gds_w sid_w sfl_w gm_gds} && $value > 0 && $other > 0} {
+            dict set result $name [expr {exp(log($value) * (1 - $fraction) + log($other) * $fraction)}]
+        } else {
+            dict set result $name [expr {$value * (1 - $fraction) + $other * $fraction}]
+        }
+    }
+    return $result
+}
+
+proc ::ortho::sizer::by_gm_id {points gm_id} {
+    set first [lindex $points 0]
+    set last [lindex $points end]
+    if {$gm_id < [dict get $first gm_id] - 1e-9 || $gm_id > [dict get $last gm_id] + 1e-9} {
+        return ""
+    }
+    for {set index 0} {$index < [llength $points] - 1} {incr index} {
+        set low [lindex $points $index]
+        set high [lindex $points $index+1]
+        if {$gm_id <= [dict get $high gm_id] + 1e-12} {
+            set span [expr {[dict get $high gm_id] - [dict get $low gm_id]}]
+            return [mix $low $high [expr {($gm_id - [dict get $low gm_id]) / $span}]]
+        }
+    }
+    return $last
+}
+
+# Current density falls as gm/ID rises, so the pair of samples around it is unique
+proc ::ortho::sizer::by_density {points id_w} {
+    set first [lindex $points 0]
+    set last [lindex $points end]
+    if {$id_w > [dict get $first id_w] || $id_w < [dict get $last id_w]} {
+        return ""
+    }
+    for {set index 0} {$index < [llength $points] - 1} {incr index} {
+        set low [lindex $points $index]
+        set high [lindex $points $index+1]
+        if {$id_w >= [dict get $high id_w]} {
+            set fraction [expr {log([dict get $low id_w] / $id_w) / log([dict get $low id_w] / [dict get $high id_w])}]
+            return [mix $low $high $fraction]
+        }
+    }
+    return $last
+}
+
+# Gate voltage falls as gm/ID rises
+proc ::ortho::sizer::by_vgs {points vgs} {
+    set first [lindex $points 0]
+    set last [lindex $points end]
+    if {$vgs > [dict get $first vgs] || $vgs < [dict get $last vgs]} {
+        return ""
+    }
+    for {set index 0} {$index < [llength $points] - 1} {incr index} {
+        set low [lindex $points $index]
+        set high [lindex $points $index+1]
+        if {$vgs >= [dict get $high vgs]} {
+            set fraction [expr {([dict get $low vgs] - $vgs) / ([dict get $low vgs] - [dict get $high vgs])}]
+            return [mix $low $high $fraction]
+        }
+    }
+    return $last
+}
+
+# A device of some fingers carrying a current at one bias: absolute figures, or
+# "" when the density lies outside the curve
+proc ::ortho::sizer::device {device corner l fingers current vds vsb} {
+    set width [expr {$fingers * [ortho::tables::finger_width] * 1e-6}]
+    set per_metre [by_density [curve $device $corner $l $vds $vsb] [expr {$current / $width}]]
+    if {$per_metre eq ""} {
+        return ""
+    }
+    set gm_id [dict get $per_metre gm_id]
+    return [dict create \
+        gm_id $gm_id vgs [dict get $per_metre vgs] \
+        gm [expr {$gm_id * $current}] \
+        gds [expr {[dict get $per_metre gds_w] * $width}] \
+        cgg [expr {[dict get $per_metre cgg_w] * $width}] \
+        cgd [expr {[dict get $per_metre cgd_w] * $width}] \
+        cdb [expr {[dict get $per_metre cdb_w] * $width}] \
+        csb [expr {[dict get $per_metre csb_w] * $width}] \
+        sid [expr {[dict get $per_metre sid_w] * $width}] \
+        sfl [expr {[dict get $per_metre sfl_w] * $width}] \
+        vdsat [saturation $gm_id]]
+}
+
+# Drain voltage at which a device leaves saturation, 2/(gm/ID), held above 4 kT/q
+proc ::ortho::sizer::saturation {gm_id} {
+    return [expr {max(2.0 / $gm_id, 0.1)}]
+}
+
+# Fingers that carry a current at the gm/ID the role asks for, sized at tt
+proc ::ortho::sizer::fingers_for {device l gm_id current vds vsb} {
+    set per_metre [by_gm_id [curve $device tt $l $vds $vsb] $gm_id]
+    if {$per_metre eq ""} {
+        return 0
+    }
+    set per_finger [expr {[dict get $per_metre id_w] * [ortho::tables::finger_width] * 1e-6}]
+    return [expr {max(1, int(round($current / $per_finger)))}]
+}
+
+proc ::ortho::sizer::row_area {fingers l} {
+    variable finger_pitch
+    variable row_height
+    return [expr {($fingers + 2) * ($l + $finger_pitch) * $row_height}]
+}
+
+# CONDITIONS
+# Supply, common modes and swing of one corner. Swing points are taken at the
+# low supply with cap bcs: the zero-charge level, the middle and full scale.
+proc ::ortho::sizer::conditions {spec corner} {
+    set vdd [dict get $corner vdd]
+    set low [dict get $spec vdd_low]
+    set cf [dict get $spec cf]
+    set factor [dict get {typ 1.0 bcs 0.9 wcs 1.1} [dict get $corner cap]]
+    set zero [dict get $spec zero_vd]
+    set top [expr {$zero + 2.0 * [dict get $corner qfs] / ($cf * [dict get $spec cap_bcs])}]
+    return [dict create \
+        vdd $vdd vocm [expr {[dict get $spec vocm_fraction] * $vdd}] \
+        vicm [expr {[dict get $spec vicm_fraction] * $vdd}] \
+        vdd_low $low vocm_low [expr {[dict get $spec vocm_fraction] * $low}] \
+        vicm_low [expr {[dict get $spec vicm_fraction] * $low}] \
+        cf [expr {$cf * $factor}] cf_bcs [expr {$cf * [dict get $spec cap_bcs]}] \
+        swing [list $zero [expr {($zero + $top) / 2.0}] $top]]
+}
+
+# Lowest and highest output over the swing, at the low supply
+proc ::ortho::sizer::output_range {state} {
+    set reach 0.0
+    foreach vd [dict get $state swing] {
+        set reach [expr {max($reach, abs($vd) / 2.0)}]
+    }
+    set vocm [dict get $state vocm_low]
+    return [list [expr {$vocm - $reach}] [expr {$vocm + $reach}]]
+}
+
+# SMALL-SIGNAL MODEL
+# Gain of one side: Norton transconductance with the output shorted, times the
+# output resistance of the two cascodes in parallel. Body effect is left out,
+# which reads the gain low.
+proc ::ortho::sizer::side_gain {pair sink cascn cascp source} {
+    set shunt [expr {1.0 / ([dict get $sink gds] + [dict get $pair gds])}]
+    set ro_n [expr {1.0 / [dict get $cascn gds]}]
+    set ro_p [expr {1.0 / [dict get $cascp gds]}]
+    set down [expr {$ro_n + $shunt * (1.0 + [dict get $cascn gm] * $ro_n)}]
+    set up [expr {$ro_p + (1.0 / [dict get $source gds]) * (1.0 + [dict get $cascp gm] * $ro_p)}]
+    set input [expr {$ro_n / (1.0 + [dict get $cascn gm] * $ro_n)}]
+    set gm [expr {[dict get $pair gm] * $shunt / ($shunt + $input)}]
+    return [list [expr {$gm * $down * $up / ($down + $up)}] [expr {$down * $up / ($down + $up)}] $gm]
+}
+
+proc ::ortho::sizer::decibel {value} {
+    return [expr {20.0 * log10($value)}]
+}
+
+# Output error of the integrator over the swing, in percent of 2 V: the input
+# error is the integral of 1/A over the output, A quadratic in 1/A through the
+# three swing points, referred to the output by 1/beta and fitted with a line
+# over nine charges.
+proc ::ortho::sizer::nonlinearity {points gains beta} {
+    lassign $points x0 x1 x2
+    lassign [lmap gain $gains {expr {1.0 / $gain}}] g0 g1 g2
+    set steps 64
+    set errors {}
+    set charges {}
+    for {set k 0} {$k <= 8} {incr k} {
+        set x [expr {$x0 + ($x2 - $x0) * $k / 8.0}]
+        set sum 0.0
+        set h [expr {($x - $x0) / $steps}]
+        for {set i 0} {$i <= $steps} {incr i} {
+            set v [expr {$x0 + $h * $i}]
+            set g [expr {$g0 * ($v - $x1) * ($v - $x2) / (($x0 - $x1) * ($x0 - $x2))
+                + $g1 * ($v - $x0) * ($v - $x2) / (($x1 - $x0) * ($x1 - $x2))
+                + $g2 * ($v - $x0) * ($v - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+            set weight [expr {($i == 0 || $i == $steps) ? 0.5 : 1.0}]
+            set sum [expr {$sum + $weight * $g * $h}]
+        }
+        lappend charges $x
+        lappend errors [expr {$sum / $beta}]
+    }
+    return [expr {100.0 * [line_residual $charges $errors] / 2.0}]
+}
+
+# Largest distance of points from their least-squares line
+proc ::ortho::sizer::line_residual {xs ys} {
+    set count [llength $xs]
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+    set offset [expr {($sy - $slope * $sx) / $count}]
+    set worst 0.0
+    foreach x $xs y $ys {
+        set worst [expr {max($worst, abs($y - $offset - $slope * $x))}]
+    }
+    return $worst
+}
+
+# Phase margin of one loop state: crossover at gm1 beta / CL, the non-dominant
+# pole at the folding node
+proc ::ortho::sizer::phase_margin {gm beta load pole} {
+    set crossover [expr {$gm * $beta / $load}]
+    return [expr {90.0 - atan($crossover / $pole) * 180.0 / acos(-1.0)}]
+}
+
+# Output rms noise (V) of the OTA closed around Cf: white and 1/f input densities
+# (V^2/Hz, the latter at 1 Hz) over the noise bandwidth pi/2 of the closed-loop
+# bandwidth, from the frame rate up, referred out by 1/beta
+proc ::ortho::sizer::hold_noise {white flicker gm beta load lowest} {
+    set bandwidth [expr {$gm * $beta / (2 * acos(-1.0) * $load)}]
+    if {$bandwidth <= $lowest} {
+        error "closed-loop bandwidth [format %.3g $bandwidth] Hz lies below the frame rate"
+    }
+    return [expr {sqrt(($white * acos(-1.0) / 2.0 * $bandwidth + $flicker * log($bandwidth / $lowest)) / $beta ** 2)}]
+}
+
+# Frequency where a two-pole gain falls to one (Hz)
+proc ::ortho::sizer::unity_gain {gain dominant second} {
+    set low 1.0
+    set high 1e12
+    for {set step 0} {$step < 80} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set magnitude [expr {$gain / sqrt(1 + ($middle / $dominant) ** 2) / sqrt(1 + ($middle / $second) ** 2)}]
+        if {$magnitude > 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# FIGURES OF ONE CORNER
+# design: currents, roles {ROLE {l L fingers F}} and node voltages by corner
+# {fold V source V}, the source voltage counted down from vdd. Returns the
+# figures, or {fail REASON} when a device leaves its curve or its saturation.
+proc ::ortho::sizer::corner_figures {design spec corner} {
+    set name [dict get $corner name]
+    set state [conditions $spec $corner]
+    set margin [dict get $spec margins headroom]
+    set roles [dict get $design roles]
+    set currents [dict get $design currents]
+    lassign [dict get $design nodes $name] fold drop
+    foreach role {pair tail sink cascn cascp source} {
+        set l($role) [dict get $roles $role l]
+        set f($role) [dict get $roles $role fingers]
+    }
+    set pair_current [dict get $currents pair]
+    set branch [dict get $currents branch]
+    set figures [dict create corner $name fold $fold drop $drop]
+
+    foreach supply {op low} {
+        if {$supply eq "op"} {
+            set vdd [dict get $state vdd]
+            set vicm [dict get $state vicm]
+            set vocm [dict get $state vocm]
+        } else {
+            set vdd [dict get $state vdd_low]
+            set vicm [dict get $state vicm_low]
+            set vocm [dict get $state vocm_low]
+        }
+
+        # INPUT PAIR AND TAIL
+        set vsg 0.8
+        for {set pass 0} {$pass < 2} {incr pass} {
+            set pair [device sg13_hv_pmos $name $l(pair) $f(pair) $pair_current [expr {$vicm + $vsg - $fold}] 0]
+            if {$pair eq ""} {
+                return [list fail "input pair off its curve at $name"]
+            }
+            set vsg [dict get $pair vgs]
+        }
+        set tail_drop [expr {$vdd - $vicm - $vsg}]
+        if {$tail_drop <= 0.05} {
+            return [list fail "no room for the tail at $name, $supply supply"]
+        }
+        set tail [device sg13_hv_pmos $name $l(tail) $f(tail) [dict get $currents tail] $tail_drop 0]
+        if {$tail eq ""} {
+            return [list fail "tail off its curve at $name"]
+        }
+        if {$tail_drop < [dict get $tail vdsat] + $margin} {
+            return [list fail "tail out of saturation at $name, $supply supply"]
+        }
+
+        # FOLDING SINKS AND PMOS SOURCES
+        set sink [device sg13_hv_nmos $name $l(sink) $f(sink) [dict get $currents sink] $fold 0]
+        set source [device sg13_hv_pmos $name $l(source) $f(source) $branch $drop 0]
+        if {$sink eq "" || $source eq ""} {
+            return [list fail "sink or source off its curve at $name"]
+        }
+        if {$fold < [dict get $sink vdsat] + $margin} {
+            return [list fail "folding sink out of saturation at $name"]
+        }
+        if {$drop < [dict get $source vdsat] + $margin} {
+            return [list fail "PMOS source out of saturation at $name"]
+        }
+
+        # CASCODES AT EACH OUTPUT
+        if {$supply eq "op"} {
+            set outputs [list $vocm]
+        } else {
+            set outputs {}
+            foreach vd [dict get $state swing] {
+                lappend outputs [expr {$vocm + $vd / 2.0}] [expr {$vocm - $vd / 2.0}]
+            }
+        }
+        set gains {}
+        set index 0
+        foreach out $outputs {
+            set vds_n [expr {$out - $fold}]
+            set vds_p [expr {$vdd - $drop - $out}]
+            if {$vds_n <= 0.02 || $vds_p <= 0.02} {
+                return [list fail "cascode without drain voltage at $name, output $out V"]
+            }
+            set cascn [device sg13_hv_nmos $name $l(cascn) $f(cascn) $branch $vds_n $fold]
+            set cascp [device sg13_hv_pmos $name $l(cascp) $f(cascp) $branch $vds_p $drop]
+            if {$cascn eq "" || $cascp eq ""} {
+                return [list fail "cascode off its curve at $name, output $out V"]
+            }
+            if {$vds_n < [dict get $cascn vdsat] + $margin || $vds_p < [dict get $cascp vdsat] + $margin} {
+                return [list fail "cascode out of saturation at $name, output [format %.3f $out] V"]
+            }
+            lappend gains [side_gain $pair $sink $cascn $cascp $source]
+            if {$supply eq "op"} {
+                set op_cascn $cascn
+                set op_cascp $cascp
+            }
+        }
+        if {$supply eq "op"} {
+            lassign [lindex $gains 0] gain rout gm_eff
+            set op_pair $pair
+            set op_sink $sink
+            set op_source $source
+            set op_tail $tail
+            dict set figures gain_db [decibel $gain]
+            dict set figures vs [expr {$vicm + $vsg}]
+        } else {
+            set swing_gains {}
+            foreach {p n} $gains {
+                lappend swing_gains [expr {([lindex $p 0] + [lindex $n 0]) / 2.0}]
+            }
+            dict set figures swing_gain_db [lmap value $swing_gains {decibel $value}]
+            set low_pair $pair
+        }
+    }
+
+    # LOOP STATES
+    set pair $op_pair
+    set cf [dict get $state cf]
+    set cin [expr {[dict get $pair cgg] + [dict get $spec cvg_extra]}]
+    set junctions [expr {[dict get $op_cascn cdb] + [dict get $op_cascn cgd] + [dict get $op_cascp cdb] + [dict get $op_cascp cgd]}]
+    set cload [expr {[dict get $corner cload] + [dict get $spec cout_extra] + $junctions}]
+    set fold_cap [expr {[dict get $op_cascn cgg] - [dict get $op_cascn cgd] + [dict get $op_cascn csb]
+        + [dict get $op_sink cdb] + [dict get $op_sink cgd] + [dict get $pair cdb] + [dict get $pair cgd]}]
+    set pole [expr {[dict get $op_cascn gm] / $fold_cap}]
+    set gm1 [dict get $pair gm]
+    set worst ""
+    foreach {label extra} [list integrate [expr {[dict get $corner csrc] + $cin}] hold $cin reset 0] {
+        if {$label eq "reset"} {
+            set beta 1.0
+            set load $cload
+        } else {
+            set beta [expr {$cf / ($cf + $extra)}]
+            set load [expr {$cload + $cf * $extra / ($cf + $extra)}]
+        }
+        set margin_deg [phase_margin $gm1 $beta $load $pole]
+        dict set figures pm_$label $margin_deg
+        if {$worst eq "" || $margin_deg < [dict get $figures diff_pm_deg]} {
+            set worst $label
+            dict set figures diff_pm_deg $margin_deg
+        }
+    }
+    dict set figures pm_state $worst
+    dict set figures fold_pole_hz [expr {$pole / (2 * acos(-1.0))}]
+
+    # OPEN-LOOP BENCH LOAD: cload and Cf in series with csrc on each output
+    set csrc [dict get $corner csrc]
+    set bench_load [expr {[dict get $corner cload] + [dict get $spec cf] * $csrc / ([dict get $spec cf] + $csrc) + $junctions}]
+    set dominant [expr {1.0 / (2 * acos(-1.0) * $rout * $bench_load)}]
+    dict set figures ugf_hz [unity_gain $gain $dominant [dict get $figures fold_pole_hz]]
+    dict set figures gbw_hz [expr {$gm_eff / (2 * acos(-1.0) * $bench_load)}]
+
+    # SWING
+    set beta_int [expr {[dict get $state cf_bcs] / ([dict get $state cf_bcs] + $csrc + [dict get $low_pair cgg] + [dict get $spec cvg_extra])}]
+    dict set figures nonlinearity_pct [nonlinearity [dict get $state swing] $swing_gains $beta_int]
+
+    # NOISE
+    set white [expr {2.0 * ([dict get $pair sid] + [dict get $op_sink sid] + [dict get $op_source sid]) / $gm1 ** 2}]
+    set flicker [expr {2.0 * ([dict get $pair sfl] + [dict get $op_sink sfl] + [dict get $op_source sfl]) / $gm1 ** 2}]
+    set beta_hold [expr {$cf / ($cf + $cin)}]
+    set load_hold [expr {$cload + $cf * $cin / ($cf + $cin)}]
+    set lowest [expr {1.0 / ([dict get $corner treset] + [dict get $corner tgate] + [dict get $corner thold])}]
+    dict set figures input_noise_nv [expr {sqrt($white) * 1e9}]
+    dict set figures hold_noise_mv [expr {[hold_noise $white $flicker $gm1 $beta_hold $load_hold $lowest] * 1e3}]
+
+    dict set figures gm1 $gm1
+    dict set figures cin $cin
+    dict set figures devices [dict create pair $op_pair tail $op_tail sink $op_sink cascn $op_cascn cascp $op_cascp source $op_source]
+    return $figures
+}
+
+# ROWS
+# Each predicted row against its limit less its margin: {row value need pass}
+proc ::ortho::sizer::rows_of {design spec bounds corner_sets} {
+    set margins [dict get $spec margins]
+    set result {}
+    set supply [expr {[supply_current $design $spec] * 1e3}]
+    set need [expr {[dict get $bounds supply_current max] * (1 - [dict get $margins supply_current])}]
+    lappend result [list supply_current $supply $need [expr {$supply <= $need}]]
+
+    lassign [output_current $design $spec [lindex $corner_sets 0 1]] available needed
+    lappend result [list output_current $available $needed [expr {$available >= $needed}]]
+
+    foreach {row key sense extra} {
+        dc_gain gain_db min dc_gain
+        diff_phase_margin diff_pm_deg min diff_phase_margin
+        nonlinearity nonlinearity_pct max swing_gain
+        hold_noise hold_noise_mv max hold_noise
+    } {
+        set worst ""
+        foreach item $corner_sets {
+            set value [dict get [lindex $item 0] $key]
+            if {$worst eq "" || ($sense eq "min" ? $value < $worst : $value > $worst)} {
+                set worst $value
+            }
+        }
+        if {$sense eq "min"} {
+            set need [expr {[dict get $bounds $row min] + [dict get $margins $extra]}]
+            lappend result [list $row $worst $need [expr {$worst >= $need}]]
+        } else {
+            set need [expr {[dict get $bounds $row max] * (1 - [dict get $margins $extra])}]
+            lappend result [list $row $worst $need [expr {$worst <= $need}]]
+        }
+    }
+    return $result
+}
+
+# Current drawn from vdd: tail, PMOS sources and every bias branch, the reference included
+proc ::ortho::sizer::supply_current {design spec} {
+    set currents [dict get $design currents]
+    set total [expr {[dict get $currents tail] + 2 * [dict get $currents branch]}]
+    if {[dict exists $design bias]} {
+        foreach {name branch} [dict get $design bias branches] {
+            set total [expr {$total + $branch}]
+        }
+    } else {
+        set total [expr {$total + (1 + [dict get $spec bias_branches]) * [dict get $spec ibias]}]
+    }
+    return $total
+}
+
+# Output current each side can give against the bench's pulse: the input
+# current through Cf plus the load's C dV/dt. Returns {available needed}.
+proc ::ortho::sizer::output_current {design spec corner} {
+    set currents [dict get $design currents]
+    set available [expr {min([dict get $currents tail] / 2.0, [dict get $currents branch])}]
+    set input [expr {[dict get $corner qfs] / [dict get $spec pulse]}]
+    set need [expr {$input * (1 + [dict get $corner cload] / [dict get $spec cf])}]
+    return [list $available [expr {$need * (1 + [dict get $spec margins output_current])}]]
+}
+
+proc ::ortho::sizer::meets {rows} {
+    foreach row $rows {
+        if {![lindex $row 3]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# AREA
+# Rows of fingers with two end dummies each; the input pair is two rows of one
+# side's fingers, every other role has one row for each side.
+proc ::ortho::sizer::area {design} {
+    set roles [dict get $design roles]
+    set total 0.0
+    foreach role {pair sink cascn cascp source} {
+        set total [expr {$total + 2 * [row_area [dict get $roles $role fingers] [dict get $roles $role l]]}]
+    }
+    set total [expr {$total + [row_area [dict get $roles tail fingers] [dict get $roles tail l]]}]
+    if {[dict exists $design bias]} {
+        foreach {name device} [dict get $design bias devices] {
+            set total [expr {$total + [row_area [dict get $device fingers] [dict get $device l]]}]
+        }
+    }
+    return $total
+}
+
+# SEARCH
+# Nominal node voltages of the role pruning: folding node and source drop
+proc ::ortho::sizer::step_up {value} {
+    return [expr {ceil($value / 0.05 - 1e-9) * 0.05}]
+}
+
+# Options of one role at its current: {l gm_id fingers area score...}, where
+# a lower score is better in every place. Options that leave saturation at a
+# corner or fall off a curve are dropped here.
+proc ::ortho::sizer::role_options {role spec corners current} {
+    variable evaluated
+    set settings [dict get $spec roles $role]
+    set device [dict get $settings device]
+    set margin [dict get $spec margins headroom]
+    set tt [conditions $spec [lindex $corners 0]]
+    lassign [output_range $tt] out_low out_high
+    set vocm [dict get $tt vocm]
+    set result {}
+    foreach l [dict get $settings l] {
+        foreach gm_id [dict get $settings gm_id] {
+            dict incr evaluated role_options
+            switch -- $role {
+                pair {set bias [list [expr {$vocm + 0.8 - 0.3}] 0]}
+                tail {set bias {0.6 0}}
+                sink - source {set bias {0.3 0}}
+                cascn {set bias [list [expr {$vocm - 0.3}] 0.3]}
+                cascp {set bias [list [expr {[dict get $tt vdd] - 0.3 - $vocm}] 0.3]}
+            }
+            set fingers [fingers_for $device $l $gm_id $current {*}$bias]
+            if {$fingers == 0} continue
+            set rows [expr {$role eq "pair" ? 2 : ($role eq "tail" ? 1 : 2)}]
+            set option [dict create l $l gm_id $gm_id fingers $fingers \
+                area [expr {$rows * [row_area $fingers $l]}]]
+            set scores {}
+            set ok 1
+            set worst_vdsat 0.0
+            foreach corner $corners {
+                set figures [device $device [dict get $corner name] $l $fingers $current {*}$bias]
+                if {$figures eq ""} {
+                    set ok 0
+                    break
+                }
+                set worst_vdsat [expr {max($worst_vdsat, [dict get $figures vdsat])}]
+                lappend scores $figures
+            }
+            if {!$ok} continue
+            dict set option vdsat $worst_vdsat
+            switch -- $role {
+                pair {
+                    dict set option score [list \
+                        [expr {-[tcl::mathfunc::min {*}[lmap s $scores {dict get $s gm}]]}] \
+                        [expr {[tcl::mathfunc::max {*}[lmap s $scores {dict get $s gds}]]}] \
+                        [expr {[tcl::mathfunc::max {*}[lmap s $scores {dict get $s cgg}]]}]]
+                }
+                tail {
+                    dict set option score {}
+                }
+                sink - source {
+                    set node [step_up [expr {$worst_vdsat + $margin}]]
+                    if {$node > $out_low - 0.15} continue
+                    dict set option node $node
+                    dict set option score [list \
+                        [expr {[tcl::mathfunc::max {*}[lmap s $scores {dict get $s gds}]]}] $node \
+                        [expr {[tcl::mathfunc::max {*}[lmap s $scores {expr {[dict get $s cdb] + [dict get $s cgd]}}]]}]]
+                }
+                cascn - cascp {
+                    if {$worst_vdsat + $margin > $out_low - 0.25} continue
+                    dict set option score [list \
+                        [expr {-[tcl::mathfunc::min {*}[lmap s $scores {expr {[dict get $s gm] / [dict get $s gds]}}]]}] \
+                        [expr {[tcl::mathfunc::max {*}[lmap s $scores {expr {[dict get $s cgg] + [dict get $s csb] + [dict get $s cdb]}}]]}] \
+                        $worst_vdsat]
+                }
+            }
+            lappend result $option
+        }
+    }
+    return $result
+}
+
+# Options that no other option beats in area and every score, thinned to a
+# count spread evenly by area
+proc ::ortho::sizer::pareto {options count} {
+    set sorted [lsort -real -index [expr {[lsearch -exact [lindex $options 0] area] + 1}] $options]
+    set front {}
+    foreach option $sorted {
+        set beaten 0
+        foreach other $front {
+            set better 1
+            foreach a [dict get $other score] b [dict get $option score] {
+                if {$a > $b} {
+                    set better 0
+                    break
+                }
+            }
+            if {$better} {
+                set beaten 1
+                break
+            }
+        }
+        if {!$beaten} {
+            lappend front $option
+        }
+    }
+    if {[llength $front] <= $count} {
+        return $front
+    }
+    set result {}
+    set last -1
+    for {set index 0} {$index < $count} {incr index} {
+        set pick [expr {int(round($index * ([llength $front] - 1) / double($count - 1)))}]
+        if {$pick != $last} {
+            lappend result [lindex $front $pick]
+            set last $pick
+        }
+    }
+    return $result
+}
+
+proc ::ortho::sizer::least_area {options} {
+    set least 1e300
+    foreach option $options {
+        set least [expr {min($least, [dict get $option area])}]
+    }
+    return $least
+}
+
+# Upper bound of the DC gain with an ideal PMOS side, for pruning
+proc ::ortho::sizer::down_gain {spec corners pair sink cascn currents fold} {
+    set vocm_fraction [dict get $spec vocm_fraction]
+    set worst 1e300
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set vdd [dict get $corner vdd]
+        set vocm [expr {$vocm_fraction * $vdd}]
+        set vicm [expr {[dict get $spec vicm_fraction] * $vdd}]
+        set p [device sg13_hv_pmos $name [dict get $pair l] [dict get $pair fingers] [dict get $currents pair] [expr {$vicm + 0.8 - $fold}] 0]
+        set s [device sg13_hv_nmos $name [dict get $sink l] [dict get $sink fingers] [dict get $currents sink] $fold 0]
+        set c [device sg13_hv_nmos $name [dict get $cascn l] [dict get $cascn fingers] [dict get $currents branch] [expr {$vocm - $fold}] $fold]
+        if {$p eq "" || $s eq "" || $c eq ""} {
+            return 0.0
+        }
+        set shunt [expr {1.0 / ([dict get $s gds] + [dict get $p gds])}]
+        set ro [expr {1.0 / [dict get $c gds]}]
+        set down [expr {$ro + $shunt * (1.0 + [dict get $c gm] * $ro)}]
+        set worst [expr {min($worst, [dict get $p gm] * $down)}]
+    }
+    return [decibel $worst]
+}
+
+proc ::ortho::sizer::design_of {currents options nodes} {
+    set roles [dict create]
+    dict for {role option} $options {
+        dict set roles $role [dict create l [dict get $option l] fingers [dict get $option fingers] \
+            gm_id [dict get $option gm_id]]
+    }
+    return [dict create currents $currents roles $roles nodes $nodes]
+}
+
+# Role by role pruning, then the product of the survivors in order of area with
+# a bound on area and on the gain of the NMOS half. Keeps the least-area few
+# that meet every row at every corner with their margins.
+proc ::ortho::sizer::search {spec limits {keep 5}} {
+    variable evaluated
+    set evaluated [dict create role_options 0 joint 0 pruned 0]
+    set corners [dict get $limits corners]
+    set bounds [dict get $limits bounds]
+    set count [expr {int([dict get $spec survivors])}]
+    set gain_need [expr {[dict get $bounds dc_gain min] + [dict get $spec margins dc_gain]}]
+    set best {}
+    set bound 1e300
+    set closest [dict create]
+
+    set pairs {}
+    foreach pair_current [lsort -real [dict get $spec pair_currents]] {
+        foreach branch [lsort -real [dict get $spec branch_currents]] {
+            lappend pairs [list $pair_current $branch]
+        }
+    }
+    foreach item $pairs {
+        lassign $item pair_current branch
+        set currents [dict create pair $pair_current branch $branch tail [expr {2 * $pair_current}] \
+            sink [expr {$pair_current + $branch}]]
+        set trial [dict create currents $currents]
+        lassign [output_current $trial $spec [lindex $corners 0]] available needed
+        if {$available < $needed} {
+            dict set closest output_current [list $available $needed]
+            continue
+        }
+        set supply [expr {[supply_current $trial $spec] * 1e3}]
+        if {$supply > [dict get $bounds supply_current max] * (1 - [dict get $spec margins supply_current])} {
+            continue
+        }
+
+        # ROLE PRUNING
+        set options [dict create]
+        foreach {role current} [list pair $pair_current tail [dict get $currents tail] sink [dict get $currents sink] \
+                cascn $branch cascp $branch source $branch] {
+            set all [role_options $role $spec $corners $current]
+            if {[llength $all] == 0} {
+                dict set closest headroom_$role {}
+                set options ""
+                break
+            }
+            dict set options $role [expr {$role eq "tail" ? [lsort -real -index [expr {[lsearch -exact [lindex $all 0] area] + 1}] $all] : [pareto $all $count]}]
+        }
+        if {$options eq ""} continue
+        set rest [dict create]
+        foreach role {pair sink cascn source cascp} {
+            dict set rest $role [least_area [dict get $options $role]]
+        }
+
+        # JOINT SEARCH
+        foreach pair [dict get $options pair] {
+            set tail [lindex [dict get $options tail] 0]
+            set partial [expr {[dict get $pair area] + [dict get $tail area]}]
+            if {$partial + [dict get $rest sink] + [dict get $rest cascn] + [dict get $rest source] + [dict get $rest cascp] >= $bound} continue
+            foreach sink [dict get $options sink] {
+                set with_sink [expr {$partial + [dict get $sink area]}]
+                if {$with_sink + [dict get $rest cascn] + [dict get $rest source] + [dict get $rest cascp] >= $bound} continue
+                set fold [dict get $sink node]
+                foreach cascn [dict get $options cascn] {
+                    set with_cascn [expr {$with_sink + [dict get $cascn area]}]
+                    if {$with_cascn + [dict get $rest source] + [dict get $rest cascp] >= $bound} continue
+                    dict incr evaluated pruned
+                    set upper [down_gain $spec $corners $pair $sink $cascn $currents $fold]
+                    if {$upper < $gain_need} {
+                        record closest dc_gain $upper $gain_need max
+                        continue
+                    }
+                    foreach source [dict get $options source] {
+                        set with_source [expr {$with_cascn + [dict get $source area]}]
+                        if {$with_source + [dict get $rest cascp] >= $bound} continue
+                        set drop [dict get $source node]
+                        foreach cascp [dict get $options cascp] {
+                            set total [expr {$with_source + [dict get $cascp area]}]
+                            if {$total >= $bound} continue
+                            set nodes [dict create]
+                            foreach corner $corners {
+                                dict set nodes [dict get $corner name] [list $fold $drop]
+                            }
+                            set design [design_of $currents [dict create pair $pair tail $tail sink $sink \
+                                cascn $cascn cascp $cascp source $source] $nodes]
+                            dict incr evaluated joint
+                            set result [judge $design $spec $limits]
+                            lassign $result rows sets
+                            foreach row $rows {
+                                lassign $row name value need pass
+                                record closest $name $value $need [expr {$name in {supply_current nonlinearity hold_noise} ? "min" : "max"}]
+                            }
+                            if {![meets $rows]} continue
+                            set best [keep_least $best $total $design $keep]
+                            if {[llength $best] == $keep} {
+                                set bound [lindex $best end 0]
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return [dict create best $best closest $closest evaluated $evaluated]
+}
+
+# The least-area few, in order of area
+proc ::ortho::sizer::keep_least {best area design count} {
+    lappend best [list $area $design]
+    return [lrange [lsort -real -index 0 $best] 0 [expr {$count - 1}]]
+}
+
+# Best value seen of a row: the greatest of a floor, the least of a ceiling
+proc ::ortho::sizer::record {name row value need sense} {
+    upvar $name closest
+    if {$value eq "" || ![string is double -strict $value]} return
+    if {![dict exists $closest $row] || [lindex [dict get $closest $row] 0] eq ""} {
+        dict set closest $row [list $value $need]
+        return
+    }
+    set seen [lindex [dict get $closest $row] 0]
+    if {($sense eq "max" && $value > $seen) || ($sense eq "min" && $value < $seen)} {
+        dict set closest $row [list $value $need]
+    }
+}
+
+# Figures of a design at every corner and its rows: {rows {{figures corner} ...}}.
+# A corner whose devices leave saturation fails the headroom row.
+proc ::ortho::sizer::judge {design spec limits} {
+    set sets {}
+    foreach corner [dict get $limits corners] {
+        set figures [corner_figures $design $spec $corner]
+        if {[lindex $figures 0] eq "fail"} {
+            return [list [list [list headroom [lindex $figures 1] "" 0]] {}]
+        }
+        lappend sets [list $figures $corner]
+    }
+    return [list [rows_of $design $spec [dict get $limits bounds] $sets] $sets]
+}
+
+# BIAS
+# Every current comes from ibias through mirrors of equal L and density, so the
+# fingers are rounded to whole units of each mirror's current. The cascode gates
+# come from diodes sized for the folding node and source drop of the search.
+proc ::ortho::sizer::bias {design spec vdd} {
+    set roles [dict get $design roles]
+    set currents [dict get $design currents]
+    set ibias [dict get $spec ibias]
+    lassign [dict get $design nodes tt] fold drop
+
+    # REFERENCE AND MIRROR UNITS
+    set ratios [dict create]
+    foreach {role target} [list sink [dict get $currents sink] source [dict get $currents branch] \
+            tail [dict get $currents tail]] {
+        set fingers [dict get $roles $role fingers]
+        set diode [expr {max(1, int(round($ibias * $fingers / $target)))}]
+        dict set ratios $role $diode
+    }
+    set unit_n [expr {$ibias / [dict get $ratios sink]}]
+    set unit_s [expr {$ibias / [dict get $ratios source]}]
+    set unit_t [expr {$ibias / [dict get $ratios tail]}]
+    set source_fingers [expr {max(1, int(round([dict get $currents branch] / $unit_s)))}]
+    set tail_fingers [expr {max(2, 2 * int(round([dict get $currents tail] / $unit_t / 2.0)))}]
+    set branch [expr {$source_fingers * $unit_s}]
+    set tail [expr {$tail_fingers * $unit_t}]
+    set sink_fingers [expr {max(2, int(round(($tail / 2.0 + $branch) / $unit_n)))}]
+    set cmfb_fingers [expr {max(1, int(round([dict get $spec cmfb_share] * $sink_fingers)))}]
+
+    # The pair's rows are ABBA groups, so each side takes a multiple of four fingers
+    dict set design roles pair fingers [expr {max(4, 4 * int(round([dict get $roles pair fingers] / 4.0)))}]
+    dict set design roles source fingers $source_fingers
+    dict set design roles tail fingers $tail_fingers
+    dict set design roles sink fingers $sink_fingers
+    dict set design currents branch $branch
+    dict set design currents tail $tail
+    dict set design currents pair [expr {$tail / 2.0}]
+    dict set design currents sink [expr {$tail / 2.0 + $branch}]
+
+    set devices [dict create \
+        ref         [dict create device sg13_hv_nmos l [dict get $roles sink l] fingers [dict get $ratios sink]] \
+        source_feed [dict create device sg13_hv_nmos l [dict get $roles sink l] fingers [dict get $ratios sink]] \
+        source_diode [dict create device sg13_hv_pmos l [dict get $roles source l] fingers [dict get $ratios source]] \
+        tail_feed   [dict create device sg13_hv_nmos l [dict get $roles sink l] fingers [dict get $ratios sink]] \
+        tail_diode  [dict create device sg13_hv_pmos l [dict get $roles tail l] fingers [dict get $ratios tail]] \
+        cascp_feed  [dict create device sg13_hv_nmos l [dict get $roles sink l] fingers [dict get $ratios sink]] \
+        cascn_feed  [dict create device sg13_hv_pmos l [dict get $roles source l] fingers [dict get $ratios source]]]
+
+    # CASCODE GATE DIODES
+    set vocm [expr {[dict get $spec vocm_fraction] * $vdd}]
+    set cascn [device sg13_hv_nmos tt [dict get $roles cascn l] [dict get $roles cascn fingers] $branch [expr {$vocm - $fold}] $fold]
+    set cascp [device sg13_hv_pmos tt [dict get $roles cascp l] [dict get $roles cascp fingers] $branch [expr {$vdd - $drop - $vocm}] $drop]
+    if {$cascn eq "" || $cascp eq ""} {
+        error "the cascodes leave their curves once the currents are rounded to mirror units"
+    }
+    dict set devices cascn_diode [gate_diode sg13_hv_nmos [expr {[dict get $cascn vgs] + $fold}] $ibias \
+        [dict get $spec roles cascn l]]
+    dict set devices cascp_diode [gate_diode sg13_hv_pmos [expr {[dict get $cascp vgs] + $drop}] $ibias \
+        [dict get $spec roles cascp l]]
+
+    dict set design cmfb_fingers $cmfb_fingers
+    dict set design bias [dict create devices $devices \
+        branches [list ref $ibias source $ibias tail $ibias cascp $ibias cascn $ibias]]
+    return $design
+}
+
+# A diode of one of the lengths that carries a current at a gate voltage, the
+# one whose rounded fingers land closest to it
+proc ::ortho::sizer::gate_diode {device vgs current lengths} {
+    set unit [expr {[ortho::tables::finger_width] * 1e-6}]
+    set best ""
+    foreach l $lengths {
+        set points [curve $device tt $l $vgs 0]
+        set at [by_vgs $points $vgs]
+        if {$at eq ""} continue
+        set fingers [expr {max(1, int(round($current / ([dict get $at id_w] * $unit))))}]
+        set real [by_density $points [expr {$current / ($fingers * $unit)}]]
+        if {$real eq ""} continue
+        set miss [expr {abs([dict get $real vgs] - $vgs)}]
+        set size [expr {$fingers * $l}]
+        if {$best eq "" || $miss < [dict get $best miss] - 0.002
+                || ($miss < [dict get $best miss] + 0.002 && $size < [dict get $best size])} {
+            set best [dict create device $device l $l fingers $fingers miss $miss size $size]
+        }
+    }
+    if {$best eq ""} {
+        error "no $device diode of L [join $lengths {, }] um reaches [format %.3f $vgs] V at [format %.3g $current] A"
+    }
+    if {[dict get $best miss] > 0.03} {
+        error "the best $device cascode gate diode misses [format %.3f $vgs] V by [format %.0f [expr {1e3 * [dict get $best miss]}]] mV"
+    }
+    return [dict remove $best miss size]
+}
+
+# Folding node and source drop at a corner, from the diodes' gate voltages less
+# the cascodes' own
+proc ::ortho::sizer::solve_nodes {design spec corner} {
+    set name [dict get $corner name]
+    set vdd [dict get $corner vdd]
+    set vocm [expr {[dict get $spec vocm_fraction] * $vdd}]
+    set roles [dict get $design roles]
+    set branch [dict get $design currents branch]
+    set ibias [dict get $spec ibias]
+    set devices [dict get $design bias devices]
+    lassign [dict get $design nodes $name] fold drop
+
+    foreach {kind diode_name role} {sg13_hv_nmos cascn_diode cascn sg13_hv_pmos cascp_diode cascp} {
+        set diode [dict get $devices $diode_name]
+        set gate 0.9
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set at [device $kind $name [dict get $diode l] [dict get $diode fingers] $ibias $gate 0]
+            if {$at eq ""} {
+                error "$diode_name leaves its curve at $name"
+            }
+            set gate [dict get $at vgs]
+        }
+        for {set pass 0} {$pass < 4} {incr pass} {
+            set node [expr {$role eq "cascn" ? $fold : $drop}]
+            set vds [expr {$role eq "cascn" ? $vocm - $node : $vdd - $node - $vocm}]
+            set at [device $kind $name [dict get $roles $role l] [dict get $roles $role fingers] $branch $vds $node]
+            if {$at eq ""} {
+                error "$role leaves its curve at $name while its source node is solved"
+            }
+            set node [expr {$gate - [dict get $at vgs]}]
+            if {$role eq "cascn"} {set fold $node} else {set drop $node}
+        }
+    }
+    return [list $fold $drop]
+}
+
+# SIZING
+# The search's least-area few in order, each with its bias drawn and its node
+# voltages solved at every corner, and the first that still meets every row.
+proc ::ortho::sizer::size {spec limits} {
+    set found [search $spec $limits]
+    set best [dict get $found best]
+    if {[llength $best] == 0} {
+        error [binding_message [dict get $found closest]]
+    }
+    set corners [dict get $limits corners]
+    set tt [lindex $corners [lsearch -exact [lmap corner $corners {dict get $corner name}] tt]]
+    set refused {}
+    foreach item $best {
+        set design [bias [lindex $item 1] $spec [dict get $tt vdd]]
+        foreach corner $corners {
+            dict set design nodes [dict get $corner name] [solve_nodes $design $spec $corner]
+        }
+        lassign [judge $design $spec $limits] rows sets
+        if {![meets $rows]} {
+            lappend refused [failing $rows]
+            continue
+        }
+        set half $design
+        dict set half roles pair fingers [expr {max(1, [dict get $design roles pair fingers] / 2)}]
+        set halved {}
+        foreach corner $corners {
+            set figures [corner_figures $half $spec $corner]
+            lappend halved [dict get $corner name] [expr {[lindex $figures 0] eq "fail" ? "fail" : [dict get $figures gain_db]}]
+        }
+        dict set design area_um2 [area $design]
+        return [dict create design $design rows $rows sets $sets half_gain $halved \
+            evaluated [dict get $found evaluated] refused $refused]
+    }
+    error "no candidate of the search still meets every row once its bias is drawn: [join $refused {; }]"
+}
+
+proc ::ortho::sizer::failing {rows} {
+    set names {}
+    foreach row $rows {
+        lassign $row name value need pass
+        if {!$pass} {
+            if {[string is double -strict $value]} {
+                lappend names "$name [format %.4g $value] against [format %.4g $need]"
+            } else {
+                lappend names "$name: $value"
+            }
+        }
+    }
+    return [join $names ", "]
+}
+
+# The rows that no candidate met, with the best value seen of each
+proc ::ortho::sizer::binding_message {closest} {
+    set parts {}
+    dict for {row item} $closest {
+        lassign $item value need
+        if {$value eq ""} {
+            lappend parts "$row (no option of the role fits)"
+            continue
+        }
+        set low [expr {$row in {supply_current nonlinearity hold_noise} ? $value > $need : $value < $need}]
+        if {$low} {
+            lappend parts "$row (best [format %.4g $value] against [format %.4g $need] needed)"
+        }
+    }
+    if {[llength $parts] == 0} {
+        set parts [list "every candidate failed on headroom or left its curves"]
+    }
+    return "no candidate meets the specification; the rows that bind: [join $parts {, }]"
+}
+
+# SIZING FILE
+# Plain Tcl of set commands, read back in a safe interpreter
+proc ::ortho::sizer::sizing_text {result sources} {
+    set design [dict get $result design]
+    set lines [list "# Written by ortho-sizer size integrator from [join $sources { and }]."]
+    lappend lines "# Currents in A, lengths in um, voltages in V; nodes are {folding node, source drop} by corner."
+    foreach key {currents roles cmfb_fingers bias nodes area_um2} {
+        lappend lines [list set $key [dict get $design $key]]
+    }
+    set predicted [dict create]
+    foreach item [dict get $result sets] {
+        set figures [lindex $item 0]
+        dict set predicted [dict get $figures corner] [dict remove $figures devices corner]
+    }
+    lappend lines [list set predicted $predicted]
+    lappend lines [list set half_pair_gain_db [dict get $result half_gain]]
+    return [join $lines \n]\n
+}
+
+proc ::ortho::sizer::read_sizing {path} {
+    set text [ortho::params::read_text $path "sizing file"]
+    set interp [interp create -safe]
+    if {[catch {$interp eval $text} message]} {
+        interp delete $interp
+        error "sizing file $path: $message"
+    }
+    set design [dict create]
+    foreach key {currents roles cmfb_fingers bias nodes area_um2} {
+        if {![$interp eval [list info exists $key]]} {
+            interp delete $interp
+            error "sizing file $path: '$key' is missing (ortho-sizer size integrator writes it)"
+        }
+        dict set design $key [$interp eval [list set $key]]
+    }
+    dict set design predicted [expr {[$interp eval {info exists predicted}] ? [$interp eval {set predicted}] : ""}]
+    interp delete $interp
+    foreach role {pair tail sink cascn cascp source} {
+        foreach key {l fingers} {
+            if {[catch {dict get $design roles $role $key} value] || ![string is double -strict $value] || $value <= 0} {
+                error "sizing file $path: role $role has no positive $key"
+            }
+        }
+    }
+    foreach name {ref source_feed source_diode tail_feed tail_diode cascp_feed cascp_diode cascn_feed cascn_diode} {
+        foreach key {device l fingers} {
+            if {[catch {dict get $design bias devices $name $key}]} {
+                error "sizing file $path: bias device $name has no $key"
+            }
+        }
+    }
+    return $design
+}
+
+# Predicted figures as a table, one column for each corner
+proc ::ortho::sizer::report {result} {
+    set rows {
+        {gain_db "DC gain at the operating point" dB %.1f 1}
+        {swing_gain_db "gain at Vd = -1 V, mid, full scale (3.0 V, cap bcs)" dB %.1f 1}
+        {nonlinearity_pct "nonlinearity from the gain over the swing" % %.4f 1}
+        {ugf_hz "unity-gain frequency, open-loop bench load" MHz %.1f 1e-6}
+        {fold_pole_hz "folding-node pole" MHz %.0f 1e-6}
+        {diff_pm_deg "DM phase margin, worst state" deg %.1f 1}
+        {pm_state "worst state" "" %s 1}
+        {input_noise_nv "input noise density, white, differential" nV/rtHz %.1f 1}
+        {hold_noise_mv "OTA output noise in hold" mV %.3f 1}
+        {fold "folding node" V %.3f 1}
+        {drop "PMOS source drop below vdd" V %.3f 1}
+    }
+    set names {}
+    set columns {}
+    foreach item [dict get $result sets] {
+        set figures [lindex $item 0]
+        lappend names [dict get $figures corner]
+        lappend columns $figures
+    }
+    set lines [list [format "%-56s %-8s %s" figure unit [join [lmap name $names {format %-18s $name}] ""]]]
+    foreach row $rows {
+        lassign $row key label unit pattern scale
+        set cells {}
+        foreach figures $columns {
+            set value [dict get $figures $key]
+            if {$pattern eq "%s"} {
+                lappend cells [format %-18s $value]
+            } else {
+                lappend cells [format %-18s [join [lmap item $value {format $pattern [expr {$item * $scale}]}] " "]]
+            }
+        }
+        lappend lines [format "%-56s %-8s %s" $label $unit [join $cells ""]]
+    }
+    set cells {}
+    foreach {corner gain} [dict get $result half_gain] {
+        lappend cells [format %-18s [expr {$gain eq "fail" ? "fail" : [format %.1f $gain]}]]
+    }
+    lappend lines [format "%-56s %-8s %s" "DC gain with the input-pair W cut to half" dB [join $cells ""]]
+    set design [dict get $result design]
+    set supply [expr {[supply_current $design {}] * 1e3}]
+    lappend lines "" [format "supply current %.3f mA, output current %.1f uA a side, OTA area %.0f um2" \
+        $supply [expr {1e6 * min([dict get $design currents tail] / 2.0, [dict get $design currents branch])}] \
+        [dict get $design area_um2]]
+    return [join $lines \n]
+}

@@ -1,0 +1,55 @@
+# Design choices of the integrator OTA, read by ortho-sizer size integrator
+# beside the locked limits. Voltages in V, currents in A, lengths in um.
+
+# OPERATING POINT
+set vocm_fraction 0.5           ;# output common mode, vocm = vdd/2
+set vicm_fraction 0.5           ;# input common mode after reset, equal to vocm
+set ibias 10e-6                 ;# reference current into the ibias port
+set input_device sg13_hv_pmos
+set vdd_low 3.0                 ;# supply of the swing-end check
+set cap_bcs 0.9                 ;# cap_cmim at cap bcs against typical
+set cf 7.75e-12                 ;# each feedback capacitor, 129 mV/pC at each output
+set zero_vd -1.0                ;# signed Vd after the reset pre-charge
+set pulse 200e-9                ;# width of the bench's rectangular charge pulse
+
+# PARASITICS OUTSIDE THE OTA
+set cvg_extra 0.1e-12           ;# switches and wiring on each virtual ground
+set cout_extra 0.15e-12         ;# SC-CMFB sensing and wiring on each output
+
+# CURRENTS TRIED
+# input-pair current of one side and the current of each cascode branch
+set pair_currents {50e-6 60e-6 80e-6 100e-6}
+set branch_currents {50e-6 60e-6 80e-6 100e-6}
+set cmfb_share 0.5              ;# part of each folding sink under vcmfb
+set bias_branches 4             ;# mirror branches beside the reference diode
+
+# NODE VOLTAGES TRIED
+# drain of each folding sink above vss, and of each PMOS source below vdd
+set fold_voltages {0.25 0.3 0.35 0.4 0.45}
+set source_voltages {0.25 0.3 0.35 0.4 0.45}
+
+# ROLES
+# L choices (um) and gm/ID choices (S/A) of each role
+set roles {
+    pair    {device sg13_hv_pmos l {0.5 0.6 0.8 1.0 1.5 2 3} gm_id {8 10 12 14 16 18 20}}
+    tail    {device sg13_hv_pmos l {0.5 0.6 0.8 1.0 1.5 2 3} gm_id {6 8 10 12 14 16}}
+    sink    {device sg13_hv_nmos l {0.5 0.6 0.8 1.0 1.5 2 3 4 5} gm_id {5 6 8 10 12 14 16}}
+    cascn   {device sg13_hv_nmos l {0.5 0.6 0.8 1.0 1.5 2 3 4 5} gm_id {8 10 12 14 16 18 20}}
+    cascp   {device sg13_hv_pmos l {0.5 0.6 0.8 1.0 1.5 2 3 4 5} gm_id {8 10 12 14 16 18 20}}
+    source  {device sg13_hv_pmos l {0.5 0.6 0.8 1.0 1.5 2 3 4 5} gm_id {5 6 8 10 12 14 16}}
+}
+set survivors 8                 ;# options of each role kept for the joint search
+
+# MARGINS
+# Each predicted figure must clear its limit by this much: supply current,
+# nonlinearity, hold noise and output current as a fraction of the limit,
+# gain in dB, phase margin in degrees, headroom in V above the saturation voltage.
+set margins {
+    supply_current    0.10
+    dc_gain           3.0
+    swing_gain        0.5
+    diff_phase_margin 10.0
+    output_current    0.25
+    hold_noise        0.5
+    headroom          0.05
+}

@@ -1,0 +1,146 @@
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+package require ortho::ota
+package require ortho::compare
+package require ortho::sizer
+
+set sizer [file join $root bin ortho-sizer]
+set sizing_file [file join $root build integrator sizing.tcl]
+set limits_file [file join $root signoff integrator.limits.toml]
+set netlists [file join $root build netlist]
+
+set design {
+    currents {pair 8e-5 branch 6e-5 tail 1.6e-4 sink 1.4e-4}
+    roles {pair {l 0.5 fingers 8} tail {l 0.5 fingers 6} sink {l 2 fingers 5} cascn {l 1.5 fingers 4}
+        cascp {l 0.5 fingers 3} source {l 0.8 fingers 2}}
+    cmfb_fingers 2
+    bias {devices {ref {device sg13_hv_nmos l 2 fingers 1} source_feed {device sg13_hv_nmos l 2 fingers 1}
+        source_diode {device sg13_hv_pmos l 0.8 fingers 1} tail_feed {device sg13_hv_nmos l 2 fingers 1}
+        tail_diode {device sg13_hv_pmos l 0.5 fingers 1} cascp_feed {device sg13_hv_nmos l 2 fingers 1}
+        cascp_diode {device sg13_hv_pmos l 3 fingers 1} cascn_feed {device sg13_hv_pmos l 0.8 fingers 1}
+        cascn_diode {device sg13_hv_nmos l 3 fingers 1}}}
+}
+
+# OTA CELL
+test ota-ports {the cell's ports in symbol order} -body {
+    lmap port [dict get [ortho::ota::cell $design] ports] {lindex $port 0}
+} -result {in_p in_n out_p out_n vcmfb ibias vdd vss}
+
+test ota-fingers {one kit device for each finger of every role and bias device} -body {
+    set count 0
+    foreach instance [dict get [ortho::ota::cell $design] instances] {
+        if {[dict get $instance kind] eq "mos"} {
+            incr count
+        }
+    }
+    # tail 6, each side 5 sinks, 4 + 3 cascodes, 2 sources, and nine bias devices
+    set count
+} -result [expr {6 + 2 * (5 + 4 + 3 + 2) + 9}]
+
+test ota-cmfb-share {the CMFB share of each sink is gated by vcmfb} -body {
+    set gates [dict create]
+    foreach instance [dict get [ortho::ota::cell $design] instances] {
+        if {[string match XSINKP* [dict get $instance name]] || [string match XCMFBP* [dict get $instance name]]} {
+            dict incr gates [dict get $instance g]
+        }
+    }
+    set gates
+} -result {ibias 3 vcmfb 2}
+
+test ota-pair-instance {the pair is one instance of input_pair, side A under out_n} -body {
+    set pair [lindex [dict get [ortho::ota::cell $design] instances] 0]
+    list [dict get $pair kind] [dict get $pair cell] [dict get $pair pins]
+} -result {cell input_pair {ga in_p gb in_n da fold_n db fold_p s tail b tail}}
+
+test ota-no-fixed-sink {a CMFB share that takes every sink finger fails} -body {
+    set bad $design
+    dict set bad cmfb_fingers 5
+    ortho::ota::cell $bad
+} -returnCodes error -result {the CMFB share leaves no folding sink finger on the bias}
+
+# COMPARISON
+foreach {name simulated verdict} {
+    high-inside 1.49 1
+    high-past   1.51 0
+    low-inside  0.672 1
+    low-past    0.66 0
+} {
+    test within-$name "the factor 1.5 holds just inside and fails just past ($name)" -body {
+        lindex [ortho::compare::within 1.0 $simulated] 1
+    } -result $verdict
+}
+
+test within-garbled {a figure that is not a positive number fails} -body {
+    list [catch {ortho::compare::within 1.0 nan} first] [catch {ortho::compare::within 0 1.0} second] $first
+} -result {1 1 {'nan' is not a positive figure to compare}}
+
+test hand-pole {a 45 degree margin places the pole at the unity-gain frequency} -body {
+    format %.6g [ortho::compare::pole 1e8 45.0]
+} -result 1e+08
+
+test hand-pole-order {a larger margin places the pole higher} -body {
+    expr {[ortho::compare::pole 1e8 80.0] > [ortho::compare::pole 1e8 60.0]}
+} -result 1
+
+test pole-no-lag {a margin of 90 degrees leaves no pole to place} -body {
+    ortho::compare::pole 1e8 89.8
+} -returnCodes error -match glob -result {*leaves no lag to place a second pole}
+
+test deck-corner {a plain deck carries the corner's models, temperature and parameters} -body {
+    set netlist [write_case empty.spice "* empty\n"]
+    set corner [lindex [ortho::limits::corners $limits_file] 1]
+    set text [ortho::compare::deck [file join $root benches op.sp] $corner [list $netlist]]
+    set lines [split $text \n]
+    list [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] [lindex $lines 4] \
+        [expr {[lsearch -glob $lines {.param qfs=7.75e-12}] > 0}] \
+        [llength [lsearch -all -glob $lines {* op: *}]]
+} -result {{.lib cornerMOShv.lib mos_ss} {.lib cornerCAP.lib cap_wcs} {.temp 85} {.param vdd=3.3} 1 0}
+
+test deck-missing-netlist {a missing netlist fails} -body {
+    set corner [lindex [ortho::limits::corners $limits_file] 0]
+    ortho::compare::deck [file join $root benches op.sp] $corner [list [file join $scratch none.spice]]
+} -returnCodes error -match glob -result {netlist */none.spice does not exist*}
+
+test deck-missing-bench {a missing bench fails} -body {
+    set corner [lindex [ortho::limits::corners $limits_file] 0]
+    ortho::compare::deck [file join $root benches nobench.sp] $corner {}
+} -returnCodes error -match glob -result {bench deck */nobench.sp does not exist}
+
+# PREDICTION AGAINST SIMULATION
+# op and openloop at each corner on the built netlists; gain, unity-gain
+# frequency and folding-node pole must lie within a factor 1.5 of the sizing
+test predicted-simulated {prediction and simulation agree within 1.5 at every corner} -body {
+    set design [ortho::sizer::read_sizing $sizing_file]
+    set rows [ortho::compare::run [dict get $design predicted] $limits_file [file join $root benches] \
+        [lmap name {ota input_pair} {file join $netlists $name.spice}] [file join $scratch compare] 2]
+    set misses {}
+    foreach row $rows {
+        if {![lindex $row 5]} {
+            lappend misses [lrange $row 0 4]
+        }
+    }
+    list [llength $rows] $misses
+} -result {15 {}}
+
+# COMMANDS
+test cli-schematic-missing {schematic without a sizing exits 1} -body {
+    run $sizer schematic integrator --sizing [file join $scratch nosizing.tcl] --xschem [file join $scratch xschem]
+} -match glob -result {1 {ortho-sizer: sizing file */nosizing.tcl does not exist}}
+
+test cli-compare-missing {compare without a sizing exits 1} -body {
+    run $sizer compare integrator --sizing [file join $scratch nosizing.tcl]
+} -match glob -result {1 {ortho-sizer: sizing file */nosizing.tcl does not exist}}
+
+test cli-schematic-equal {the schematics built from the sizing equal the committed ones} -body {
+    set folder [file join $scratch xschem_built]
+    file delete -force $folder
+    lassign [run $sizer schematic integrator --sizing $sizing_file --xschem $folder \
+        --netlist [file join $scratch netlist_built]] status
+    set same {}
+    foreach name {input_pair.sch input_pair.sym ota.sch ota.sym} {
+        lappend same [expr {[ortho::params::read_text [file join $folder $name] built]
+            eq [ortho::params::read_text [file join $root xschem $name] committed]}]
+    }
+    list $status $same
+} -result {0 {1 1 1 1}}
+
+cleanupTests

@@ -1,0 +1,274 @@
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+package require ortho::sizer
+
+set sizer [file join $root bin ortho-sizer]
+set spec_file [file join $root spec integrator.tcl]
+set limits_file [file join $root signoff integrator.limits.toml]
+set tables [file join $root build tables]
+set ortho::sizer::tables_folder $tables
+
+proc spec_text {} {
+    return [ortho::params::read_text $::spec_file "specification file"]
+}
+
+# A copy of the specification with one line replaced
+proc spec_case {name pattern replacement} {
+    set text [spec_text]
+    set changed [regsub -line $pattern $text $replacement text]
+    if {$changed != 1} {
+        error "spec_case $name: '$pattern' matched $changed lines"
+    }
+    return [write_case $name.tcl $text]
+}
+
+set corner {name tt process tt vdd 3.3 temp 27 cap typ qfs 7.75e-12 cload 1e-12 csrc 1e-12
+    tgate 440e-9 thold 1e-6 treset 500e-9}
+
+# SPECIFICATION FILE
+test spec-reads {the project's specification reads} -body {
+    set spec [ortho::sizer::read_spec $spec_file]
+    list [dict get $spec ibias] [dict get $spec roles pair device] [dict size [dict get $spec margins]]
+} -result {10e-6 sg13_hv_pmos 7}
+
+test spec-missing {a missing file fails and names it} -body {
+    ortho::sizer::read_spec [file join $scratch nospec.tcl]
+} -returnCodes error -match glob -result {specification file */nospec.tcl does not exist}
+
+test spec-garbled {a file that is not Tcl fails} -body {
+    ortho::sizer::read_spec [file join $cases spec_garbled.tcl]
+} -returnCodes error -match glob -result {specification file */spec_garbled.tcl: missing close-brace}
+
+test spec-unknown-choice {a misspelt choice fails} -body {
+    ortho::sizer::read_spec [spec_case unknown {^set ibias 10e-6} "set ibias 10e-6\nset ibais 5e-6"]
+} -returnCodes error -match glob -result {*unknown choice 'ibais'*}
+
+test spec-missing-choice {a choice left out fails} -body {
+    ortho::sizer::read_spec [spec_case missing {^set cf .*$} ""]
+} -returnCodes error -match glob -result {*choice 'cf' is missing}
+
+test spec-not-number {a word where a number belongs fails} -body {
+    ortho::sizer::read_spec [spec_case word {^set ibias .*$} "set ibias ten"]
+} -returnCodes error -match glob -result {*ibias 'ten' is not a number}
+
+test spec-role-device {a role of the wrong device type fails} -body {
+    ortho::sizer::read_spec [spec_case device {^    sink    \{device sg13_hv_nmos} "    sink    \{device sg13_hv_pmos"]
+} -returnCodes error -match glob -result {*role sink must be a sg13_hv_nmos*}
+
+test spec-gm-id-range {a gm/ID past 25 S/A fails} -body {
+    ortho::sizer::read_spec [spec_case gmid {gm_id \{8 10 12 14 16 18 20\}\}$} "gm_id \{8 10 12 14 16 18 26\}\}"]
+} -returnCodes error -match glob -result {*gm/ID 26 S/A is outside 4 to 25 S/A}
+
+test spec-kit {a device outside the kit fails} -body {
+    ortho::sizer::read_spec [spec_case kit {^set input_device .*$} "set input_device nokit_pmos"]
+} -returnCodes error -match glob -result {*input_device 'nokit_pmos' is not sg13_hv_nmos or sg13_hv_pmos}
+
+test spec-margin-missing {a row without its margin fails} -body {
+    ortho::sizer::read_spec [spec_case margin {^    dc_gain           3.0$} ""]
+} -returnCodes error -match glob -result {*margin 'dc_gain' is missing*}
+
+# OUTPUT CURRENT
+# The pulse carries qfs in 200 ns, 38.75 uA, and the load adds cload/Cf of it;
+# with the 25 % margin each side must give 38.75 * (1 + 1/7.75) * 1.25 = 54.6875 uA.
+set spec [ortho::sizer::read_spec $spec_file]
+set need 54.6875e-6
+foreach {name tail branch verdict} [list \
+    branch-inside [expr {4 * $need}] [expr {1.001 * $need}] 1 \
+    branch-past   [expr {4 * $need}] [expr {0.999 * $need}] 0 \
+    tail-inside   [expr {2.002 * $need}] [expr {4 * $need}] 1 \
+    tail-past     [expr {1.998 * $need}] [expr {4 * $need}] 0] {
+    test output-current-$name "the output current check at 0.1 % either side ($name)" -body {
+        lassign [ortho::sizer::output_current [dict create currents [dict create tail $tail branch $branch]] \
+            $spec $corner] available needed
+        list [format %.4f [expr {$needed * 1e6}]] [expr {$available >= $needed}]
+    } -result [list 54.6875 $verdict]
+}
+
+test output-current-least {the smaller of tail/2 and branch is taken, in both orders} -body {
+    set one [ortho::sizer::output_current {currents {tail 100e-6 branch 70e-6}} $spec $corner]
+    set two [ortho::sizer::output_current {currents {tail 140e-6 branch 50e-6}} $spec $corner]
+    list [lindex $one 0] [lindex $two 0]
+} -result {5e-5 5e-5}
+
+# LEAST AREA
+test least-area-order {the least area comes first whichever is found first} -body {
+    set first [ortho::sizer::keep_least {} 1200.0 big 5]
+    set first [ortho::sizer::keep_least $first 800.0 small 5]
+    set second [ortho::sizer::keep_least {} 800.0 small 5]
+    set second [ortho::sizer::keep_least $second 1200.0 big 5]
+    list [lindex $first 0 1] [lindex $second 0 1]
+} -result {small small}
+
+test least-area-count {only the given number is kept} -body {
+    set best {}
+    foreach area {5 3 9 1 7} {
+        set best [ortho::sizer::keep_least $best $area design$area 3]
+    }
+    lmap item $best {lindex $item 0}
+} -result {1 3 5}
+
+test pareto-order {an option beaten in area and score is dropped, in both orders} -body {
+    set small [dict create l 1 area 100.0 score {1.0 2.0}]
+    set large [dict create l 2 area 200.0 score {1.5 2.5}]
+    list [lmap option [ortho::sizer::pareto [list $small $large] 8] {dict get $option l}] \
+        [lmap option [ortho::sizer::pareto [list $large $small] 8] {dict get $option l}]
+} -result {1 1}
+
+test pareto-keeps-trade {an option better in one score stays} -body {
+    set small [dict create l 1 area 100.0 score {1.0 2.0}]
+    set large [dict create l 2 area 200.0 score {0.5 2.5}]
+    lmap option [ortho::sizer::pareto [list $large $small] 8] {dict get $option l}
+} -result {1 2}
+
+# WORST CORNER
+proc corner_set {name gain margin nonlinearity noise} {
+    return [list [dict create corner $name gain_db $gain diff_pm_deg $margin nonlinearity_pct $nonlinearity \
+        hold_noise_mv $noise] $::corner]
+}
+set limits [ortho::sizer::read_limits $limits_file]
+set trial {currents {pair 80e-6 branch 60e-6 tail 160e-6 sink 140e-6}}
+foreach {order sets} [list \
+    forward [list [corner_set tt 72.0 70.0 0.01 0.1] [corner_set ss_hot 68.0 60.0 0.03 0.3]] \
+    backward [list [corner_set ss_hot 68.0 60.0 0.03 0.3] [corner_set tt 72.0 70.0 0.01 0.1]]] {
+    test rows-worst-$order "each row takes its worst corner ($order)" -body {
+        lmap row [ortho::sizer::rows_of $trial $spec [dict get $limits bounds] $sets] {
+            list [lindex $row 0] [format %.4g [lindex $row 1]] [lindex $row 3]
+        }
+    } -result {{supply_current 0.33 1} {output_current 6e-05 1} {dc_gain 68 0} {diff_phase_margin 60 0} {nonlinearity 0.03 1} {hold_noise 0.3 1}}
+}
+
+test rows-gain-margin {dc_gain needs its limit plus the 3 dB margin} -body {
+    set rows [ortho::sizer::rows_of $trial $spec [dict get $limits bounds] [list [corner_set tt 69.01 70 0.01 0.1]]]
+    set below [ortho::sizer::rows_of $trial $spec [dict get $limits bounds] [list [corner_set tt 68.99 70 0.01 0.1]]]
+    list [lindex $rows 2 3] [lindex $below 2 3]
+} -result {1 0}
+
+# HAND CALCULATIONS
+test hand-phase-margin {crossover at the pole gives 45 degrees} -body {
+    format %.6f [ortho::sizer::phase_margin 1e-3 0.5 1e-12 5e8]
+} -result 45.000000
+
+test hand-unity-gain {gain 1000 over a 10 kHz pole crosses at 10 MHz} -body {
+    format %.4g [ortho::sizer::unity_gain 1000.0 1e4 1e12]
+} -result 1e+07
+
+test hand-side-gain {the cascoded gain against the textbook product} -body {
+    # gm 1 mS, shunt 1/(10+10 uS) = 50 kohm, cascode gm 1 mS and gds 10 uS, PMOS side ideal:
+    # down = 100k + 50k (1 + 100) = 5.15 Mohm, the cascode input 100k/101 = 990 ohm,
+    # Gm = 1m * 50k / (50k + 990) = 0.98058 mS, gain 5050.
+    set pair {gm 1e-3 gds 10e-6}
+    set sink {gds 10e-6}
+    set cascn {gm 1e-3 gds 10e-6}
+    set cascp {gm 1.0 gds 1e-12}
+    set source {gds 1e-12}
+    lassign [ortho::sizer::side_gain $pair $sink $cascn $cascp $source] gain rout gm
+    list [format %.0f $gain] [format %.4g $rout] [format %.5g $gm]
+} -result {5050 5.15e+06 0.00098058}
+
+test hand-nonlinearity {1/A linear in the output bends the error as its square} -body {
+    # 1/A = a + b x over x in -1..1 gives an error (a x + b x^2 / 2) / beta. Over nine
+    # charges the line through x^2 is its mean, 0.41667, so the largest distance is
+    # 0.58333 b / (2 beta), in percent of 2 V: 100 * 1.25e-4 * 0.58333 / 2 = 0.0036458 %.
+    set a 1e-3
+    set b 2e-4
+    set gains [lmap x {-1 0 1} {expr {1.0 / ($a + $b * $x)}}]
+    format %.6f [ortho::sizer::nonlinearity {-1.0 0.0 1.0} $gains 0.8]
+} -result 0.003646
+
+test hand-nonlinearity-flat {a gain that does not change gives no nonlinearity} -body {
+    expr {[ortho::sizer::nonlinearity {-1.0 0.1 1.22} {3000 3000 3000} 0.86] < 1e-12}
+} -result 1
+
+test hand-hold-noise {white noise over the pi/2 bandwidth against a hand figure} -body {
+    # 1e-16 V2/Hz, gm 1 mS, beta 1, 1 pF: bandwidth 159.15 MHz, noise bandwidth 250 MHz,
+    # 2.5e-8 V2, 158.1 uV
+    format %.4g [ortho::sizer::hold_noise 1e-16 0.0 1e-3 1.0 1e-12 1e5]
+} -result 0.0001581
+
+test hand-hold-noise-band {a bandwidth under the frame rate fails} -body {
+    ortho::sizer::hold_noise 1e-16 0.0 1e-9 1.0 1e-12 1e5
+} -returnCodes error -match glob -result {closed-loop bandwidth * Hz lies below the frame rate}
+
+test line-residual-straight {points on a line have no residual} -body {
+    format %.9f [ortho::sizer::line_residual {0 1 2 3} {1 3 5 7}]
+} -result 0.000000000
+
+# LIMITS FILE
+test limits-missing-row {a limits file without a row the sizer needs fails} -body {
+    set text [ortho::params::read_text $limits_file "limits file"]
+    regsub {name = "dc_gain"} $text {name = "dc_gain_renamed"} text
+    ortho::sizer::read_limits [write_case norow.toml $text]
+} -returnCodes error -match glob -result {*row dc_gain is missing}
+
+# SIZING FILE
+test sizing-missing {a missing sizing file fails} -body {
+    ortho::sizer::read_sizing [file join $scratch nosizing.tcl]
+} -returnCodes error -match glob -result {sizing file * does not exist}
+
+test sizing-garbled {a sizing file without its bias fails} -body {
+    ortho::sizer::read_sizing [write_case nobias.tcl "set currents {}\nset roles {}\n"]
+} -returnCodes error -match glob -result {*'cmfb_fingers' is missing*}
+
+# THE SIZING
+# One full run on the built tables, shared by the tests below
+if {[file exists [file join $tables sg13_hv_pmos_ff_cold.tab]]} {
+    set started [clock milliseconds]
+    set sized [ortho::sizer::size $spec $limits]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+} else {
+    set sized ""
+}
+
+test sized-count {the search evaluates fewer candidates than its bound} -body {
+    set evaluated [dict get $sized evaluated]
+    list [expr {[dict get $evaluated role_options] <= 4000}] [expr {[dict get $evaluated joint] <= 2500}]
+} -result {1 1}
+
+test sized-rows {the chosen design meets every row with its margin} -body {
+    lmap row [dict get $sized rows] {lindex $row 3}
+} -result {1 1 1 1 1 1}
+
+test sized-round-trip {the sizing file reads back to the same design} -body {
+    set text [ortho::sizer::sizing_text $sized {integrator.tcl integrator.limits.toml}]
+    set design [ortho::sizer::read_sizing [write_case sizing.tcl $text]]
+    list [expr {[dict get $design roles] eq [dict get $sized design roles]}] \
+        [lsort [dict keys [dict get $design predicted]]]
+} -result {1 {ff_cold ss_hot tt}}
+
+test sized-pair-plan {the pair's fingers split into ABBA rows} -body {
+    expr {[dict get $sized design roles pair fingers] % 4}
+} -result 0
+
+test sized-half {the W/2 gain is predicted at every corner and lies below the full gain} -body {
+    set lower 1
+    foreach item [dict get $sized sets] {
+        set figures [lindex $item 0]
+        set half [dict get [dict get $sized half_gain] [dict get $figures corner]]
+        if {!($half < [dict get $figures gain_db])} {
+            set lower 0
+        }
+    }
+    list [llength [dict get $sized half_gain]] $lower
+} -result {6 1}
+
+# COMMAND
+test cli-size-missing-spec {size with a missing specification exits 1 with a message} -body {
+    run $sizer size integrator --spec [file join $scratch nospec.tcl]
+} -match glob -result {1 {ortho-sizer: specification file */nospec.tcl does not exist}}
+
+test cli-size-garbled-spec {size with a garbled specification exits 1} -body {
+    run $sizer size integrator --spec [file join $cases spec_garbled.tcl]
+} -match glob -result {1 {ortho-sizer: specification file *: missing close-brace}}
+
+test cli-size-unmeetable {a specification no design meets names the row that binds} -body {
+    set out [file join $scratch unmeetable]
+    file delete -force $out
+    lassign [run $sizer size integrator --limits [file join $cases limits_unmeetable.toml] --out $out] status output
+    list $status [string match {*no candidate meets the specification; the rows that bind:*dc_gain (best * against 123 needed)*} $output] \
+        [file exists [file join $out sizing.tcl]]
+} -result {1 1 0}
+
+test cli-size-unknown-cell {size of a cell it does not know fails} -body {
+    run $sizer size sar
+} -result {1 {ortho-sizer: size knows the cell integrator only, not 'sar'}}
+
+cleanupTests

@@ -9,8 +9,9 @@ The central block is the channel's switched integrator, a fully differential fol
 switched-capacitor common-mode feedback. Its specification is locked in `signoff/integrator.limits.toml`.
 
 Today the tool builds the device tables of the two 3.3 V devices from ngspice sweeps and answers lookups in
-them (`doc/device_tables.md`), and it draws the first cell of the integrator, the OTA's input pair, and takes
-it through sign-off (`doc/input_pair.md`). Everything that the specification asks for and that is not built
+them (`doc/device_tables.md`). From the tables it sizes the integrator's OTA for least area, writes it as
+xschem schematics and proves its supply current and gain in the op and openloop benches (`doc/ota.md`). The
+OTA's input pair is also drawn in Magic and taken through sign-off (`doc/input_pair.md`). Everything that the specification asks for and that is not built
 yet is listed in `signoff/pending`.
 
 ## Set-up
@@ -20,7 +21,8 @@ The project runs on a machine with the open analog tools and the IHP kit install
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification rows and the faults |
-| ngspice 45 | device sweeps and the table accuracy runs |
+| ngspice 45 | device sweeps, the table accuracy runs and the benches |
+| xschem 3.4 | netlisting the schematics that the sizer writes |
 | Magic 8.3 | drawing layouts with the kit's device generators |
 | KLayout and its Python module | the layout rule check of our own |
 | tclsh 8.6 with tcltest | the tool itself and its tests |
@@ -37,8 +39,8 @@ failing item is on the pending list, which is the state of this release.
 A newcomer runs exactly two commands from a fresh clone:
 
 ```
-make        # build the input pair views and the device tables, then run sign-off
-make test   # the device tables, every test, then signoff run whole
+make        # tables, sizing, schematics and the input pair layout, then run sign-off
+make test   # the same views, every test, then signoff run whole
 ```
 
 The tool itself is `bin/ortho-sizer`, and `bin/ortho-sizer help` lists its commands:
@@ -48,6 +50,9 @@ The tool itself is `bin/ortho-sizer`, and `bin/ortho-sizer help` lists its comma
 | `ortho-sizer tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at every corner and writes `build/tables/` |
 | `ortho-sizer lookup DEVICE ...` | prints every table figure of a device at one bias point |
 | `ortho-sizer accuracy` | simulates the table accuracy points and compares them with the tables |
+| `ortho-sizer size integrator` | sizes the OTA for least area and prints its predicted figures per corner |
+| `ortho-sizer schematic integrator` | writes the `ota` and `input_pair` schematics and symbols and netlists them |
+| `ortho-sizer compare integrator` | runs op and openloop at each corner against the limits and the prediction |
 | `ortho-sizer layout input_pair --params FILE` | draws the input pair from a parameter file |
 
 `make JOBS=N` sets how many ngspice runs go side by side (default: the cores of the machine).
@@ -57,7 +62,10 @@ The tool itself is `bin/ortho-sizer`, and `bin/ortho-sizer help` lists its comma
 | folder | holds |
 |---|---|
 | `bin/` | the `ortho-sizer` entry script |
-| `lib/` | Tcl packages: parameter files, the pair's finger plan, netlist emission, tables, lookup, runs |
+| `lib/` | Tcl packages: parameter files, the pair's finger plan, tables, lookup, runs, sizer, OTA cell, xschem |
+| `spec/` | design choices the sizer reads beside the locked limits |
+| `xschem/` | schematics and symbols written by the sizer, compared by signoff with those just built |
+| `benches/` | plain ngspice testbenches that signoff runs |
 | `layout/` | Magic Tcl generators and the layout rule check |
 | `signoff/` | `integrator.toml`, the locked limits copy and the pending list |
 | `tests/` | tcltest files, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
@@ -66,6 +74,6 @@ The tool itself is `bin/ortho-sizer`, and `bin/ortho-sizer help` lists its comma
 
 ## Tests
 
-`make test` builds the device tables, runs `tests/all.tcl` and then `signoff run signoff/integrator.toml`. A test that fails and is
+`make test` builds the device tables, the sizing and the views, runs `tests/all.tcl` and then `signoff run signoff/integrator.toml`. A test that fails and is
 listed as a `miss:` row in `signoff/pending` is printed as a listed miss and does not fail the run. A
 listed miss that passes again fails the run until its row is removed.
