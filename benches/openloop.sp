@@ -3,7 +3,8 @@
 * opposite input, so offset cannot rail the outputs, and opened above a few mHz,
 * where the inputs are driven through 1 F. A servo on vcmfb holds the output
 * common mode at vocm at DC only. Each output carries the integrate-state load,
-* cload and Cf in series with csrc.
+* cload and Cf in series with csrc. The phase at unity gain is printed for the
+* pole comparison; the phase-margin rows belong to the loop bench.
 
 .param ibias_ref=10u
 .param cf=7.75p
@@ -49,10 +50,7 @@ let gain_mag = db(gain)
 let gain_phase = 180/pi*cph(gain)
 meas ac gain_at_10hz find gain_mag at=10
 meas ac ugf_hz when gain_mag=0
-meas ac phase_at_ugf find gain_phase at=ugf_hz
-let openloop_pm = 180 + phase_at_ugf
+meas ac ugf_phase_deg find gain_phase at=ugf_hz
 echo "gain_db = $&gain_at_10hz"
-echo "ugf_hz = $&ugf_hz"
-echo "openloop_pm_deg = $&openloop_pm"
 .endc
 .end

@@ -5,7 +5,8 @@ The switched integrator of the PMT read-out channel is sized, drawn and signed o
 *ortho-sizer architecture*. Two reviews of that plan found cases in which it would fail as written. The
 first table keeps the twelve findings of *Design review of the integrator plan* (section Findings), and the
 second keeps the five cases of *Cases from a second review of the plan*. The third keeps the four findings
-of a review of the changed device-table plan, *Device tables*.
+of a review of the changed device-table plan, *Device tables*, and the fourth the five of a review of the
+OTA sizing plan, *Integrator OTA*.
 
 Each finding gets a test or a run once the part it concerns is built. Until then its row stays on the
 pending list under the key given in the last column, and CI prints it there.
@@ -231,11 +232,71 @@ column are that review's, and each row names the test that now covers the case.
      - The peak is the first maximum met walking down from the top of the sweep.
      - ``lookup-spike`` in ``tests/tables.test``.
 
+Review of the OTA sizing plan
+-----------------------------
+
+The sizer adds design choices to the plan (the bias scheme, the reset state of the margin check, the area
+model, the benches' DC aids), so the changed plan in *Integrator OTA* was read against the specification. The
+review rebuilt the OTA in ngspice from the sizer's output and worked tt, ss_hot, ff_cold and the crossings at
+3.0 V and 3.6 V. It found no failing binding row; the faults below concern what was checked and how.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 32 32 14
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - O1, corners of the sampled rows
+     - high
+     - signoff runs a row with ``samples = 30`` at the 30 tt samples only, so supply_current and dc_gain were
+       never judged at ss_hot or ff_cold, while a note claimed that our own comparison stood in for them.
+     - The configuration adds ``supply_current_corners`` and ``dc_gain_corners``, copies of the two rows at the
+       same limits without samples, which signoff runs at every corner. The comparison no longer checks limits.
+     - The spec items of ``signoff run``; a scratch configuration showed a sampled row at the tt samples only
+       and its unsampled copy at all three corners.
+   * - O2, benches outside xschem
+     - medium
+     - op and openloop are hand-written decks in ``benches/``, while the plan makes each xschem testbench the
+       one source of its figures, netlisted and substituted by tested code.
+     - None yet. The issue that built the OTA asks for plain decks; the testbenches and the substitution come
+       with the CACE datasheet.
+     - ``unbuilt:tool:cace_datasheet``.
+   * - O3, margins without their bench
+     - medium
+     - openloop printed an open-loop phase margin of 78.6° at tt, while the worst loop state (reset, unity
+       feedback) gives 71.0°. The sizer has no CM margin model, yet the note said the design met every row.
+     - openloop prints only the phase at unity gain, for the pole comparison. The note says the sizer checks
+       the rows it predicts. The loop bench and the CMFB model come with the SC-CMFB.
+     - ``unbuilt:review:R4``, ``integrator:spec:diff_phase_margin``, ``integrator:spec:cm_phase_margin``.
+   * - O4, area judged on the OTA alone
+     - medium
+     - The area figure counted OTA rows only, while the row covers the block. With Cf at about 14,500 µm², a
+       19,200 µm² OTA left 6,300 µm² for everything else. The row formula read 7.7 % off its own drawn
+       reference.
+     - The sizer adds both Cf arrays and a 10 % share for SC-CMFB, switches and routing, and holds that block
+       estimate under the area row less 5 %. The row formula is fitted to both drawn input pairs.
+     - ``hand-row-area``, ``hand-cf-area`` and ``sized-rows`` in ``tests/sizer.test``.
+   * - O5, no reference for the SC-CMFB
+     - low
+     - vcmfb settles 22 to 25 mV above the sink diode's gate in every corner, from 0.76 V to 0.92 V over the
+       crossings, so a fixed reference would move the output common mode by up to 80 mV.
+     - None needed. The ibias port is the sink diode's gate, so the SC-CMFB can take its reference there, as
+       the benches' servo does.
+     - The servo in ``benches/op.sp`` and ``benches/openloop.sp``.
+
+The review's other figures, for the record: supply current 340 to 358 µA over the crossings, swing gain
+within 3 dB across the output range, an output current of 60 µA against 44.3 µA needed, a 3σ offset of
+4.65 mV over 30 seeds against the 5 mV stretch limit, and a W/2 gain of 70.6 to 70.9 dB in simulation, an
+escape that ``unbuilt:fault:input_pair_w_half`` lists.
+
 Status
 ------
 
 The project holds the ``input_pair`` cell with its Magic generator, the layout rule check and two faults, the
 device tables with their lookup, accuracy test and swap fault, and the sized OTA with its schematic and the op
-and openloop benches. Findings R2, R5, R6, R7, R10 and R11 and the four findings of the device-table review
-are covered. R1 and R3 are covered in part. The other findings have no test or run yet. None of the five cases
+and openloop benches. Findings R2, R5, R6, R7, R10 and R11, the four findings of the device-table review and
+O1, O4 and O5 of the OTA review are covered. R1 and R3 are covered in part. The other findings have no test or run yet. None of the five cases
 of the second review was simulated, because no part they concern exists yet.

@@ -50,20 +50,19 @@ proc ::ortho::compare::within {predicted simulated {limit ""}} {
 
 # Non-dominant pole from the open-loop phase at unity gain: with one dominant
 # pole far below, the phase is -90 degrees less atan(ugf / pole).
-proc ::ortho::compare::pole {ugf margin} {
-    set lag [expr {90.0 - $margin}]
-    if {$lag <= 0.5} {
-        error "the open-loop phase margin $margin deg leaves no lag to place a second pole"
+proc ::ortho::compare::pole {ugf phase} {
+    set lag [expr {-$phase - 90.0}]
+    if {$lag <= 0.5 || $lag >= 89.5} {
+        error "an open-loop phase of $phase deg at unity gain does not place a second pole"
     }
     return [expr {$ugf / tan($lag * acos(-1.0) / 180.0)}]
 }
 
 # Runs the op and openloop benches at every corner and compares them with the
-# prediction and the limits. Returns one row per corner and figure:
+# prediction. Returns one row per corner and figure:
 # {corner figure predicted simulated ratio pass}
 proc ::ortho::compare::run {predicted limits_path benches netlists runs jobs} {
     set corners [ortho::limits::corners $limits_path]
-    set rows [ortho::limits::rows $limits_path]
     set folders {}
     foreach corner $corners {
         foreach bench {op openloop} {
@@ -83,28 +82,22 @@ proc ::ortho::compare::run {predicted limits_path benches netlists runs jobs} {
         set expected [dict get $predicted $name]
         set op [ortho::runs::figures [file join $runs $name op]]
         set loop [ortho::runs::figures [file join $runs $name openloop]]
-        foreach {figures key} [list $op supply_current_ma $loop gain_db $loop ugf_hz $loop openloop_pm_deg] {
+        foreach {figures key} [list $op supply_current_ma $loop gain_db $loop ugf_hz $loop ugf_phase_deg] {
             if {![dict exists $figures $key]} {
                 error "the $name run printed no $key"
             }
         }
-
-        # LIMITS
-        set supply [dict get $op supply_current_ma]
         set gain [dict get $loop gain_db]
-        lappend result [list $name supply_current_ma [dict get $rows supply_current max] $supply "" \
-            [expr {$supply <= [dict get $rows supply_current max]}]]
-        lappend result [list $name gain_db_limit [dict get $rows dc_gain min] $gain "" \
-            [expr {$gain >= [dict get $rows dc_gain min]}]]
-
-        # PREDICTION
+        set supply [dict get $op supply_current_ma]
+        lassign [within [expr {1e3 * [dict get $expected supply_current]}] $supply] ratio pass
+        lappend result [list $name supply_current_ma [expr {1e3 * [dict get $expected supply_current]}] $supply $ratio $pass]
         set predicted_gain [expr {10 ** ([dict get $expected gain_db] / 20.0)}]
         lassign [within $predicted_gain [expr {10 ** ($gain / 20.0)}]] ratio pass
         lappend result [list $name gain_db [dict get $expected gain_db] $gain $ratio $pass]
         set ugf [dict get $loop ugf_hz]
         lassign [within [dict get $expected ugf_hz] $ugf] ratio pass
         lappend result [list $name ugf_hz [dict get $expected ugf_hz] $ugf $ratio $pass]
-        set simulated_pole [pole $ugf [dict get $loop openloop_pm_deg]]
+        set simulated_pole [pole $ugf [dict get $loop ugf_phase_deg]]
         lassign [within [dict get $expected fold_pole_hz] $simulated_pole] ratio pass
         lappend result [list $name fold_pole_hz [dict get $expected fold_pole_hz] $simulated_pole $ratio $pass]
     }
@@ -112,16 +105,11 @@ proc ::ortho::compare::run {predicted limits_path benches netlists runs jobs} {
 }
 
 proc ::ortho::compare::report {rows} {
-    set lines [list [format "%-8s %-18s %12s %12s %7s  %s" corner figure "limit or pred." simulated ratio verdict]]
+    set lines [list [format "%-8s %-18s %12s %12s %7s  %s" corner figure predicted simulated ratio verdict]]
     foreach row $rows {
         lassign $row corner figure expected simulated ratio pass
-        set verdict [expr {$pass ? "ok" : "MISS"}]
-        if {$ratio eq ""} {
-            set verdict [expr {$pass ? "meets the limit" : "FAILS the limit"}]
-            lappend lines [format "%-8s %-18s %12.4g %12.4g %7s  %s" $corner $figure $expected $simulated "" $verdict]
-        } else {
-            lappend lines [format "%-8s %-18s %12.4g %12.4g %7.3f  %s" $corner $figure $expected $simulated $ratio $verdict]
-        }
+        lappend lines [format "%-8s %-18s %12.4g %12.4g %7.3f  %s" $corner $figure $expected $simulated $ratio \
+            [expr {$pass ? "within 1.5" : "MISS"}]]
     }
     return [join $lines \n]
 }

@@ -9,12 +9,12 @@ namespace eval ::ortho::sizer {
 
     variable scalars {
         vocm_fraction vicm_fraction ibias vdd_low cap_bcs cf zero_vd pulse cvg_extra cout_extra
-        cmfb_share bias_branches survivors
+        cmfb_share bias_branches survivors cf_unit cf_pitch block_overhead
     }
     variable lists {pair_currents branch_currents fold_voltages source_voltages}
     variable role_names {pair tail sink cascn cascp source}
-    variable margin_names {supply_current dc_gain swing_gain diff_phase_margin output_current hold_noise headroom}
-    variable rows_used {supply_current dc_gain diff_phase_margin nonlinearity hold_noise}
+    variable margin_names {supply_current dc_gain swing_gain diff_phase_margin output_current hold_noise headroom area}
+    variable rows_used {supply_current dc_gain diff_phase_margin nonlinearity hold_noise area}
 
     # gm/ID samples of the cached curves (S/A)
     variable samples {1.5 2.0 2.5}
@@ -22,10 +22,16 @@ namespace eval ::ortho::sizer {
         lappend samples $value
     }
 
-    # Area of one finger row, from the drawn input pair: 706.46 um2 for twenty
-    # 2 um fingers of L 1 um in two rows, ring and routing channels included.
-    variable finger_pitch 1.6
-    variable row_height 13.3
+    # Area of one row of 2 um fingers, dummies counted, fitted to the input pair
+    # as signoff measures it: 706.46 um2 for two rows of ten at L 1 um and
+    # 1230.1 um2 for two rows of 26 at L 0.5 um, ring and routing channels included.
+    variable finger_pitch 1.37
+    variable row_ends 9.9
+    variable row_height 10.53
+
+    # cap_cmim of the kit, per area and per edge
+    variable mim_area 1.5e-15
+    variable mim_edge 40e-18
 
     variable boltzmann 1.380649e-23
     variable curves
@@ -197,8 +203,8 @@ proc ::ortho::sizer::read_limits {path} {
     }
     if {![dict exists $bounds supply_current max] || ![dict exists $bounds dc_gain min]
             || ![dict exists $bounds diff_phase_margin min] || ![dict exists $bounds nonlinearity max]
-            || ![dict exists $bounds hold_noise max]} {
-        error "limits file $path: supply_current, nonlinearity and hold_noise need a max, dc_gain and diff_phase_margin a min"
+            || ![dict exists $bounds hold_noise max] || ![dict exists $bounds area max]} {
+        error "limits file $path: supply_current, nonlinearity, hold_noise and area need a max, dc_gain and diff_phase_margin a min"
     }
     return [dict create corners $corners bounds $bounds]
 }
@@ -330,8 +336,28 @@ proc ::ortho::sizer::fingers_for {device l gm_id current vds vsb} {
 
 proc ::ortho::sizer::row_area {fingers l} {
     variable finger_pitch
+    variable row_ends
     variable row_height
-    return [expr {($fingers + 2) * ($l + $finger_pitch) * $row_height}]
+    return [expr {(($fingers + 2) * ($l + $finger_pitch) + $row_ends) * $row_height}]
+}
+
+# Both Cf as arrays of square cap_cmim units spaced at their pitch
+proc ::ortho::sizer::cf_area {spec} {
+    variable mim_area
+    variable mim_edge
+    set side [dict get $spec cf_unit]
+    set unit [expr {$mim_area * $side ** 2 + $mim_edge * 4 * $side}]
+    set count [expr {int(ceil([dict get $spec cf] / $unit))}]
+    return [expr {2 * $count * [dict get $spec cf_pitch] ** 2}]
+}
+
+# Block estimate: OTA rows and Cf arrays, with a share for SC-CMFB, switches and top-level routing
+proc ::ortho::sizer::block_area {design spec} {
+    return [block_area_of [area $design] $spec]
+}
+
+proc ::ortho::sizer::block_area_of {ota spec} {
+    return [expr {($ota + [cf_area $spec]) * (1 + [dict get $spec block_overhead])}]
 }
 
 # CONDITIONS
@@ -643,6 +669,12 @@ proc ::ortho::sizer::rows_of {design spec bounds corner_sets} {
     lassign [output_current $design $spec [lindex $corner_sets 0 1]] available needed
     lappend result [list output_current $available $needed [expr {$available >= $needed}]]
 
+    if {[dict exists $design roles]} {
+        set block [block_area $design $spec]
+        set need [expr {[dict get $bounds area max] * (1 - [dict get $margins area])}]
+        lappend result [list area $block $need [expr {$block <= $need}]]
+    }
+
     foreach {row key sense extra} {
         dc_gain gain_db min dc_gain
         diff_phase_margin diff_pm_deg min diff_phase_margin
@@ -748,6 +780,7 @@ proc ::ortho::sizer::role_options {role spec corners current} {
             }
             set fingers [fingers_for $device $l $gm_id $current {*}$bias]
             if {$fingers == 0} continue
+            if {$role eq "pair" && 4 * round($fingers / 4.0) > [pair_fingers_max]} continue
             set rows [expr {$role eq "pair" ? 2 : ($role eq "tail" ? 1 : 2)}]
             set option [dict create l $l gm_id $gm_id fingers $fingers \
                 area [expr {$rows * [row_area $fingers $l]}]]
@@ -844,10 +877,17 @@ proc ::ortho::sizer::least_area {options} {
     return $least
 }
 
-# Upper bound of the DC gain with an ideal PMOS side, for pruning
-proc ::ortho::sizer::down_gain {spec corners pair sink cascn currents fold} {
+# Most fingers a side that the input pair generator draws
+proc ::ortho::sizer::pair_fingers_max {} {
+    return [lindex [dict get $ortho::params::input_pair fingers] end]
+}
+
+# Upper bounds of the DC gain and the DM phase margin from the input pair, the
+# sinks and the NMOS cascodes alone, the PMOS half taken as ideal: {gain_db margin_deg}
+proc ::ortho::sizer::half_bounds {spec corners pair sink cascn currents fold} {
     set vocm_fraction [dict get $spec vocm_fraction]
     set worst 1e300
+    set least_margin 90.0
     foreach corner $corners {
         set name [dict get $corner name]
         set vdd [dict get $corner vdd]
@@ -857,14 +897,26 @@ proc ::ortho::sizer::down_gain {spec corners pair sink cascn currents fold} {
         set s [device sg13_hv_nmos $name [dict get $sink l] [dict get $sink fingers] [dict get $currents sink] $fold 0]
         set c [device sg13_hv_nmos $name [dict get $cascn l] [dict get $cascn fingers] [dict get $currents branch] [expr {$vocm - $fold}] $fold]
         if {$p eq "" || $s eq "" || $c eq ""} {
-            return 0.0
+            return {0.0 0.0}
         }
         set shunt [expr {1.0 / ([dict get $s gds] + [dict get $p gds])}]
         set ro [expr {1.0 / [dict get $c gds]}]
         set down [expr {$ro + $shunt * (1.0 + [dict get $c gm] * $ro)}]
         set worst [expr {min($worst, [dict get $p gm] * $down)}]
+
+        set fold_cap [expr {[dict get $c cgg] - [dict get $c cgd] + [dict get $c csb]
+            + [dict get $s cdb] + [dict get $s cgd] + [dict get $p cdb] + [dict get $p cgd]}]
+        set pole [expr {[dict get $c gm] / $fold_cap}]
+        set load [expr {[dict get $corner cload] + [dict get $spec cout_extra] + [dict get $c cdb] + [dict get $c cgd]}]
+        set least_margin [expr {min($least_margin, [phase_margin [dict get $p gm] 1.0 $load $pole])}]
     }
-    return [decibel $worst]
+    return [list [decibel $worst] $least_margin]
+}
+
+# Largest OTA area that can still meet the area row with its margin
+proc ::ortho::sizer::area_room {spec bounds} {
+    return [expr {[dict get $bounds area max] * (1 - [dict get $spec margins area])
+        / (1 + [dict get $spec block_overhead]) - [cf_area $spec]}]
 }
 
 proc ::ortho::sizer::design_of {currents options nodes} {
@@ -886,9 +938,13 @@ proc ::ortho::sizer::search {spec limits {keep 5}} {
     set bounds [dict get $limits bounds]
     set count [expr {int([dict get $spec survivors])}]
     set gain_need [expr {[dict get $bounds dc_gain min] + [dict get $spec margins dc_gain]}]
+    set margin_need [expr {[dict get $bounds diff_phase_margin min] + [dict get $spec margins diff_phase_margin]}]
     set best {}
-    set bound 1e300
     set closest [dict create]
+
+    # Nothing larger than the area row leaves room for can pass, so that is the first bound
+    set room [area_room $spec $bounds]
+    set bound $room
 
     set pairs {}
     foreach pair_current [lsort -real [dict get $spec pair_currents]] {
@@ -928,6 +984,14 @@ proc ::ortho::sizer::search {spec limits {keep 5}} {
         foreach role {pair sink cascn source cascp} {
             dict set rest $role [least_area [dict get $options $role]]
         }
+        set smallest [least_area [dict get $options tail]]
+        foreach value [dict values $rest] {
+            set smallest [expr {$smallest + $value}]
+        }
+        if {$smallest >= $room} {
+            record closest area [expr {[block_area_of $smallest $spec]}] \
+                [expr {[dict get $bounds area max] * (1 - [dict get $spec margins area])}] min
+        }
 
         # JOINT SEARCH
         foreach pair [dict get $options pair] {
@@ -942,9 +1006,13 @@ proc ::ortho::sizer::search {spec limits {keep 5}} {
                     set with_cascn [expr {$with_sink + [dict get $cascn area]}]
                     if {$with_cascn + [dict get $rest source] + [dict get $rest cascp] >= $bound} continue
                     dict incr evaluated pruned
-                    set upper [down_gain $spec $corners $pair $sink $cascn $currents $fold]
+                    lassign [half_bounds $spec $corners $pair $sink $cascn $currents $fold] upper margin_upper
                     if {$upper < $gain_need} {
                         record closest dc_gain $upper $gain_need max
+                        continue
+                    }
+                    if {$margin_upper < $margin_need} {
+                        record closest diff_phase_margin $margin_upper $margin_need max
                         continue
                     }
                     foreach source [dict get $options source] {
@@ -965,7 +1033,7 @@ proc ::ortho::sizer::search {spec limits {keep 5}} {
                             lassign $result rows sets
                             foreach row $rows {
                                 lassign $row name value need pass
-                                record closest $name $value $need [expr {$name in {supply_current nonlinearity hold_noise} ? "min" : "max"}]
+                                record closest $name $value $need [expr {$name in {supply_current nonlinearity hold_noise area} ? "min" : "max"}]
                             }
                             if {![meets $rows]} continue
                             set best [keep_least $best $total $design $keep]
@@ -1166,6 +1234,10 @@ proc ::ortho::sizer::size {spec limits} {
             lappend refused [failing $rows]
             continue
         }
+        set supply [supply_current $design $spec]
+        set sets [lmap item $sets {
+            list [dict merge [lindex $item 0] [dict create supply_current $supply]] [lindex $item 1]
+        }]
         set half $design
         dict set half roles pair fingers [expr {max(1, [dict get $design roles pair fingers] / 2)}]
         set halved {}
@@ -1174,6 +1246,7 @@ proc ::ortho::sizer::size {spec limits} {
             lappend halved [dict get $corner name] [expr {[lindex $figures 0] eq "fail" ? "fail" : [dict get $figures gain_db]}]
         }
         dict set design area_um2 [area $design]
+        dict set design block_area_um2 [block_area $design $spec]
         return [dict create design $design rows $rows sets $sets half_gain $halved \
             evaluated [dict get $found evaluated] refused $refused]
     }
@@ -1204,7 +1277,7 @@ proc ::ortho::sizer::binding_message {closest} {
             lappend parts "$row (no option of the role fits)"
             continue
         }
-        set low [expr {$row in {supply_current nonlinearity hold_noise} ? $value > $need : $value < $need}]
+        set low [expr {$row in {supply_current nonlinearity hold_noise area} ? $value > $need : $value < $need}]
         if {$low} {
             lappend parts "$row (best [format %.4g $value] against [format %.4g $need] needed)"
         }
@@ -1221,7 +1294,7 @@ proc ::ortho::sizer::sizing_text {result sources} {
     set design [dict get $result design]
     set lines [list "# Written by ortho-sizer size integrator from [join $sources { and }]."]
     lappend lines "# Currents in A, lengths in um, voltages in V; nodes are {folding node, source drop} by corner."
-    foreach key {currents roles cmfb_fingers bias nodes area_um2} {
+    foreach key {currents roles cmfb_fingers bias nodes area_um2 block_area_um2} {
         lappend lines [list set $key [dict get $design $key]]
     }
     set predicted [dict create]
@@ -1311,8 +1384,8 @@ proc ::ortho::sizer::report {result} {
     lappend lines [format "%-56s %-8s %s" "DC gain with the input-pair W cut to half" dB [join $cells ""]]
     set design [dict get $result design]
     set supply [expr {[supply_current $design {}] * 1e3}]
-    lappend lines "" [format "supply current %.3f mA, output current %.1f uA a side, OTA area %.0f um2" \
+    lappend lines "" [format "supply current %.3f mA, output current %.1f uA a side, OTA area %.0f um2, block estimate %.0f um2" \
         $supply [expr {1e6 * min([dict get $design currents tail] / 2.0, [dict get $design currents branch])}] \
-        [dict get $design area_um2]]
+        [dict get $design area_um2] [dict get $design block_area_um2]]
     return [join $lines \n]
 }

@@ -12,6 +12,11 @@ set cf 7.75e-12                 ;# each feedback capacitor, 129 mV/pC at each ou
 set zero_vd -1.0                ;# signed Vd after the reset pre-charge
 set pulse 200e-9                ;# width of the bench's rectangular charge pulse
 
+# BLOCK AREA ESTIMATE
+set cf_unit 10.0                ;# side of a square cap_cmim unit of Cf, um
+set cf_pitch 11.8               ;# unit pitch, 1.8 um between bottom plates
+set block_overhead 0.10         ;# SC-CMFB, switches and top-level routing, share of OTA and Cf
+
 # PARASITICS OUTSIDE THE OTA
 set cvg_extra 0.1e-12           ;# switches and wiring on each virtual ground
 set cout_extra 0.15e-12         ;# SC-CMFB sensing and wiring on each output
@@ -42,7 +47,7 @@ set survivors 8                 ;# options of each role kept for the joint searc
 
 # MARGINS
 # Each predicted figure must clear its limit by this much: supply current,
-# nonlinearity, hold noise and output current as a fraction of the limit,
+# nonlinearity, hold noise, area and output current as a fraction of the limit,
 # gain in dB, phase margin in degrees, headroom in V above the saturation voltage.
 set margins {
     supply_current    0.10
@@ -52,4 +57,5 @@ set margins {
     output_current    0.25
     hold_noise        0.5
     headroom          0.05
+    area              0.05
 }

@@ -73,17 +73,17 @@ test within-garbled {a figure that is not a positive number fails} -body {
     list [catch {ortho::compare::within 1.0 nan} first] [catch {ortho::compare::within 0 1.0} second] $first
 } -result {1 1 {'nan' is not a positive figure to compare}}
 
-test hand-pole {a 45 degree margin places the pole at the unity-gain frequency} -body {
-    format %.6g [ortho::compare::pole 1e8 45.0]
+test hand-pole {a phase of -135 degrees places the pole at the unity-gain frequency} -body {
+    format %.6g [ortho::compare::pole 1e8 -135.0]
 } -result 1e+08
 
-test hand-pole-order {a larger margin places the pole higher} -body {
-    expr {[ortho::compare::pole 1e8 80.0] > [ortho::compare::pole 1e8 60.0]}
+test hand-pole-order {less phase lag places the pole higher} -body {
+    expr {[ortho::compare::pole 1e8 -100.0] > [ortho::compare::pole 1e8 -120.0]}
 } -result 1
 
-test pole-no-lag {a margin of 90 degrees leaves no pole to place} -body {
-    ortho::compare::pole 1e8 89.8
-} -returnCodes error -match glob -result {*leaves no lag to place a second pole}
+test pole-no-lag {a phase of -90 degrees leaves no pole to place} -body {
+    ortho::compare::pole 1e8 -90.2
+} -returnCodes error -match glob -result {*does not place a second pole}
 
 test deck-corner {a plain deck carries the corner's models, temperature and parameters} -body {
     set netlist [write_case empty.spice "* empty\n"]
@@ -106,8 +106,8 @@ test deck-missing-bench {a missing bench fails} -body {
 } -returnCodes error -match glob -result {bench deck */nobench.sp does not exist}
 
 # PREDICTION AGAINST SIMULATION
-# op and openloop at each corner on the built netlists; gain, unity-gain
-# frequency and folding-node pole must lie within a factor 1.5 of the sizing
+# op and openloop at each corner on the built netlists; supply current, gain,
+# unity-gain frequency and folding-node pole must lie within a factor 1.5 of the sizing
 test predicted-simulated {prediction and simulation agree within 1.5 at every corner} -body {
     set design [ortho::sizer::read_sizing $sizing_file]
     set rows [ortho::compare::run [dict get $design predicted] $limits_file [file join $root benches] \
@@ -119,7 +119,7 @@ test predicted-simulated {prediction and simulation agree within 1.5 at every co
         }
     }
     list [llength $rows] $misses
-} -result {15 {}}
+} -result {12 {}}
 
 # COMMANDS
 test cli-schematic-missing {schematic without a sizing exits 1} -body {

@@ -28,7 +28,7 @@ set corner {name tt process tt vdd 3.3 temp 27 cap typ qfs 7.75e-12 cload 1e-12 
 test spec-reads {the project's specification reads} -body {
     set spec [ortho::sizer::read_spec $spec_file]
     list [dict get $spec ibias] [dict get $spec roles pair device] [dict size [dict get $spec margins]]
-} -result {10e-6 sg13_hv_pmos 7}
+} -result {10e-6 sg13_hv_pmos 8}
 
 test spec-missing {a missing file fails and names it} -body {
     ortho::sizer::read_spec [file join $scratch nospec.tcl]
@@ -192,6 +192,16 @@ test line-residual-straight {points on a line have no residual} -body {
     format %.9f [ortho::sizer::line_residual {0 1 2 3} {1 3 5 7}]
 } -result 0.000000000
 
+test hand-cf-area {Cf of 7.75 pF in 10 um units at an 11.8 um pitch} -body {
+    # a unit holds 150 fF of area and 1.6 fF of edge, so 52 units a side, 104 in all
+    format %.1f [ortho::sizer::cf_area $spec]
+} -result [format %.1f [expr {104 * 11.8 ** 2}]]
+
+test hand-row-area {a row's area lies within 0.5 % of both drawn input pairs} -body {
+    list [expr {abs(2 * [ortho::sizer::row_area 8 1.0] / 706.46 - 1) < 0.005}] \
+        [expr {abs(2 * [ortho::sizer::row_area 24 0.5] / 1230.1 - 1) < 0.005}]
+} -result {1 1}
+
 # LIMITS FILE
 test limits-missing-row {a limits file without a row the sizer needs fails} -body {
     set text [ortho::params::read_text $limits_file "limits file"]
@@ -224,8 +234,8 @@ test sized-count {the search evaluates fewer candidates than its bound} -body {
 } -result {1 1}
 
 test sized-rows {the chosen design meets every row with its margin} -body {
-    lmap row [dict get $sized rows] {lindex $row 3}
-} -result {1 1 1 1 1 1}
+    lmap row [dict get $sized rows] {list [lindex $row 0] [lindex $row 3]}
+} -result {{supply_current 1} {output_current 1} {area 1} {dc_gain 1} {diff_phase_margin 1} {nonlinearity 1} {hold_noise 1}}
 
 test sized-round-trip {the sizing file reads back to the same design} -body {
     set text [ortho::sizer::sizing_text $sized {integrator.tcl integrator.limits.toml}]

@@ -49,11 +49,16 @@ corners as they do on silicon.
 | unity-gain frequency | two-pole gain with the open-loop bench's load (cload and Cf in series with csrc on each output) |
 | output current | min(I_tail/2, I_branch) against qfs over the 200 ns pulse, plus cload times the output slope |
 | hold noise | white and 1/f input noise of pair, sink and source over the hold bandwidth, from the frame rate up, referred out by 1/β (the OTA's part only) |
-| area | rows of fingers with two end dummies, (fingers + 2) × (L + 1.6 µm) × 13.3 µm, from the drawn input pair (706.46 µm² for twenty 2 µm fingers at L 1 µm) |
+| area | each row of fingers with its two end dummies takes ((fingers + 2) × (L + 1.37 µm) + 9.9 µm) × 10.53 µm, fitted to the input pair as signoff measures it (706.46 µm² for two rows of 8 + 2 at L 1 µm, 1230.1 µm² for two rows of 24 + 2 at L 0.5 µm) |
+| block area | OTA rows plus both Cf as arrays of 10 µm cap_cmim units at an 11.8 µm pitch (52 a side), plus 10 % for SC-CMFB, switches and routing, held under the area row less 5 % |
 | W/2 gain | the chosen design with the pair's fingers halved at the same current |
 
 The reset state is taken as unity feedback with only cload and the output junctions as load, which is the
 largest β over load that any reset scheme can give. Its Cf connection is fixed when the switches are drawn.
+
+The sizer has no model yet for the CM phase margin, which needs the SC-CMFB divider, and no bench yet for
+the DM margin row. The kept design meets the rows the sizer predicts (supply current, output current, block
+area, DC gain, DM margin, nonlinearity and the OTA's share of hold noise).
 
 The search goes role by role. Each role (pair, tail, sink, NMOS cascode, PMOS cascode, PMOS source) takes
 every L and gm/ID of its list at each pair and branch current, and an option is dropped when it leaves
@@ -61,8 +66,8 @@ saturation at a corner or leaves no room for the stack above it. The sink and th
 and the source drop, at the worst corner's saturation voltage plus the headroom margin, rounded up to 50 mV.
 The options left are thinned to those that no other beats in area and in each of the role's own figures (gm,
 gds, capacitance, node voltage), and spread evenly by area to eight. The product of the survivors is then
-searched in order of area. A branch is cut when its area cannot beat the fifth-best design found, or when the
-gain with an ideal PMOS half already misses the dc_gain row. Each of the five least-area designs that meet
+searched in order of area. A branch is cut when its area cannot beat the fifth-best design found or leaves no
+room under the area row, or when the gain or the DM margin with an ideal PMOS half already misses its row. Each of the five least-area designs that meet
 every row is then given its bias devices, its node voltages solved at each corner from the diodes, and
 judged again, and the first that still meets every row is kept.
 
@@ -78,10 +83,15 @@ servo holds the output common mode at vocm by driving `vcmfb` through another 1 
 because an unclamped servo lets the first Newton steps park the gate hundreds of volts away and ngspice then
 returns a railed point. The op bench loads each output with cload and its Cf back to the opposite input (hold).
 The openloop bench drives the inputs through 1 F in antiphase and loads each output with cload and Cf in
-series with csrc. It prints the gain at 10 Hz, the unity-gain frequency and the open-loop phase margin.
+series with csrc. It prints the gain at 10 Hz, the unity-gain frequency and the phase there, which places the
+folding-node pole for the comparison below. The phase-margin rows belong to the loop bench of the integrator.
+The ibias port sits at the sink diode's gate, which is also where `vcmfb` settles (22 to 25 mV above it), so
+the servo starts from v(ibias) and the SC-CMFB can take its reference there.
 
 signoff runs the supply_current and dc_gain rows on the schematic, because the OTA has no layout yet. Both rows
-carry `samples = 30`, and signoff runs such a row at the 30 tt samples only, never at ss_hot and ff_cold. The
-corners are therefore run by `ortho-sizer compare integrator`, which simulates op and openloop at each corner
-with the kit's corner models, holds supply current and gain against the rows and compares gain, unity-gain
-frequency and folding-node pole with the prediction.
+carry `samples = 30`, and signoff runs a sampled row at the 30 tt samples only, never at ss_hot and ff_cold.
+`signoff/integrator.toml` therefore adds `supply_current_corners` and `dc_gain_corners`, copies of the two
+rows at the same limits without samples, which signoff runs at every corner.
+
+The benches are plain decks for now. The plan makes xschem testbenches the one source of every figure, with a
+tested substitution that turns them into these decks, and that comes with the CACE datasheet.
