@@ -95,3 +95,95 @@ rows at the same limits without samples, which signoff runs at every corner.
 
 The benches are plain decks for now. The plan makes xschem testbenches the one source of every figure, with a
 tested substitution that turns them into these decks, and that comes with the CACE datasheet.
+
+## Sized design
+
+The sizing of commit ba6f089 (`make`, the project's specification and limits):
+
+| role | device | L (µm) | fingers of 2 µm | current |
+|---|---|---|---|---|
+| input pair, each side | sg13_hv_pmos | 1.0 | 52 | 80 µA |
+| tail | sg13_hv_pmos | 0.5 | 32 | 160 µA |
+| folding sink, each side (28 fingers on vcmfb) | sg13_hv_nmos | 2 | 56 | 140 µA |
+| NMOS cascode, each side | sg13_hv_nmos | 1.5 | 48 | 60 µA |
+| PMOS cascode, each side | sg13_hv_pmos | 0.5 | 17 | 60 µA |
+| PMOS source, each side | sg13_hv_pmos | 0.6 | 24 | 60 µA |
+
+The bias takes 4 fingers for the reference diode and each NMOS feed, 4 and 2 for the source and tail diodes,
+1 finger at L 3 µm for the NMOS cascode-gate diode and 4 at L 5 µm for the PMOS one. The currents tried were
+the least that give the output current its margin (60 µA against 54.7 µA needed), so the supply current,
+0.33 mA predicted, is far under its row. The binding row is the DC gain at ss_hot.
+
+Predicted figures of the same run:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| DC gain (dB) | 71.2 | 70.9 | 71.6 |
+| gain at Vd −1 V, middle, +1.22 V, 3.0 V, cap bcs (dB) | 69.9, 70.7, 69.1 | 69.2, 70.4, 68.0 | 70.5, 71.1, 70.0 |
+| nonlinearity from finite gain (%) | 0.0005 | 0.0009 | 0.0004 |
+| unity-gain frequency, open-loop bench load (MHz) | 50.7 | 44.0 | 59.9 |
+| folding-node pole (MHz) | 220 | 196 | 248 |
+| DM phase margin, worst state (reset) (°) | 68.6 | 69.1 | 67.5 |
+| input noise, white, differential (nV/√Hz) | 12.5 | 14.8 | 9.9 |
+| OTA output noise in hold (mV rms) | 0.131 | 0.146 | 0.114 |
+| folding node, PMOS source drop (V) | 0.351, 0.351 | 0.392, 0.381 | 0.308, 0.321 |
+| DC gain with the pair's W cut to half (dB) | 68.7 | 68.4 | 69.0 |
+
+The OTA rows take 16,135 µm² by the area model and the block estimate is 33,678 µm² against the 40,000 µm²
+row. The W/2 cut leaves the predicted gain 2.4 to 2.6 dB above the dc_gain limit, so the planned fault would
+escape. It is listed, and the design is left as sized.
+
+## Prediction against simulation
+
+`ortho-sizer compare integrator` on the netlists of commit ba6f089, kit corner models, one ngspice run per
+bench and corner. `predicted-simulated` in `tests/ota.test` holds every ratio within 1.5.
+
+| corner | figure | predicted | simulated | ratio |
+|---|---|---|---|---|
+| tt | supply current (mA) | 0.330 | 0.347 | 1.05 |
+| tt | DC gain (dB) | 71.22 | 73.75 | 1.34 |
+| tt | unity-gain frequency (MHz) | 50.7 | 53.1 | 1.05 |
+| tt | folding-node pole (MHz) | 220 | 209 | 0.95 |
+| ss_hot | supply current (mA) | 0.330 | 0.344 | 1.04 |
+| ss_hot | DC gain (dB) | 70.89 | 73.64 | 1.37 |
+| ss_hot | unity-gain frequency (MHz) | 44.0 | 45.8 | 1.04 |
+| ss_hot | folding-node pole (MHz) | 196 | 189 | 0.96 |
+| ff_cold | supply current (mA) | 0.330 | 0.351 | 1.06 |
+| ff_cold | DC gain (dB) | 71.57 | 73.85 | 1.30 |
+| ff_cold | unity-gain frequency (MHz) | 59.9 | 63.2 | 1.06 |
+| ff_cold | folding-node pole (MHz) | 248 | 231 | 0.93 |
+
+The gain is predicted 2.3 to 2.8 dB low, mostly because the model leaves out the cascodes' body effect. The
+simulated pole is placed from the phase at unity gain, -90° less atan(ugf/pole), which holds while the
+dominant pole lies far below.
+
+## Sign-off
+
+`signoff run signoff/integrator.toml` on the build of commit ba6f089 ended SIGNOFF OPEN, with every failing
+item on the pending list. On the schematic:
+
+| row | where | worst | limit |
+|---|---|---|---|
+| supply_current | 30 tt samples | 0.359 mA | at most 1.0 mA |
+| dc_gain | 30 tt samples | 73.50 dB | at least 66 dB |
+| supply_current_corners | tt, ss_hot, ff_cold | 0.351 mA (ff_cold) | at most 1.0 mA |
+| dc_gain_corners | tt, ss_hot, ff_cold | 73.64 dB (ss_hot) | at least 66 dB |
+
+The rows stay pending only because the OTA has no layout yet.
+
+## Run time
+
+On one core (`taskset -c 0`), the sizing of commit ba6f089 took 34.4 s and evaluated 3,087 role options and 245
+joint candidates, with 1,323 NMOS halves bounded. About half of that time is spent reading the six tables.
+`sized-count` in `tests/sizer.test` holds the counts at most 4,000 and 2,500.
+
+## Limits of this release
+
+- The sizer predicts no CM phase margin, and the loop bench is not built, so both margin rows are open.
+- The reset state of the margin check is a bound, unity feedback with only cload as load, until the reset
+  switches are drawn.
+- Hold noise is the OTA's share only. kT/C of the switches comes with them.
+- The area model is fitted to the input pair alone. The other roles' rows will be measured once they are
+  drawn.
+- The input offset was not simulated here. A rebuild of this OTA during the review gave a 3σ offset of 4.65 mV
+  over 30 seeds, close to the 5 mV stretch limit.
