@@ -112,7 +112,8 @@ The sizing of commit ba6f089 (`make`, the project's specification and limits):
 The bias takes 4 fingers for the reference diode and each NMOS feed, 4 and 2 for the source and tail diodes,
 1 finger at L 3 µm for the NMOS cascode-gate diode and 4 at L 5 µm for the PMOS one. The currents tried were
 the least that give the output current its margin (60 µA against 54.7 µA needed), so the supply current,
-0.33 mA predicted, is far under its row. The binding row is the DC gain at ss_hot.
+0.33 mA predicted, is far under its row. The rows closest to their margins are the DC gain (70.9 dB at
+ss_hot against the 69 dB that limit and margin ask) and the DM margin (67.5° at ff_cold against 65°).
 
 Predicted figures of the same run:
 
