@@ -8,6 +8,7 @@
 
 .param ibias_ref=10u
 .param cf=7.75p
+.param vd_dc=0
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -27,8 +28,12 @@ RSP src_p 0 1G
 RSN src_n 0 1G
 
 * DC AIDS AND DRIVE
-LFP out_n in_p 1G
-LFN out_p in_n 1G
+* The sources beside the inductors hold the differential output at vd_dc, so
+* the gain can also be read at the ends of the swing.
+LFP out_n fb_p 1G
+LFN out_p fb_n 1G
+VXP fb_p in_p dc {-vd_dc/2}
+VXN fb_n in_n dc {vd_dc/2}
 CDP in_p drive_p 1
 CDN in_n drive_n 1
 VDP drive_p 0 dc 0 ac 0.5
@@ -43,7 +48,9 @@ CSERVO vcmfb 0 1
 .control
 op
 let cm_error_mv = ((v(out_p)+v(out_n))/2 - v(vocm))*1000
+let vd_v = v(out_p)-v(out_n)
 echo "output_cm_error_mv = $&cm_error_mv"
+echo "output_vd_v = $&vd_v"
 ac dec 20 1 10G
 let gain = (v(out_p)-v(out_n))/(v(in_p)-v(in_n))
 let gain_mag = db(gain)

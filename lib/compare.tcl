@@ -13,14 +13,24 @@ namespace eval ::ortho::compare {
 
 # A bench deck made plain for ngspice at one corner: models, temperature and the
 # corner's parameters in front, the netlists included, the bench's title dropped
-proc ::ortho::compare::deck {bench corner netlists} {
+proc ::ortho::compare::deck {bench corner netlists {supply ""} {settings {}}} {
     set text [ortho::params::read_text $bench "bench deck"]
     set body [lrange [split $text \n] 1 end]
+    dict for {name value} $settings {
+        set index [lsearch -regexp $body "^\\.param $name=\\S+\$"]
+        if {$index < 0} {
+            error "bench deck $bench has no '.param $name=' line to set"
+        }
+        lset body $index ".param $name=$value"
+    }
+    if {$supply eq ""} {
+        set supply [dict get $corner vdd]
+    }
     set lines [list "* [file rootname [file tail $bench]] at [dict get $corner name], written by ortho-sizer compare"]
     lappend lines [ortho::tables::model_line [dict get $corner process]]
     lappend lines ".lib cornerCAP.lib cap_[dict get $corner cap]"
     lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".param vdd=[dict get $corner vdd]"
+    lappend lines ".param vdd=$supply"
     dict for {key value} [ortho::limits::parameters $corner] {
         lappend lines ".param $key=$value"
     }
@@ -65,10 +75,25 @@ proc ::ortho::compare::run {predicted limits_path benches netlists runs jobs} {
     set corners [ortho::limits::corners $limits_path]
     set folders {}
     foreach corner $corners {
+        set name [dict get $corner name]
         foreach bench {op openloop} {
-            set folder [file join $runs [dict get $corner name] $bench]
+            set folder [file join $runs $name $bench]
             ortho::runs::prepare $folder [deck [file join $benches $bench.sp] $corner $netlists]
             lappend folders $folder
+        }
+
+        # SWING POINTS
+        # openloop with its DC loop holding the output at each predicted swing point
+        if {![dict exists $predicted $name swing_vd] || ![dict exists $predicted $name swing_vdd]} {
+            error "the sizing gives no swing points at corner $name"
+        }
+        set index 0
+        foreach vd [dict get $predicted $name swing_vd] {
+            set folder [file join $runs $name swing$index]
+            ortho::runs::prepare $folder [deck [file join $benches openloop.sp] $corner $netlists \
+                [dict get $predicted $name swing_vdd] [dict create vd_dc $vd]]
+            lappend folders $folder
+            incr index
         }
     }
     ortho::runs::run_or_fail $folders $jobs "bench"
@@ -100,6 +125,22 @@ proc ::ortho::compare::run {predicted limits_path benches netlists runs jobs} {
         set simulated_pole [pole $ugf [dict get $loop ugf_phase_deg]]
         lassign [within [dict get $expected fold_pole_hz] $simulated_pole] ratio pass
         lappend result [list $name fold_pole_hz [dict get $expected fold_pole_hz] $simulated_pole $ratio $pass]
+
+        set index 0
+        foreach vd [dict get $expected swing_vd] gain_db [dict get $expected swing_gain_db] {
+            set swing [ortho::runs::figures [file join $runs $name swing$index]]
+            foreach key {gain_db output_vd_v} {
+                if {![dict exists $swing $key]} {
+                    error "the $name swing run at Vd $vd V printed no $key"
+                }
+            }
+            if {abs([dict get $swing output_vd_v] - $vd) > 0.01} {
+                error "the $name swing run held Vd at [dict get $swing output_vd_v] V, not $vd V"
+            }
+            lassign [within [expr {10 ** ($gain_db / 20.0)}] [expr {10 ** ([dict get $swing gain_db] / 20.0)}]] ratio pass
+            lappend result [list $name [format "gain_db@%+.2fV" $vd] $gain_db [dict get $swing gain_db] $ratio $pass]
+            incr index
+        }
     }
     return $result
 }

@@ -598,6 +598,8 @@ proc ::ortho::sizer::corner_figures {design spec corner} {
                 lappend swing_gains [expr {([lindex $p 0] + [lindex $n 0]) / 2.0}]
             }
             dict set figures swing_gain_db [lmap value $swing_gains {decibel $value}]
+            dict set figures swing_vd [dict get $state swing]
+            dict set figures swing_vdd $vdd
             set low_pair $pair
         }
     }

@@ -95,6 +95,19 @@ test deck-corner {a plain deck carries the corner's models, temperature and para
         [llength [lsearch -all -glob $lines {* op: *}]]
 } -result {{.lib cornerMOShv.lib mos_ss} {.lib cornerCAP.lib cap_wcs} {.temp 85} {.param vdd=3.3} 1 0}
 
+test deck-settings {a deck takes another supply and a bench parameter} -body {
+    set netlist [write_case empty.spice "* empty\n"]
+    set corner [lindex [ortho::limits::corners $limits_file] 0]
+    set lines [split [ortho::compare::deck [file join $root benches openloop.sp] $corner [list $netlist] \
+        3.0 {vd_dc -1.0}] \n]
+    list [lindex $lines 4] [lsearch -all -inline -glob $lines {.param vd_dc=*}]
+} -result {{.param vdd=3.0} {{.param vd_dc=-1.0}}}
+
+test deck-settings-missing {a bench parameter the deck lacks fails} -body {
+    set corner [lindex [ortho::limits::corners $limits_file] 0]
+    ortho::compare::deck [file join $root benches op.sp] $corner {} "" {vd_dc 1.0}
+} -returnCodes error -match glob -result {bench deck */op.sp has no '.param vd_dc=' line to set}
+
 test deck-missing-netlist {a missing netlist fails} -body {
     set corner [lindex [ortho::limits::corners $limits_file] 0]
     ortho::compare::deck [file join $root benches op.sp] $corner [list [file join $scratch none.spice]]
@@ -106,8 +119,9 @@ test deck-missing-bench {a missing bench fails} -body {
 } -returnCodes error -match glob -result {bench deck */nobench.sp does not exist}
 
 # PREDICTION AGAINST SIMULATION
-# op and openloop at each corner on the built netlists; supply current, gain,
-# unity-gain frequency and folding-node pole must lie within a factor 1.5 of the sizing
+# op and openloop at each corner on the built netlists, and openloop at the three
+# swing points at 3.0 V; supply current, gain, unity-gain frequency, folding-node
+# pole and swing gains must lie within a factor 1.5 of the sizing
 test predicted-simulated {prediction and simulation agree within 1.5 at every corner} -body {
     set design [ortho::sizer::read_sizing $sizing_file]
     set rows [ortho::compare::run [dict get $design predicted] $limits_file [file join $root benches] \
@@ -119,7 +133,7 @@ test predicted-simulated {prediction and simulation agree within 1.5 at every co
         }
     }
     list [llength $rows] $misses
-} -result {12 {}}
+} -result {21 {}}
 
 # COMMANDS
 test cli-schematic-missing {schematic without a sizing exits 1} -body {
