@@ -136,8 +136,9 @@ escape. It is listed, and the design is left as sized.
 
 ## Prediction against simulation
 
-`ortho-sizer compare integrator` on the netlists of commit ba6f089, kit corner models, one ngspice run per
-bench and corner. `predicted-simulated` in `tests/ota.test` holds every ratio within 1.5.
+`ortho-sizer compare integrator` on the netlists of commit b829cde (the sizing is that of ba6f089), kit
+corner models, one ngspice run per bench and point. The swing gains come from openloop at 3.0 V with its DC
+loop holding Vd at each swing point. `predicted-simulated` in `tests/ota.test` holds every ratio within 1.5.
 
 | corner | figure | predicted | simulated | ratio |
 |---|---|---|---|---|
@@ -145,18 +146,21 @@ bench and corner. `predicted-simulated` in `tests/ota.test` holds every ratio wi
 | tt | DC gain (dB) | 71.22 | 73.75 | 1.34 |
 | tt | unity-gain frequency (MHz) | 50.7 | 53.1 | 1.05 |
 | tt | folding-node pole (MHz) | 220 | 209 | 0.95 |
+| tt | gain at Vd −1.00, +0.11, +1.22 V (dB) | 69.88, 70.75, 69.13 | 72.23, 73.21, 71.39 | 1.31, 1.33, 1.30 |
 | ss_hot | supply current (mA) | 0.330 | 0.344 | 1.04 |
 | ss_hot | DC gain (dB) | 70.89 | 73.64 | 1.37 |
 | ss_hot | unity-gain frequency (MHz) | 44.0 | 45.8 | 1.04 |
 | ss_hot | folding-node pole (MHz) | 196 | 189 | 0.96 |
+| ss_hot | gain at Vd −1.00, +0.11, +1.22 V (dB) | 69.18, 70.37, 67.99 | 71.75, 73.06, 70.57 | 1.34, 1.36, 1.35 |
 | ff_cold | supply current (mA) | 0.330 | 0.351 | 1.06 |
 | ff_cold | DC gain (dB) | 71.57 | 73.85 | 1.30 |
 | ff_cold | unity-gain frequency (MHz) | 59.9 | 63.2 | 1.06 |
 | ff_cold | folding-node pole (MHz) | 248 | 231 | 0.93 |
+| ff_cold | gain at Vd −1.00, +0.11, +1.22 V (dB) | 70.46, 71.12, 69.95 | 72.55, 73.34, 71.91 | 1.27, 1.29, 1.25 |
 
-The gain is predicted 2.3 to 2.8 dB low, mostly because the model leaves out the cascodes' body effect. The
-simulated pole is placed from the phase at unity gain, -90° less atan(ugf/pole), which holds while the
-dominant pole lies far below.
+The gain is predicted 2.0 to 2.8 dB low, mostly because the model leaves out the cascodes' body effect, and
+the swing gains fall towards full scale as predicted. The simulated pole is placed from the phase at unity
+gain, -90° less atan(ugf/pole), which holds while the dominant pole lies far below.
 
 ## Sign-off
 
