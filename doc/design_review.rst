@@ -90,7 +90,8 @@ Design review of the integrator plan
        swing ends from the drawn scheme at cap bcs and 3.0 V with vocm at vdd/2.
      - The sizer takes the gain at Vd = −1 V, the middle and full scale with Cf at cap bcs and vdd at 3.0 V,
        and every cascode must stay in saturation there (``hand-nonlinearity``, ``sized-rows`` in
-       ``tests/sizer.test``).
+       ``tests/sizer.test``). openloop held at those points at 3.0 V agrees within 1.25 to 1.36 times at
+       every corner (``predicted-simulated`` in ``tests/ota.test``).
    * - R8, trnoise sources blind to switch state
      - medium
      - Sized in static hold, the reset and track switches are off and their kT/C is lost. A fixed source sized
