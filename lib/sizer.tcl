@@ -244,57 +244,43 @@ proc ::ortho::sizer::mix {first second fraction} {
     return $result
 }
 
+# Quantities where one of them takes a value, between the two samples around it.
+# gm/ID rises along a curve while current density and gate voltage fall, so the
+# pair is unique; density goes in log. Returns "" off the curve.
+proc ::ortho::sizer::along {points key value} {
+    set first [dict get [lindex $points 0] $key]
+    set last [dict get [lindex $points end] $key]
+    set sense [expr {$last >= $first ? 1 : -1}]
+    if {$sense * ($value - $first) < -1e-9 || $sense * ($last - $value) < -1e-9} {
+        return ""
+    }
+    for {set index 0} {$index < [llength $points] - 1} {incr index} {
+        set low [lindex $points $index]
+        set high [lindex $points $index+1]
+        set a [dict get $low $key]
+        set b [dict get $high $key]
+        if {$sense * ($b - $value) >= -1e-12} {
+            if {$key eq "id_w"} {
+                set fraction [expr {log($a / $value) / log($a / $b)}]
+            } else {
+                set fraction [expr {($value - $a) / double($b - $a)}]
+            }
+            return [mix $low $high $fraction]
+        }
+    }
+    return [lindex $points end]
+}
+
 proc ::ortho::sizer::by_gm_id {points gm_id} {
-    set first [lindex $points 0]
-    set last [lindex $points end]
-    if {$gm_id < [dict get $first gm_id] - 1e-9 || $gm_id > [dict get $last gm_id] + 1e-9} {
-        return ""
-    }
-    for {set index 0} {$index < [llength $points] - 1} {incr index} {
-        set low [lindex $points $index]
-        set high [lindex $points $index+1]
-        if {$gm_id <= [dict get $high gm_id] + 1e-12} {
-            set span [expr {[dict get $high gm_id] - [dict get $low gm_id]}]
-            return [mix $low $high [expr {($gm_id - [dict get $low gm_id]) / $span}]]
-        }
-    }
-    return $last
+    return [along $points gm_id $gm_id]
 }
 
-# Current density falls as gm/ID rises, so the pair of samples around it is unique
 proc ::ortho::sizer::by_density {points id_w} {
-    set first [lindex $points 0]
-    set last [lindex $points end]
-    if {$id_w > [dict get $first id_w] || $id_w < [dict get $last id_w]} {
-        return ""
-    }
-    for {set index 0} {$index < [llength $points] - 1} {incr index} {
-        set low [lindex $points $index]
-        set high [lindex $points $index+1]
-        if {$id_w >= [dict get $high id_w]} {
-            set fraction [expr {log([dict get $low id_w] / $id_w) / log([dict get $low id_w] / [dict get $high id_w])}]
-            return [mix $low $high $fraction]
-        }
-    }
-    return $last
+    return [along $points id_w $id_w]
 }
 
-# Gate voltage falls as gm/ID rises
 proc ::ortho::sizer::by_vgs {points vgs} {
-    set first [lindex $points 0]
-    set last [lindex $points end]
-    if {$vgs > [dict get $first vgs] || $vgs < [dict get $last vgs]} {
-        return ""
-    }
-    for {set index 0} {$index < [llength $points] - 1} {incr index} {
-        set low [lindex $points $index]
-        set high [lindex $points $index+1]
-        if {$vgs >= [dict get $high vgs]} {
-            set fraction [expr {([dict get $low vgs] - $vgs) / ([dict get $low vgs] - [dict get $high vgs])}]
-            return [mix $low $high $fraction]
-        }
-    }
-    return $last
+    return [along $points vgs $vgs]
 }
 
 # A device of some fingers carrying a current at one bias: absolute figures, or

@@ -202,6 +202,24 @@ test hand-row-area {a row's area lies within 0.5 % of both drawn input pairs} -b
         [expr {abs(2 * [ortho::sizer::row_area 24 0.5] / 1230.1 - 1) < 0.005}]
 } -result {1 1}
 
+# CURVES
+set points {{gm_id 5.0 id_w 10.0 vgs 1.0} {gm_id 10.0 id_w 1.0 vgs 0.8} {gm_id 15.0 id_w 0.1 vgs 0.7}}
+
+test along-rising {a gm/ID between samples mixes them, density in log} -body {
+    set at [ortho::sizer::along $points gm_id 7.5]
+    list [dict get $at vgs] [format %.4f [dict get $at id_w]]
+} -result {0.9 3.1623}
+
+test along-falling {a density between samples finds its gm/ID in log, in both directions of the search} -body {
+    list [dict get [ortho::sizer::along $points id_w [expr {sqrt(10.0)}]] gm_id] \
+        [dict get [ortho::sizer::along $points vgs 0.75] gm_id]
+} -result {7.5 12.5}
+
+test along-off {a value off either end of the curve gives nothing} -body {
+    list [ortho::sizer::along $points gm_id 4.9] [ortho::sizer::along $points id_w 11.0] \
+        [ortho::sizer::along $points vgs 0.69]
+} -result {{} {} {}}
+
 # LIMITS FILE
 test limits-missing-row {a limits file without a row the sizer needs fails} -body {
     set text [ortho::params::read_text $limits_file "limits file"]
