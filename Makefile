@@ -9,7 +9,7 @@ TABLES := build/tables/.built
 SIZING := build/integrator/sizing.tcl
 PAIR_PARAMS := build/integrator/input_pair.params
 
-.PHONY: all views size schematic layout tables check-layout check-tables unit signoff test clean
+.PHONY: all views size schematic layout tables check-layout check-tables check-ota unit signoff test clean
 
 all: views signoff
 
@@ -23,7 +23,7 @@ tables:
 	bin/ortho-sizer tables --jobs $(JOBS)
 	touch $(TABLES)
 
-$(SIZING): $(TABLES) spec/integrator.tcl lib/sizer.tcl lib/lookup.tcl lib/limits.tcl
+$(SIZING): $(TABLES) spec/integrator.tcl signoff/integrator.limits.toml lib/sizer.tcl lib/lookup.tcl lib/limits.tcl
 	bin/ortho-sizer size integrator
 
 size: $(SIZING)
@@ -40,6 +40,9 @@ check-layout: layout
 
 check-tables: $(TABLES)
 	bin/ortho-sizer accuracy --jobs $(JOBS)
+
+check-ota: schematic
+	bin/ortho-sizer compare integrator --jobs $(JOBS)
 
 unit: $(SIZING)
 	$(TCLSH) tests/all.tcl

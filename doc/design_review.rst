@@ -79,7 +79,7 @@ Design review of the integrator plan
      - Cdb/W and Csb/W are in the tables, and ``tests/accuracy.test`` holds them within 10 % of the bulk
        current of the device biased off (worst 2.8 %). The predicted folding-node pole is compared with
        the pole that the openloop phase at unity gain places, within 1.5 times at every corner, in
-       ``predicted-simulated`` of ``tests/ota.test`` (1.13 to 1.17 times in the run named in *Integrator
+       ``predicted-simulated`` of ``tests/ota.test`` (0.93 to 0.96 times in the run named in *Integrator
        OTA*).
    * - R7, swing ends without cap corner and low supply
      - medium
@@ -112,7 +112,7 @@ Design review of the integrator plan
      - Roles are pruned one by one on headroom and on the rows each decides alone, and the product of the
        survivors is searched and refined locally. The sizer prints its candidate count and a test bounds it.
      - ``sized-count`` in ``tests/sizer.test`` holds the role options at most 4,000 and the joint candidates at
-       most 2,500. The run named in *Integrator OTA* evaluated 3,087 and 1,237.
+       most 2,500. The run named in *Integrator OTA* evaluated 3,087 and 245.
    * - R11, output current unchecked
      - medium
      - At 1 mA the output sinks about 225 µA per side after bias branches, while a full-scale charge in 20 ns

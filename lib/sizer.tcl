@@ -951,7 +951,9 @@ proc ::ortho::sizer::search {spec limits {keep 5}} {
             continue
         }
         set supply [expr {[supply_current $trial $spec] * 1e3}]
-        if {$supply > [dict get $bounds supply_current max] * (1 - [dict get $spec margins supply_current])} {
+        set supply_need [expr {[dict get $bounds supply_current max] * (1 - [dict get $spec margins supply_current])}]
+        if {$supply > $supply_need} {
+            record closest supply_current $supply $supply_need min
             continue
         }
 

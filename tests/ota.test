@@ -118,6 +118,39 @@ test deck-missing-bench {a missing bench fails} -body {
     ortho::compare::deck [file join $root benches nobench.sp] $corner {}
 } -returnCodes error -match glob -result {bench deck */nobench.sp does not exist}
 
+# Benches that print too little, run on the real netlists
+proc fake_benches {name op openloop} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    foreach {bench body} [list op $op openloop $openloop] {
+        set channel [open [file join $folder $bench.sp] w]
+        puts $channel "* $bench stand-in\n.param vd_dc=0\nR1 a 0 1\nV1 a 0 1\n.control\nop\n$body\n.endc\n.end"
+        close $channel
+    }
+    return $folder
+}
+set predicted_stub {}
+foreach corner {tt ss_hot ff_cold} {
+    dict set predicted_stub $corner {supply_current 3.3e-4 gain_db 71 ugf_hz 5e7 fold_pole_hz 2e8
+        swing_vd {-1.0 0.11 1.22} swing_gain_db {70 70 70} swing_vdd 3.0}
+}
+set empty_netlists [list [write_case empty.spice "* empty\n"]]
+
+test run-missing-figure {a bench that prints no gain fails} -body {
+    set benches [fake_benches short "echo \"supply_current_ma = 0.3\""  "echo \"ugf_hz = 5e7\""]
+    ortho::compare::run $predicted_stub $limits_file $benches $empty_netlists [file join $scratch short_runs] 2
+} -returnCodes error -match glob -result {the tt run printed no gain_db}
+
+test run-swing-not-held {a swing run whose output sits elsewhere fails} -body {
+    set benches [fake_benches held "echo \"supply_current_ma = 0.3\"" \
+        "echo \"gain_db = 73\"\necho \"ugf_hz = 5e7\"\necho \"ugf_phase_deg = -100\"\necho \"output_vd_v = 0\""]
+    ortho::compare::run $predicted_stub $limits_file $benches $empty_netlists [file join $scratch held_runs] 2
+} -returnCodes error -match glob -result {the tt swing run held Vd at 0 V, not -1.0 V}
+
+test report-miss {a ratio past 1.5 is reported as a miss} -body {
+    lindex [split [ortho::compare::report {{tt gain_db 60 73 1.6 0}}] \n] 1
+} -match glob -result {tt*gain_db*1.600  MISS}
+
 # PREDICTION AGAINST SIMULATION
 # op and openloop at each corner on the built netlists, and openloop at the three
 # swing points at 3.0 V; supply current, gain, unity-gain frequency, folding-node

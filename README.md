@@ -55,6 +55,7 @@ The tool itself is `bin/ortho-sizer`, and `bin/ortho-sizer help` lists its comma
 | `ortho-sizer compare integrator` | runs op and openloop at each corner against the limits and the prediction |
 | `ortho-sizer layout input_pair --params FILE` | draws the input pair from a parameter file |
 
+`make check-ota` runs the OTA's op and openloop benches at every corner and compares them with the sizing.
 `make JOBS=N` sets how many ngspice runs go side by side (default: the cores of the machine).
 
 ## Folders
