@@ -865,6 +865,30 @@ proc ::ortho::sizer::least_area {options} {
     return $least
 }
 
+# The least-area tail that stays in saturation under this pair at the low
+# supply at every corner, or ""
+proc ::ortho::sizer::tail_for {spec corners pair tails current} {
+    set margin [dict get $spec margins headroom]
+    set low [dict get $spec vdd_low]
+    set vicm [expr {[dict get $spec vicm_fraction] * $low}]
+    set worst_vsg 0.0
+    foreach corner $corners {
+        set at [device sg13_hv_pmos [dict get $corner name] [dict get $pair l] [dict get $pair fingers] $current \
+            [expr {$vicm + 0.8 - 0.3}] 0]
+        if {$at eq ""} {
+            return ""
+        }
+        set worst_vsg [expr {max($worst_vsg, [dict get $at vgs])}]
+    }
+    set room [expr {$low - $vicm - $worst_vsg}]
+    foreach tail $tails {
+        if {$room >= [dict get $tail vdsat] + $margin} {
+            return $tail
+        }
+    }
+    return ""
+}
+
 # Most fingers a side that the input pair generator draws
 proc ::ortho::sizer::pair_fingers_max {} {
     return [lindex [dict get $ortho::params::input_pair fingers] end]
@@ -985,7 +1009,11 @@ proc ::ortho::sizer::search {spec limits {keep 5}} {
 
         # JOINT SEARCH
         foreach pair [dict get $options pair] {
-            set tail [lindex [dict get $options tail] 0]
+            set tail [tail_for $spec $corners $pair [dict get $options tail] $pair_current]
+            if {$tail eq ""} {
+                dict set closest headroom_tail {}
+                continue
+            }
             set partial [expr {[dict get $pair area] + [dict get $tail area]}]
             if {$partial + [dict get $rest sink] + [dict get $rest cascn] + [dict get $rest source] + [dict get $rest cascp] >= $bound} continue
             foreach sink [dict get $options sink] {

@@ -278,6 +278,13 @@ test sized-half {the W/2 gain is predicted at every corner and lies below the fu
     list [llength [dict get $sized half_gain]] $lower
 } -result {6 1}
 
+test tail-room {the least-area tail that fits under the pair at 3.0 V is taken} -body {
+    set pair {l 1.0 fingers 52}
+    set tails {{name small area 100.0 vdsat 0.9} {name large area 200.0 vdsat 0.2} {name larger area 300.0 vdsat 0.1}}
+    list [dict get [ortho::sizer::tail_for $spec [dict get $limits corners] $pair $tails 80e-6] name] \
+        [ortho::sizer::tail_for $spec [dict get $limits corners] $pair [lrange $tails 0 0] 80e-6]
+} -result {large {}}
+
 # COMMAND
 test cli-size-missing-spec {size with a missing specification exits 1 with a message} -body {
     run $sizer size integrator --spec [file join $scratch nospec.tcl]
