@@ -65,7 +65,8 @@ every L and gm/ID of its list at each pair and branch current, and an option is 
 saturation at a corner or leaves no room for the stack above it. The sink and the source fix the folding node
 and the source drop, at the worst corner's saturation voltage plus the headroom margin, rounded up to 50 mV.
 The options left are thinned to those that no other beats in area and in each of the role's own figures (gm,
-gds, capacitance, node voltage), and spread evenly by area to eight. The product of the survivors is then
+gds, capacitance, node voltage), and spread evenly by area to eight. The tail is not searched further: each
+pair takes the least-area tail that stays in saturation under it at 3.0 V at every corner. The product of the survivors is then
 searched in order of area. A branch is cut when its area cannot beat the fifth-best design found or leaves no
 room under the area row, or when the gain or the DM margin with an ideal PMOS half already misses its row. Each of the five least-area designs that meet
 every row is then given its bias devices, its node voltages solved at each corner from the diodes, and
