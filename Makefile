@@ -44,7 +44,8 @@ check-tables: $(TABLES)
 check-ota: schematic
 	bin/ortho-sizer compare integrator --jobs $(JOBS)
 
-unit: $(SIZING)
+# The tests read the tables, the sizing and the netlists
+unit: views
 	$(TCLSH) tests/all.tcl
 
 signoff: views

@@ -5,42 +5,41 @@ namespace eval ::ortho::limits {
     namespace export corners
 }
 
-# Corner blocks of a limits file. Only the keys of a corner are read, and the
-# flat TOML subset that the locked file uses is enough for them.
-proc ::ortho::limits::corners {path} {
+# Blocks of one kind ([[corner]] or [[spec]]) in a limits file, each a dict of
+# its keys with quoted strings unquoted and the line it starts on. The flat TOML
+# subset that the locked file uses is enough for them.
+proc ::ortho::limits::blocks {path kind strings} {
     set text [ortho::params::read_text $path "limits file"]
-
     set result {}
-    set corner {}
+    set block {}
     set number 0
-    foreach line [split $text \n] {
+    foreach line [concat [split $text \n] {{[end]}}] {
         incr number
         set line [string trim $line]
         if {[string match {\[*} $line]} {
-            if {$corner ne ""} {
-                lappend result [check_corner $corner $path]
+            if {$block ne ""} {
+                lappend result $block
             }
-            set corner [expr {$line eq {[[corner]]} ? [dict create line $number] : ""}]
+            set block [expr {$line eq "\[\[$kind\]\]" ? [dict create line $number] : ""}]
             continue
         }
-        if {$corner eq "" || $line eq "" || [string match #* $line]} continue
+        if {$block eq "" || $line eq "" || [string match #* $line]} continue
         if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            error "$path line $number: expected 'key = value' in a corner, got '$line'"
+            error "$path line $number: expected 'key = value' in a $kind, got '$line'"
         }
-        if {$key in {name process cap}} {
-            if {![regexp {^"([^"]*)"$} $value -> value]} {
-                error "$path line $number: corner $key $value is not a quoted string"
-            }
+        if {$key in $strings && ![regexp {^"([^"]*)"$} $value -> value]} {
+            error "$path line $number: $kind $key $value is not a quoted string"
         }
-        dict set corner $key $value
-    }
-    if {$corner ne ""} {
-        lappend result [check_corner $corner $path]
+        dict set block $key $value
     }
     if {[llength $result] == 0} {
-        error "$path holds no \[\[corner\]\]"
+        error "$path holds no \[\[$kind\]\]"
     }
     return $result
+}
+
+proc ::ortho::limits::corners {path} {
+    return [lmap corner [blocks $path corner {name process cap}] {check_corner $corner $path}]
 }
 
 proc ::ortho::limits::check_corner {corner path} {
@@ -82,44 +81,16 @@ proc ::ortho::limits::parameters {corner} {
 
 # Rows of a limits file: name -> {figure F min M max M stretch 0|1}, bounds that are absent left out
 proc ::ortho::limits::rows {path} {
-    set text [ortho::params::read_text $path "limits file"]
     set result [dict create]
-    set row {}
-    set number 0
-    foreach line [concat [split $text \n] {{[end]}}] {
-        incr number
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$row ne ""} {
-                dict set result [dict get $row name] [check_row $row $path]
-            }
-            set row [expr {$line eq {[[spec]]} ? [dict create line $number stretch 0] : ""}]
-            continue
-        }
-        if {$row eq "" || $line eq "" || [string match #* $line]} continue
-        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            error "$path line $number: expected 'key = value' in a row, got '$line'"
-        }
-        switch -- $key {
-            name - figure {
-                if {![regexp {^"([^"]*)"$} $value -> value]} {
-                    error "$path line $number: row $key $value is not a quoted string"
-                }
-                dict set row $key $value
-            }
-            min - max {
-                if {![string is double -strict $value]} {
-                    error "$path line $number: row $key '$value' is not a number"
-                }
-                dict set row $key $value
-            }
-            stretch {
-                dict set row stretch [expr {$value eq "true"}]
+    foreach row [blocks $path spec {name figure unit about statistic}] {
+        foreach key {min max} {
+            if {[dict exists $row $key] && ![string is double -strict [dict get $row $key]]} {
+                error "$path row at line [dict get $row line]: $key '[dict get $row $key]' is not a number"
             }
         }
-    }
-    if {[dict size $result] == 0} {
-        error "$path holds no \[\[spec\]\]"
+        dict set row stretch [expr {[dict exists $row stretch] && [dict get $row stretch] eq "true"}]
+        set row [check_row $row $path]
+        dict set result [dict get $row name] [dict remove $row name]
     }
     return $result
 }
@@ -133,5 +104,5 @@ proc ::ortho::limits::check_row {row path} {
     if {![dict exists $row min] && ![dict exists $row max]} {
         error "$path row [dict get $row name]: neither min nor max is given"
     }
-    return [dict remove $row line name]
+    return [dict filter $row key name figure min max stretch]
 }

@@ -1,6 +1,5 @@
 package ifneeded ortho::params 1.0 [list source [file join $dir params.tcl]]
 package ifneeded ortho::pair 1.0 [list source [file join $dir pair.tcl]]
-package ifneeded ortho::emit 1.0 [list source [file join $dir emit.tcl]]
 package ifneeded ortho::limits 1.0 [list source [file join $dir limits.tcl]]
 package ifneeded ortho::tables 1.0 [list source [file join $dir tables.tcl]]
 package ifneeded ortho::lookup 1.0 [list source [file join $dir lookup.tcl]]

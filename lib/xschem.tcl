@@ -499,22 +499,17 @@ proc ::ortho::xschem::netlist {schematic out} {
     }
     set cell [file rootname [file tail $schematic]]
 
-    # xschem makes HOME/.xschem when it is missing, but parallel runs in an empty HOME
-    # would race to do so, so it is made here first.
-    if {![info exists env(HOME)] || $env(HOME) eq ""} {
-        error "HOME is not set, and xschem needs HOME/.xschem"
-    }
-    file mkdir [file join $env(HOME) .xschem]
-
     # RUN
-    # A netlist folder of its own keeps parallel runs apart.
+    # A netlist folder of its own keeps parallel runs apart. It is also the run's
+    # HOME, because xschem rewrites HOME/.xschem/recent_files on every run and a
+    # run reading it while another writes it stops on a garbled file.
     set out [file normalize $out]
     set folder $out.xschem[pid].[incr runs]
     file delete -force $folder
-    file mkdir $folder
+    file mkdir [file join $folder .xschem]
 
     # Own symbols are found through the kit set-up's user library path.
-    set child_environment [list PDK $kit XSCHEM_USER_LIBRARY_PATH [file dirname $schematic]]
+    set child_environment [list PDK $kit XSCHEM_USER_LIBRARY_PATH [file dirname $schematic] HOME $folder]
     set saved [dict create]
     foreach {name value} $child_environment {
         if {[info exists env($name)]} {

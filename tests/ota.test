@@ -158,7 +158,7 @@ test report-miss {a ratio past 1.5 is reported as a miss} -body {
 test predicted-simulated {prediction and simulation agree within 1.5 at every corner} -body {
     set design [ortho::sizer::read_sizing $sizing_file]
     set rows [ortho::compare::run [dict get $design predicted] $limits_file [file join $root benches] \
-        [lmap name {ota input_pair} {file join $netlists $name.spice}] [file join $scratch compare] 2]
+        [list [file join $netlists ota.spice]] [file join $scratch compare] 2]
     set misses {}
     foreach row $rows {
         if {![lindex $row 5]} {

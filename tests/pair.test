@@ -1,6 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 package require ortho::pair
-package require ortho::emit
 package require ortho::params
 
 # Mean column of each side over all rows, dummies counted as columns
@@ -54,19 +53,24 @@ test pair-terminals-bad {an unknown role is an error} -body {
     ortho::pair::terminals C
 } -returnCodes error -result {unknown finger role 'C'}
 
-test emit-spice {the schematic holds every finger, dummies included, one instance each} -body {
+test cell-fingers {the cell holds every finger, dummies included, one instance each} -body {
     set params [ortho::params::read_input_pair [file join $cases input_pair.params]]
-    set text [ortho::emit::input_pair_spice $params input_pair.params]
-    set devices [regexp -all -line {^XM[ABD]\d+ } $text]
-    set dummies [regexp -all -line {^XMD\d+ b b b b sg13_hv_pmos } $text]
-    set multiplied [regexp -all -line {m=(?!1$)} $text]
-    list $devices $dummies $multiplied [regexp -line -inline {^\.subckt.*$} $text]
-} -result {20 4 0 {{.subckt input_pair ga gb da db s b}}}
+    set desc [ortho::pair::cell $params]
+    set devices 0
+    set dummies 0
+    foreach instance [dict get $desc instances] {
+        incr devices
+        if {[string match XMD* [dict get $instance name]] && "[dict get $instance d][dict get $instance g][dict get $instance s]" eq "bbb"} {
+            incr dummies
+        }
+    }
+    list $devices $dummies [lmap port [dict get $desc ports] {lindex $port 0}]
+} -result {20 4 {ga gb da db s b}}
 
-test emit-sizes {drawn sizes reach the schematic in um} -body {
+test cell-sizes {drawn sizes reach the cell in um} -body {
     set params [ortho::params::read_input_pair [file join $cases input_pair_nmos.params]]
-    set text [ortho::emit::input_pair_spice $params]
-    regexp -line -inline {^XMA1 .*$} $text
-} -result {{XMA1 da ga s b sg13_hv_nmos w=1u l=0.45u ng=1 m=1}}
+    set first [lindex [dict get [ortho::pair::cell $params] instances] 1]
+    dict with first {list $name $d $g $s $b $model $w $l $ng}
+} -result {XMA1 da ga s b sg13_hv_nmos 1.0 0.45 1}
 
 cleanupTests

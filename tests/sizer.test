@@ -285,6 +285,20 @@ test tail-room {the least-area tail that fits under the pair at 3.0 V is taken} 
         [ortho::sizer::tail_for $spec [dict get $limits corners] $pair [lrange $tails 0 0] 80e-6]
 } -result {large {}}
 
+test gate-diode-unreachable {a gate voltage no diode of the lengths reaches fails} -body {
+    ortho::sizer::gate_diode sg13_hv_nmos 3.25 10e-6 {1.0 2}
+} -returnCodes error -match glob -result {no sg13_hv_nmos diode of L 1.0, 2 um reaches 3.250 V at 1e-05 A}
+
+test gate-diode-exact {the gate voltage of one finger at L 3 um gives back that diode} -body {
+    set points [ortho::sizer::curve sg13_hv_nmos tt 3 1.2 0]
+    set vgs [dict get [ortho::sizer::by_density $points [expr {10e-6 / 2e-6}]] vgs]
+    ortho::sizer::gate_diode sg13_hv_nmos $vgs 10e-6 {3}
+} -result {device sg13_hv_nmos l 3 fingers 1}
+
+test gate-diode-miss {a diode that lands more than 30 mV off its gate voltage fails} -body {
+    ortho::sizer::gate_diode sg13_hv_nmos 1.1 10e-6 {1.0 2 3}
+} -returnCodes error -result {the best sg13_hv_nmos cascode gate diode misses 1.100 V by 45 mV}
+
 # COMMAND
 test cli-size-missing-spec {size with a missing specification exits 1 with a message} -body {
     run $sizer size integrator --spec [file join $scratch nospec.tcl]

@@ -98,6 +98,36 @@ test limits-bad-process {a process that is no kit corner is an error} -body {
         "\[\[corner\]\]\nname = \"x\"\nprocess = \"nokit\"\nvdd = 3.3\ntemp = 27\n"]
 } -returnCodes error -match glob -result {*process 'nokit' is not one of*}
 
+test limits-rows {the locked rows give their figures and bounds} -body {
+    set rows [ortho::limits::rows $locked]
+    list [dict get $rows dc_gain] [dict get $rows charge_gain min] [dict get $rows charge_gain max] \
+        [dict get $rows cmrr stretch]
+} -result {{figure openloop.gain_db min 66 stretch 0} 219 297 1}
+
+test limits-row-no-bound {a row with neither min nor max is an error} -body {
+    ortho::limits::rows [write_case nobound.toml "\[\[spec\]\]\nname = \"g\"\nfigure = \"a.b\"\n"]
+} -returnCodes error -match glob -result {*row g: neither min nor max is given}
+
+test limits-row-bad-bound {a bound that is not a number is an error} -body {
+    ortho::limits::rows [write_case badbound.toml "\[\[spec\]\]\nname = \"g\"\nfigure = \"a.b\"\nmin = high\n"]
+} -returnCodes error -match glob -result {*min 'high' is not a number}
+
+test limits-row-unquoted {an unquoted row name is an error} -body {
+    ortho::limits::rows [write_case unquoted.toml "\[\[spec\]\]\nname = g\nfigure = \"a.b\"\nmin = 1\n"]
+} -returnCodes error -match glob -result {*spec name g is not a quoted string}
+
+test limits-no-rows {a limits file without rows is an error} -body {
+    ortho::limits::rows [write_case norows.toml "kind = \"analog\"\n"]
+} -returnCodes error -match glob -result {*holds no \[\[spec\]\]}
+
+test limits-parameters {a corner's inline table reads as numbers} -body {
+    ortho::limits::parameters [lindex [ortho::limits::corners $locked] 0]
+} -result {qfs 7.75e-12 cload 1e-12 csrc 1e-12 tgate 440e-9 thold 1e-6 treset 500e-9}
+
+test limits-parameters-garbled {a parameter that is not name = number is an error} -body {
+    ortho::limits::parameters {name tt params {{qfs = 7.75e-12, cload = big}}}
+} -returnCodes error -result {corner tt: parameter 'cload = big' is not 'name = number'}
+
 # SWEEP DECKS
 set tt_corner {name tt process tt vdd 3.3 temp 27}
 

@@ -2,7 +2,6 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 package require ortho::xschem
 package require ortho::pair
 package require ortho::params
-package require ortho::emit
 
 set work [file join $scratch xschem]
 file delete -force $work
@@ -216,7 +215,18 @@ test xschem-netlist-inverter {two devices, ports in the order of the description
     list [regexp -all -inline -line {^(?:\.subckt|\.ends|X).*$} $text] [expr {$kit_before eq $kit_after}]
 } -result {{{.subckt inverter in out vdd vss} {XMN out in vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1} {XMP out in vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2 m=1} .ends} 1}
 
-test xschem-netlist-pair {the input pair from xschem has the devices of ortho::emit} -body {
+# The device lines a description asks for, written out here for the comparison
+proc described {desc} {
+    set lines [list ".subckt [dict get $desc cell] [lmap port [dict get $desc ports] {lindex $port 0}]"]
+    foreach instance [dict get $desc instances] {
+        dict with instance {
+            lappend lines "$name $d $g $s $b $model w=${w}u l=${l}u ng=$ng m=1"
+        }
+    }
+    return [join $lines \n]
+}
+
+test xschem-netlist-pair {the input pair from xschem has the devices of its description} -body {
     set result {}
     foreach name {input_pair.params input_pair_nmos.params} {
         set params [pair_params $name]
@@ -225,7 +235,7 @@ test xschem-netlist-pair {the input pair from xschem has the devices of ortho::e
         set out [file join $folder input_pair.spice]
         ortho::xschem::netlist [file join $folder input_pair.sch] $out
         set ours [devices [read_all $out]]
-        set emitted [devices [ortho::emit::input_pair_spice $params]]
+        set emitted [devices [described [ortho::pair::cell $params]]]
         lappend result [llength $ours] [expr {$ours eq $emitted}]
     }
     set result
@@ -242,7 +252,7 @@ test xschem-netlist-hierarchy {a cell's netlist holds the subcircuits it uses} -
         [regexp -all -line {^XP\d } $text]
 } -result {{{.subckt stage in_p in_n out_p out_n vdd vss} {.subckt input_pair ga gb da db s b}} {{XP1 in_p in_n out_p out_n tail vdd input_pair}} 4}
 
-test xschem-netlist-home {an empty HOME is given its .xschem folder} -body {
+test xschem-netlist-home {a run works with an empty HOME and leaves it empty} -body {
     set home [file join $work home]
     file delete -force $home
     file mkdir $home
@@ -253,8 +263,9 @@ test xschem-netlist-home {an empty HOME is given its .xschem folder} -body {
     } finally {
         set env(HOME) $saved
     }
-    list [file isdirectory [file join $home .xschem]] [regexp {\.subckt inverter} [read_all [file join $work home.spice]]]
-} -result {1 1}
+    set left [lsearch -all -inline -not -regexp [glob -nocomplain -tails -directory $home -types hidden *] {^\.\.?$}]
+    list $left [glob -nocomplain -directory $home *] [regexp {\.subckt inverter} [read_all [file join $work home.spice]]]
+} -result {{} {} 1}
 
 test xschem-netlist-parallel {eight runs at once all succeed} -body {
     set script [file join $work parallel.tcl]
@@ -279,7 +290,8 @@ test xschem-netlist-parallel {eight runs at once all succeed} -body {
     }
     set texts {}
     for {set index 1} {$index <= 8} {incr index} {
-        lappend texts [read_all [file join $work parallel$index.spice]]
+        set out [file join $work parallel$index.spice]
+        lappend texts [expr {[file exists $out] ? [read_all $out] : "missing"}]
     }
     list $failures [llength [lsort -unique $texts]]
 } -result {{} 1}

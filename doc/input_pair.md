@@ -3,7 +3,7 @@
 The input pair is the first drawn cell of the integrator's folded-cascode OTA. It is a differential pair of
 sg13_hv_pmos or sg13_hv_nmos fingers in common centroid, with a dummy finger at each end of every row and a
 closed guard ring that ties the bulk. `layout/input_pair.tcl` draws it in Magic from a parameter file, and
-the same parameters write its SPICE schematic, so that both views come from one finger plan
+the same parameters write its xschem schematic (`ortho-sizer schematic integrator`), so that both views come from one finger plan
 (`lib/pair.tcl`).
 
 ![input pair layout](input_pair.png)

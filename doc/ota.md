@@ -86,8 +86,9 @@ returns a railed point. The op bench loads each output with cload and its Cf bac
 The openloop bench drives the inputs through 1 F in antiphase and loads each output with cload and Cf in
 series with csrc. It prints the gain at 10 Hz, the unity-gain frequency and the phase there, which places the
 folding-node pole for the comparison below. The phase-margin rows belong to the loop bench of the integrator.
-The ibias port sits at the sink diode's gate, which is also where `vcmfb` settles (22 to 25 mV above it), so
-the servo starts from v(ibias) and the SC-CMFB can take its reference there.
+The ibias port sits at the sink diode's gate, which is also where `vcmfb` settles (22 to 25 mV above it in
+the rebuild of the OTA review, *Design review findings*, section Review of the OTA sizing plan), so the servo
+starts from v(ibias) and the SC-CMFB can take its reference there.
 
 signoff runs the supply_current and dc_gain rows on the schematic, because the OTA has no layout yet. Both rows
 carry `samples = 30`, and signoff runs a sampled row at the 30 tt samples only, never at ss_hot and ff_cold.
