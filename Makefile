@@ -9,7 +9,7 @@ TABLES := build/tables/.built
 SIZING := build/integrator/sizing.tcl
 PAIR_PARAMS := build/integrator/input_pair.params
 
-.PHONY: all views size schematic layout tables check-layout check-tables check-ota check-integrator unit signoff test clean
+.PHONY: all views size schematic layout tables check-layout check-tables check-ota check-integrator time-benches unit signoff test clean
 
 all: views signoff
 
@@ -44,9 +44,16 @@ check-tables: $(TABLES)
 check-ota: schematic
 	bin/ortho-sizer compare integrator --jobs $(JOBS)
 
-# Clocked transient from uncharged capacitors, its DC-aided hold point and the step response
+# Clocked transient from uncharged capacitors, its DC-aided hold point, the step response,
+# the full-scale residue, nine charges of the linearity bench and its warm-up
 check-integrator: schematic
-	JOBS=$(JOBS) $(TCLSH) benches/checks/run.tcl clocked hold_point step fullscale@tt fullscale@ss_hot fullscale@ff_cold
+	JOBS=$(JOBS) $(TCLSH) benches/checks/run.tcl clocked hold_point step fullscale@tt fullscale@ss_hot fullscale@ff_cold \
+		linearity9@tt linearity9@ss_hot linearity9@ff_cold warmup@tt
+
+# One run of each bench at tt, on the schematic and with the extracted cells, for doc/budgets.md
+time-benches: views
+	$(SIGNOFF) extract signoff/integrator.toml input_pair
+	$(TCLSH) benches/checks/time.tcl
 
 # The tests read the tables, the sizing and the netlists
 unit: views

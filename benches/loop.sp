@@ -4,7 +4,11 @@
 * injection gives each loop's return ratio from a voltage and a current run. The
 * probe pair is driven in antiphase for the DM loop and in phase for the CM loop.
 * Each state's data goes to loop_STATE_MODE.txt; benches/loop_margins.tcl takes the
-* margins and the least over the states.
+* margins and the least over the states. The sweeps run from 100 Hz to 10 GHz, 20
+* points a decade. The lowest dominant pole, of the DM loop in reset, lies near 2 kHz
+* at tt (25 deg of phase at 1 kHz), so at 100 Hz every loop is within a few degrees
+* of 0; a sweep from 1 kHz gave the same margins and crossovers as one from 10 Hz to
+* the last printed digit at tt, with the input pair extracted.
 
 .param ibias_ref=10u
 .param vd_zero=-1
@@ -68,7 +72,19 @@ RRTP rtp_l xcmfb.top_p 1e15
 RRTN rtn_l xcmfb.top_n 1e15
 RRBP rbp_l xcmfb.gate_p 1e15
 RRBN rbn_l xcmfb.gate_n 1e15
-.nodeset v(out_p)={vdd/2-0.5} v(out_n)={vdd/2+0.5} v(vg_p)={vdd/2} v(vg_n)={vdd/2}
+* Start of every operating point: the reset state at tt (the op of reset_cm1), with the
+* outputs at vdd/2, the virtual grounds at the reset levels, the switch logic in
+* reset, and the OTA's inner nodes and the sensing levels near their tt values. It
+* is a guess only; each state still solves its own point. From it the ops at tt and
+* ss_hot need no gmin stepping, which the outputs and virtual grounds alone could not
+* give: 29 ops at tt took 1508 Newton iterations instead of 5280 (12 by gmin stepping).
+.nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(a_p)={vdd/2} v(a_n)={vdd/2} v(amp_p)={vdd/2} v(amp_n)={vdd/2}
+.nodeset v(vg_p)={vdd/2-0.5} v(vg_n)={vdd/2+0.5} v(vcmfb)=0.84
+.nodeset v(xsw.ron)={vdd} v(xsw.ron_b)=0 v(xsw.rst_b)=0 v(xsw.rst_d)={vdd} v(xsw.run)=0 v(xsw.trk_b)={vdd}
++ v(xsw.nor_mid)={vdd} v(xsw.nand_mid)=0
+.nodeset v(xota.fold_p)=0.36 v(xota.fold_n)=0.36 v(xota.vcn)=1.18 v(xota.vbp)={vdd-0.83} v(xota.vcp)={vdd-1.34}
++ v(xota.drop_p)={vdd-0.36} v(xota.drop_n)={vdd-0.36} v(xota.vbt)={vdd-0.89} v(xota.tail)={vdd-0.78}
+.nodeset v(xcmfb.gate_p)=0.82 v(xcmfb.gate_n)=0.82 v(xcmfb.top_p)={vdd/2} v(xcmfb.top_n)={vdd/2}
 
 .control
 set wr_singlescale
@@ -118,7 +134,7 @@ foreach state reset_cm1 reset_gap reset_cm2 integrate_zero integrate_full hold_z
   alter @vprbp[acmag] = 1
   alter @vprbn[acmag] = 1
   alter @vprbn[acphase] = 180
-  ac dec 20 10 10G
+  ac dec 20 100 10G
   set run_v = $curplot
   let va = (v(a_p)-v(a_n))/2
   let vb = (v(out_p)-v(out_n))/2
@@ -128,7 +144,7 @@ foreach state reset_cm1 reset_gap reset_cm2 integrate_zero integrate_full hold_z
   alter @iprbp[acmag] = 1
   alter @iprbn[acmag] = 1
   alter @iprbn[acphase] = 180
-  ac dec 20 10 10G
+  ac dec 20 100 10G
   let va = (v(a_p)-v(a_n))/2
   let vb = (v(out_p)-v(out_n))/2
   let ip = -(i(vprbp)-i(vprbn))/2
@@ -152,7 +168,7 @@ foreach state reset_cm1 reset_gap reset_cm2 integrate_zero integrate_full hold_z
   alter @vprbp[acmag] = 1
   alter @vprbn[acmag] = 1
   alter @vprbn[acphase] = 0
-  ac dec 20 10 10G
+  ac dec 20 100 10G
   set run_v = $curplot
   let va = (v(a_p)+v(a_n))/2
   let vb = (v(out_p)+v(out_n))/2
@@ -162,7 +178,7 @@ foreach state reset_cm1 reset_gap reset_cm2 integrate_zero integrate_full hold_z
   alter @iprbp[acmag] = 1
   alter @iprbn[acmag] = 1
   alter @iprbn[acphase] = 0
-  ac dec 20 10 10G
+  ac dec 20 100 10G
   let va = (v(a_p)+v(a_n))/2
   let vb = (v(out_p)+v(out_n))/2
   let ip = -(i(vprbp)+i(vprbn))/2

@@ -1,26 +1,7 @@
-set here [file dirname [file normalize [info script]]]
-lappend auto_path [file join [file dirname $here] lib]
-
-proc fail {message} {
-    puts stderr "loop_margins: $message"
-    exit 1
-}
-
-# RUN FOLDER
-if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-    fail "SIGNOFF_DIR is not set"
-}
-set folder $env(SIGNOFF_DIR)
-if {![file isdirectory $folder]} {
-    fail "SIGNOFF_DIR $folder is not a folder"
-}
-
-# REPORT
-if {[catch {
-    package require ortho::margin
-    ortho::margin::loop_report $folder $argv
-} lines]} {
-    fail $lines
-}
-puts [join $lines \n]
-exit 0
+# Post script of the loop bench: reads loop_STATE_MODE.txt of the run in
+# SIGNOFF_DIR for the states named as arguments and prints each state's margins
+# and crossovers and the least over the states. A missing or garbled file stops
+# the run.
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require ortho::post
+ortho::post::main loop_margins ortho::margin ortho::margin::loop_report $argv

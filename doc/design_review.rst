@@ -6,7 +6,8 @@ The switched integrator of the PMT read-out channel is sized, drawn and signed o
 first table keeps the twelve findings of *Design review of the integrator plan* (section Findings), and the
 second keeps the five cases of *Cases from a second review of the plan*. The third keeps the four findings
 of a review of the changed device-table plan, *Device tables*, the fourth the five of a review of the
-OTA sizing plan, *Integrator OTA*, and the fifth the two of a review of the integrator's parts, *Integrator*.
+OTA sizing plan, *Integrator OTA*, the fifth the two of a review of the integrator's parts, *Integrator*,
+and the sixth the five findings of *Design review of the integrator plan*, section Third review.
 
 Each finding gets a test or a run once the part it concerns is built. Until then its row stays on the
 pending list under the key given in the last column, and CI prints it there.
@@ -108,7 +109,9 @@ Design review of the integrator plan
        run and the sign-off about 225 CPU-minutes. The ledger also left out stretch samples and fault runs.
      - Thirty cycles decide hold_noise and the ±15 % method check runs on a short static case. Each bench is
        budgeted from a timed run on the extracted netlist, and the budget ledger counts all runs of signoff.
-     - Not built yet, ``unbuilt:review:R9``.
+     - ``doc/budgets.md`` counts every run that signoff makes of the built benches, each from a timed run on
+       the schematic and with the input pair extracted. The noise bench is not built, so its cycles and
+       timing are open, ``unbuilt:review:R9``.
    * - R10, exhaustive sizing search
      - high
      - Seven roles with 32 choices each give 3.4e10 candidates, about 400 days at 1 ms a candidate.
@@ -157,9 +160,11 @@ neighbour of *ortho-sizer architecture* are the ones concerned.
        sized to settle within it at each corner. Linearity adds a zero-charge frame straight after a qfs frame
        and counts it in nonlinearity_pct.
      - The sizer sizes the pre-charge switches for a full-scale residue under 50 µV after treset at every
-       corner and prints it (4.1 µV at ss_hot, ``residue-hand`` in ``tests/integrator.test``). The clocked
-       check ``fullscale.sp`` reads the zero-charge frame after qfs within 2 µV of the one before at every
-       corner. The linearity bench's frame is not built, ``unbuilt:review2:reset_residue``.
+       corner and prints it (4.1 µV at ss_hot, ``residue-hand`` in ``tests/integrator.test``). The linearity
+       bench that signoff runs at every corner and tt sample has the zero-charge frame after qfs and counts it
+       in nonlinearity_pct (0.0033 % at worst against 0.25 %). ``fullscale@CORNER`` of ``make
+       check-integrator`` (1 ns steps) reads that frame within 2 µV of the one before at tt, ss_hot and
+       ff_cold, against 0.06, 4.1 and 0.0001 µV predicted (*Integrator*, section Linearity bench).
    * - 2, reset defined two ways
      - medium
      - The phase table shorts Cf with Vd at 0, while the full-scale text pre-charges Cf so that each output
@@ -168,8 +173,8 @@ neighbour of *ortho-sizer architecture* are the ones concerned.
      - The phase table states the pre-charge, the integrator gains two reset reference ports, and Vd is
        −1 V at zero charge and +1 V at qfs. Linearity checks the value and sign of Vd at zero charge.
      - The phase table of *Integrator* states the pre-charge, and the ports vrst_p and vrst_n feed it. The
-       clocked run starts each hold at Vd = −1.0027 V at tt. The zero-charge check of linearity is not built,
-       ``unbuilt:review2:reset_reference``.
+       zero_level row holds the value and sign of Vd at zero charge in signoff: −1.0032 to −1.0023 V at the
+       corners and −1.0079 to −0.9953 V over the 30 tt samples, within −1.05 to −0.95 V.
    * - 3, crossings run on the op bench alone
      - high
      - The op bench prints only supply current, so a crossing cannot show a cap corner or a failure at the
@@ -351,12 +356,70 @@ gain at the cap corners, the break-before-make gap of the reset phases (0.75 ns 
 worst DM state (65.4° or more at all sixteen crossings), the probe placement and the list of states. Mismatch,
 noise, cmrr, psrr and layout parasitics were not checked.
 
+Third review of the plan
+------------------------
+
+The findings of *Design review of the integrator plan*, section Third review, on the budgets, the shield under
+the Cf array, the sizer's sweep, the margins and the CACE datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 32 32 14
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1, CI past 60 minutes with linearity, noise and extraction
+     - high
+     - Ten frames of 1.94 µs at about 12 s a frame make 33 linearity runs cost about 64 CPU-minutes and 30
+       noise cycles about 6 minutes a corner, so the schematic alone needs 81 to 100 CPU-minutes against 80,
+       before the stretch rows, settling, the W/2 fault and extraction, which keeps one device per finger.
+     - Each bench gets a fixed share in a ledger before it is built; linearity runs five charges and the zero
+       frame from a settled state in CI and nine in the datasheet; wider fingers; a nodeset for the loop
+       bench's operating points. Rows and samples are never cut.
+     - ``doc/budgets.md`` keeps the shares and the timed runs (``make time-benches``). Linearity runs six
+       frames from the DC-aided point with one warm frame (28 s a run); the loop bench's start point removes
+       gmin stepping at tt and ss_hot. With the input pair extracted the built benches take 39 CPU-minutes and
+       op, openloop and loop sit at their share; a linear projection with every cell drawn puts them at 2.6
+       times it.
+       Open as ``unbuilt:review3:T1`` until the OTA is drawn and timed.
+   * - T2, solid Metal4 shield under the Cf array
+     - high
+     - A plate of about 81 µm a side breaks Slt.c and Slt.i of the kit's rules; only Metal5 and TopMetal1
+       are exempt under MIM.
+     - vss stripes at most 30 µm wide with gaps of at least 0.6 µm, no clock line under a gap, and the
+       shield's capacitance counted over 54 to 82 aF/µm².
+     - Not built yet, ``unbuilt:review3:T2``.
+   * - T3, a search miss named as the topology's limit
+     - medium
+     - Thinning a role to eight options spread by area can drop the long devices that high gain needs, and a
+       tighter limit can come out smaller than a looser one.
+     - Thinning keeps the longest-L and highest-gm/gds option of every role; a failed point is searched again
+       with the named role unthinned; each winner is judged at every looser point.
+     - Not built yet, ``unbuilt:review3:T3``.
+   * - T4, margins from the model error alone
+     - medium
+     - A gain predicted 0.8 dB over 66 dB with a 0.8 dB model error can simulate at 66.0 dB before extraction
+       costs anything, and the sizer has no tables at ss −40 °C or ff 85 °C to mend a crossing.
+     - Each margin is model error plus extraction shift plus tt sample spread; prediction and simulation under
+       the same load; tables at ss −40 °C and ff 85 °C.
+     - Not built yet, ``unbuilt:review3:T4``.
+   * - T5, the CACE datasheet from a second extraction
+     - medium
+     - cace 2.13 extracts the layout itself whenever its netlist is older than the layout, so its figures need
+       not be signoff's.
+     - CACE gets signoff's extracted netlist and its log must show it up to date, or the datasheet says whose
+       extraction it used and compares the two once.
+     - Not built yet, ``unbuilt:review3:T5``.
+
 Status
 ------
 
 The project holds the ``input_pair`` cell with its Magic generator, the layout rule check and two faults, the
 device tables with their lookup, accuracy test and swap fault, the sized OTA, and the integrator's schematics
-(SC-CMFB, Cf array, switches and top cell) with the op, openloop and loop benches. Findings R2, R4, R5, R6, R7,
-R10 and R11, case 5 of the second review, the four findings of the device-table review, O1, O3, O4 and O5 of
-the OTA review and I1 of the integrator review are covered. R1, R3, I2 and cases 1 and 2 of the second review
-are covered in part. The other findings have no test or run yet.
+(SC-CMFB, Cf array, switches and top cell) with the op, openloop, loop, linearity and settling benches and the
+budget ledger. Findings R2, R4, R5, R6, R7, R10 and R11, cases 1, 2 and 5 of the second review, the four
+findings of the device-table review, O1, O3, O4 and O5 of the OTA review and I1 of the integrator review are
+covered. R1, R3, R9, I2 and T1 are covered in part. The other findings have no test or run yet.

@@ -1,6 +1,7 @@
 # Runs check decks of benches/checks on the built netlists, one run folder each.
 # NAME runs a complete deck; NAME@CORNER makes a plain deck of a bench without
-# models at one corner of the limits.
+# models at one corner of the limits. A FORM@CORNER of the list below runs a bench
+# of benches/ with other settings of its parameters.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 lappend auto_path [file join $root lib]
@@ -8,6 +9,21 @@ package require ortho::runs
 package require ortho::params
 package require ortho::limits
 package require ortho::compare
+package require ortho::linearity
+
+# FORMS OF THE BENCHES
+# linearity9: nine charges from 0 to qfs in eighths, in an order that is not rising,
+# and the zero-charge frame after the qfs frame, from the DC-aided start.
+# warmup: from uncharged capacitors, four zero-charge frames, then half scale, zero,
+# full scale and zero, to count the frames that the warm-up needs.
+set forms {
+    linearity9 {deck linearity settings {frames 10 warm 1 uncharged 0
+        charge_1 0.5 charge_2 0 charge_3 0.75 charge_4 0.25 charge_5 0.125
+        charge_6 0.875 charge_7 0.375 charge_8 0.625 charge_9 1 charge_10 0}}
+    warmup {deck linearity settings {frames 8 warm 0 uncharged 1
+        charge_1 0 charge_2 0 charge_3 0 charge_4 0 charge_5 0.5
+        charge_6 0 charge_7 1 charge_8 0}}
+}
 
 if {[llength $argv] == 0} {
     puts stderr "usage: tclsh benches/checks/run.tcl DECK\[@CORNER\] ..."
@@ -22,13 +38,21 @@ if {[catch {
     foreach item $argv {
         lassign [split $item @] name corner_name
         set path [file join $here $name.sp]
+        set settings {}
+        if {[dict exists $forms $name]} {
+            if {$corner_name eq ""} {
+                error "$name is a form of a bench and needs a corner: $name@CORNER"
+            }
+            set path [file join [file dirname $here] [dict get $forms $name deck].sp]
+            set settings [dict get $forms $name settings]
+        }
         if {$corner_name ne ""} {
             set corners [ortho::limits::corners $limits]
             set index [lsearch -exact [lmap corner $corners {dict get $corner name}] $corner_name]
             if {$index < 0} {
                 error "no corner $corner_name in $limits"
             }
-            set text [ortho::compare::deck $path [lindex $corners $index] [list [file join $netlists integrator.spice]]]
+            set text [ortho::compare::deck $path [lindex $corners $index] [list [file join $netlists integrator.spice]] "" $settings]
         } else {
             set text [ortho::params::read_text $path "check deck"]
             if {![regexp -line {^\.include build/netlist/} $text]} {
@@ -42,6 +66,12 @@ if {[catch {
     }
     ortho::runs::run_or_fail $folders $jobs "check"
     foreach item $argv folder $folders {
+        if {[file exists [file join $folder linearity_frames.txt]]} {
+            foreach line [ortho::linearity::frames_report $folder] {
+                puts "$item: $line"
+            }
+            continue
+        }
         dict for {key value} [ortho::runs::figures $folder] {
             puts "$item: $key = $value"
         }

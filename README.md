@@ -11,7 +11,9 @@ switched-capacitor common-mode feedback. Its specification is locked in `signoff
 Today the tool builds the device tables of the two 3.3 V devices from ngspice sweeps and answers lookups in
 them (`doc/device_tables.md`). From the tables it sizes the integrator's OTA for least area (`doc/ota.md`),
 then its SC-CMFB, feedback capacitors and switches, writes every cell as an xschem schematic and proves the
-supply current, gain and both phase margins in the op, openloop and loop benches (`doc/integrator.md`). The
+supply current, gain and both phase margins in the op, openloop and loop benches, and the charge gain,
+nonlinearity, zero level and gate settling in the clocked linearity and settling benches (`doc/integrator.md`).
+`doc/budgets.md` keeps the CPU time of every bench against its share. The
 OTA's input pair is also drawn in Magic and taken through sign-off (`doc/input_pair.md`). Everything that the specification asks for and that is not built
 yet is listed in `signoff/pending`.
 
@@ -58,7 +60,9 @@ The tool itself is `bin/ortho-sizer`, and `bin/ortho-sizer help` lists its comma
 
 `make check-ota` runs the op, openloop and loop benches at every corner and compares them with the sizing.
 `make check-integrator` runs the clocked transient from uncharged capacitors, its DC-aided hold point and the
-step response at tt.
+step response at tt, the full-scale residue and nine charges of the linearity bench at tt, ss_hot and ff_cold,
+and the linearity bench's warm-up from uncharged capacitors at tt.
+`make time-benches` times one run of each bench at tt, on the schematic and with the extracted input pair.
 `make JOBS=N` sets how many ngspice runs go side by side (default: the cores of the machine).
 
 ## Folders

@@ -137,7 +137,7 @@ integrate and hold margins, because the switches are only drawn afterwards.
 
 `benches/loop.sp` wires `ota`, `sc_cmfb`, `cf_array` and `int_switches` as the top cell does, with a probe pair
 between the OTA outputs and the output nets: a 0 V source in series and a current source into the output net
-on each side. For each state the phases are set as DC levels, and four AC runs from 10 Hz to 10 GHz give
+on each side. For each state the phases are set as DC levels, and four AC runs from 100 Hz to 10 GHz give
 Tian's voltage and current injections, with the pair in antiphase for the DM loop and in phase for the CM
 loop. The deck writes each state's data to `loop_STATE_MODE.txt`, and `benches/loop_margins.tcl` (the bench's
 `post` in signoff) forms the return ratio T = (Tv Ti − 1)/(Tv + Ti + 2) with Tv = −va/vb and Ti = −ip/(ip + 1),
@@ -166,8 +166,19 @@ pre-charge switches hold them there. In reset_gap both refresh plates float and 
 levels the same way. The inductors are 1 TH because 1 GH resonates with the CMFB gates near 6 Hz and turned
 the CM loop gain over at 10 Hz. op and openloop carry the same aids on the integrator's inner nets.
 
+Each AC run solves its operating point from scratch. A nodeset starts every one of them from the reset state
+at tt: the outputs at vdd/2, the virtual grounds at the reset levels, the switch logic in reset and the OTA's
+inner nodes and the sensing levels near their values there. On this release's netlist at tt the 29 operating
+points then take 1508 Newton iterations instead of 5280, and none needs gmin stepping (12 did); at ss_hot
+none (12 did) and at ff_cold 8 (29 did). The margins moved by less than 0.001°. A start point per state
+would do better still, but ngspice keeps one nodeset for the run. The lowest dominant pole, the DM loop's in
+reset, lies near 2 kHz (25° of phase at 1 kHz), so the sweeps start at 100 Hz; a start at 1 kHz gave the same
+margins and crossovers as one at 10 Hz to the last printed digit. `bench-paths` in `tests/linearity.test`
+holds every inner node that a bench names (`xota.fold_p`, `xdut.vcmfb`) to a node of the netlist, because
+ngspice takes a nodeset or an element on a missing one without an error.
+
 The loop bench at tt on this release's netlist, from the run of `ortho-sizer compare integrator` below (about
-40 s a run on one core):
+17 s a run on one core, `doc/budgets.md`):
 
 | state | DM margin | DM crossover | CM margin | CM crossover |
 |---|---|---|---|---|
@@ -273,10 +284,110 @@ against 130 MHz at ss_hot (0.93) and 201 against 185 MHz at ff_cold (0.92); it l
 input switch. The supply current and gains agree as in *Integrator OTA* (supply 1.04 to 1.06, gain 1.31 to
 1.38, swing gains 1.23 to 1.37).
 
+## Linearity bench
+
+`benches/linearity.sp` clocks the integrator through frames of reset (treset, 500 ns), integrate (tgate,
+440 ns) and hold (thold, 1 µs) with the phase table above, cm1 and cm2 included. The conveyor is the bench's
+current pair: current into in_p and the same out of in_n, with csrc on each input. Frame k carries charge_k
+times qfs as a 200 ns rectangular pulse with 1 ns edges, 120 ns into the gate. Vd and the output common mode
+are read 10 ns before the end of each hold. The run starts from the DC-aided point in reset (the servo on
+`vcmfb` through 1 TH, as in the static benches) and clocks one zero-charge frame before the first measured
+one. The charges are parameters (`charge_1` to `charge_12` as shares of qfs, `frames`, `warm`), so one deck
+serves every form:
+
+| form | where | charges, shares of qfs in frame order |
+|---|---|---|
+| CI | `signoff run`, every corner and the 30 tt samples | 0.5, 0, 0.75, 0.25, 1, 0 |
+| nine charges | `make check-integrator`, `linearity9@CORNER` | 0.5, 0, 0.75, 0.25, 0.125, 0.875, 0.375, 0.625, 1, 0 |
+| warm-up | `make check-integrator`, `warmup@tt`, from uncharged capacitors | 0, 0, 0, 0, 0.5, 0, 1, 0 |
+
+Neither order rises, and each has one zero-charge frame straight after the qfs frame (case 1 of the second
+review). `benches/linearity_fit.tcl` prints each frame, then the least-squares line of Vd against charge over
+every frame, the zero frame after qfs included at zero charge: `gain_mv_per_pc` is its slope,
+`nonlinearity_pct` the largest distance of a frame from it in % of 2 V, and `zero_vd_v` the Vd of the zero
+frame after qfs. A missing, extra, garbled or non-finite frame stops the run; `tests/linearity.test` holds the
+cases just inside and just past each limit in both senses.
+
+The largest step is 10 ns. With 1 ns steps the six frames at tt moved by 11 to 14 µV and the nonlinearity fell
+from 0.00077 % to 0.00015 %, so at 10 ns the step error, not the circuit, sets the nonlinearity figure, at
+0.3 % of its limit (the deck at tt with `tran 1n`, 85 s on one core against 24 s).
+
+**Warm-up.** From uncharged capacitors (`warmup@tt`, `uic`, every node at 0 V) the output common mode reads
+1.8943, 1.7206, 1.6987 and 1.6960 V at the end of the first four holds and 1.6956 V in the fifth, so it comes
+within 1 mV of its clocked level in the fourth frame; Vd is within 0.03 mV of −1.002654 V from the first. The
+half-scale, zero, full-scale and zero frames that follow read −0.5336 mV, −1.002654, 1.001587 and −1.002654 V,
+the same to 0.02 µV as frames 1, 2, 5 and 6 of the CI form at tt, which starts from the DC-aided point with one
+warm frame. That start leaves the common mode 0.4 mV from the warmed-up run, which moves no frame's Vd.
+
+**Figures.** The spec group of `signoff run signoff/integrator.toml --only spec` on this release's schematics,
+and 2/Cf by hand from the 51 units of 10 µm × 10 µm a side (1.5 fF/µm² times the cap corner's factor of area
+and 40 aF/µm of edge: 7.732 pF at typ, 8.497 pF at wcs, 6.967 pF at bcs), which `hand-slope` in
+`tests/linearity.test` checks against the committed frames of these runs within 0.2 %:
+
+| where | gain (mV/pC) | 2/Cf by hand | nonlinearity (%) | zero_vd_v (V) |
+|---|---|---|---|---|
+| tt | 258.614 | 258.7 | 0.00077 | −1.002654 |
+| ss_hot (cap wcs) | 235.277 | 235.4 | 0.00014 | −1.002252 |
+| ff_cold (cap bcs) | 287.080 | 287.1 | 0.0033 | −1.003197 |
+| 30 tt samples | 258.58 to 258.68 | | 0.00021 to 0.0014 | −1.0079 to −0.9953 |
+| limit | 219 to 297 | | at most 0.25 | −1.05 to −0.95 |
+
+The nine charges of `make check-integrator` give 258.615, 235.277 and 287.078 mV/pC and 0.00049 %, 0.00019 %
+and 0.0040 % at tt, ss_hot and ff_cold, with the zero frame after qfs at −1.002680, −1.002251 and −1.003193 V.
+The sizer predicts 0.0005, 0.0009 and 0.0004 % from the OTA's finite gain (*Integrator OTA*); the runs agree in
+size, but at tt and ss_hot the 10 ns step error is of the same order, so they cannot test the prediction
+more closely than that.
+
+**What the samples vary.** signoff runs the samples on the kit's `_mismatch` sections. They draw MOS mismatch
+for every device, and in `capacitors_mod_mismatch.lib` each cap_cmim instance draws its own area factor of
+1 % over the square root of its area in µm² (0.1 % for a 10 µm unit), unless the instance sets `mm_ok` to
+another value than 1. The kit's default is 1, its xschem symbol writes no `mm_ok`, and no cap_cmim line of the
+integrator netlist sets it (`kit-cap-mismatch-*` and `netlist-cap-mismatch` in `tests/linearity.test`), so
+every Cf unit and every SC-CMFB capacitor carries mismatch in the samples. Averaged over 51 units, Cf varies by
+about 0.014 % (1 sigma) a side and the differential gain by about 0.01 %; 30 samples span some four sigma, and
+the gain spans 0.04 % (258.58 to 258.68 mV/pC). Cf mismatch cannot move the zero level, which holds no charge,
+so its spread of 12.6 mV over the samples is MOS mismatch: the input offset, which a review found to move it by
+about twice its value (*Design review findings*, section Review of the integrator plan), and the switch charge
+at the end of reset. These runs do not split the two.
+
+**Residue of the reset.** The zero-charge frame after qfs against the zero-charge frame before it:
+
+| corner | sizer's prediction (µV) | `fullscale@CORNER`, 1 ns steps (µV) | `linearity9@CORNER`, 10 ns steps (µV) |
+|---|---|---|---|
+| tt | 0.057 | 0 | 0 |
+| ss_hot | 4.1 | +2 | +2 |
+| ff_cold | 0.00014 | −1 | −6 |
+
+`fullscale.sp` prints Vd to 1 µV; the nine-charge run compares the zero frame after qfs with the one after
+half scale, within the 14 µV that its 10 ns steps allow. Every figure is under the sizer's bound of 50 µV
+(1 % of the nonlinearity limit), and the predictions, which leave out the common-mode term of *Sizing of the
+parts*, are not contradicted at the resolution of these runs.
+
+## Gate settling
+
+`benches/settling.sp` runs one zero-charge frame from the DC-aided point and then a frame with qfs in a pulse
+that takes the same share of every gate: from 3/11 to 8/11 of tgate (120 ns to 320 ns of a 440 ns gate), with
+edges of tgate/440. `benches/settling_error.tcl` gives the error of Vd 1 ns before the end of the gate against
+Vd at the end of the hold, in % of the step from the zero frame. The stretch row gate_settling runs it at
+tgate of 20 ns and 440 ns at every corner:
+
+| corner | 440 ns (%) | 20 ns (%) | Vd at the end of the 20 ns gate / in hold (V) |
+|---|---|---|---|
+| tt | 0.00085 | 258.9 | −2.529 / −0.040 |
+| ss_hot | 0.00006 | 272.9 | −2.456 / −0.153 |
+| ff_cold | 0.00014 | 246.6 | −2.595 / +0.082 |
+
+At 20 ns the charge arrives in 9 ns, far faster than the OTA can follow: the virtual grounds jump, Cf carries
+the jump to the outputs against the sense of integration, and the dump switch takes the charge still on csrc
+when the gate ends, so the hold keeps about half of qfs. *ortho-sizer architecture*, section Budgets, expects this: a full-scale
+charge in 20 ns needs about 460 µA a side against about 225 µA that 1 mA leaves. The row is printed as missed
+and gates nothing; `signoff/pending` lists it as `unbuilt:spec:gate_settling`.
+
 ## Sign-off
 
-signoff runs op, openloop and loop on the schematic netlists, because no cell of the integrator has a layout
-yet. Its spec group on this release's build (`signoff run signoff/integrator.toml --only spec`) gave:
+signoff runs op, openloop, loop, linearity and settling on the schematic netlists, because no cell of the
+integrator has a layout yet. Its spec group on this release's build (`signoff run signoff/integrator.toml
+--only spec`, 316 s on six cores) gave:
 
 | row | where | worst | limit |
 |---|---|---|---|
@@ -284,27 +395,39 @@ yet. Its spec group on this release's build (`signoff run signoff/integrator.tom
 | dc_gain | 30 tt samples | 73.56 dB | at least 66 dB |
 | diff_phase_margin | 30 tt samples | 70.05° (70.05 to 71.47) | at least 55° |
 | cm_phase_margin | 30 tt samples | 80.01° (80.01 to 80.54) | at least 50° |
+| nonlinearity | 30 tt samples | 0.0014 % (0.00021 to 0.0014) | at most 0.25 % |
+| charge_gain | 30 tt samples | 258.58 to 258.68 mV/pC | 219 to 297 mV/pC |
+| zero_level | 30 tt samples | −1.0079 V (−1.0079 to −0.9953) | −1.05 to −0.95 V |
 | supply_current_corners | tt, ss_hot, ff_cold | 0.351 mA | at most 1.0 mA |
 | dc_gain_corners | tt, ss_hot, ff_cold | 73.69 dB | at least 66 dB |
 | diff_phase_margin_corners | tt, ss_hot, ff_cold | 70.41° (ss_hot) | at least 55° |
 | cm_phase_margin_corners | tt, ss_hot, ff_cold | 80.17° (ss_hot) | at least 50° |
+| nonlinearity_corners | tt, ss_hot, ff_cold | 0.0033 % (ff_cold) | at most 0.25 % |
+| charge_gain_corners | tt, ss_hot, ff_cold | 235.28 to 287.08 mV/pC | 219 to 297 mV/pC |
+| zero_level_corners | tt, ss_hot, ff_cold | −1.0032 V (ff_cold) | −1.05 to −0.95 V |
+| gate_settling (stretch) | tt, ss_hot, ff_cold at 20 ns and 440 ns | 272.9 % (ss_hot, 20 ns); 0.00085 % or less at 440 ns | at most 0.2 % |
 
 signoff runs a row with samples at the tt samples only, so the `_corners` copies in `signoff/integrator.toml`
-hold the same figures at every corner. Each loop run takes about 40 s on one core, 28 AC analyses and their
-operating points; the op before each AC, solved by gmin stepping, takes most of it.
+hold the same figures at every corner. The stretch rows cmrr, psrr and offset_spread have no bench yet and are
+noted as not measured. `doc/budgets.md` has the time of each bench.
 
 ## Limits of this release
 
 - The output common mode of the clocked circuit sits 24 mV above the DC-aided point of the static benches
-  (`unbuilt:review:R1`). Vd, `vcmfb` and the virtual grounds agree within 3 mV.
+  (`unbuilt:review:R1`). Vd, `vcmfb` and the virtual grounds agree within 3 mV. The linearity and settling
+  benches clock one warm frame after that point, which brings it within 0.4 mV.
 - The second method for the margin reads a step overshoot of 0.04 % with second-order relations, which
   are only approximate for this loop.
-- The residue model leaves out the common-mode current through Cf as the pre-charge opens. The matched
-  pre-charge switches and the early end of the refresh keep it to microvolts in the clocked check, which is
-  the figure to trust until the linearity bench counts it.
-- The clocked checks run outside CI (`make check-integrator`): the steady-state and step checks at tt only, the
-  full-scale residue check at tt, ss_hot and ff_cold.
+- The residue model leaves out the common-mode current through Cf as the pre-charge opens. The linearity
+  bench counts the zero-charge frame after qfs in its rows, but at its 10 ns steps it resolves about 14 µV;
+  the 1 ns clocked check `fullscale@CORNER` holds the residue to 2 µV.
+- The clocked checks run outside CI (`make check-integrator`): the steady-state and step checks and the
+  warm-up at tt only, the full-scale residue check and the nine-charge linearity run at tt, ss_hot and ff_cold.
 - No cell of the integrator has a layout, so every row holds on the schematic only, and the area row is open.
-- The linearity and noise benches are not built, so no signoff row holds the reset residue (the sizer's
-  prediction and the full-scale check above stand in) and the switches' kT/C is not counted in hold noise.
-- The loop bench and the clocked checks are plain decks, not xschem testbenches.
+- The noise bench is not built, so the switches' kT/C is not counted in hold noise, and the cmrr, psrr and
+  offset benches of the stretch rows are not built.
+- The 20 ns case of gate_settling misses by far (272.9 %, `unbuilt:spec:gate_settling`). The plan's analysis
+  expects it out of reach at 1 mA; no design change has been tried for it.
+- With every cell drawn, a linear projection puts op, openloop and loop at 2.6 times their CPU share (`doc/budgets.md`,
+  `unbuilt:review3:T1`).
+- The benches and the clocked checks are plain decks, not xschem testbenches.
