@@ -64,6 +64,9 @@ LVGP vgp_aid vgp_l 1T
 RVGN vgn_l vg_n 1m
 RVGP vgp_l vg_p 1m
 * Between cm1 and cm2 both refresh plates float; they are held at their cm1 levels.
+* The gap closes each through 1 kOhm: no DC current flows there, and 1 TH is 6e14 Ohm
+* at 100 Hz. With 1 mOhm the first operating point of reset_gap took about 2,900
+* Newton iterations on the netlist with the input pair extracted, with 1 kOhm 10.
 LRTP vocm rtp_l 1T
 LRTN vocm rtn_l 1T
 LRBP ibias rbp_l 1T
@@ -72,19 +75,21 @@ RRTP rtp_l xcmfb.top_p 1e15
 RRTN rtn_l xcmfb.top_n 1e15
 RRBP rbp_l xcmfb.gate_p 1e15
 RRBN rbn_l xcmfb.gate_n 1e15
-* Start of every operating point: the reset state at tt (the op of reset_cm1), with the
-* outputs at vdd/2, the virtual grounds at the reset levels, the switch logic in
-* reset, and the OTA's inner nodes and the sensing levels near their tt values. It
-* is a guess only; each state still solves its own point. From it the ops at tt and
-* ss_hot need no gmin stepping, which the outputs and virtual grounds alone could not
-* give: 29 ops at tt took 1508 Newton iterations instead of 5280 (12 by gmin stepping).
+* Start of every operating point: the reset state at tt, with the outputs at vdd/2,
+* the virtual grounds at the reset levels, the switch logic in reset, and the OTA's
+* inner nodes and the refresh plates near their tt values. It is a guess only; each
+* state still solves its own point. From it no op at tt needs gmin stepping, which
+* the outputs and virtual grounds alone could not give: the 29 ops at tt took about
+* 1500 Newton iterations instead of 5280 (12 by gmin stepping). The refresh plates
+* start at their levels in reset with cm2 high; 20 mV away from them that state went
+* to gmin stepping on the netlist with the input pair extracted.
 .nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(a_p)={vdd/2} v(a_n)={vdd/2} v(amp_p)={vdd/2} v(amp_n)={vdd/2}
 .nodeset v(vg_p)={vdd/2-0.5} v(vg_n)={vdd/2+0.5} v(vcmfb)=0.84
 .nodeset v(xsw.ron)={vdd} v(xsw.ron_b)=0 v(xsw.rst_b)=0 v(xsw.rst_d)={vdd} v(xsw.run)=0 v(xsw.trk_b)={vdd}
 + v(xsw.nor_mid)={vdd} v(xsw.nand_mid)=0
 .nodeset v(xota.fold_p)=0.36 v(xota.fold_n)=0.36 v(xota.vcn)=1.18 v(xota.vbp)={vdd-0.83} v(xota.vcp)={vdd-1.34}
 + v(xota.drop_p)={vdd-0.36} v(xota.drop_n)={vdd-0.36} v(xota.vbt)={vdd-0.89} v(xota.tail)={vdd-0.78}
-.nodeset v(xcmfb.gate_p)=0.82 v(xcmfb.gate_n)=0.82 v(xcmfb.top_p)={vdd/2} v(xcmfb.top_n)={vdd/2}
+.nodeset v(xcmfb.gate_p)=0.839 v(xcmfb.gate_n)=0.839 v(xcmfb.top_p)={vdd/2+0.021} v(xcmfb.top_n)={vdd/2+0.021}
 
 .control
 set wr_singlescale
@@ -117,10 +122,10 @@ foreach state reset_cm1 reset_gap reset_cm2 integrate_zero integrate_full hold_z
     alter rvgp r = 1m
   end
   if cm1s[index] + cm2s[index] < 0.5
-    alter rrtp r = 1m
-    alter rrtn r = 1m
-    alter rrbp r = 1m
-    alter rrbn r = 1m
+    alter rrtp r = 1k
+    alter rrtn r = 1k
+    alter rrbp r = 1k
+    alter rrbn r = 1k
   else
     alter rrtp r = 1e15
     alter rrtn r = 1e15

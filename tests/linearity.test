@@ -505,6 +505,10 @@ test form-unknown-corner {a form at a corner the limits do not hold fails before
     list $status [string match "checks: no corner tt_hot in *integrator.limits.toml" $output]
 } -result {1 1}
 
+test time-unknown-bench {the timing script refuses a bench it does not know before any run} -body {
+    run [info nameofexecutable] [file join $root benches checks time.tcl] op noise
+} -result {1 {time: no bench 'noise' to time; the benches are op, openloop, loop, linearity, settling, settling_20n}}
+
 # POST SCRIPTS
 set saved [array get env SIGNOFF_DIR]
 

@@ -168,10 +168,14 @@ the CM loop gain over at 10 Hz. op and openloop carry the same aids on the integ
 
 Each AC run solves its operating point from scratch. A nodeset starts every one of them from the reset state
 at tt: the outputs at vdd/2, the virtual grounds at the reset levels, the switch logic in reset and the OTA's
-inner nodes and the sensing levels near their values there. On this release's netlist at tt the 29 operating
-points then take 1508 Newton iterations instead of 5280, and none needs gmin stepping (12 did); at ss_hot
-none (12 did) and at ff_cold 8 (29 did). The margins moved by less than 0.001°. A start point per state
-would do better still, but ngspice keeps one nodeset for the run. The lowest dominant pole, the DM loop's in
+inner nodes and the refresh plates near their values there. On this release's netlist at tt the 29 operating
+points then take about 1500 Newton iterations instead of 5280, and none needs gmin stepping (12 did); at
+ss_hot none (12 did), at ff_cold 12 still do. The refresh plates must start within a few mV: 20 mV away,
+reset with cm2 high went to gmin stepping on the netlist with the input pair extracted. In reset_gap the
+plate aids close through 1 kΩ rather than 1 mΩ; no DC current flows there, and with 1 mΩ the first
+operating point of that state took about 2,900 iterations on that netlist, with 1 kΩ 10. The margins moved
+by less than 0.001° with both changes. A start point per state would do better still, but ngspice keeps one
+nodeset for the run. The lowest dominant pole, the DM loop's in
 reset, lies near 2 kHz (25° of phase at 1 kHz), so the sweeps start at 100 Hz; a start at 1 kHz gave the same
 margins and crossovers as one at 10 Hz to the last printed digit. `bench-paths` in `tests/linearity.test`
 holds every inner node that a bench names (`xota.fold_p`, `xdut.vcmfb`) to a node of the netlist, because
@@ -428,6 +432,7 @@ noted as not measured. `doc/budgets.md` has the time of each bench.
   offset benches of the stretch rows are not built.
 - The 20 ns case of gate_settling misses by far (272.9 %, `unbuilt:spec:gate_settling`). The plan's analysis
   expects it out of reach at 1 mA; no design change has been tried for it.
-- With every cell drawn, a linear projection puts op, openloop and loop at 2.6 times their CPU share (`doc/budgets.md`,
+- With every cell drawn, a linear projection puts op, openloop and loop at 1.07 times their CPU share and
+  linearity at 1.08 times (`doc/budgets.md`,
   `unbuilt:review3:T1`).
 - The benches and the clocked checks are plain decks, not xschem testbenches.
