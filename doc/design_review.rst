@@ -381,10 +381,11 @@ the Cf array, the sizer's sweep, the margins and the CACE datasheet.
        bench's operating points. Rows and samples are never cut.
      - ``doc/budgets.md`` keeps the shares and the timed runs (``make time-benches``). Linearity runs six
        frames from the DC-aided point with one warm frame (28 s a run); the loop bench's start point removes
-       gmin stepping at tt and ss_hot. With the input pair extracted the built benches take 33 CPU-minutes,
-       each inside its share, and CI is projected at 27 minutes on 2 cores; a linear projection with every
-       cell drawn puts op, openloop and loop at 1.07 times their share and linearity at 1.08 times, and CI at
-       48 minutes with every share spent. Open as ``unbuilt:review3:T1`` until the OTA is drawn and timed.
+       gmin stepping at tt and ss_hot. With the input pair extracted the built benches take 34 CPU-minutes,
+       each inside its share, and CI is projected at 23 minutes on 2 cores (21.0 measured on the schematic); a linear projection with every
+       cell drawn puts op, openloop and loop at 1.2 times their share and linearity at 1.08 times, and CI at
+       45 minutes with every other share spent at its budget. Open as ``unbuilt:review3:T1`` until the OTA
+       is drawn and timed.
    * - T2, solid Metal4 shield under the Cf array
      - high
      - A plate of about 81 µm a side breaks Slt.c and Slt.i of the kit's rules; only Metal5 and TopMetal1

@@ -29,7 +29,10 @@ same bench share its runs. gate_settling runs at two gates at each corner, 6 run
 the median of three timed sets of the committed deck, with the start point of its operating points and its
 gap aids of 1 kΩ (see *Integrator*, section Loop bench). Before the start point it took 22 to 25 s on the
 schematic and 31 to 36 s with the input pair extracted, most of it in operating points solved by gmin stepping
-(12 of 29 on the schematic, all 29 with the input pair extracted).
+(12 of 29 on the schematic, all 29 with the input pair extracted). That is at tt; mismatch moves the start
+point, and in the spec group of `signoff run` 15 of the 30 tt samples still take gmin stepping in four
+operating points. Re-run alone, such a sample (tt sample 1) took 25.2 s against 18.8 s for one without (tt
+sample 3), so the ledger counts 15 loop runs 6.5 s longer, on the extracted netlist too.
 
 ## Shares
 
@@ -43,36 +46,38 @@ operating points.
 
 | share | budget (CPU-min) | schematic | input pair extracted | projected, every cell drawn |
 |---|---|---|---|---|
-| op, openloop, loop | 20 | 12.0 | 14.0 (15.6) | 21.3 |
+| op, openloop, loop | 20 | 13.7 | 15.6 (17.2) | 24.1 |
 | linearity | 25 | 15.3 | 17.8 (20.8) | 26.9 |
 | noise | 10 | not built | not built | |
 | cmrr, psrr, offset | 10 | not built | not built | |
 | settling | 5 | 0.8 | 0.9 (1.0) | 1.4 |
 | W/2 fault | 5 | not built | not built | |
 | held back | 5 | | | |
-| all | 80 | 28.1 | 32.7 (37.4) | 49.6 |
+| all | 80 | 29.8 | 34.3 (39.0) | 52.4 |
 
 With the input pair extracted every built bench stays inside its share. Projected with every cell drawn, op,
-openloop and loop come to 1.07 times their share and linearity to 1.08 times, while the built benches
-together come to 49.6 of the 50 CPU-minutes of their three shares. The OTA's own extraction replaces
-the projection; until then finding T1 of the third review stays open as `unbuilt:review3:T1`.
+openloop and loop come to 1.2 times their share and linearity to 1.08 times, and the built benches together
+to 52.4 of the 50 CPU-minutes of their three shares. The lever left is the loop bench's operating points in the
+samples; the OTA's own extraction replaces the projection. Until then finding T1 of the third review stays
+open as `unbuilt:review3:T1`.
 
 ## CI time on 2 cores
 
-CI runs the serial work (apt, tables, sizing, views, layouts, unit tests, DRC, LVS, extraction) and then
-signoff's simulations two at a time. The CI run of 5e1e4ed took 19 minutes on 2 cores, of which about 7.8 were
-its 99 runs of op, openloop and loop (15.6 CPU-minutes at the timings above, the loop bench at about 24 s
-before its start point), which leaves about 11 minutes of serial work. Projected minutes are those 11 plus half the
+CI runs the serial work (apt, tables, sizing, views, layouts, unit tests, DRC, LVS, extraction, the layout
+faults) and signoff's simulations two at a time. `.ci/run` on a clean clone of d401f7c, pinned to two cores
+(`taskset -c 0,1`, empty HOME), took 21.0 minutes: 15.2 in the spec group, whose 30.5 CPU-minutes match the
+29.8 of the schematic column above, and 5.8 in the rest. That run had the loop bench's first start point,
+before the refresh plates and the gap aids were set. Projected minutes are those 5.8 plus half the
 CPU-minutes:
 
 | case | serial | simulation | total |
 |---|---|---|---|
-| this release, schematic benches | 11 | 14.1 | 25 |
-| input pair extracted, benches built so far | 11 | 16.4 (18.7) | 27 (30) |
-| input pair extracted, every share of the plan spent | 11 | 40 | 51 |
-| projected with every cell drawn, benches built so far plus the unbuilt shares at their budgets | 11 | 37.3 | 48 |
+| this release, schematic benches | 5.8 | 14.9 | 21 |
+| input pair extracted, benches built so far | 5.8 | 17.2 (19.5) | 23 (25) |
+| input pair extracted, every share of the plan spent | 5.8 | 40 | 46 |
+| projected with every cell drawn, benches built so far plus the unbuilt shares at their budgets | 5.8 | 38.7 | 45 |
 
-The 60 minutes hold in every case, with 9 minutes to spare when every share of the plan is spent.
+The 60 minutes hold in every case, with 14 minutes to spare when every share of the plan is spent.
 
 ## What shortened the benches
 
@@ -85,8 +90,9 @@ The 60 minutes hold in every case, with 9 minutes to spare when every share of t
   refresh edges fall, 95 in the gate and 113 in the hold).
 - The loop bench starts every operating point from the reset state at tt. On the schematic at tt its 29
   operating points took about 1500 Newton iterations against 5280 before, none by gmin stepping (12 before),
-  and at ss_hot none (12 before); at ff_cold 12 of 29 still go through gmin stepping. With the input pair
-  extracted, none at tt and ss_hot (29 before) and 12 at ff_cold.
+  and at ss_hot none (12 before); at ff_cold 12 of 29 still go through gmin stepping, and in the spec group
+  of `signoff run` 15 of the 30 tt samples take it in four operating points. With the input pair extracted,
+  none at tt and ss_hot (29 before) and 12 at ff_cold.
 - The aids that hold the floating refresh plates in reset with cm1 and cm2 both low close through 1 kΩ
   instead of 1 mΩ. No DC current flows there, and the first operating point of that state on the netlist
   with the input pair extracted fell from about 2,900 Newton iterations to 10, with the same margins.

@@ -170,7 +170,8 @@ Each AC run solves its operating point from scratch. A nodeset starts every one 
 at tt: the outputs at vdd/2, the virtual grounds at the reset levels, the switch logic in reset and the OTA's
 inner nodes and the refresh plates near their values there. On this release's netlist at tt the 29 operating
 points then take about 1500 Newton iterations instead of 5280, and none needs gmin stepping (12 did); at
-ss_hot none (12 did), at ff_cold 12 still do. The refresh plates must start within a few mV: 20 mV away,
+ss_hot none (12 did), at ff_cold 12 still do. In the spec group of `signoff run` on this release, 15 of the
+30 tt samples need none and 15 need it in four of their operating points, since mismatch moves the plates. The refresh plates must start within a few mV: 20 mV away,
 reset with cm2 high went to gmin stepping on the netlist with the input pair extracted. In reset_gap the
 plate aids close through 1 kΩ rather than 1 mΩ; no DC current flows there, and with 1 mΩ the first
 operating point of that state took about 2,900 iterations on that netlist, with 1 kΩ 10. The margins moved
@@ -432,7 +433,7 @@ noted as not measured. `doc/budgets.md` has the time of each bench.
   offset benches of the stretch rows are not built.
 - The 20 ns case of gate_settling misses by far (272.9 %, `unbuilt:spec:gate_settling`). The plan's analysis
   expects it out of reach at 1 mA; no design change has been tried for it.
-- With every cell drawn, a linear projection puts op, openloop and loop at 1.07 times their CPU share and
+- With every cell drawn, a linear projection puts op, openloop and loop at 1.2 times their CPU share and
   linearity at 1.08 times (`doc/budgets.md`,
   `unbuilt:review3:T1`).
 - The benches and the clocked checks are plain decks, not xschem testbenches.
