@@ -509,6 +509,18 @@ test time-unknown-bench {the timing script refuses a bench it does not know befo
     run [info nameofexecutable] [file join $root benches checks time.tcl] op noise
 } -result {1 {time: no bench 'noise' to time; the benches are op, openloop, loop, linearity, settling, settling_20n}}
 
+test time-no-extraction {the timing script fails before any run when no cell has an extracted netlist} -setup {
+    # a copy of the script in a tree with the project's lib and limits but no build/extracted
+    set tree [file join $scratch time_tree]
+    file delete -force $tree
+    file mkdir [file join $tree benches checks] [file join $tree signoff]
+    file copy [file join $root benches checks time.tcl] [file join $tree benches checks]
+    file copy [file join $root signoff integrator.limits.toml] [file join $tree signoff]
+    file link -symbolic [file join $tree lib] [file join $root lib]
+} -body {
+    run [info nameofexecutable] [file join $tree benches checks time.tcl] op
+} -result {1 {time: no extracted netlist in build/extracted: run 'signoff extract signoff/integrator.toml input_pair' first}}
+
 # POST SCRIPTS
 set saved [array get env SIGNOFF_DIR]
 

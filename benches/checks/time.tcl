@@ -11,6 +11,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 lappend auto_path [file join $root lib]
 package require ortho::runs
+package require ortho::params
 package require ortho::limits
 package require ortho::compare
 
@@ -25,9 +26,7 @@ proc timed_run {folder replaced} {
     set start [clock milliseconds]
     ortho::runs::run_or_fail [list $folder] 1 "timed run"
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    set channel [open [file join $folder run.log] r]
-    set log [read $channel]
-    close $channel
+    set log [ortho::params::read_text [file join $folder run.log] "run log"]
     foreach cell $replaced {
         if {![regexp "redefinition of \\.subckt $cell, ignored" $log]} {
             error "[file join $folder run.log]: the schematic of $cell was not replaced by its extracted netlist"

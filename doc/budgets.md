@@ -67,7 +67,8 @@ CI runs the serial work (apt, tables, sizing, views, layouts, unit tests, DRC, L
 faults) and signoff's simulations two at a time. `.ci/run` on a clean clone of d401f7c, pinned to two cores
 (`taskset -c 0,1`, empty HOME), took 21.0 minutes: 15.2 in the spec group, whose 30.5 CPU-minutes match the
 29.8 of the schematic column above, and 5.8 in the rest. That run had the loop bench's first start point,
-before the refresh plates and the gap aids were set. Projected minutes are those 5.8 plus half the
+before the refresh plates and the gap aids were set; the same run on a clean clone of 7d98dc1, with them, took
+18.5 minutes, 13.5 in the spec group. Projected minutes are those 5.8 plus half the
 CPU-minutes:
 
 | case | serial | simulation | total |

@@ -166,21 +166,22 @@ pre-charge switches hold them there. In reset_gap both refresh plates float and 
 levels the same way. The inductors are 1 TH because 1 GH resonates with the CMFB gates near 6 Hz and turned
 the CM loop gain over at 10 Hz. op and openloop carry the same aids on the integrator's inner nets.
 
-Each AC run solves its operating point from scratch. A nodeset starts every one of them from the reset state
-at tt: the outputs at vdd/2, the virtual grounds at the reset levels, the switch logic in reset and the OTA's
-inner nodes and the refresh plates near their values there. On this release's netlist at tt the 29 operating
-points then take about 1500 Newton iterations instead of 5280, and none needs gmin stepping (12 did); at
-ss_hot none (12 did), at ff_cold 12 still do. In the spec group of `signoff run` on this release, 15 of the
-30 tt samples need none and 15 need it in four of their operating points, since mismatch moves the plates. The refresh plates must start within a few mV: 20 mV away,
-reset with cm2 high went to gmin stepping on the netlist with the input pair extracted. In reset_gap the
-plate aids close through 1 kΩ rather than 1 mΩ; no DC current flows there, and with 1 mΩ the first
-operating point of that state took about 2,900 iterations on that netlist, with 1 kΩ 10. The margins moved
-by less than 0.001° with both changes. A start point per state would do better still, but ngspice keeps one
-nodeset for the run. The lowest dominant pole, the DM loop's in
-reset, lies near 2 kHz (25° of phase at 1 kHz), so the sweeps start at 100 Hz; a start at 1 kHz gave the same
-margins and crossovers as one at 10 Hz to the last printed digit. `bench-paths` in `tests/linearity.test`
-holds every inner node that a bench names (`xota.fold_p`, `xdut.vcmfb`) to a node of the netlist, because
-ngspice takes a nodeset or an element on a missing one without an error.
+Each AC run solves its operating point from scratch. A nodeset starts every one of them from the reset state at
+tt: the outputs at vdd/2, the virtual grounds at the reset levels, the switch logic in reset and the OTA's inner
+nodes and the refresh plates near their values there. In plain decks of the bench on this release's netlist
+(`rusage` after each AC run), at tt the 29 operating points then take about 1500 Newton iterations instead of
+5280, and none needs gmin stepping (12 did); at ss_hot none (12 did), at ff_cold 12 still do. In the spec group
+of `signoff run` on this release, 15 of the 30 tt samples need none and 15 need it in four of their operating
+points, since mismatch moves the plates. The refresh plates must start within a few mV: 20 mV away, reset with
+cm2 high went to gmin stepping on the netlist with the input pair extracted. In reset_gap the plate aids close
+through 1 kΩ rather than 1 mΩ; no DC current flows there, and with 1 mΩ the first operating point of that state
+took about 2,900 iterations on that netlist, with 1 kΩ 10. The margins moved by less than 0.001° with both
+changes. A start point per state would do better still, but ngspice keeps one nodeset for the run. The lowest
+dominant pole, the DM loop's in reset, lies near 2 kHz (25° of phase at 1 kHz in a sweep from 1 kHz at tt with
+the input pair extracted), so the sweeps start at 100 Hz; there a start at 1 kHz gave the same margins and
+crossovers as one at 10 Hz to the last printed digit. `bench-paths` in `tests/linearity.test` holds every inner node that a
+bench names (`xota.fold_p`, `xdut.vcmfb`) to a node of the netlist, because ngspice takes a nodeset or an
+element on a missing one without an error.
 
 The loop bench at tt on this release's netlist, from the run of `ortho-sizer compare integrator` below (about
 17 s a run on one core, `doc/budgets.md`):
@@ -374,7 +375,7 @@ parts*, are not contradicted at the resolution of these runs.
 that takes the same share of every gate: from 3/11 to 8/11 of tgate (120 ns to 320 ns of a 440 ns gate), with
 edges of tgate/440. `benches/settling_error.tcl` gives the error of Vd 1 ns before the end of the gate against
 Vd at the end of the hold, in % of the step from the zero frame. The stretch row gate_settling runs it at
-tgate of 20 ns and 440 ns at every corner:
+tgate of 20 ns and 440 ns at every corner; the spec group of `signoff run` on this release's schematics gave:
 
 | corner | 440 ns (%) | 20 ns (%) | Vd at the end of the 20 ns gate / in hold (V) |
 |---|---|---|---|
