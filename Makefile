@@ -28,9 +28,11 @@ $(SIZING): $(TABLES) spec/integrator.tcl signoff/integrator.limits.toml lib/size
 
 size: $(SIZING)
 
-# Written to build/xschem and compared by signoff with the committed xschem/
+# Written to build/xschem and build/benches and compared by signoff with the committed
+# xschem/ and benches/noise.sp
 schematic: $(SIZING)
 	bin/ortho-sizer schematic integrator --xschem build/xschem
+	bin/ortho-sizer bench noise
 
 layout: $(SIZING)
 	bin/ortho-sizer layout input_pair --params $(PAIR_PARAMS)
@@ -45,10 +47,11 @@ check-ota: schematic
 	bin/ortho-sizer compare integrator --jobs $(JOBS)
 
 # Clocked transient from uncharged capacitors, its DC-aided hold point, the step response,
-# the full-scale residue, nine charges of the linearity bench and its warm-up
+# the full-scale residue, nine charges of the linearity bench and its warm-up, the
+# reset noise of the pre-charge switches alone, and the noise cycles in the frame of the limits
 check-integrator: schematic
 	JOBS=$(JOBS) $(TCLSH) benches/checks/run.tcl clocked hold_point step fullscale@tt fullscale@ss_hot fullscale@ff_cold \
-		linearity9@tt linearity9@ss_hot linearity9@ff_cold warmup@tt
+		linearity9@tt linearity9@ss_hot linearity9@ff_cold warmup@tt ktc@tt frames@ss_hot
 
 # One run of each bench at tt, on the schematic and with the extracted cells, for doc/budgets.md
 time-benches: views

@@ -7,7 +7,8 @@ first table keeps the twelve findings of *Design review of the integrator plan* 
 second keeps the five cases of *Cases from a second review of the plan*. The third keeps the four findings
 of a review of the changed device-table plan, *Device tables*, the fourth the five of a review of the
 OTA sizing plan, *Integrator OTA*, the fifth the two of a review of the integrator's parts, *Integrator*,
-and the sixth the five findings of *Design review of the integrator plan*, section Third review.
+the sixth the five findings of *Design review of the integrator plan*, section Third review, and the seventh
+the four of a review of the noise bench and the stretch benches.
 
 Each finding gets a test or a run once the part it concerns is built. Until then its row stays on the
 pending list under the key given in the last column, and CI prints it there.
@@ -102,16 +103,20 @@ Design review of the integrator plan
        with the switch on keeps injecting 4kT/Ron and puts about 0.5 mV per side onto Cf.
      - The trnoise source of a switch is gated by the switch phase and sized in the conducting phase, and the
        sampled reset noise is compared once with the kT/C estimate.
-     - Not built yet, ``unbuilt:review:R8``.
+     - ``benches/noise.sp`` sizes every source at the operating point of each phase and gates each switch's
+       source by its own gate drive down to its turn-off level (*Noise, CMRR, PSRR and offset*). ``ktc@tt``
+       in ``make check-integrator`` runs the pre-charge switches' sources alone, and ``kt-hand`` in
+       ``tests/noise.test`` holds its held noise within 20 % of kT/Cf times R/(R + 1/gm1) by hand.
    * - R9, noise bench and CI ledger not closed
      - high
      - At about 12 s per 2 µs transient of a 30-device block with trnoise, 200 cycles cost about 30 minutes a
        run and the sign-off about 225 CPU-minutes. The ledger also left out stretch samples and fault runs.
      - Thirty cycles decide hold_noise and the ±15 % method check runs on a short static case. Each bench is
        budgeted from a timed run on the extracted netlist, and the budget ledger counts all runs of signoff.
-     - ``doc/budgets.md`` counts every run that signoff makes of the built benches, each from a timed run on
-       the schematic and with the input pair extracted. The noise bench is not built, so its cycles and
-       timing are open, ``unbuilt:review:R9``.
+     - ``doc/budgets.md`` counts every run that signoff makes of every bench, each from a timed run on the
+       schematic and with the input pair extracted. The noise bench runs 30 cycles and a 3 µs static case
+       (ratio known to ±3 %); its cycles are 180 ns instead of the 1.94 µs frame, because trnoise points
+       force steps of about 0.25 ns. It still outgrows its share, which stays open under T1.
    * - R10, exhaustive sizing search
      - high
      - Seven roles with 32 choices each give 3.4e10 candidates, about 400 days at 1 ms a candidate.
@@ -415,12 +420,61 @@ the Cf array, the sizer's sweep, the margins and the CACE datasheet.
        extraction it used and compares the two once.
      - Not built yet, ``unbuilt:review3:T5``.
 
+Review of the noise bench and the stretch benches
+-------------------------------------------------
+
+The noise bench and the CMRR, PSRR and offset benches changed the plan's *Benches* section (cycles shorter
+than the frame, a source on every group, the method ratio's band). A review that saw only the locked limits,
+the plan and the changed plan found four faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 32 32 14
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1, the method ratio blind to the noise step
+     - high
+     - Weighting ``.noise`` by the source's own sinc⁴(f step) cancels the interpolation loss, so a 4 ns step,
+       which loses 21 to 31 % of the output rms, still reads about 1.
+     - The ratio takes ``.noise`` flat up to the noise points' Nyquist frequency, the band they carry, and
+       prints the loss against the whole spectrum apart (6 to 10 % at 1 ns). A 2 ns step then reads about
+       0.91 and a 4 ns step 0.86. The review's fix, the whole spectrum, puts the expected ratio at 0.90 at
+       ff_cold, under two sigma from 0.85, so the row would fail about one run in thirty by chance; the static
+       case is 3 µs, which puts every corner's expected ratio 3.5 sigma above 0.85.
+     - ``band-flat``, ``band-step`` and ``ratio-*`` in ``tests/noise.test``; the committed runs.
+   * - N2, the noise bench over its share
+     - medium
+     - 235 s a corner on the schematic, 11.8 CPU-minutes against 10, more on the extracted netlist.
+     - The reset of the cycles is cut from 150 ns to 100 ns, five time constants of the reset loop at tt;
+       the static case grew to 3 µs for N1.
+     - ``doc/budgets.md``; the bench stays over its share, under ``unbuilt:review3:T1``.
+   * - N3, CMRR set by Cf mismatch
+     - medium
+     - A common-mode input current lands on both Cf, so CMRR is about 1/|ΔCf/Cf|. The kit gives each Cf
+       about 1.4e-4 (1 sigma) at 7.73 pF, so 80 dB at every one of 30 samples needs about 15 times the Cf area,
+       far over the area row, whatever the switches.
+     - None in the design. The analysis goes into ``signoff/pending`` with the row, and signoff's samples
+       carry the capacitors' mismatch (``kit-cap-mismatch-*`` in ``tests/linearity.test``).
+     - ``unbuilt:spec:cmrr``.
+   * - N4, cycles off the locked frame
+     - low
+     - The cycles run 100, 40 and 40 ns with the SC-CMFB refresh unclocked, not the frame of treset,
+       tgate and thold with cm1 and cm2 clocked.
+     - The exception is written in *Noise, CMRR, PSRR and offset*, and checked once against 30 frames of the
+       limits with the refresh clocked at ss_hot.
+     - ``frames@ss_hot`` in ``make check-integrator``.
+
 Status
 ------
 
 The project holds the ``input_pair`` cell with its Magic generator, the layout rule check and two faults, the
 device tables with their lookup, accuracy test and swap fault, the sized OTA, and the integrator's schematics
-(SC-CMFB, Cf array, switches and top cell) with the op, openloop, loop, linearity and settling benches and the
-budget ledger. Findings R2, R4, R5, R6, R7, R10 and R11, cases 1, 2 and 5 of the second review, the four
-findings of the device-table review, O1, O3, O4 and O5 of the OTA review and I1 of the integrator review are
-covered. R1, R3, R9, I2 and T1 are covered in part. The other findings have no test or run yet.
+(SC-CMFB, Cf array, switches and top cell) with the op, openloop, loop, linearity, settling, noise, CMRR, PSRR
+and offset benches and the budget ledger. Findings R2, R4, R5, R6, R7, R8, R9, R10 and R11, cases 1, 2 and 5
+of the second review, the four findings of the device-table review, O1, O3, O4 and O5 of the OTA review, I1 of
+the integrator review and N1, N3 and N4 of the noise review are covered. R1, R3, I2, T1 and N2 are covered in
+part. The other findings have no test or run yet.

@@ -441,10 +441,53 @@ proc bench_paths {deck} {
     set paths {}
     foreach line [split $deck \n] {
         if {![regexp {^\s*\*} $line]} {
+            # quoted text and device parameters (@n.xdut.x1.nsg13_hv_nmos[sid]) name no node
+            regsub -all {"[^"]*"} $line "" line
+            regsub -all {@[\w.]+\[\w+\]} $line "" line
             lappend paths {*}[regexp -all -inline {\m[xX]\w+(?:\.\w+)+} $line]
         }
     }
     return [lsort -unique $paths]
+}
+
+# Device parameters that a deck reads, as instance paths with the kit model
+proc bench_devices {deck} {
+    set devices {}
+    foreach {-> path model} [regexp -all -inline {@n\.((?:x\w+\.)+)n(sg13_hv_[np]mos)\[\w+\]} [string tolower $deck]] {
+        lappend devices [list [string trimright $path .] $model]
+    }
+    return [lsort -unique $devices]
+}
+
+# Device parameters of a deck that name no device of the netlist's cells
+proc missing_devices {deck netlist} {
+    set cells [netlist_cells $netlist]
+    set top {}
+    foreach line [split [string map {"\n+" " "} $deck] \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[string match x* [lindex $words 0]]} {
+            set plain [lmap word $words {if {[string first = $word] >= 0} break; set word}]
+            dict set top [lindex $words 0] [lindex $plain end]
+        }
+    }
+    set missing {}
+    foreach device [bench_devices $deck] {
+        lassign $device path model
+        set instances $top
+        set found ""
+        foreach part [split $path .] {
+            if {![dict exists $instances $part]} {
+                set found ""
+                break
+            }
+            set found [dict get $instances $part]
+            set instances [expr {[dict exists $cells $found] ? [lindex [dict get $cells $found] 1] : {}}]
+        }
+        if {$found ne $model} {
+            lappend missing $path
+        }
+    }
+    return $missing
 }
 
 # Paths of a deck's lines that name no node of the netlist's cells
@@ -482,10 +525,17 @@ test bench-paths {every inner node that a bench names exists in the integrator n
     set result {}
     foreach path [concat [glob [file join $root benches *.sp]] [glob [file join $root benches checks *.sp]]] {
         set deck [ortho::params::read_text $path "bench"]
-        lappend result [list [file tail $path] [llength [bench_paths $deck]] [missing_paths $deck $netlist]]
+        lappend result [list [file tail $path] [llength [bench_paths $deck]] [missing_paths $deck $netlist] \
+            [llength [bench_devices $deck]] [missing_devices $deck $netlist]]
     }
     lsort -index 0 $result
-} -result {{clocked.sp 3 {}} {fullscale.sp 0 {}} {hold_point.sp 3 {}} {linearity.sp 3 {}} {loop.sp 21 {}} {op.sp 3 {}} {openloop.sp 5 {}} {settling.sp 3 {}} {step.sp 0 {}}}
+} -result {{clocked.sp 3 {} 0 {}} {cmrr.sp 3 {} 0 {}} {fullscale.sp 0 {} 0 {}} {hold_point.sp 3 {} 0 {}} {linearity.sp 3 {} 0 {}} {loop.sp 21 {} 0 {}} {noise.sp 26 {} 498 {}} {offset.sp 5 {} 0 {}} {op.sp 3 {} 0 {}} {openloop.sp 5 {} 0 {}} {psrr.sp 3 {} 0 {}} {settling.sp 3 {} 0 {}} {step.sp 0 {} 0 {}}}
+
+test bench-devices-planted {a renamed finger, a finger of the wrong model and a missing cell are found} -body {
+    set netlist ".subckt ota a b\nXP a b fold tail pair\nXN1 a b fold fold sg13_hv_nmos w=1u\n.ends\n.subckt pair g d f s\nXA1 d g s s sg13_hv_pmos w=1u\n.ends\n"
+    set deck "XOTA in out ota\nlet a = @n.xota.xn1.nsg13_hv_nmos\[sid\] + @n.xota.xn2.nsg13_hv_nmos\[sid\]\nlet b = @n.xota.xp.xa1.nsg13_hv_nmos\[vth\] + @n.xota.xp.xa1.nsg13_hv_pmos\[sid\] + @n.xamp.xa1.nsg13_hv_pmos\[sid\]\n"
+    missing_devices $deck $netlist
+} -result {xamp.xa1 xota.xn2 xota.xp.xa1}
 
 test bench-paths-planted {a renamed inner node, an unknown instance and a node in the wrong cell are found} -body {
     set netlist ".subckt ota a b\nXP a b fold tail pair\n.ends\n.subckt pair g d f s\nM1 d g s s nmos w=1u\n.ends\n"
@@ -506,8 +556,8 @@ test form-unknown-corner {a form at a corner the limits do not hold fails before
 } -result {1 1}
 
 test time-unknown-bench {the timing script refuses a bench it does not know before any run} -body {
-    run [info nameofexecutable] [file join $root benches checks time.tcl] op noise
-} -result {1 {time: no bench 'noise' to time; the benches are op, openloop, loop, linearity, settling, settling_20n}}
+    run [info nameofexecutable] [file join $root benches checks time.tcl] op nokit
+} -result {1 {time: no bench 'nokit' to time; the benches are op, openloop, loop, linearity, settling, settling_20n, noise, cmrr, psrr, offset}}
 
 test time-no-extraction {the timing script fails before any run when no cell has an extracted netlist} -setup {
     # a copy of the script in a tree with the project's lib and limits but no build/extracted

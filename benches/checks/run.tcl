@@ -10,12 +10,17 @@ package require ortho::params
 package require ortho::limits
 package require ortho::compare
 package require ortho::linearity
+package require ortho::noise
 
 # FORMS OF THE BENCHES
 # linearity9: nine charges from 0 to qfs in eighths, in an order that is not rising,
 # and the zero-charge frame after the qfs frame, from the DC-aided start.
 # warmup: from uncharged capacitors, four zero-charge frames, then half scale, zero,
 # full scale and zero, to count the frames that the warm-up needs.
+# ktc: the noise bench with the sources of the pre-charge switches alone, for the
+# sampled reset noise on Cf against kT/C; sixty cycles and a short static case.
+# frames: the noise bench's 30 cycles in the frame of the limits (500 ns reset with
+# the SC-CMFB refresh clocked, 440 ns gate, 1 us hold) against its short cycles.
 set forms {
     linearity9 {deck linearity settings {frames 10 warm 1 uncharged 0
         charge_1 0.5 charge_2 0 charge_3 0.75 charge_4 0.25 charge_5 0.125
@@ -23,6 +28,32 @@ set forms {
     warmup {deck linearity settings {frames 8 warm 0 uncharged 1
         charge_1 0 charge_2 0 charge_3 0 charge_4 0 charge_5 0.5
         charge_6 0 charge_7 1 charge_8 0}}
+    ktc {deck noise settings {cycles 60 warm 1 static_time 0.3u} keep {xsw.xprep xsw.xpren}}
+    frames {deck noise settings {cycle_reset 500n cycle_gate 440n cycle_hold 1u refresh 1 static_time 0.3u}}
+}
+
+# use<K> settings of the noise bench that leave only the named groups' sources
+proc keep_settings {netlist names} {
+    set cells [ortho::noise::subckts [ortho::params::read_text $netlist "integrator netlist"]]
+    set groups [ortho::noise::groups [ortho::noise::devices $cells integrator xdut $ortho::noise::ports] xdut]
+    set found {}
+    set settings {}
+    set index 0
+    foreach group $groups {
+        incr index
+        set name [dict get $group name]
+        if {$name in $names} {
+            lappend found $name
+        } else {
+            lappend settings use$index 0
+        }
+    }
+    foreach name $names {
+        if {$name ni $found} {
+            error "the integrator netlist has no device group $name"
+        }
+    }
+    return $settings
 }
 
 if {[llength $argv] == 0} {
@@ -45,6 +76,9 @@ if {[catch {
             }
             set path [file join [file dirname $here] [dict get $forms $name deck].sp]
             set settings [dict get $forms $name settings]
+            if {[dict exists $forms $name keep]} {
+                lappend settings {*}[keep_settings [file join $netlists integrator.spice] [dict get $forms $name keep]]
+            }
         }
         if {$corner_name ne ""} {
             set corners [ortho::limits::corners $limits]
@@ -66,6 +100,12 @@ if {[catch {
     }
     ortho::runs::run_or_fail $folders $jobs "check"
     foreach item $argv folder $folders {
+        if {[file exists [file join $folder noise_cycles.txt]]} {
+            foreach line [ortho::noise::report $folder] {
+                puts "$item: $line"
+            }
+            continue
+        }
         if {[file exists [file join $folder linearity_frames.txt]]} {
             foreach line [ortho::linearity::frames_report $folder] {
                 puts "$item: $line"

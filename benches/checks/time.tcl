@@ -5,8 +5,10 @@
 #
 #   tclsh benches/checks/time.tcl [BENCH ...]
 #
-# BENCH is op, openloop, loop, linearity, settling or settling_20n (the settling
-# bench at the 20 ns gate of the gate_settling row); all of them by default.
+# BENCH is op, openloop, loop, linearity, settling, settling_20n (the settling
+# bench at the 20 ns gate of the gate_settling row), noise, cmrr, psrr or offset;
+# all of them by default. The noise bench names the devices of its netlist, so
+# with extracted cells its deck is written again from the netlists as included.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 lappend auto_path [file join $root lib]
@@ -14,8 +16,9 @@ package require ortho::runs
 package require ortho::params
 package require ortho::limits
 package require ortho::compare
+package require ortho::noise
 
-set benches {op openloop loop linearity settling settling_20n}
+set benches {op openloop loop linearity settling settling_20n noise cmrr psrr offset}
 set netlists [file join $root build netlist]
 set limits [file join $root signoff integrator.limits.toml]
 
@@ -33,6 +36,21 @@ proc timed_run {folder replaced} {
         }
     }
     return $seconds
+}
+
+# The noise bench written from the netlists in the order that ngspice reads them
+proc noise_deck {netlists path} {
+    set text ""
+    foreach netlist $netlists {
+        append text [ortho::params::read_text $netlist netlist] \n
+    }
+    set cells [ortho::noise::subckts $text]
+    set groups [ortho::noise::groups [ortho::noise::devices $cells integrator xdut $ortho::noise::ports] xdut]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel [ortho::noise::deck $groups [join [lmap netlist $netlists {file tail $netlist}] " and "]]
+    close $channel
+    return $path
 }
 
 if {[catch {
@@ -70,7 +88,11 @@ if {[catch {
                 set replaced $cells
             }
             set folder [file join $root build runs timing ${bench}_$form]
-            ortho::runs::prepare $folder [ortho::compare::deck $path $corner $included]
+            set source $path
+            if {$bench eq "noise" && $form eq "extracted"} {
+                set source [noise_deck $included [file join $root build runs timing noise_extracted.sp]]
+            }
+            ortho::runs::prepare $folder [ortho::compare::deck $source $corner $included]
             lappend seconds [timed_run $folder $replaced]
         }
         lassign $seconds plain drawn

@@ -12,7 +12,8 @@ Today the tool builds the device tables of the two 3.3 V devices from ngspice sw
 them (`doc/device_tables.md`). From the tables it sizes the integrator's OTA for least area (`doc/ota.md`),
 then its SC-CMFB, feedback capacitors and switches, writes every cell as an xschem schematic and proves the
 supply current, gain and both phase margins in the op, openloop and loop benches, and the charge gain,
-nonlinearity, zero level and gate settling in the clocked linearity and settling benches (`doc/integrator.md`).
+nonlinearity, zero level and gate settling in the clocked linearity and settling benches (`doc/integrator.md`),
+and the hold noise, CMRR, PSRR and offset in their own benches (`doc/noise.md`).
 `doc/budgets.md` keeps the CPU time of every bench against its share. The
 OTA's input pair is also drawn in Magic and taken through sign-off (`doc/input_pair.md`). Everything that the specification asks for and that is not built
 yet is listed in `signoff/pending`.
@@ -56,12 +57,14 @@ The tool itself is `bin/ortho-sizer`, and `bin/ortho-sizer help` lists its comma
 | `ortho-sizer size integrator` | sizes the OTA and the parts around it and prints the predicted figures per corner |
 | `ortho-sizer schematic integrator` | writes every cell of the integrator as xschem schematics and symbols and netlists them |
 | `ortho-sizer compare integrator` | runs op, openloop and loop at each corner against the prediction |
+| `ortho-sizer bench noise` | writes the noise bench, one trnoise source for each group of fingers of the integrator netlist |
 | `ortho-sizer layout input_pair --params FILE` | draws the input pair from a parameter file |
 
 `make check-ota` runs the op, openloop and loop benches at every corner and compares them with the sizing.
 `make check-integrator` runs the clocked transient from uncharged capacitors, its DC-aided hold point and the
 step response at tt, the full-scale residue and nine charges of the linearity bench at tt, ss_hot and ff_cold,
-and the linearity bench's warm-up from uncharged capacitors at tt.
+the linearity bench's warm-up from uncharged capacitors at tt, the noise bench with the pre-charge switches'
+sources alone at tt, and the noise bench's cycles in the frame of the limits at ss_hot (about half an hour of one core).
 `make time-benches` times one run of each bench at tt, on the schematic and with the extracted input pair.
 `make JOBS=N` sets how many ngspice runs go side by side (default: the cores of the machine).
 

@@ -23,9 +23,21 @@ rather than by the script, which agrees with the script's within the spread) and
 | linearity | 33 | 27.8 (33.6) | 32.3 (37.8) | 1.16 |
 | settling, tgate 440 ns | 3 | 8.6 (9.0) | 9.9 (10.7) | 1.16 |
 | settling, tgate 20 ns | 3 | 7.7 (9.1) | 9.0 (9.3) | 1.16 |
+| noise | 3 | 251.9 | 290.1 | 1.15 |
+| cmrr | 30 | 2.48 | 3.25 | 1.31 |
+| psrr | 30 | 1.89 | 2.05 | 1.08 |
+| offset | 30 | 1.63 | 1.97 | 1.21 |
 
 A sampled row and its `_corners` copy take 33 runs (30 tt samples, tt, ss_hot, ff_cold); rows that read the
-same bench share its runs. gate_settling runs at two gates at each corner, 6 runs. The loop bench's row is
+same bench share its runs. gate_settling runs at two gates at each corner, 6 runs. hold_noise and
+noise_method have no samples, so the noise bench runs at the three corners; the stretch rows cmrr, psrr and
+offset_spread have samples and no corner copies, so their benches run at the 30 tt samples. The four new
+benches were timed once each by `make time-benches` (`tclsh benches/checks/time.tcl noise cmrr psrr offset`
+for the three short ones and `... noise` again for the committed form of the noise bench, one core, with
+other runs on other cores); the noise bench's deck is written again from the netlists with the input pair
+extracted, since it names the fingers. In plain decks of an earlier form (2 µs static case, 150 ns reset)
+`rusage` counted 9,150 time points in the static case and 33,400 in the cycles at tt and ff_cold, 2.0 to 2.3
+Newton iterations a point: the noise points, not the circuit, set the step. The loop bench's row is
 the median of three timed sets of the committed deck, with the start point of its operating points and its
 gap aids of 1 kΩ (see *Integrator*, section Loop bench). Before the start point it took 22 to 25 s on the
 schematic and 31 to 36 s with the input pair extracted, most of it in operating points solved by gmin stepping
@@ -48,18 +60,21 @@ operating points.
 |---|---|---|---|---|
 | op, openloop, loop | 20 | 13.7 | 15.6 (17.2) | 24.1 |
 | linearity | 25 | 15.3 | 17.8 (20.8) | 26.9 |
-| noise | 10 | not built | not built | |
-| cmrr, psrr, offset | 10 | not built | not built | |
+| noise | 10 | 12.6 | 14.5 | 21.5 |
+| cmrr, psrr, offset | 10 | 3.0 | 3.6 | 6.0 |
 | settling | 5 | 0.8 | 0.9 (1.0) | 1.4 |
 | W/2 fault | 5 | not built | not built | |
 | held back | 5 | | | |
-| all | 80 | 29.8 | 34.3 (39.0) | 52.4 |
+| all | 80 | 45.4 | 52.4 (57.1) | 79.9 |
 
-With the input pair extracted every built bench stays inside its share. Projected with every cell drawn, op,
-openloop and loop come to 1.2 times their share and linearity to 1.08 times, and the built benches together
-to 52.4 of the 50 CPU-minutes of their three shares. The lever left is the loop bench's operating points in the
-samples; the OTA's own extraction replaces the projection. Until then finding T1 of the third review stays
-open as `unbuilt:review3:T1`.
+With the input pair extracted every built bench but noise stays inside its share; noise takes 14.5 of its 10
+CPU-minutes. Its cycles are already cut from the 1.94 µs frame to 180 ns (*Noise, CMRR, PSRR and offset*), and
+its 3 µs static case is what keeps the method ratio known to ±3 %; what remains is the cost of the trnoise
+points, each a breakpoint after which ngspice cuts the step to a tenth, on 502 devices. Projected with every
+cell drawn, op, openloop and loop come to 1.2 times their share, linearity to 1.08 times and noise to 2.2
+times, and the benches together to 79.9 CPU-minutes before the W/2 fault's 5, against the 75 of their shares.
+Wider fingers are the lever for every bench; the OTA's own extraction replaces the projection. Until then
+finding T1 of the third review stays open as `unbuilt:review3:T1`.
 
 ## CI time on 2 cores
 
@@ -73,12 +88,12 @@ CPU-minutes:
 
 | case | serial | simulation | total |
 |---|---|---|---|
-| this release, schematic benches | 5.8 | 14.9 | 21 |
-| input pair extracted, benches built so far | 5.8 | 17.2 (19.5) | 23 (25) |
-| input pair extracted, every share of the plan spent | 5.8 | 40 | 46 |
-| projected with every cell drawn, benches built so far plus the unbuilt shares at their budgets | 5.8 | 38.7 | 45 |
+| this release, schematic benches | 5.8 | 22.7 | 29 |
+| input pair extracted, every bench | 5.8 | 26.2 (28.6) | 32 (34) |
+| projected with every cell drawn, every bench, the W/2 fault and the held-back share at 5 each | 5.8 | 45.0 | 51 |
 
-The 60 minutes hold in every case, with 14 minutes to spare when every share of the plan is spent.
+The 60 minutes hold in every case, with 9 minutes to spare in the last. The long noise runs (about 4 minutes
+each) start among 225 short ones, so two cores stay busy to the end; the spec group is simulation bound.
 
 ## What shortened the benches
 

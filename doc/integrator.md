@@ -391,9 +391,9 @@ and gates nothing; `signoff/pending` lists it as `unbuilt:spec:gate_settling`.
 
 ## Sign-off
 
-signoff runs op, openloop, loop, linearity and settling on the schematic netlists, because no cell of the
-integrator has a layout yet. Its spec group on this release's build (`signoff run signoff/integrator.toml
---only spec`, 316 s on six cores) gave:
+signoff runs every bench on the schematic netlists, because no cell of the integrator has a layout yet. Its
+spec group on this release's build (`signoff run signoff/integrator.toml --only spec`, 870 s on three cores)
+gave:
 
 | row | where | worst | limit |
 |---|---|---|---|
@@ -411,11 +411,16 @@ integrator has a layout yet. Its spec group on this release's build (`signoff ru
 | nonlinearity_corners | tt, ss_hot, ff_cold | 0.0033 % (ff_cold) | at most 0.25 % |
 | charge_gain_corners | tt, ss_hot, ff_cold | 235.28 to 287.08 mV/pC | 219 to 297 mV/pC |
 | zero_level_corners | tt, ss_hot, ff_cold | −1.0032 V (ff_cold) | −1.05 to −0.95 V |
+| hold_noise | tt, ss_hot, ff_cold | 0.193 mV (ss_hot; 0.128 to 0.193) | at most 2.0 mV |
+| noise_method | tt, ss_hot, ff_cold | 0.927 (ff_cold; 0.927 to 0.991) | 0.85 to 1.15 |
 | gate_settling (stretch) | tt, ss_hot, ff_cold at 20 ns and 440 ns | 272.9 % (ss_hot, 20 ns); 0.00085 % or less at 440 ns | at most 0.2 % |
+| cmrr (stretch) | 30 tt samples | 60.07 dB (60.07 to 79.22) | at least 80 dB |
+| psrr (stretch) | 30 tt samples | 64.89 dB (64.89 to 68.55) | at least 60 dB |
+| offset_spread (stretch) | 30 tt samples | 4.71 mV, 3 sigma about a mean of −0.43 mV | at most 5 mV |
 
 signoff runs a row with samples at the tt samples only, so the `_corners` copies in `signoff/integrator.toml`
-hold the same figures at every corner. The stretch rows cmrr, psrr and offset_spread have no bench yet and are
-noted as not measured. `doc/budgets.md` has the time of each bench.
+hold the same figures at every corner. hold_noise, noise_method and the stretch rows cmrr, psrr and
+offset_spread are in *Noise, CMRR, PSRR and offset*. `doc/budgets.md` has the time of each bench.
 
 ## Limits of this release
 
@@ -430,8 +435,8 @@ noted as not measured. `doc/budgets.md` has the time of each bench.
 - The clocked checks run outside CI (`make check-integrator`): the steady-state and step checks and the
   warm-up at tt only, the full-scale residue check and the nine-charge linearity run at tt, ss_hot and ff_cold.
 - No cell of the integrator has a layout, so every row holds on the schematic only, and the area row is open.
-- The noise bench is not built, so the switches' kT/C is not counted in hold noise, and the cmrr, psrr and
-  offset benches of the stretch rows are not built.
+- The noise bench runs cycles of 180 ns rather than the corner's frame, and CMRR misses its stretch row
+  because of the unequal pre-charge switches (*Noise, CMRR, PSRR and offset*).
 - The 20 ns case of gate_settling misses by far (272.9 %, `unbuilt:spec:gate_settling`). The plan's analysis
   expects it out of reach at 1 mA; no design change has been tried for it.
 - With every cell drawn, a linear projection puts op, openloop and loop at 1.2 times their CPU share and
