@@ -92,7 +92,9 @@ CPU-minutes:
 | input pair extracted, every bench | 5.8 | 26.2 (28.6) | 32 (34) |
 | projected with every cell drawn, every bench, the W/2 fault and the held-back share at 5 each | 5.8 | 45.0 | 51 |
 
-The 60 minutes hold in every case, with 9 minutes to spare in the last. The long noise runs (about 4 minutes
+The 60 minutes hold in every case, with 9 minutes to spare in the last. `.ci/run` on a clean clone of d4b66ca,
+the first with every bench, pinned to two cores with an empty HOME, took 25.5 minutes: 20.5 in the spec group
+and 5.0 in the rest, under the 29 projected for the schematic benches. The long noise runs (about 4 minutes
 each) start among 225 short ones, so two cores stay busy to the end; the spec group is simulation bound.
 
 ## What shortened the benches

@@ -144,9 +144,11 @@ and plain decks of each bench without mismatch at the corners:
 | psrr | 64.89 to 68.55 dB | 66.92 dB | 67.20 dB | 66.49 dB | at least 60 dB |
 | offset_spread | 3 sigma 4.71 mV about a mean of −0.43 mV (−3.44 to 2.47 mV) | 0.00 mV | 0.00 mV | 0.00 mV | 3 sigma at most 5 mV |
 
-signoff takes the spread of a signed figure, so the offset bench lists `input_offset_mv` as printed; the
-lower end of the mean less 3 sigma, −5.14 mV, would otherwise read as meeting the 5 mV by its sign. PSRR and
-the offset spread meet their rows.
+For offset_spread signoff prints the mean less and plus 3 sigma, −5.14 and 4.27 mV, and judges the greater,
+4.27 mV, against the 5 mV. Without `as_printed` in the offset bench it left the row unmeasured, because the
+lower end is negative. The row's own figure, 3 sigma about the mean, is 4.71 mV from the 30 run logs, also
+inside 5 mV, but the two readings part once the mean moves: a mean of −3 mV with 3 sigma of 6 mV would fail
+the row and still print 3 mV. PSRR and the offset spread meet their rows.
 
 CMRR misses its 80 dB in every sample and at every corner. Without mismatch the pre-charge switches set it:
 one NMOS finger holds vg_p and four PMOS fingers in their n-well hold vg_n, so a common-mode input current
