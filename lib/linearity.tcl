@@ -17,7 +17,7 @@ namespace eval ::ortho::linearity {
 }
 
 # "name = value" lines of a bench's file, in order, as a list of name value pairs.
-# Only plain decimals: Tcl would also take nan, inf, hex and 1_000 as doubles.
+# Only plain decimals (ortho::params::decimal).
 proc ::ortho::linearity::read_values {path what} {
     set text [ortho::params::read_text $path $what]
     set pairs {}
@@ -27,7 +27,7 @@ proc ::ortho::linearity::read_values {path what} {
         if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
             error "$what $path line $number: '$line' is not 'name = value'"
         }
-        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+        if {![ortho::params::decimal $value]} {
             error "$what $path line $number: $name '$value' is not a number"
         }
         lappend pairs $name $value

@@ -1,5 +1,6 @@
 package provide ortho::margin 1.0
 package require ortho::runs
+package require ortho::params
 
 namespace eval ::ortho::margin {
     namespace export read_probe return_ratio margin least states loop_report
@@ -48,9 +49,8 @@ proc ::ortho::margin::read_probe {path} {
         if {[llength $values] != [llength $columns]} {
             error "probe file $path line $number: [llength $values] fields, expected [llength $columns]"
         }
-        # Only plain decimals: Tcl would also take nan, inf, hex and 1_000 as doubles.
         foreach name $columns value $values {
-            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+            if {![ortho::params::decimal $value]} {
                 error "probe file $path line $number: $name '$value' is not a number"
             }
             dict lappend probe $name $value

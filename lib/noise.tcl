@@ -6,7 +6,7 @@ package require ortho::linearity
 # their nets, the bench deck with one trnoise source across the channel of every
 # group, and the figures of the files that the deck writes.
 namespace eval ::ortho::noise {
-    namespace export subckts devices groups deck
+    namespace export subckts devices groups netlist_groups deck
 
     variable mos_models {sg13_hv_nmos sg13_hv_pmos}
     variable passive_models {cap_cmim}
@@ -198,6 +198,14 @@ proc ::ortho::noise::groups {devices instance} {
         lappend result [dict create name $label model $model d $d g $g s $s devices [dict get $names $key]]
     }
     return $result
+}
+
+# The noise groups of the integrator (instance xdut) in a SPICE text, and the
+# devices they were made of: {groups {..} devices {..}}
+proc ::ortho::noise::netlist_groups {text} {
+    variable ports
+    set devices [devices [subckts $text] integrator xdut $ports]
+    return [dict create groups [groups $devices xdut] devices $devices]
 }
 
 # DECK
@@ -462,7 +470,7 @@ proc ::ortho::noise::read_columns {path what names} {
             error "$what $path line $number holds [llength $row] values, not [llength $names]"
         }
         foreach value $row {
-            if {![number $value]} {
+            if {![ortho::params::decimal $value]} {
                 error "$what $path line $number: '$value' is not a number"
             }
         }
@@ -471,20 +479,10 @@ proc ::ortho::noise::read_columns {path what names} {
     return $rows
 }
 
-proc ::ortho::noise::number {value} {
-    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]
-}
-
-# "name = value" lines as a dict, each name once and every value a number
+# "name = value" lines (ortho::linearity::read_values) as a dict, each name once
 proc ::ortho::noise::read_settings {path what names} {
-    set text [ortho::params::read_text $path $what]
     set result {}
-    set number 0
-    foreach line [split [string trim $text] \n] {
-        incr number
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![number $value]} {
-            error "$what $path line $number: '$line' is not 'name = number'"
-        }
+    foreach {name value} [ortho::linearity::read_values $path $what] {
         if {[dict exists $result $name]} {
             error "$what $path gives $name twice"
         }

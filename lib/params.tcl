@@ -1,7 +1,7 @@
 package provide ortho::params 1.0
 
 namespace eval ::ortho::params {
-    namespace export read_file read_text parse
+    namespace export read_file read_text parse decimal
 
     # KEY TYPES
     # Each key maps to {type args}: enum takes the allowed words, real and int take a range.
@@ -14,6 +14,11 @@ namespace eval ::ortho::params {
 
     # Shortest drawn gate of each device, from the kit's device generators
     variable lmin {sg13_hv_nmos 0.45 sg13_hv_pmos 0.40}
+}
+
+# A plain decimal: Tcl would also take nan, inf, hex and 1_000 as doubles.
+proc ::ortho::params::decimal {value} {
+    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]
 }
 
 # Text of a file, or an error that names what it was meant to be

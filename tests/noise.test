@@ -134,6 +134,18 @@ test band-step {halving the noise rate halves the band by hand} -body {
     format %.3f [expr {[dict get $coarse band] / [dict get $fine band]}]
 } -result 0.500
 
+# A density S^2 = K f (K = 1e-25 V^2/Hz^2), a straight line between its points,
+# so the trapezoids are exact and the band is K fN^2 / 2 by hand (the low end
+# and 1 - sinc^2(f T) change it by under 1e-5). fN = 1e8 10^(28.5/40) Hz lies
+# halfway between two grid steps of the segment from 100 MHz to 1 GHz: a band
+# ended on the grid step below it gives 0.944.
+test band-sloped-nyquist {a rising segment split at the Nyquist frequency against its integral by hand} -body {
+    set spectrum [lmap exponent {3 4 5 6 7 8 9 10} {list [expr {10.0 ** $exponent}] [expr {sqrt(1e-25 * 10.0 ** $exponent)}]}]
+    set nyquist [expr {1e8 * 10.0 ** (28.5 / 40)}]
+    set band [ortho::noise::band_variance $spectrum 2e-6 [expr {0.5 / $nyquist}]]
+    format %.3f [expr {[dict get $band band] / (1e-25 * $nyquist * $nyquist / 2.0)}]
+} -result 1.000
+
 test band-short-spectrum {a spectrum that ends below five times the noise rate fails} -body {
     ortho::noise::band_variance [lrange [flat_spectrum 1e-8] 0 end-1] 2e-6 1e-9
 } -returnCodes error -result {the .noise spectrum ends at 1000000000.0 Hz, below five times the noise rate of 1e+09 Hz}

@@ -34,8 +34,7 @@ set forms {
 
 # use<K> settings of the noise bench that leave only the named groups' sources
 proc keep_settings {netlist names} {
-    set cells [ortho::noise::subckts [ortho::params::read_text $netlist "integrator netlist"]]
-    set groups [ortho::noise::groups [ortho::noise::devices $cells integrator xdut $ortho::noise::ports] xdut]
+    set groups [dict get [ortho::noise::netlist_groups [ortho::params::read_text $netlist "integrator netlist"]] groups]
     set found {}
     set settings {}
     set index 0

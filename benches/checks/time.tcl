@@ -44,8 +44,7 @@ proc noise_deck {netlists path} {
     foreach netlist $netlists {
         append text [ortho::params::read_text $netlist netlist] \n
     }
-    set cells [ortho::noise::subckts $text]
-    set groups [ortho::noise::groups [ortho::noise::devices $cells integrator xdut $ortho::noise::ports] xdut]
+    set groups [dict get [ortho::noise::netlist_groups $text] groups]
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel [ortho::noise::deck $groups [join [lmap netlist $netlists {file tail $netlist}] " and "]]
