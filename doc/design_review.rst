@@ -404,14 +404,21 @@ the Cf array, the sizer's sweep, the margins and the CACE datasheet.
        tighter limit can come out smaller than a looser one.
      - Thinning keeps the longest-L and highest-gm/gds option of every role; a failed point is searched again
        with the named role unthinned; each winner is judged at every looser point.
-     - Not built yet, ``unbuilt:review3:T3``.
+     - Built: ``pareto`` keeps both options, ``attempt`` searches again with the named role's whole front,
+       and ``ortho-sizer sweep`` prints a looser point whose answer is larger as a search miss
+       (``tests/sweep.test``, ``tests/sizer.test``). The sweep of dc_gain in *Integrator OTA*, section
+       Sweeps, prints one such miss at 72 dB; it and ``reach-inside`` stay listed misses, since the search
+       judges at nominal node voltages before the bias is drawn.
    * - T4, margins from the model error alone
      - medium
      - A gain predicted 0.8 dB over 66 dB with a 0.8 dB model error can simulate at 66.0 dB before extraction
        costs anything, and the sizer has no tables at ss −40 °C or ff 85 °C to mend a crossing.
      - Each margin is model error plus extraction shift plus tt sample spread; prediction and simulation under
        the same load; tables at ss −40 °C and ff 85 °C.
-     - Not built yet, ``unbuilt:review3:T4``.
+     - In part: the margins are model error plus tt spread plus the extraction shift of the input pair
+       (*Integrator OTA*, section Margins), and the comparison is made against a prediction in the
+       schematic's form, without wiring allowances. The tables at ss −40 °C and ff 85 °C and the OTA's own
+       extraction shift are open as ``unbuilt:review3:T4``.
    * - T5, the CACE datasheet from a second extraction
      - medium
      - cace 2.13 extracts the layout itself whenever its netlist is older than the layout, so its figures need

@@ -9,7 +9,7 @@ namespace eval ::ortho::accuracy {
     namespace export read_points deck compare
 
     # Largest error of a table figure against its own simulation, as a fraction
-    variable limits {id 0.05 gm 0.05 gds 0.05 cgg 0.05 cgd 0.10 cdb 0.10 csb 0.10 ft 0.10 sid 0.10 sfl 0.10}
+    variable limits {id 0.05 gm 0.05 gds 0.05 gmb 0.05 cgg 0.05 cgd 0.10 cdb 0.10 csb 0.10 ft 0.10 sid 0.10 sfl 0.10}
 
     variable point_keys {name device corner l fingers vgs vds vsb}
     variable analysis_frequency 1e3
@@ -97,6 +97,10 @@ proc ::ortho::accuracy::deck {point corner} {
     lappend lines [echo gm "abs(real(i(vd)))"]
     lappend lines [echo cgg "abs(imag(i(vg))) / $omega"]
     lappend lines "alter vg ac = 0"
+    lappend lines "alter vb ac = 1"
+    lappend lines $ac
+    lappend lines [echo gmb "abs(real(i(vd)))"]
+    lappend lines "alter vb ac = 0"
     lappend lines "alter vd ac = 1"
     lappend lines "alter vdj ac = 1"
     lappend lines $ac

@@ -8,8 +8,10 @@ package require ortho::margin
 namespace eval ::ortho::compare {
     namespace export deck run within
 
-    # Prediction and simulation must agree within this factor, margins within degrees
-    variable factor 1.5
+    # Prediction and simulation must agree within this factor, margins within
+    # degrees; the second pole is placed from a margin, so it is held looser
+    variable factor 1.1
+    variable pole_factor 1.5
     variable degrees 10.0
 
     # Loop states of the bench and the sizer's state for each
@@ -51,6 +53,15 @@ proc ::ortho::compare::deck {bench corner netlists {supply ""} {settings {}}} {
     return [join [concat $lines $body] \n]
 }
 
+# The prediction of a sizing under the load that the schematic holds: without
+# the wiring allowances, which no bench draws
+proc ::ortho::compare::prediction {design} {
+    if {![dict exists $design predicted_schematic] || [dict size [dict get $design predicted_schematic]] == 0} {
+        error "the sizing holds no prediction without the wiring allowances (ortho-sizer size integrator writes predicted_schematic)"
+    }
+    return [dict get $design predicted_schematic]
+}
+
 # Ratio of simulated to predicted, and whether it lies within the factor either way
 proc ::ortho::compare::within {predicted simulated {limit ""}} {
     variable factor
@@ -88,12 +99,21 @@ proc ::ortho::compare::near {predicted simulated} {
     return [list $difference [expr {abs($difference) <= $degrees}]]
 }
 
+# Factor that a figure is held to
+proc ::ortho::compare::limit_of {figure} {
+    variable factor
+    variable pole_factor
+    return [expr {$figure eq "second_pole_hz" ? $pole_factor : $factor}]
+}
+
 # Runs the op, openloop and loop benches at every corner and compares them with
 # the prediction. Returns one row per corner and figure:
 # {corner figure predicted simulated ratio pass}, with a seventh element deg where
-# the ratio is a difference in degrees.
-proc ::ortho::compare::run {predicted limits_path benches netlists runs jobs} {
+# the ratio is a difference in degrees. replaced: cells whose extracted netlist
+# comes first in netlists, so that every run's log must show its schematic ignored.
+proc ::ortho::compare::run {predicted limits_path benches netlists runs jobs {replaced {}}} {
     variable loop_states
+    variable pole_factor
     set corners [ortho::limits::corners $limits_path]
     set folders {}
     foreach corner $corners {
@@ -119,6 +139,14 @@ proc ::ortho::compare::run {predicted limits_path benches netlists runs jobs} {
         }
     }
     ortho::runs::run_or_fail $folders $jobs "bench"
+    foreach folder $folders {
+        set log [ortho::params::read_text [file join $folder run.log] "run log"]
+        foreach cell $replaced {
+            if {![regexp "redefinition of \\.subckt $cell, ignored" $log]} {
+                error "[file join $folder run.log]: the schematic of $cell was not replaced by its extracted netlist"
+            }
+        }
+    }
 
     set result {}
     foreach corner $corners {
@@ -179,19 +207,18 @@ proc ::ortho::compare::run {predicted limits_path benches netlists runs jobs} {
         }
         set predicted_pole [pole [dict get $expected ugf_dm_hold] [dict get $expected pm_dm_hold]]
         set simulated_pole [pole [dict get $margins dm hold_zero crossover_hz] [dict get $margins dm hold_zero pm_deg]]
-        lassign [within $predicted_pole $simulated_pole] ratio pass
+        lassign [within $predicted_pole $simulated_pole $pole_factor] ratio pass
         lappend result [list $name second_pole_hz $predicted_pole $simulated_pole $ratio $pass]
     }
     return $result
 }
 
 proc ::ortho::compare::report {rows} {
-    variable factor
     variable degrees
     set lines [list [format "%-8s %-24s %12s %12s %9s  %s" corner figure predicted simulated "ratio/deg" verdict]]
     foreach row $rows {
         lassign $row corner figure expected simulated ratio pass unit
-        set within [expr {$unit eq "deg" ? "within [format %g $degrees] deg" : "within [format %g $factor]"}]
+        set within [expr {$unit eq "deg" ? "within [format %g $degrees] deg" : "within [format %g [limit_of $figure]]"}]
         lappend lines [format "%-8s %-24s %12.4g %12.4g %9.3f  %s" $corner $figure $expected $simulated $ratio \
             [expr {$pass ? $within : "MISS"}]]
     }

@@ -298,6 +298,59 @@ proc ::ortho::integrator::parts {design spec limits sets} {
         preset_low [lindex $preset 0] preset_high [lindex $preset 1] refresh_out 1 refresh_gate 1]
 
     # LOOP MARGINS OF EVERY STATE
+    set figures_by_corner [loop_figures $design $spec $sets $per_finger $fingers $sense $available]
+
+    # The same figures as the schematic holds them, for the comparison with its
+    # simulation: no wiring allowances, and the gate capacitances of the kit's
+    # pre_layout=1 fingers
+    set bare [dict merge $spec [dict create cvg_extra 0.0 cout_extra 0.0]]
+    set ortho::sizer::form schematic
+    try {
+        set bare_sets {}
+        foreach item $sets {
+            set corner [lindex $item 1]
+            set figures [ortho::sizer::corner_figures $design $bare $corner]
+            if {[lindex $figures 0] eq "fail"} {
+                error "in the schematic's form at [dict get $corner name]: [lindex $figures 1]"
+            }
+            lappend bare_sets [list $figures $corner]
+        }
+        set loops [loop_figures $design $bare $bare_sets $per_finger $fingers $sense $available]
+    } finally {
+        set ortho::sizer::form drawn
+    }
+    set schematic [dict create]
+    foreach item $bare_sets {
+        lassign $item figures corner
+        set name [dict get $corner name]
+        dict set schematic $name [dict merge [dict remove $figures devices corner] [dict get $loops $name]]
+    }
+
+    # ROWS
+    set rows {}
+    foreach {row key} {diff_phase_margin diff_pm_deg cm_phase_margin cm_pm_deg} {
+        set values [lmap {name result} $figures_by_corner {dict get $result $key}]
+        set need [expr {[dict get $bounds $row min] + [dict get $margins $row]}]
+        lappend rows [ortho::sizer::worst_row $row $values min $need]
+    }
+    set values [lmap {name result} $figures_by_corner {dict get $result residue_uv}]
+    lappend rows [ortho::sizer::worst_row reset_residue $values max [expr {$limit * 1e6}]]
+
+    set parts [dict create \
+        cf [dict create side $side units $units] \
+        cmfb [dict create sense $sense_side refresh $sense_side] \
+        switches [dict map {switch count} $fingers {
+            set device [lindex [dict get [drives $spec [lindex $sets 0 1] $gate_level] $switch] 0]
+            dict create device $device l [dict get $least_l $device] fingers $count
+        }] \
+        delay_l [dict get $spec delay_l]]
+    return [dict create parts $parts rows $rows figures $figures_by_corner schematic $schematic]
+}
+
+# Loop margins and crossovers of every state, the reset residue and the CMFB
+# dividers at each corner of sets, with the parts' fingers and capacitors
+proc ::ortho::integrator::loop_figures {design spec sets per_finger fingers sense available} {
+    variable states
     set figures_by_corner [dict create]
     foreach item $sets {
         lassign $item figures corner
@@ -351,25 +404,7 @@ proc ::ortho::integrator::parts {design spec limits sets} {
         dict set figures_by_corner $name $result
     }
 
-    # ROWS
-    set rows {}
-    foreach {row key} {diff_phase_margin diff_pm_deg cm_phase_margin cm_pm_deg} {
-        set values [lmap {name result} $figures_by_corner {dict get $result $key}]
-        set need [expr {[dict get $bounds $row min] + [dict get $margins $row]}]
-        lappend rows [ortho::sizer::worst_row $row $values min $need]
-    }
-    set values [lmap {name result} $figures_by_corner {dict get $result residue_uv}]
-    lappend rows [ortho::sizer::worst_row reset_residue $values max [expr {$limit * 1e6}]]
-
-    set parts [dict create \
-        cf [dict create side $side units $units] \
-        cmfb [dict create sense $sense_side refresh $sense_side] \
-        switches [dict map {switch count} $fingers {
-            set device [lindex [dict get [drives $spec [lindex $sets 0 1] $gate_level] $switch] 0]
-            dict create device $device l [dict get $least_l $device] fingers $count
-        }] \
-        delay_l [dict get $spec delay_l]]
-    return [dict create parts $parts rows $rows figures $figures_by_corner]
+    return $figures_by_corner
 }
 
 # Pre-charge fingers {nmos pmos}: the least NMOS fingers to vrst_p, with the PMOS

@@ -7,14 +7,14 @@ namespace eval ::ortho::lookup {
 
     # Columns every table must hold, and how each is interpolated along VGS
     variable logarithmic {id_w gm_gds sid_w sfl_w}
-    variable linear {cgg_w cgd_w cdb_w csb_w}
+    variable linear {cgg_w cgd_w cdb_w csb_w gmb_gm cgg_sch_w cgd_sch_w}
 
     # Form of a quantity between nodes: {across L and VSB, across VDS}, value
     # for those not named. Across VDS the current runs close to linear down to
     # VDS = 0 and the flicker density as its square, while gds, Cgd and the thermal
     # density stay finite there and fall steeply at the knee.
     variable forms {
-        id_w {log value} gds_w {log log} sid_w {log log} sfl_w {log root} cgd_w {value log}
+        id_w {log value} gds_w {log log} sid_w {log log} sfl_w {log root} cgd_w {value log} cgd_sch_w {value log}
     }
     variable header_keys {device corner process temp finger_w junctions columns}
 
@@ -449,11 +449,14 @@ proc ::ortho::lookup::at {path l vds vsb w args} {
     set cgg [expr {[dict get $per_metre cgg_w] * $width}]
     return [dict create \
         vgs [dict get $per_metre vgs] \
-        id $id gm $gm gds $gds gm_id $gm_id gm_gds [dict get $per_metre gm_gds] \
+        id $id gm $gm gds $gds gmb [expr {$gm * [dict get $per_metre gmb_gm]}] \
+        gm_id $gm_id gm_gds [dict get $per_metre gm_gds] \
         ft [expr {$gm / (2.0 * acos(-1.0) * $cgg)}] \
         id_w [dict get $per_metre id_w] \
         cgg $cgg \
         cgd [expr {[dict get $per_metre cgd_w] * $width}] \
+        cgg_sch [expr {[dict get $per_metre cgg_sch_w] * $width}] \
+        cgd_sch [expr {[dict get $per_metre cgd_sch_w] * $width}] \
         cdb [expr {[dict get $per_metre cdb_w] * $width}] \
         csb [expr {[dict get $per_metre csb_w] * $width}] \
         sid [expr {[dict get $per_metre sid_w] * $width}] \
@@ -477,6 +480,6 @@ proc ::ortho::lookup::curve {path l vds vsb gm_ids} {
 
 # Units of the figures that `at` returns
 proc ::ortho::lookup::units {} {
-    return {vgs V id A gm S gds S gm_id S/A gm_gds {} ft Hz id_w A/m cgg F cgd F cdb F csb F
+    return {vgs V id A gm S gds S gmb S gm_id S/A gm_gds {} ft Hz id_w A/m cgg F cgd F cgg_sch F cgd_sch F cdb F csb F
         sid A^2/Hz sfl A^2/Hz}
 }

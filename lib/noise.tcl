@@ -412,11 +412,12 @@ LVGN vgn_aid vgn_l 1T
 LVGP vgp_aid vgp_l 1T
 RVGN vgn_l xdut.vg_n {aid}
 RVGP vgp_l xdut.vg_p {aid}
-.nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(xdut.amp_p)={vdd/2} v(xdut.amp_n)={vdd/2}
-.nodeset v(xdut.vg_p)={vdd/2-0.5} v(xdut.vg_n)={vdd/2+0.5} v(xdut.vcmfb)=0.84
-.nodeset v(xdut.xota.fold_p)=0.36 v(xdut.xota.fold_n)=0.36 v(xdut.xota.vcn)=1.18 v(xdut.xota.vbp)={vdd-0.83}
-+ v(xdut.xota.vcp)={vdd-1.34} v(xdut.xota.drop_p)={vdd-0.36} v(xdut.xota.drop_n)={vdd-0.36}
-+ v(xdut.xota.vbt)={vdd-0.89} v(xdut.xota.tail)={vdd-0.78}
+* The starting point takes the outputs at Vd = vd_dc and the virtual grounds
+* where each state holds them (the pre-charge levels in reset and at the start of
+* the cycles, vocm under the aids); nodesets inside the OTA are left out, since a
+* bias of one sizing held there kept another from an operating point.
+.nodeset v(out_p)={vdd/2+vd_dc/2} v(out_n)={vdd/2-vd_dc/2} v(xdut.amp_p)={vdd/2} v(xdut.amp_n)={vdd/2}
+.nodeset v(xdut.vg_p)={state == 1 || state == 2 ? vdd/2 : vdd/2-0.5} v(xdut.vg_n)={state == 1 || state == 2 ? vdd/2 : vdd/2+0.5} v(xdut.vcmfb)=0.84
 } control_head {
 set numdgt=10
 set wr_singlescale

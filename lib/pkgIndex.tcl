@@ -14,3 +14,4 @@ package ifneeded ortho::integrator 1.0 [list source [file join $dir integrator.t
 package ifneeded ortho::linearity 1.0 [list source [file join $dir linearity.tcl]]
 package ifneeded ortho::post 1.0 [list source [file join $dir post.tcl]]
 package ifneeded ortho::noise 1.0 [list source [file join $dir noise.tcl]]
+package ifneeded ortho::sweep 1.0 [list source [file join $dir sweep.tcl]]

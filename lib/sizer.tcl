@@ -41,6 +41,9 @@ namespace eval ::ortho::sizer {
     variable evaluated 0
     variable tables_folder ""
     variable corner_names {}
+    # Gate capacitances of the fingers as drawn, or as the schematic's
+    # pre_layout=1 fingers give them
+    variable form drawn
 }
 
 # SPECIFICATION FILE
@@ -290,6 +293,7 @@ proc ::ortho::sizer::by_vgs {points vgs} {
 # A device of some fingers carrying a current at one bias: absolute figures, or
 # "" when the density lies outside the curve
 proc ::ortho::sizer::device {device corner l fingers current vds vsb} {
+    variable form
     set width [expr {$fingers * [ortho::tables::finger_width] * 1e-6}]
     set per_metre [by_density [curve $device $corner $l $vds $vsb] [expr {$current / $width}]]
     if {$per_metre eq ""} {
@@ -299,9 +303,10 @@ proc ::ortho::sizer::device {device corner l fingers current vds vsb} {
     return [dict create \
         gm_id $gm_id vgs [dict get $per_metre vgs] \
         gm [expr {$gm_id * $current}] \
+        gmb [expr {$gm_id * $current * [dict get $per_metre gmb_gm]}] \
         gds [expr {[dict get $per_metre gds_w] * $width}] \
-        cgg [expr {[dict get $per_metre cgg_w] * $width}] \
-        cgd [expr {[dict get $per_metre cgd_w] * $width}] \
+        cgg [expr {[dict get $per_metre [expr {$form eq "schematic" ? "cgg_sch_w" : "cgg_w"}]] * $width}] \
+        cgd [expr {[dict get $per_metre [expr {$form eq "schematic" ? "cgd_sch_w" : "cgd_w"}]] * $width}] \
         cdb [expr {[dict get $per_metre cdb_w] * $width}] \
         csb [expr {[dict get $per_metre csb_w] * $width}] \
         sid [expr {[dict get $per_metre sid_w] * $width}] \
@@ -381,15 +386,18 @@ proc ::ortho::sizer::output_range {state} {
 
 # SMALL-SIGNAL MODEL
 # Gain of one side: Norton transconductance with the output shorted, times the
-# output resistance of the two cascodes in parallel. Body effect is left out,
-# which reads the gain low.
-proc ::ortho::sizer::side_gain {pair sink cascn cascp source} {
+# output resistance of the two cascodes in parallel. Each cascode's source moves
+# against its bulk, so it acts with gm + gmb (body 1); body 0 leaves gmb out.
+# Every gds is the device's own at its VDS and VSB.
+proc ::ortho::sizer::side_gain {pair sink cascn cascp source {body 1}} {
     set shunt [expr {1.0 / ([dict get $sink gds] + [dict get $pair gds])}]
     set ro_n [expr {1.0 / [dict get $cascn gds]}]
     set ro_p [expr {1.0 / [dict get $cascp gds]}]
-    set down [expr {$ro_n + $shunt * (1.0 + [dict get $cascn gm] * $ro_n)}]
-    set up [expr {$ro_p + (1.0 / [dict get $source gds]) * (1.0 + [dict get $cascp gm] * $ro_p)}]
-    set input [expr {$ro_n / (1.0 + [dict get $cascn gm] * $ro_n)}]
+    set gm_n [expr {[dict get $cascn gm] + $body * [dict get $cascn gmb]}]
+    set gm_p [expr {[dict get $cascp gm] + $body * [dict get $cascp gmb]}]
+    set down [expr {$ro_n + $shunt * (1.0 + $gm_n * $ro_n)}]
+    set up [expr {$ro_p + (1.0 / [dict get $source gds]) * (1.0 + $gm_p * $ro_p)}]
+    set input [expr {$ro_n / (1.0 + $gm_n * $ro_n)}]
     set gm [expr {[dict get $pair gm] * $shunt / ($shunt + $input)}]
     return [list [expr {$gm * $down * $up / ($down + $up)}] [expr {$down * $up / ($down + $up)}] $gm]
 }
@@ -473,6 +481,9 @@ proc ::ortho::sizer::corner_figures {design spec corner} {
     set margin [dict get $spec margins headroom]
     set roles [dict get $design roles]
     set currents [dict get $design currents]
+    if {[dict exists $design actual $name]} {
+        set currents [dict get $design actual $name currents]
+    }
     lassign [dict get $design nodes $name] fold drop
     foreach role {pair tail sink cascn cascp source} {
         set l($role) [dict get $roles $role l]
@@ -683,6 +694,9 @@ proc ::ortho::sizer::worst_row {row values sense need} {
 
 # Current drawn from vdd: tail, PMOS sources and every bias branch, the reference included
 proc ::ortho::sizer::supply_current {design spec} {
+    if {[dict exists $design actual]} {
+        return [tcl::mathfunc::max {*}[lmap {name item} [dict get $design actual] {dict get $item supply}]]
+    }
     set currents [dict get $design currents]
     set total [expr {[dict get $currents tail] + 2 * [dict get $currents branch]}]
     if {[dict exists $design bias]} {
@@ -700,6 +714,11 @@ proc ::ortho::sizer::supply_current {design spec} {
 proc ::ortho::sizer::output_current {design spec corner} {
     set currents [dict get $design currents]
     set available [expr {min([dict get $currents tail] / 2.0, [dict get $currents branch])}]
+    if {[dict exists $design actual]} {
+        dict for {name item} [dict get $design actual] {
+            set available [expr {min($available, [dict get $item currents pair], [dict get $item currents branch])}]
+        }
+    }
     set input [expr {[dict get $corner qfs] / [dict get $spec pulse]}]
     set need [expr {$input * (1 + [dict get $corner cload] / [dict get $spec cf])}]
     return [list $available [expr {$need * (1 + [dict get $spec margins output_current])}]]
@@ -738,11 +757,22 @@ proc ::ortho::sizer::step_up {value} {
     return [expr {ceil($value / 0.05 - 1e-9) * 0.05}]
 }
 
-# Options of one role at its current: {l gm_id fingers area score...}, where
-# a lower score is better in every place. Options that leave saturation at a
-# corner or fall off a curve are dropped here.
+# Options of one role at its current: {l gm_id fingers area gm_gds score...},
+# where a lower score is better in every place and gm_gds is the least over the
+# corners. Options that leave saturation at a corner or fall off a curve are
+# dropped here.
+# The options are built once a process for each role, current, specification,
+# set of corners and table folder. The role_options count holds the options
+# built; a call answered from the cache counts under cached instead.
 proc ::ortho::sizer::role_options {role spec corners current} {
     variable evaluated
+    variable option_cache
+    variable tables_folder
+    set key [list $role $current $spec $corners $tables_folder]
+    if {[info exists option_cache($key)]} {
+        dict incr evaluated cached
+        return $option_cache($key)
+    }
     set settings [dict get $spec roles $role]
     set device [dict get $settings device]
     set margin [dict get $spec margins headroom]
@@ -780,6 +810,7 @@ proc ::ortho::sizer::role_options {role spec corners current} {
             }
             if {!$ok} continue
             dict set option vdsat $worst_vdsat
+            dict set option gm_gds [tcl::mathfunc::min {*}[lmap s $scores {expr {[dict get $s gm] / [dict get $s gds]}}]]
             switch -- $role {
                 pair {
                     dict set option score [list \
@@ -809,12 +840,42 @@ proc ::ortho::sizer::role_options {role spec corners current} {
             lappend result $option
         }
     }
+    set option_cache($key) $result
     return $result
 }
 
 # Options that no other option beats in area and every score, thinned to a
-# count spread evenly by area
+# count spread evenly by area; a count of 0 keeps the whole front. The option of
+# the longest L and the one of the highest gm/gds stay beside the spread, since
+# high gain needs them, so a thinned role brings at most count + 2 options to
+# the joint search.
 proc ::ortho::sizer::pareto {options count} {
+    set front [front $options]
+    if {$count == 0 || [llength $front] <= $count} {
+        return $front
+    }
+    set result {}
+    set last -1
+    for {set index 0} {$index < $count} {incr index} {
+        set pick [expr {int(round($index * ([llength $front] - 1) / double($count - 1)))}]
+        if {$pick != $last} {
+            lappend result [lindex $front $pick]
+            set last $pick
+        }
+    }
+    foreach extra [list [longest $front] [highest $front]] {
+        if {$extra ni $result} {
+            lappend result $extra
+        }
+    }
+    return [lsort -real -index [expr {[lsearch -exact [lindex $result 0] area] + 1}] $result]
+}
+
+# The Pareto front in order of area
+proc ::ortho::sizer::front {options} {
+    if {[llength $options] == 0} {
+        return {}
+    }
     set sorted [lsort -real -index [expr {[lsearch -exact [lindex $options 0] area] + 1}] $options]
     set front {}
     foreach option $sorted {
@@ -836,19 +897,43 @@ proc ::ortho::sizer::pareto {options count} {
             lappend front $option
         }
     }
-    if {[llength $front] <= $count} {
-        return $front
-    }
-    set result {}
-    set last -1
-    for {set index 0} {$index < $count} {incr index} {
-        set pick [expr {int(round($index * ([llength $front] - 1) / double($count - 1)))}]
-        if {$pick != $last} {
-            lappend result [lindex $front $pick]
-            set last $pick
+    return $front
+}
+
+# Option of the highest gm/gds, the least area on a tie
+proc ::ortho::sizer::highest {options} {
+    set best ""
+    foreach option $options {
+        set gain [option_value $option gm_gds]
+        if {$best eq "" || $gain > [dict get $best gm_gds]
+                || ($gain == [dict get $best gm_gds] && [dict get $option area] < [dict get $best area])} {
+            set best $option
         }
     }
-    return $result
+    return $best
+}
+
+# Option of the longest L, the highest gm/gds and then the least area on a tie
+proc ::ortho::sizer::longest {options} {
+    set best ""
+    foreach option $options {
+        set l [option_value $option l]
+        set gain [option_value $option gm_gds]
+        if {$best eq "" || $l > [dict get $best l]
+                || ($l == [dict get $best l] && $gain > [dict get $best gm_gds])
+                || ($l == [dict get $best l] && $gain == [dict get $best gm_gds]
+                    && [dict get $option area] < [dict get $best area])} {
+            set best $option
+        }
+    }
+    return $best
+}
+
+proc ::ortho::sizer::option_value {option key} {
+    if {[catch {dict get $option $key} value] || ![string is double -strict $value]} {
+        error "role option without a numeric $key: $option"
+    }
+    return $value
 }
 
 proc ::ortho::sizer::least_area {options} {
@@ -907,7 +992,7 @@ proc ::ortho::sizer::half_bounds {spec corners pair sink cascn currents fold} {
         }
         set shunt [expr {1.0 / ([dict get $s gds] + [dict get $p gds])}]
         set ro [expr {1.0 / [dict get $c gds]}]
-        set down [expr {$ro + $shunt * (1.0 + [dict get $c gm] * $ro)}]
+        set down [expr {$ro + $shunt * (1.0 + ([dict get $c gm] + [dict get $c gmb]) * $ro)}]
         set worst [expr {min($worst, [dict get $p gm] * $down)}]
 
         set fold_cap [expr {[dict get $c cgg] - [dict get $c cgd] + [dict get $c csb]
@@ -936,10 +1021,12 @@ proc ::ortho::sizer::design_of {currents options nodes} {
 
 # Role by role pruning, then the product of the survivors in order of area with
 # a bound on area and on the gain of the NMOS half. Keeps the least-area few
-# that meet every row at every corner with their margins.
-proc ::ortho::sizer::search {spec limits {keep 5}} {
+# that meet every row at every corner with their margins. The roles in open
+# bring their whole Pareto front; thinned lists the roles that lost options.
+proc ::ortho::sizer::search {spec limits {keep 5} {open {}}} {
     variable evaluated
-    set evaluated [dict create role_options 0 joint 0 pruned 0]
+    set evaluated [dict create role_options 0 cached 0 joint 0 pruned 0]
+    set thinned {}
     set corners [dict get $limits corners]
     set bounds [dict get $limits bounds]
     set count [expr {int([dict get $spec survivors])}]
@@ -947,6 +1034,7 @@ proc ::ortho::sizer::search {spec limits {keep 5}} {
     set margin_need [expr {[dict get $bounds diff_phase_margin min] + [dict get $spec margins diff_phase_margin]}]
     set best {}
     set closest [dict create]
+    set reached [dict create]
 
     # Nothing larger than the area row leaves room for can pass, so that is the first bound
     set room [area_room $spec $bounds]
@@ -964,16 +1052,12 @@ proc ::ortho::sizer::search {spec limits {keep 5}} {
             sink [expr {$pair_current + $branch}]]
         set trial [dict create currents $currents]
         lassign [output_current $trial $spec [lindex $corners 0]] available needed
-        if {$available < $needed} {
-            dict set closest output_current [list $available $needed]
-            continue
-        }
+        record closest output_current $available $needed max
+        if {$available < $needed} continue
         set supply [expr {[supply_current $trial $spec] * 1e3}]
         set supply_need [expr {[dict get $bounds supply_current max] * (1 - [dict get $spec margins supply_current])}]
-        if {$supply > $supply_need} {
-            record closest supply_current $supply $supply_need min
-            continue
-        }
+        record closest supply_current $supply $supply_need min
+        if {$supply > $supply_need} continue
 
         # ROLE PRUNING
         set options [dict create]
@@ -985,7 +1069,15 @@ proc ::ortho::sizer::search {spec limits {keep 5}} {
                 set options ""
                 break
             }
-            dict set options $role [expr {$role eq "tail" ? [lsort -real -index [expr {[lsearch -exact [lindex $all 0] area] + 1}] $all] : [pareto $all $count]}]
+            if {$role eq "tail"} {
+                dict set options $role [lsort -real -index [expr {[lsearch -exact [lindex $all 0] area] + 1}] $all]
+                continue
+            }
+            set kept [pareto $all [expr {$role in $open ? 0 : $count}]]
+            if {[llength $kept] < [llength [front $all]] && $role ni $thinned} {
+                lappend thinned $role
+            }
+            dict set options $role $kept
         }
         if {$options eq ""} continue
         set rest [dict create]
@@ -1020,7 +1112,10 @@ proc ::ortho::sizer::search {spec limits {keep 5}} {
                     dict incr evaluated pruned
                     lassign [half_bounds $spec $corners $pair $sink $cascn $currents $fold] upper margin_upper
                     if {$upper < $gain_need} {
-                        record closest dc_gain $upper $gain_need max
+                        # The PMOS half counts as ideal here, so its least area stands in for it
+                        record closest dc_gain $upper $gain_need max [dict create currents $currents \
+                            choice [dict create pair $pair sink $sink cascn $cascn] \
+                            area [expr {$with_cascn + [dict get $rest source] + [dict get $rest cascp]}]]
                         continue
                     }
                     if {$margin_upper < $margin_need} {
@@ -1045,7 +1140,15 @@ proc ::ortho::sizer::search {spec limits {keep 5}} {
                             lassign $result rows sets
                             foreach row $rows {
                                 lassign $row name value need pass
-                                record closest $name $value $need [expr {$name in {supply_current nonlinearity hold_noise area} ? "min" : "max"}]
+                                set detail ""
+                                if {$name eq "dc_gain"} {
+                                    set detail [dict create currents $currents design $design area $total \
+                                        choice [dict create pair $pair tail $tail sink $sink cascn $cascn cascp $cascp source $source]]
+                                }
+                                record closest $name $value $need [expr {$name in {supply_current nonlinearity hold_noise area} ? "min" : "max"}] $detail
+                                if {$name eq "dc_gain"} {
+                                    record reached dc_gain $value $need max $detail
+                                }
                             }
                             if {![meets $rows]} continue
                             set best [keep_least $best $total $design $keep]
@@ -1058,7 +1161,7 @@ proc ::ortho::sizer::search {spec limits {keep 5}} {
             }
         }
     }
-    return [dict create best $best closest $closest evaluated $evaluated]
+    return [dict create best $best closest $closest reached $reached evaluated $evaluated thinned $thinned open $open]
 }
 
 # The least-area few, in order of area
@@ -1067,17 +1170,19 @@ proc ::ortho::sizer::keep_least {best area design count} {
     return [lrange [lsort -real -index 0 $best] 0 [expr {$count - 1}]]
 }
 
-# Best value seen of a row: the greatest of a floor, the least of a ceiling
-proc ::ortho::sizer::record {name row value need sense} {
+# Best value seen of a row: the greatest of a floor, the least of a ceiling,
+# with the candidate that reached it when one is given: {value need detail}
+proc ::ortho::sizer::record {name row value need sense {detail ""}} {
     upvar $name closest
     if {$value eq "" || ![string is double -strict $value]} return
+    set item [expr {$detail eq "" ? [list $value $need] : [list $value $need $detail]}]
     if {![dict exists $closest $row] || [lindex [dict get $closest $row] 0] eq ""} {
-        dict set closest $row [list $value $need]
+        dict set closest $row $item
         return
     }
     set seen [lindex [dict get $closest $row] 0]
     if {($sense eq "max" && $value > $seen) || ($sense eq "min" && $value < $seen)} {
-        dict set closest $row [list $value $need]
+        dict set closest $row $item
     }
 }
 
@@ -1085,6 +1190,13 @@ proc ::ortho::sizer::record {name row value need sense} {
 # A corner whose devices leave saturation fails the headroom row.
 proc ::ortho::sizer::judge {design spec limits} {
     set sets {}
+    set tt [lsearch -inline -index 1 -exact [lmap corner [dict get $limits corners] {list $corner [dict get $corner name]}] tt]
+    if {$tt eq ""} {
+        error "the limits hold no tt corner"
+    }
+    if {[catch {gate_diodes $design $spec [dict get [lindex $tt 0] vdd]} message]} {
+        return [list [list [list headroom "bias: $message" "" 0]] {}]
+    }
     foreach corner [dict get $limits corners] {
         set figures [corner_figures $design $spec $corner]
         if {[lindex $figures 0] eq "fail"} {
@@ -1103,7 +1215,6 @@ proc ::ortho::sizer::bias {design spec vdd} {
     set roles [dict get $design roles]
     set currents [dict get $design currents]
     set ibias [dict get $spec ibias]
-    lassign [dict get $design nodes tt] fold drop
 
     # REFERENCE AND MIRROR UNITS
     set ratios [dict create]
@@ -1143,21 +1254,29 @@ proc ::ortho::sizer::bias {design spec vdd} {
         cascn_feed  [dict create device sg13_hv_pmos l [dict get $roles source l] fingers [dict get $ratios source]]]
 
     # CASCODE GATE DIODES
-    set vocm [expr {[dict get $spec vocm_fraction] * $vdd}]
-    set cascn [device sg13_hv_nmos tt [dict get $roles cascn l] [dict get $roles cascn fingers] $branch [expr {$vocm - $fold}] $fold]
-    set cascp [device sg13_hv_pmos tt [dict get $roles cascp l] [dict get $roles cascp fingers] $branch [expr {$vdd - $drop - $vocm}] $drop]
-    if {$cascn eq "" || $cascp eq ""} {
-        error "the cascodes leave their curves once the currents are rounded to mirror units"
-    }
-    dict set devices cascn_diode [gate_diode sg13_hv_nmos [expr {[dict get $cascn vgs] + $fold}] $ibias \
-        [dict get $spec roles cascn l]]
-    dict set devices cascp_diode [gate_diode sg13_hv_pmos [expr {[dict get $cascp vgs] + $drop}] $ibias \
-        [dict get $spec roles cascp l]]
+    set devices [dict merge $devices [gate_diodes $design $spec $vdd]]
 
     dict set design cmfb_fingers $cmfb_fingers
     dict set design bias [dict create devices $devices \
         branches [list ref $ibias source $ibias tail $ibias cascp $ibias cascn $ibias]]
     return $design
+}
+
+# The two cascode gate diodes of a design at its tt nodes: {cascn_diode D cascp_diode D}
+proc ::ortho::sizer::gate_diodes {design spec vdd} {
+    set roles [dict get $design roles]
+    set branch [dict get $design currents branch]
+    set ibias [dict get $spec ibias]
+    lassign [dict get $design nodes tt] fold drop
+    set vocm [expr {[dict get $spec vocm_fraction] * $vdd}]
+    set cascn [device sg13_hv_nmos tt [dict get $roles cascn l] [dict get $roles cascn fingers] $branch [expr {$vocm - $fold}] $fold]
+    set cascp [device sg13_hv_pmos tt [dict get $roles cascp l] [dict get $roles cascp fingers] $branch [expr {$vdd - $drop - $vocm}] $drop]
+    if {$cascn eq "" || $cascp eq ""} {
+        error "the cascodes leave their curves at tt"
+    }
+    return [dict create \
+        cascn_diode [gate_diode sg13_hv_nmos [expr {[dict get $cascn vgs] + $fold}] $ibias [dict get $spec roles cascn l]] \
+        cascp_diode [gate_diode sg13_hv_pmos [expr {[dict get $cascp vgs] + $drop}] $ibias [dict get $spec roles cascp l]]]
 }
 
 # A diode of one of the lengths that carries a current at a gate voltage, the
@@ -1188,83 +1307,188 @@ proc ::ortho::sizer::gate_diode {device vgs current lengths} {
     return [dict remove $best miss size]
 }
 
-# Folding node and source drop at a corner, from the diodes' gate voltages less
-# the cascodes' own
-proc ::ortho::sizer::solve_nodes {design spec corner} {
+# MIRRORS
+# Gate voltage of a diode-connected device carrying a current
+proc ::ortho::sizer::diode_vgs {kind corner l fingers current} {
+    set gate 0.9
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set at [device $kind $corner $l $fingers $current $gate 0]
+        if {$at eq ""} {
+            error "a $kind diode of $fingers fingers at L $l um leaves its curve at $corner"
+        }
+        set gate [dict get $at vgs]
+    }
+    return $gate
+}
+
+# Current of a mirror output at its own drain voltage
+proc ::ortho::sizer::mirrored {kind corner l fingers vgs vds vsb} {
+    set at [by_vgs [curve $kind $corner $l $vds $vsb] $vgs]
+    if {$at eq ""} {
+        error "a $kind mirror at L $l um leaves its curve at $corner, vgs [format %.3f $vgs] V"
+    }
+    return [expr {[dict get $at id_w] * $fingers * [ortho::tables::finger_width] * 1e-6}]
+}
+
+# Currents and nodes of one corner as the mirrors set them, every output at its
+# own drain voltage, so short mirrors and the cascode-gate feeds show their
+# channel-length modulation. The CMFB sets each sink to the pair plus the branch.
+# Returns {fold V drop V currents {pair tail branch sink} supply A}.
+proc ::ortho::sizer::corner_bias {design spec corner} {
     set name [dict get $corner name]
     set vdd [dict get $corner vdd]
     set vocm [expr {[dict get $spec vocm_fraction] * $vdd}]
-    set roles [dict get $design roles]
-    set branch [dict get $design currents branch]
+    set vicm [expr {[dict get $spec vicm_fraction] * $vdd}]
     set ibias [dict get $spec ibias]
+    set roles [dict get $design roles]
     set devices [dict get $design bias devices]
-    lassign [dict get $design nodes $name] fold drop
-
-    foreach {kind diode_name role} {sg13_hv_nmos cascn_diode cascn sg13_hv_pmos cascp_diode cascp} {
-        set diode [dict get $devices $diode_name]
-        set gate 0.9
-        for {set pass 0} {$pass < 3} {incr pass} {
-            set at [device $kind $name [dict get $diode l] [dict get $diode fingers] $ibias $gate 0]
-            if {$at eq ""} {
-                error "$diode_name leaves its curve at $name"
-            }
-            set gate [dict get $at vgs]
-        }
-        for {set pass 0} {$pass < 4} {incr pass} {
-            set node [expr {$role eq "cascn" ? $fold : $drop}]
-            set vds [expr {$role eq "cascn" ? $vocm - $node : $vdd - $node - $vocm}]
-            set at [device $kind $name [dict get $roles $role l] [dict get $roles $role fingers] $branch $vds $node]
-            if {$at eq ""} {
-                error "$role leaves its curve at $name while its source node is solved"
-            }
-            set node [expr {$gate - [dict get $at vgs]}]
-            if {$role eq "cascn"} {set fold $node} else {set drop $node}
-        }
+    set n sg13_hv_nmos
+    set p sg13_hv_pmos
+    foreach key {ref source_feed source_diode tail_feed tail_diode cascp_feed cascp_diode cascn_feed cascn_diode} {
+        set l($key) [dict get $devices $key l]
+        set f($key) [dict get $devices $key fingers]
     }
-    return [list $fold $drop]
+
+    # FEEDS INTO THE PMOS DIODES
+    set vref [diode_vgs $n $name $l(ref) $f(ref) $ibias]
+    set supply $ibias
+    foreach {feed diode} {source_feed source_diode tail_feed tail_diode cascp_feed cascp_diode} {
+        set current [expr {$ibias * $f($feed) / double($f(ref))}]
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set vsg($diode) [diode_vgs $p $name $l($diode) $f($diode) $current]
+            set current [mirrored $n $name $l($feed) $f($feed) $vref [expr {$vdd - $vsg($diode)}] 0]
+        }
+        set supply [expr {$supply + $current}]
+    }
+
+    # FEED INTO THE NMOS CASCODE-GATE DIODE
+    set current [expr {$ibias * $f(cascn_feed) / double($f(source_diode))}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set vgs_cascn [diode_vgs $n $name $l(cascn_diode) $f(cascn_diode) $current]
+        set current [mirrored $p $name $l(cascn_feed) $f(cascn_feed) $vsg(source_diode) [expr {$vdd - $vgs_cascn}] 0]
+    }
+    set supply [expr {$supply + $current}]
+
+    # BRANCHES, TAIL AND NODES
+    lassign [dict get $design nodes $name] fold drop
+    set tail [dict get $design currents tail]
+    set vsg_pair 0.8
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set branch [mirrored $p $name [dict get $roles source l] [dict get $roles source fingers] $vsg(source_diode) $drop 0]
+        set pair [device $p $name [dict get $roles pair l] [dict get $roles pair fingers] [expr {$tail / 2.0}] \
+            [expr {$vicm + $vsg_pair - $fold}] 0]
+        if {$pair eq ""} {
+            error "input pair off its curve at $name while the bias is solved"
+        }
+        set vsg_pair [dict get $pair vgs]
+        set tail [mirrored $p $name [dict get $roles tail l] [dict get $roles tail fingers] $vsg(tail_diode) \
+            [expr {$vdd - $vicm - $vsg_pair}] 0]
+        set cascn [device $n $name [dict get $roles cascn l] [dict get $roles cascn fingers] $branch [expr {$vocm - $fold}] $fold]
+        set cascp [device $p $name [dict get $roles cascp l] [dict get $roles cascp fingers] $branch [expr {$vdd - $drop - $vocm}] $drop]
+        if {$cascn eq "" || $cascp eq ""} {
+            error "a cascode leaves its curve at $name while the bias is solved"
+        }
+        set fold [expr {$vgs_cascn - [dict get $cascn vgs]}]
+        set drop [expr {$vsg(cascp_diode) - [dict get $cascp vgs]}]
+    }
+    set supply [expr {$supply + $tail + 2.0 * $branch}]
+    return [dict create fold $fold drop $drop supply $supply currents [dict create \
+        pair [expr {$tail / 2.0}] tail $tail branch $branch sink [expr {$tail / 2.0 + $branch}]]]
 }
 
 # SIZING
 # The search's least-area few in order, each with its bias drawn and its node
 # voltages solved at every corner, and the first that still meets every row.
 # parts: a command that sizes the parts around the OTA, called with the design,
-# spec, limits and corner figures, and returning {parts rows figures}.
+# spec, limits and corner figures, and returning {parts rows figures schematic},
+# schematic being the figures by corner without the wiring allowances.
 proc ::ortho::sizer::size {spec limits {parts ""}} {
-    set found [search $spec $limits]
+    set outcome [attempt $spec $limits $parts]
+    if {[dict exists $outcome binding]} {
+        error [dict get $outcome message]
+    }
+    return $outcome
+}
+
+# The sizing, or when no design meets every row a dict of binding (the rows
+# that bind, {row best need}), role, bound, unthinned and message. A failed
+# search names a role and a bound, and when that role lost options to the
+# thinning it is searched again once with the role's whole front.
+proc ::ortho::sizer::attempt {spec limits {parts ""}} {
+    set first [size_once $spec $limits $parts {}]
+    if {![dict exists $first binding]} {
+        dict set first unthinned ""
+        return $first
+    }
+    set role [dict get $first role]
+    if {$role ni [dict get $first thinned]} {
+        return [finish $first ""]
+    }
+    set second [size_once $spec $limits $parts [list $role]]
+    dict set second evaluated [add_counts [dict get $first evaluated] [dict get $second evaluated]]
+    if {![dict exists $second binding]} {
+        dict set second unthinned $role
+        return $second
+    }
+    return [finish $second $role]
+}
+
+proc ::ortho::sizer::size_once {spec limits parts open} {
+    set found [search $spec $limits 5 $open]
+    set evaluated [dict get $found evaluated]
+    set thinned [dict get $found thinned]
     set best [dict get $found best]
     if {[llength $best] == 0} {
-        error [binding_message [dict get $found closest]]
+        set closest [dict get $found closest]
+        lassign [limiting $spec $limits $closest $thinned [dict get $found reached]] role bound
+        return [dict create binding [binding_rows $closest] role $role bound $bound thinned $thinned \
+            evaluated $evaluated text [binding_message $closest]]
     }
     set corners [dict get $limits corners]
     set tt [lindex $corners [lsearch -exact [lmap corner $corners {dict get $corner name}] tt]]
     set refused {}
+    set seen [dict create]
     foreach item $best {
-        set design [bias [lindex $item 1] $spec [dict get $tt vdd]]
-        foreach corner $corners {
-            dict set design nodes [dict get $corner name] [solve_nodes $design $spec $corner]
-        }
-        lassign [judge $design $spec $limits] rows sets
-        if {![meets $rows]} {
-            lappend refused [failing $rows]
+        # A bias that the diodes cannot draw refuses this candidate, not the search
+        if {[catch {
+            set design [bias [lindex $item 1] $spec [dict get $tt vdd]]
+            foreach corner $corners {
+                set solved [corner_bias $design $spec $corner]
+                dict set design nodes [dict get $corner name] [list [dict get $solved fold] [dict get $solved drop]]
+                dict set design actual [dict get $corner name] [dict remove $solved fold drop]
+            }
+        } message]} {
+            lappend refused "bias: $message"
             continue
         }
-        if {$parts ne ""} {
-            set around [{*}$parts $design $spec $limits $sets]
-            lappend rows {*}[dict get $around rows]
-            if {![meets $rows]} {
-                lappend refused [failing $rows]
-                continue
+        set verdict [check $design $spec $limits $parts]
+        set rows [dict get $verdict rows]
+        if {![dict get $verdict pass]} {
+            lappend refused [failing $rows]
+            dict for {row item} [worst_rows $rows] {
+                lassign $item value need
+                record seen $row $value $need [expr {[ceiling $row] ? "min" : "max"}]
             }
+            continue
+        }
+        set sets [dict get $verdict sets]
+        set schematic ""
+        if {$parts ne ""} {
+            set around [dict get $verdict around]
+            set schematic [dict get $around schematic]
             dict set design parts [dict get $around parts]
             set sets [lmap item $sets {
                 lassign $item figures corner
                 list [dict merge $figures [dict get $around figures [dict get $corner name]]] $corner
             }]
         }
-        set supply [supply_current $design $spec]
         set sets [lmap item $sets {
-            list [dict merge [lindex $item 0] [dict create supply_current $supply]] [lindex $item 1]
+            set name [dict get [lindex $item 1] name]
+            list [dict merge [lindex $item 0] [dict create supply_current [dict get $design actual $name supply]]] [lindex $item 1]
         }]
+        dict for {name figures} $schematic {
+            dict set schematic $name supply_current [dict get $design actual $name supply]
+        }
         set half $design
         dict set half roles pair fingers [expr {max(1, [dict get $design roles pair fingers] / 2)}]
         set halved {}
@@ -1274,10 +1498,176 @@ proc ::ortho::sizer::size {spec limits {parts ""}} {
         }
         dict set design area_um2 [area $design]
         dict set design block_area_um2 [block_area $design $spec]
-        return [dict create design $design rows $rows sets $sets half_gain $halved \
-            evaluated [dict get $found evaluated] refused $refused]
+        return [dict create design $design rows $rows sets $sets schematic $schematic half_gain $halved \
+            evaluated $evaluated refused $refused]
     }
-    error "no candidate of the search still meets every row once its bias is drawn: [join $refused {; }]"
+    lassign [limiting $spec $limits $seen $thinned [dict get $found reached]] role bound
+    return [dict create binding [binding_rows $seen] role $role bound $bound thinned $thinned evaluated $evaluated \
+        text "no candidate of the search still meets every row once its bias is drawn: [join $refused {; }]"]
+}
+
+# A design with its bias drawn against one set of limits, the parts around the
+# OTA included when parts is given: {pass rows sets around}
+proc ::ortho::sizer::check {design spec limits parts} {
+    lassign [judge $design $spec $limits] rows sets
+    set around ""
+    if {[meets $rows] && $parts ne ""} {
+        set around [{*}$parts $design $spec $limits $sets]
+        lappend rows {*}[dict get $around rows]
+    }
+    return [dict create pass [meets $rows] rows $rows sets $sets around $around]
+}
+
+# Each row once, at its worst where it appears twice: {row {value need}}
+proc ::ortho::sizer::worst_rows {rows} {
+    set result [dict create]
+    foreach row $rows {
+        lassign $row name value need
+        if {![string is double -strict $value]} continue
+        if {[dict exists $result $name]} {
+            set seen [lindex [dict get $result $name] 0]
+            if {[ceiling $name] ? $value <= $seen : $value >= $seen} continue
+        }
+        dict set result $name [list $value $need]
+    }
+    return $result
+}
+
+proc ::ortho::sizer::ceiling {row} {
+    return [expr {$row in {supply_current nonlinearity hold_noise area reset_residue}}]
+}
+
+proc ::ortho::sizer::add_counts {first second} {
+    dict for {key value} $second {
+        dict incr first $key $value
+    }
+    return $first
+}
+
+proc ::ortho::sizer::finish {outcome unthinned} {
+    set text [dict get $outcome text]
+    if {$unthinned ne ""} {
+        append text "; searched again with $unthinned unthinned"
+    }
+    set role [dict get $outcome role]
+    append text [expr {$role eq "" ? "; no single role, bound: " : "; role $role, bound: "}] [dict get $outcome bound]
+    return [dict create binding [dict get $outcome binding] role $role bound [dict get $outcome bound] \
+        unthinned $unthinned evaluated [dict get $outcome evaluated] message $text]
+}
+
+# ROLE AND BOUND
+# The rows that bind are taken in this order: output current or supply current
+# (no single role, the output current), dc_gain or nonlinearity (gain_limit on
+# the judged candidate of the best gain in reached, else on the NMOS half of the
+# best bound in closest),
+# a phase margin (cascn, whose gm sets the folding-node pole), hold noise (the
+# pair), the reset residue, the area row (no single role), the headroom of a role.
+proc ::ortho::sizer::limiting {spec limits closest thinned {reached ""}} {
+    set binding [lmap item [binding_rows $closest] {lindex $item 0}]
+    foreach row {output_current supply_current} {
+        if {$row in $binding} {
+            return [list "" "output current"]
+        }
+    }
+    if {"dc_gain" in $binding || "nonlinearity" in $binding} {
+        foreach source [list $reached $closest] {
+            if {[dict exists $source dc_gain] && [llength [dict get $source dc_gain]] > 2} {
+                return [gain_limit $spec $limits [lindex [dict get $source dc_gain] 2] $thinned]
+            }
+        }
+        return [list "" "the gain over the swing"]
+    }
+    if {"diff_phase_margin" in $binding || "cm_phase_margin" in $binding} {
+        return [list cascn "a phase margin"]
+    }
+    if {"hold_noise" in $binding} {
+        return [list pair "hold noise"]
+    }
+    if {"reset_residue" in $binding} {
+        return [list "" "the reset residue"]
+    }
+    if {"area" in $binding} {
+        return [list "" "the area row"]
+    }
+    foreach row $binding {
+        if {[regexp {^headroom_(\w+)$} $row -> role]} {
+            return [list $role "headroom at 3.0 V"]
+        }
+    }
+    return [list "" "headroom at 3.0 V"]
+}
+
+# The half of the best-gain candidate with the lower output resistance limits
+# its gain. In that half the role whose option lies furthest below the highest
+# gm/gds of its whole front is named: bound by the area row if that option
+# would not fit the room, by the thinning if the role lost options to it, else
+# by headroom at 3.0 V. When every role of the half holds its highest option,
+# the one of least gm/gds is named, bound by the longest L of the grid when its
+# option sits there, else by headroom at 3.0 V.
+proc ::ortho::sizer::gain_limit {spec limits detail thinned} {
+    set choice [dict get $detail choice]
+    set currents [dict get $detail currents]
+    set corners [dict get $limits corners]
+    set roles [expr {[half_of $spec $limits $detail] eq "up" ? {cascp source} : {cascn sink pair}}]
+    set named ""
+    set gap 1.0
+    set tops [dict create]
+    foreach role $roles {
+        set current [dict get $currents [dict get {pair pair sink sink cascn branch cascp branch source branch} $role]]
+        set top [highest [front [role_options $role $spec $corners $current]]]
+        dict set tops $role $top
+        set ratio [expr {[dict get $top gm_gds] / [dict get $choice $role gm_gds]}]
+        if {$ratio > $gap * (1 + 1e-9)} {
+            set named $role
+            set gap $ratio
+        }
+    }
+    if {$named ne ""} {
+        set swapped [expr {[dict get $detail area] - [dict get $choice $named area] + [dict get $tops $named area]}]
+        if {$swapped >= [area_room $spec [dict get $limits bounds]]} {
+            return [list $named "the area row"]
+        }
+        if {$named in $thinned} {
+            return [list $named "the options thinning keeps"]
+        }
+        return [list $named "headroom at 3.0 V"]
+    }
+    foreach role $roles {
+        if {$named eq "" || [dict get $choice $role gm_gds] < [dict get $choice $named gm_gds]} {
+            set named $role
+        }
+    }
+    set longest [tcl::mathfunc::max {*}[dict get $spec roles $named l]]
+    if {[dict get $choice $named l] == $longest} {
+        return [list $named "the longest L of the grid"]
+    }
+    return [list $named "headroom at 3.0 V"]
+}
+
+# down for the NMOS half, up for the PMOS half: the one of lower output
+# resistance at the candidate's corner of least gain. side_gain with the other
+# half made ideal gives each, so the gain model stays in one place. A candidate
+# cut at the NMOS half bound holds that half only.
+proc ::ortho::sizer::half_of {spec limits detail} {
+    if {![dict exists $detail design]} {
+        return down
+    }
+    set worst ""
+    foreach corner [dict get $limits corners] {
+        set figures [corner_figures [dict get $detail design] $spec $corner]
+        if {[lindex $figures 0] eq "fail"} continue
+        if {$worst eq "" || [dict get $figures gain_db] < [dict get $worst gain_db]} {
+            set worst $figures
+        }
+    }
+    if {$worst eq ""} {
+        return down
+    }
+    set devices [dict get $worst devices]
+    set ideal {gm 1.0 gmb 0.0 gds 1e-30}
+    set down [lindex [side_gain [dict get $devices pair] [dict get $devices sink] [dict get $devices cascn] $ideal $ideal] 1]
+    set up [lindex [side_gain $ideal $ideal $ideal [dict get $devices cascp] [dict get $devices source]] 1]
+    return [expr {$down <= $up ? "down" : "up"}]
 }
 
 proc ::ortho::sizer::failing {rows} {
@@ -1295,17 +1685,29 @@ proc ::ortho::sizer::failing {rows} {
     return [join $names ", "]
 }
 
-# The rows that no candidate met, with the best value seen of each
-proc ::ortho::sizer::binding_message {closest} {
-    set parts {}
+# Rows whose best value seen misses its need, {row best need}; a role without
+# a fitting option has no best
+proc ::ortho::sizer::binding_rows {closest} {
+    set result {}
     dict for {row item} $closest {
         lassign $item value need
         if {$value eq ""} {
-            lappend parts "$row (no option of the role fits)"
-            continue
+            lappend result [list $row "" ""]
+        } elseif {[ceiling $row] ? $value > $need : $value < $need} {
+            lappend result [list $row $value $need]
         }
-        set low [expr {$row in {supply_current nonlinearity hold_noise area} ? $value > $need : $value < $need}]
-        if {$low} {
+    }
+    return $result
+}
+
+# The rows that no candidate met, with the best value seen of each
+proc ::ortho::sizer::binding_message {closest} {
+    set parts {}
+    foreach item [binding_rows $closest] {
+        lassign $item row value need
+        if {$value eq ""} {
+            lappend parts "$row (no option of the role fits)"
+        } else {
             lappend parts "$row (best [format %.4g $value] against [format %.4g $need] needed)"
         }
     }
@@ -1320,8 +1722,9 @@ proc ::ortho::sizer::binding_message {closest} {
 proc ::ortho::sizer::sizing_text {result sources} {
     set design [dict get $result design]
     set lines [list "# Written by ortho-sizer size integrator from [join $sources { and }]."]
-    lappend lines "# Currents in A, lengths in um, voltages in V; nodes are {folding node, source drop} by corner."
-    foreach key {currents roles cmfb_fingers bias nodes area_um2 block_area_um2 parts} {
+    lappend lines "# Currents in A, lengths in um, voltages in V; nodes are {folding node, source drop} by corner,"
+    lappend lines "# actual the currents and supply current that the mirrors give at each corner."
+    foreach key {currents roles cmfb_fingers bias nodes actual area_um2 block_area_um2 parts} {
         if {[dict exists $design $key]} {
             lappend lines [list set $key [dict get $design $key]]
         }
@@ -1332,6 +1735,10 @@ proc ::ortho::sizer::sizing_text {result sources} {
         dict set predicted [dict get $figures corner] [dict remove $figures devices corner]
     }
     lappend lines [list set predicted $predicted]
+    if {[dict exists $result schematic] && [dict size [dict get $result schematic]] > 0} {
+        lappend lines "# The same figures without the wiring allowances cvg_extra and cout_extra, as the schematic holds them"
+        lappend lines [list set predicted_schematic [dict get $result schematic]]
+    }
     lappend lines [list set half_pair_gain_db [dict get $result half_gain]]
     return [join $lines \n]\n
 }
@@ -1352,8 +1759,12 @@ proc ::ortho::sizer::read_sizing {path} {
         dict set design $key [$interp eval [list set $key]]
     }
     dict set design predicted [expr {[$interp eval {info exists predicted}] ? [$interp eval {set predicted}] : ""}]
+    dict set design predicted_schematic [expr {[$interp eval {info exists predicted_schematic}] ? [$interp eval {set predicted_schematic}] : ""}]
     if {[$interp eval {info exists parts}]} {
         dict set design parts [$interp eval {set parts}]
+    }
+    if {[$interp eval {info exists actual}]} {
+        dict set design actual [$interp eval {set actual}]
     }
     interp delete $interp
     foreach role {pair tail sink cascn cascp source} {

@@ -24,10 +24,14 @@ namespace eval ::ortho::tables {
     variable finger_w 2.0
     variable diffusion 0.34
 
-    variable columns {l vgs vds vsb id_w gm_id gm_gds ft cgg_w cgd_w cdb_w csb_w sid_w sfl_w}
+    variable columns {l vgs vds vsb id_w gm_id gm_gds ft cgg_w cgd_w cdb_w csb_w sid_w sfl_w gmb_gm cgg_sch_w cgd_sch_w}
 
     # Operating-point values of the kit's PSP device that a sweep writes, in this order
-    variable saved {ids gm gds cgg cgsol cgdol lp_cgbov cgd cjd cjs sid sfl}
+    variable saved {ids gm gds cgg cgsol cgdol lp_cgbov cgd cjd cjs sid sfl gmb}
+    # The schematic's fingers take the kit's pre_layout=1, whose longer charge
+    # length and overlaps stand in for wiring: a second finger gives their
+    # gate capacitances, which are 30 to 50 % above the drawn ones at short L.
+    variable saved_schematic {cgg cgsol cgdol lp_cgbov cgd}
 }
 
 # Source and drain area and perimeter of one drawn finger, as SPICE values
@@ -41,13 +45,13 @@ proc ::ortho::tables::junctions {} {
 }
 
 # One finger of the kit device on nets d g s b, drawn as the layout draws it
-proc ::ortho::tables::finger {name device l nets} {
+proc ::ortho::tables::finger {name device l nets {pre_layout 0}} {
     variable finger_w
     set geometry ""
     dict for {key value} [junctions] {
         append geometry " $key=$value"
     }
-    return "$name [join $nets] $device w=[format %gu $finger_w] l=[format %gu $l] ng=1$geometry pre_layout=0"
+    return "$name [join $nets] $device w=[format %gu $finger_w] l=[format %gu $l] ng=1$geometry pre_layout=$pre_layout"
 }
 
 proc ::ortho::tables::model_line {process} {
@@ -84,10 +88,14 @@ proc ::ortho::tables::deck {device corner l} {
     variable vgs_step
     variable vgs_max
     variable saved
+    variable saved_schematic
     set sign [polarity $device]
     set probes {}
     foreach name $saved {
         lappend probes "@n.xm.n${device}\[$name\]"
+    }
+    foreach name $saved_schematic {
+        lappend probes "@n.xs.n${device}\[$name\]"
     }
     set lines {}
     lappend lines "* $device table sweep at [dict get $corner name], l = $l um"
@@ -97,6 +105,7 @@ proc ::ortho::tables::deck {device corner l} {
     lappend lines "vd d 0 0"
     lappend lines "vb b 0 0"
     lappend lines [finger xm $device $l {d g 0 b}]
+    lappend lines [finger xs $device $l {d g 0 b} 1]
     lappend lines ".control"
     lappend lines "set wr_singlescale"
     lappend lines "set appendwrite"
@@ -122,6 +131,7 @@ proc ::ortho::tables::sweep_rows {folder l} {
     variable vsb
     variable vgs_step
     variable saved
+    variable saved_schematic
     variable finger_w
     set path [file join $folder sweep.txt]
     if {![file exists $path]} {
@@ -146,14 +156,16 @@ proc ::ortho::tables::sweep_rows {folder l} {
                 set line [lindex $lines $index]
                 incr index
                 set values [lrange $line 1 end]
-                if {[llength $values] != [llength $saved]} {
-                    error "$path row $index: expected [llength $saved] values, got '$line'"
+                set count [expr {[llength $saved] + [llength $saved_schematic]}]
+                if {[llength $values] != $count} {
+                    error "$path row $index: expected $count values, got '$line'"
                 }
                 set bad [ortho::runs::not_finite $line]
                 if {$bad ne ""} {
                     error "$path row $index: '$bad' is not a number"
                 }
-                lassign $values ids gm gds cgg cgsol cgdol cgbov cgd cjd cjs sid sfl
+                lassign $values ids gm gds cgg cgsol cgdol cgbov cgd cjd cjs sid sfl gmb \
+                    cgg_sch cgsol_sch cgdol_sch cgbov_sch cgd_sch
                 set gate [expr {$step * $vgs_step}]
                 if {abs(abs([lindex $line 0]) - $gate) > 1e-6} {
                     error "$path row $index: gate at [lindex $line 0] V, expected $gate V"
@@ -161,17 +173,20 @@ proc ::ortho::tables::sweep_rows {folder l} {
                 set ids [expr {abs($ids)}]
                 set gm [expr {abs($gm)}]
                 set gds [expr {abs($gds)}]
+                set gmb [expr {abs($gmb)}]
                 if {$ids <= 0 || $gm <= 0 || $gds <= 0 || $sid <= 0 || $sfl <= 0} {
                     error "$path row $index: ID, gm, gds and noise must be positive, got '$line'"
                 }
                 set total_cgg [expr {$cgg + $cgsol + $cgdol + $cgbov}]
-                lappend rows [format "%g %.4f %g %g %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e" \
+                lappend rows [format "%g %.4f %g %g %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e" \
                     $l $gate $drain $bulk \
                     [expr {$ids / $width}] [expr {$gm / $ids}] [expr {$gm / $gds}] \
                     [expr {$gm / ($two_pi * $total_cgg)}] \
                     [expr {$total_cgg / $width}] [expr {($cgd + $cgdol) / $width}] \
                     [expr {$cjd / $width}] [expr {$cjs / $width}] \
-                    [expr {$sid / $width}] [expr {$sfl / $width}]]
+                    [expr {$sid / $width}] [expr {$sfl / $width}] [expr {$gmb / $gm}] \
+                    [expr {($cgg_sch + $cgsol_sch + $cgdol_sch + $cgbov_sch) / $width}] \
+                    [expr {($cgd_sch + $cgdol_sch) / $width}]]
             }
         }
     }

@@ -58,12 +58,14 @@ set survivors 8                 ;# options of each role kept for the joint searc
 # Each predicted figure must clear its limit by this much: supply current,
 # nonlinearity, hold noise, area and output current as a fraction of the limit,
 # gain in dB, phase margin in degrees, headroom in V above the saturation voltage.
+# Each is the model error plus the spread over the tt samples plus the shift from
+# schematic to extraction, as measured in the integrator OTA note, section Margins.
 set margins {
-    supply_current    0.10
-    dc_gain           3.0
+    supply_current    0.06
+    dc_gain           0.9
     swing_gain        0.5
-    diff_phase_margin 10.0
-    cm_phase_margin   10.0
+    diff_phase_margin 6.0
+    cm_phase_margin   2.5
     output_current    0.25
     hold_noise        0.5
     headroom          0.05

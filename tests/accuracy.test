@@ -126,7 +126,7 @@ foreach point $points {
         }
         set rows [dict get $all $name]
         list [llength $rows] [ortho::accuracy::misses $rows]
-    } -result {10 {}}
+    } -result {11 {}}
 }
 
 test accuracy-report {the report names the worst figure of each point and its verdict} -body {
@@ -140,7 +140,7 @@ test accuracy-report {the report names the worst figure of each point and its ve
     set report [ortho::accuracy::report $results]
     list [llength [regexp -all -inline -line {^\w+: worst \w+ [-+][0-9.]+ % against [0-9]+ %$} $report]] \
         [lindex [split $report \n] end]
-} -result {6 {accuracy: 6 points, 60 figures, every one within its limit}}
+} -result {6 {accuracy: 6 points, 66 figures, every one within its limit}}
 
 test accuracy-report-miss {a figure over its limit is reported with its error} -body {
     set report [ortho::accuracy::report [dict create p1 [list {id 1 1.07 0.07 0.05} {sid 1 1.02 0.02 0.10}]]]

@@ -376,7 +376,7 @@ test kt-hand {the reset noise of the pre-charge switches alone against kT/C by h
     set hand [expr {sqrt($::boltzmann * 300.15 / [hand_cf] * $share) * 1e3}]
     set ratio [expr {[post_value [file join $noise_cases ktc_tt.post] hold_noise_mv] / $hand}]
     list [format %.4f $hand] [expr {$ratio > 0.8 && $ratio < 1.2}]
-} -result {0.0212 1}
+} -result {0.0225 1}
 
 test kt-hand-planted {a factor of 2 in the sampled power either way, or the far plate taken as held ideally, is caught} -body {
     set measured [post_value [file join $noise_cases ktc_tt.post] hold_noise_mv]
@@ -400,7 +400,7 @@ test ota-hand {the OTA's share of .noise in hold against the sizer's figure, wit
     set ratio [expr {sqrt($power) / $predicted}]
     list [format %.3f [expr {sqrt($power)}]] [expr {$ratio > 0.8 && $ratio < 1.2}] \
         [expr {$ratio * sqrt(2.0) < 1.2}] [expr {$ratio / sqrt(2.0) > 0.8}]
-} -result {0.137 1 0 0}
+} -result {0.154 1 0 0}
 
 test cmrr-dm-hand {the CMRR bench's differential transfer against 1/(2 pi f Cf) by hand at every corner, within 1 %} -body {
     lmap {corner factor} {tt 1.0 ss_hot 1.1 ff_cold 0.9} {

@@ -57,15 +57,52 @@ test ota-no-fixed-sink {a CMFB share that takes every sink finger fails} -body {
     ortho::ota::cell $bad
 } -returnCodes error -result {the CMFB share leaves no folding sink finger on the bias}
 
+# GAIN MODEL
+# One side by hand: shunt 1/(0.5 + 1.5 uS) = 500 kOhm at the folding node; the
+# NMOS cascode (gm 500 uS, gmb 100 uS, ro 1 MOhm) gives 1 M + 500 k (1 + 600)
+# = 301.5 MOhm down, the PMOS cascode (gm 400 uS, gmb 80 uS, ro 500 k) over a
+# 500 kOhm source 500 k + 500 k (1 + 240) = 121 MOhm up, in parallel 86.35 MOhm;
+# the pair's 1 mS reaches the output less the share into the cascode's source,
+# 1 M / 601 = 1.664 kOhm against 500 kOhm, so the gain is 86,060. Without gmb
+# the same steps give 251.5 and 101 MOhm, 72.06 MOhm and 71,774.
+set half_devices {
+    pair   {gm 1e-3 gds 0.5e-6}
+    sink   {gds 1.5e-6}
+    cascn  {gm 5e-4 gmb 1e-4 gds 1e-6}
+    cascp  {gm 4e-4 gmb 0.8e-4 gds 2e-6}
+    source {gds 2e-6}
+}
+
+test gain-body {one side's gain with the cascodes' body effect against the hand figure} -body {
+    dict with half_devices {}
+    format %.0f [lindex [ortho::sizer::side_gain $pair $sink $cascn $cascp $source] 0]
+} -result 86060
+
+test gain-no-body {the same side without body effect against the hand figure} -body {
+    dict with half_devices {}
+    format %.0f [lindex [ortho::sizer::side_gain $pair $sink $cascn $cascp $source 0] 0]
+} -result 71774
+
 # COMPARISON
+foreach {name simulated verdict} {
+    high-inside 1.099 1
+    high-past   1.101 0
+    low-inside  0.9092 1
+    low-past    0.9090 0
+} {
+    test within-$name "the factor 1.1 holds just inside and fails just past ($name)" -body {
+        lindex [ortho::compare::within 1.0 $simulated] 1
+    } -result $verdict
+}
+
 foreach {name simulated verdict} {
     high-inside 1.49 1
     high-past   1.51 0
     low-inside  0.672 1
     low-past    0.66 0
 } {
-    test within-$name "the factor 1.5 holds just inside and fails just past ($name)" -body {
-        lindex [ortho::compare::within 1.0 $simulated] 1
+    test pole-within-$name "the second pole's factor 1.5 holds just inside and fails just past ($name)" -body {
+        lindex [ortho::compare::within 1.0 $simulated [ortho::compare::limit_of second_pole_hz]] 1
     } -result $verdict
 }
 
@@ -156,6 +193,16 @@ test run-missing-figure {a bench that prints no gain fails} -body {
     ortho::compare::run $predicted_stub $limits_file $benches $empty_netlists [file join $scratch short_runs] 2
 } -returnCodes error -match glob -result {the tt run printed no gain_db}
 
+test run-not-replaced {a run whose log does not show the schematic replaced fails} -body {
+    set benches [fake_benches replaced "echo \"supply_current_ma = 0.3\"" \
+        "echo \"gain_db = 73\"\necho \"output_vd_v = 0\""]
+    ortho::compare::run $predicted_stub $limits_file $benches $empty_netlists [file join $scratch replaced_runs] 2 ota
+} -returnCodes error -match glob -result {*/tt/op/run.log: the schematic of ota was not replaced by its extracted netlist}
+
+test prediction-missing {a sizing without the prediction at the schematic's load fails} -body {
+    ortho::compare::prediction [dict create predicted {tt {gain_db 71}}]
+} -returnCodes error -result {the sizing holds no prediction without the wiring allowances (ortho-sizer size integrator writes predicted_schematic)}
+
 test run-swing-not-held {a swing run whose output sits elsewhere fails} -body {
     set benches [fake_benches held "echo \"supply_current_ma = 0.3\"" \
         "echo \"gain_db = 73\"\necho \"output_vd_v = 0\""]
@@ -169,9 +216,13 @@ test run-loop-missing {a loop run that wrote no state files fails} -body {
     ortho::compare::run $stub $limits_file $benches $empty_netlists [file join $scratch noloop_runs] 2
 } -returnCodes error -match glob -result {state reset_cm1 dm: probe file */loop_reset_cm1_dm.txt does not exist}
 
-test report-miss {a ratio past 1.5 is reported as a miss} -body {
-    lindex [split [ortho::compare::report {{tt gain_db 60 73 1.6 0}}] \n] 1
-} -match glob -result {tt*gain_db*1.600  MISS}
+test report-miss {a ratio past 1.1 is reported as a miss} -body {
+    lindex [split [ortho::compare::report {{tt gain_db 60 73 1.12 0}}] \n] 1
+} -match glob -result {tt*gain_db*1.120  MISS}
+
+test report-pole {the second pole is reported against its own factor} -body {
+    lindex [split [ortho::compare::report {{tt second_pole_hz 3e8 2.6e8 0.85 1}}] \n] 1
+} -match glob -result {tt*second_pole_hz*0.850  within 1.5}
 
 test report-degrees {a margin row is reported in degrees} -body {
     lindex [split [ortho::compare::report {{tt pm_dm_hold_zero 70.6 67.2 -3.4 1 deg}}] \n] 1
@@ -179,19 +230,44 @@ test report-degrees {a margin row is reported in degrees} -body {
 
 # PREDICTION AGAINST SIMULATION
 # op, openloop and loop at each corner on the built netlists, and openloop at the
-# three swing points at 3.0 V; supply current, gain, swing gains, loop crossovers and
-# the second pole must lie within a factor 1.5 of the sizing, margins within 10 degrees
-test predicted-simulated {prediction and simulation agree at every corner} -body {
+# three swing points at 3.0 V, against the prediction in the schematic's form;
+# supply current, gain, swing gains and loop crossovers must lie within a factor
+# 1.1 of the sizing, the second pole within 1.5, margins within 10 degrees
+if {[catch {
     set design [ortho::sizer::read_sizing $sizing_file]
-    set rows [ortho::compare::run [dict get $design predicted] $limits_file [file join $root benches] \
+    set compared [ortho::compare::run [ortho::compare::prediction $design] $limits_file [file join $root benches] \
         [list [file join $netlists integrator.spice]] [file join $scratch compare] 2]
+} message]} {
+    set compared ""
+    set compare_failure $message
+}
+
+proc compared_misses {pattern} {
+    if {[info exists ::compare_failure]} {
+        error $::compare_failure
+    }
+    set count 0
     set misses {}
-    foreach row $rows {
+    foreach row $::compared {
+        if {![string match $pattern [lindex $row 1]]} continue
+        incr count
         if {![lindex $row 5]} {
             lappend misses [lrange $row 0 4]
         }
     }
-    list [llength $rows] $misses
+    return [list $count $misses]
+}
+
+test predicted-simulated-gain {supply current, gain and swing gains agree with simulation at every corner} -body {
+    list [lindex [compared_misses supply*] 1] [lindex [compared_misses gain_db*] 1]
+} -result {{} {}}
+
+test predicted-simulated-loops {loop crossovers, margins and the second pole agree with simulation at every corner} -body {
+    set misses {}
+    foreach pattern {ugf_* pm_* second_pole_hz} {
+        lappend misses {*}[lindex [compared_misses $pattern] 1]
+    }
+    list [llength $compared] $misses
 } -result {102 {}}
 
 # COMMANDS

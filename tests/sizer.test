@@ -63,7 +63,7 @@ test spec-kit {a device outside the kit fails} -body {
 } -returnCodes error -match glob -result {*input_device 'nokit_pmos' is not sg13_hv_nmos or sg13_hv_pmos}
 
 test spec-margin-missing {a row without its margin fails} -body {
-    ortho::sizer::read_spec [spec_case margin {^    dc_gain           3.0$} ""]
+    ortho::sizer::read_spec [spec_case margin {^    dc_gain           0.9$} ""]
 } -returnCodes error -match glob -result {*margin 'dc_gain' is missing*}
 
 test spec-switch-ratio-past {a switch ratio just past 50 fails} -body {
@@ -135,6 +135,66 @@ test pareto-keeps-trade {an option better in one score stays} -body {
     lmap option [ortho::sizer::pareto [list $large $small] 8] {dict get $option l}
 } -result {1 2}
 
+# A front of five, each later one larger and of more gm/gds, so none beats another
+proc option_row {l gm_gds area} {
+    return [dict create l $l gm_id 10 area $area gm_gds $gm_gds score [list [expr {-$gm_gds}] 0.0]]
+}
+set spread_front [list [option_row 0.5 40.0 100.0] [option_row 3.0 60.0 200.0] [option_row 1.0 80.0 300.0] \
+    [option_row 2.0 120.0 400.0] [option_row 1.5 90.0 500.0]]
+
+test pareto-keeps-gain {thinned to two, the longest L and the highest gm/gds stay, in either order} -body {
+    # a falling gm/gds past 400 um2 is beaten, so 1.5 um must go
+    list [lmap option [ortho::sizer::pareto $spread_front 2] {dict get $option l}] \
+        [lmap option [ortho::sizer::pareto [lreverse $spread_front] 2] {dict get $option l}]
+} -result {{0.5 3.0 2.0} {0.5 3.0 2.0}}
+
+test pareto-whole-front {a count of 0 keeps the whole front} -body {
+    lmap option [ortho::sizer::pareto $spread_front 0] {dict get $option l}
+} -result {0.5 3.0 1.0 2.0}
+
+test pareto-ties {of two options at the longest L the one of more gm/gds stays, in either order} -body {
+    set options [list [option_row 0.5 40.0 100.0] [option_row 0.6 45.0 150.0] [option_row 0.8 50.0 200.0] \
+        [dict create l 5.0 gm_id 12 area 300.0 gm_gds 75.0 score {-75.0 2.0}] \
+        [dict create l 5.0 gm_id 8 area 320.0 gm_gds 70.0 score {-70.0 1.0}]]
+    list [lmap option [ortho::sizer::pareto $options 2] {dict get $option gm_id}] \
+        [lmap option [ortho::sizer::pareto [lreverse $options] 2] {dict get $option gm_id}]
+} -result {{10 12 8} {10 12 8}}
+
+test pareto-garbled {thinning options without gm/gds fails} -body {
+    set options [lmap option $spread_front {dict remove $option gm_gds}]
+    ortho::sizer::pareto $options 2
+} -returnCodes error -match glob -result {role option without a numeric gm_gds: *}
+
+# BINDING ROWS
+test binding-rows {a floor binds below its need, a ceiling above it, a role without options always} -body {
+    set closest [dict create dc_gain {69.0 69.9} area {30000.0 38000.0} supply_current {0.9 0.88} \
+        diff_phase_margin {61.0 61.0} headroom_tail {}]
+    ortho::sizer::binding_rows $closest
+} -result {{dc_gain 69.0 69.9} {supply_current 0.9 0.88} {headroom_tail {} {}}}
+
+test record-keeps-best {the best value and its candidate stay whichever comes first} -body {
+    set one [dict create]
+    ortho::sizer::record one dc_gain 70.0 72.0 max first
+    ortho::sizer::record one dc_gain 71.0 72.0 max second
+    set two [dict create]
+    ortho::sizer::record two dc_gain 71.0 72.0 max second
+    ortho::sizer::record two dc_gain 70.0 72.0 max first
+    ortho::sizer::record two dc_gain nan 72.0 max third
+    list [dict get $one dc_gain] [dict get $two dc_gain]
+} -result {{71.0 72.0 second} {71.0 72.0 second}}
+
+foreach {name closest expected} {
+    output  {output_current {5e-5 5.5e-5} dc_gain {60.0 69.9}} {{} {output current}}
+    supply  {supply_current {0.95 0.88} area {50000.0 38000.0}} {{} {output current}}
+    phase   {diff_phase_margin {55.0 61.0}} {cascn {a phase margin}}
+    area    {area {39000.0 38000.0}} {{} {the area row}}
+    room    {headroom_sink {}} {sink {headroom at 3.0 V}}
+} {
+    test limiting-$name "the role and bound of a binding $name row" -body {
+        ortho::sizer::limiting $spec {} $closest {}
+    } -result $expected
+}
+
 # WORST CORNER
 proc corner_set {name gain margin nonlinearity noise} {
     return [list [dict create corner $name gain_db $gain diff_pm_deg $margin nonlinearity_pct $nonlinearity \
@@ -143,18 +203,18 @@ proc corner_set {name gain margin nonlinearity noise} {
 set limits [ortho::sizer::read_limits $limits_file]
 set trial {currents {pair 80e-6 branch 60e-6 tail 160e-6 sink 140e-6}}
 foreach {order sets} [list \
-    forward [list [corner_set tt 72.0 70.0 0.01 0.1] [corner_set ss_hot 68.0 60.0 0.03 0.3]] \
-    backward [list [corner_set ss_hot 68.0 60.0 0.03 0.3] [corner_set tt 72.0 70.0 0.01 0.1]]] {
+    forward [list [corner_set tt 72.0 70.0 0.01 0.1] [corner_set ss_hot 66.0 60.0 0.03 0.3]] \
+    backward [list [corner_set ss_hot 66.0 60.0 0.03 0.3] [corner_set tt 72.0 70.0 0.01 0.1]]] {
     test rows-worst-$order "each row takes its worst corner ($order)" -body {
         lmap row [ortho::sizer::rows_of $trial $spec [dict get $limits bounds] $sets] {
             list [lindex $row 0] [format %.4g [lindex $row 1]] [lindex $row 3]
         }
-    } -result {{supply_current 0.33 1} {output_current 6e-05 1} {dc_gain 68 0} {diff_phase_margin 60 0} {nonlinearity 0.03 1} {hold_noise 0.3 1}}
+    } -result {{supply_current 0.33 1} {output_current 6e-05 1} {dc_gain 66 0} {diff_phase_margin 60 0} {nonlinearity 0.03 1} {hold_noise 0.3 1}}
 }
 
-test rows-gain-margin {dc_gain needs its limit plus the 3 dB margin} -body {
-    set rows [ortho::sizer::rows_of $trial $spec [dict get $limits bounds] [list [corner_set tt 69.01 70 0.01 0.1]]]
-    set below [ortho::sizer::rows_of $trial $spec [dict get $limits bounds] [list [corner_set tt 68.99 70 0.01 0.1]]]
+test rows-gain-margin {dc_gain needs its limit plus the 0.9 dB margin} -body {
+    set rows [ortho::sizer::rows_of $trial $spec [dict get $limits bounds] [list [corner_set tt 66.91 70 0.01 0.1]]]
+    set below [ortho::sizer::rows_of $trial $spec [dict get $limits bounds] [list [corner_set tt 66.89 70 0.01 0.1]]]
     list [lindex $rows 2 3] [lindex $below 2 3]
 } -result {1 0}
 
@@ -190,13 +250,13 @@ test hand-phase-margin {crossover at the pole gives 45 degrees} -body {
 } -result 45.000000
 
 test hand-side-gain {the cascoded gain against the textbook product} -body {
-    # gm 1 mS, shunt 1/(10+10 uS) = 50 kohm, cascode gm 1 mS and gds 10 uS, PMOS side ideal:
+    # gm 1 mS, shunt 1/(10+10 uS) = 50 kohm, cascode gm 1 mS, no gmb, gds 10 uS, PMOS side ideal:
     # down = 100k + 50k (1 + 100) = 5.15 Mohm, the cascode input 100k/101 = 990 ohm,
     # Gm = 1m * 50k / (50k + 990) = 0.98058 mS, gain 5050.
     set pair {gm 1e-3 gds 10e-6}
     set sink {gds 10e-6}
-    set cascn {gm 1e-3 gds 10e-6}
-    set cascp {gm 1.0 gds 1e-12}
+    set cascn {gm 1e-3 gmb 0 gds 10e-6}
+    set cascp {gm 1.0 gmb 0 gds 1e-12}
     set source {gds 1e-12}
     lassign [ortho::sizer::side_gain $pair $sink $cascn $cascp $source] gain rout gm
     list [format %.0f $gain] [format %.4g $rout] [format %.5g $gm]
@@ -289,6 +349,12 @@ test sized-count {the search evaluates fewer candidates than its bound} -body {
     list [expr {[dict get $evaluated role_options] <= 4000}] [expr {[dict get $evaluated joint] <= 2500}]
 } -result {1 1}
 
+test sized-cache {a second sizing in the process builds no role options and finds the same design} -body {
+    set again [ortho::sizer::size $spec $limits]
+    list [dict get $again evaluated role_options] [expr {[dict get $again evaluated cached] > 0}] \
+        [expr {[dict get $again design roles] eq [dict get $sized design roles]}]
+} -result {0 1 1}
+
 test sized-rows {the chosen design meets every row with its margin} -body {
     lmap row [dict get $sized rows] {list [lindex $row 0] [lindex $row 3]}
 } -result {{supply_current 1} {output_current 1} {area 1} {dc_gain 1} {diff_phase_margin 1} {nonlinearity 1} {hold_noise 1}}
@@ -350,7 +416,7 @@ test cli-size-unmeetable {a specification no design meets names the row that bin
     set out [file join $scratch unmeetable]
     file delete -force $out
     lassign [run $sizer size integrator --limits [file join $cases limits_unmeetable.toml] --out $out] status output
-    list $status [string match {*no candidate meets the specification; the rows that bind:*dc_gain (best * against 123 needed)*} $output] \
+    list $status [string match {*no candidate meets the specification; the rows that bind:*dc_gain (best * against 120.9 needed)*} $output] \
         [file exists [file join $out sizing.tcl]]
 } -result {1 1 0}
 

@@ -19,7 +19,7 @@ proc ekv_table {name args} {
     set ut 0.025
     set lines [list "device sg13_hv_nmos" "corner tt" "process tt" "temp 27" "finger_w 2e-06" \
         "junctions as=0.68p ad=0.68p ps=4.68u pd=4.68u" \
-        "columns l vgs vds vsb id_w gm_id gm_gds ft cgg_w cgd_w cdb_w csb_w sid_w sfl_w"]
+        "columns l vgs vds vsb id_w gm_id gm_gds ft cgg_w cgd_w cdb_w csb_w sid_w sfl_w gmb_gm cgg_sch_w cgd_sch_w"]
     set row 0
     foreach l [dict get $o lengths] {
         set slope 1.4
@@ -39,7 +39,7 @@ proc ekv_table {name args} {
                     incr row
                     if {$row in [dict get $o drop]} continue
                     set fields [list $l [format %.4f $vgs] $vds $vsb $id $gm_id [expr {50.0 * $l}] 1e9 \
-                        [expr {1e-9 * $l}] 2e-10 3e-10 [expr {3e-10 + 1e-10 * $vsb}] 1e-21 1e-17]
+                        [expr {1e-9 * $l}] 2e-10 3e-10 [expr {3e-10 + 1e-10 * $vsb}] 1e-21 1e-17 [expr {0.3 - 0.1 * $vsb}] [expr {1.3e-9 * $l}] 2.5e-10]
                     if {[dict exists $o value $row]} {
                         lset fields 4 [dict get $o value $row]
                     }
@@ -184,21 +184,21 @@ test sweep-short {a sweep with rows missing is an error} -body {
 } -returnCodes error -match glob -result "*holds 1 rows, not the $sweep_count of the grid"
 
 test sweep-rows {one full sweep gives its rows per metre of width} -body {
-    set line "0 1e-6 1e-5 1e-7 5e-15 4e-16 4e-16 2e-16 -1e-17 5e-16 6e-16 1e-24 1e-18"
+    set line "0 1e-6 1e-5 1e-7 5e-15 4e-16 4e-16 2e-16 -1e-17 5e-16 6e-16 1e-24 1e-18 2e-6 6e-15 4e-16 4e-16 2e-16 -1e-17"
     set lines [lrepeat $sweep_count $line]
     for {set index 0} {$index < $sweep_count} {incr index} {
         lset lines $index 0 [expr {($index % 133) * 0.025}]
     }
     set rows [ortho::tables::sweep_rows [sweep_case full $lines] 1.0]
-    lassign [lindex $rows 0] l vgs vds vsb id_w gm_id gm_gds ft cgg_w cgd_w cdb_w csb_w sid_w sfl_w
+    lassign [lindex $rows 0] l vgs vds vsb id_w gm_id gm_gds ft cgg_w cgd_w cdb_w csb_w sid_w sfl_w gmb_gm cgg_sch_w cgd_sch_w
     list [llength $rows] $l $vgs $vds $vsb [near $id_w 0.5] [near $gm_id 10] [near $gm_gds 100] \
         [near $cgg_w 3e-9] [near $cgd_w 1.95e-10] [near $cdb_w 2.5e-10] [near $csb_w 3e-10] \
         [near $ft [expr {1e-5 / (2 * acos(-1) * 6e-15)}]] [near $sid_w 5e-19] [near $sfl_w 5e-13] \
-        [lrange [lindex $rows end] 0 3]
-} -result [list $sweep_count 1 0.0000 0.01 0 1 1 1 1 1 1 1 1 1 1 {1 3.3000 3.3 2}]
+        [near $gmb_gm 0.2] [near $cgg_sch_w 3.5e-9] [near $cgd_sch_w 1.95e-10] [lrange [lindex $rows end] 0 3]
+} -result [list $sweep_count 1 0.0000 0.01 0 1 1 1 1 1 1 1 1 1 1 1 1 1 {1 3.3000 3.3 2}]
 
 test sweep-negative-current {a non-positive ID is an error} -body {
-    set lines [lrepeat $sweep_count "0 -0 1e-5 1e-7 5e-15 4e-16 4e-16 2e-16 -1e-17 5e-16 6e-16 1e-24 1e-18"]
+    set lines [lrepeat $sweep_count "0 -0 1e-5 1e-7 5e-15 4e-16 4e-16 2e-16 -1e-17 5e-16 6e-16 1e-24 1e-18 2e-6 6e-15 4e-16 4e-16 2e-16 -1e-17"]
     for {set index 0} {$index < $sweep_count} {incr index} {
         lset lines $index 0 [expr {($index % 133) * 0.025}]
     }
@@ -206,12 +206,12 @@ test sweep-negative-current {a non-positive ID is an error} -body {
 } -returnCodes error -match glob -result {*must be positive*}
 
 test sweep-gate-off-grid {a gate voltage off the step is an error} -body {
-    set lines [lrepeat $sweep_count "0.01 1e-6 1e-5 1e-7 5e-15 4e-16 4e-16 2e-16 -1e-17 5e-16 6e-16 1e-24 1e-18"]
+    set lines [lrepeat $sweep_count "0.01 1e-6 1e-5 1e-7 5e-15 4e-16 4e-16 2e-16 -1e-17 5e-16 6e-16 1e-24 1e-18 2e-6 6e-15 4e-16 4e-16 2e-16 -1e-17"]
     ortho::tables::sweep_rows [sweep_case gate $lines] 1.0
 } -returnCodes error -match glob -result {*gate at 0.01 V, expected 0.0 V}
 
 test sweep-garbled {a value in a sweep that is no number is an error} -body {
-    set lines [lrepeat $sweep_count "0 1e-6 1e-5 nan 5e-15 4e-16 4e-16 2e-16 -1e-17 5e-16 6e-16 1e-24 1e-18"]
+    set lines [lrepeat $sweep_count "0 1e-6 1e-5 nan 5e-15 4e-16 4e-16 2e-16 -1e-17 5e-16 6e-16 1e-24 1e-18 2e-6 6e-15 4e-16 4e-16 2e-16 -1e-17"]
     for {set index 0} {$index < $sweep_count} {incr index} {
         lset lines $index 0 [expr {($index % 133) * 0.025}]
     }
@@ -289,7 +289,7 @@ test load-short-row {a row with a value missing is an error} -body {
     puts $channel "1 0.5 1 0"
     close $channel
     ortho::lookup::load $path
-} -returnCodes error -match glob -result {*expected 14 values, got 4}
+} -returnCodes error -match glob -result {*expected 17 values, got 4}
 
 test load-hole {a row missing from the grid is an error} -body {
     ortho::lookup::load [ekv_table hole drop 100]
@@ -412,7 +412,7 @@ test cli-lookup {the lookup command prints one line per figure with its unit} -b
         --tables $fixture_dir] status output
     list $status [regexp -line {^id = \S+ A$} $output] [regexp -line {^cgg = \S+ F$} $output] \
         [regexp -line {^gm_gds = \S+$} $output] [llength [split $output \n]]
-} -result {0 1 1 1 14}
+} -result {0 1 1 1 17}
 
 test cli-lookup-off-grid {an off-grid lookup exits with an error} -body {
     run $sizer lookup sg13_hv_nmos --corner tt --l 1.2 --vgs 0.8625 --vds 2.0 --vsb 0.1 --tables $fixture_dir

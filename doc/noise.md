@@ -108,16 +108,15 @@ cycles at ss_hot above, within the ±13 % of 30 cycles.
 **kT/C of the reset.** `make check-integrator` runs `ktc@tt`: the noise bench with the sources of the two
 pre-charge switches alone, 60 cycles. When a pre-charge switch opens, the charge on Cf holds the switch's
 noise across Cf. The far plate sits on the OTA output, which the OTA holds in unity feedback through about
-1/gm1, so only the share R/(R + 1/gm1) of kT/Cf appears across Cf. By hand, with the sizer's 1118.6 Ω and
-1093.4 Ω for the two switches, gm1 = 0.652 mS and Cf = 7.732 pF at tt, the differential held noise is
-sqrt(kT/Cf (0.422 + 0.416)) = 21.2 µV; with the far plate held ideally it would be sqrt(2 kT/Cf) = 32.7 µV.
-The run gave 22.7 µV (`tests/cases/noise/ktc_tt.post`), 1.07 times the hand figure and 0.69 times the ideal
-one.
+1/gm1, so only the share R/(R + 1/gm1) of kT/Cf appears across Cf. By hand, with the sizer's resistances of
+the two switches, gm1 and Cf = 7.732 pF at tt (sizing of the integrator OTA note), the differential held noise
+is 22.5 µV; with the far plate held ideally it would be sqrt(2 kT/Cf) = 32.7 µV. The run gave 23.9 µV
+(`tests/cases/noise/ktc_tt.post`), 1.06 times the hand figure and 0.73 times the ideal one.
 
 **The OTA's share against the sizer.** In hold the input pair, PMOS sources and both sink shares give
-137.0 µV of the 152.7 µV of `.noise` at tt. The sizer predicts 0.134 mV for the OTA from the same four
-devices (*Integrator OTA*); `.noise` gives 1.03 times that. `kt-hand` and `ota-hand` in `tests/noise.test` hold both within 20 %,
-which a factor of 2 in power either way (41 % up or 29 % down in rms) breaks.
+154 µV of `.noise` at tt (`tests/cases/noise/tt.budget`). The sizer predicts 0.137 mV for the OTA from the same
+four devices (*Integrator OTA*); `.noise` gives 1.12 times that. `kt-hand` and `ota-hand` in `tests/noise.test`
+hold both within 20 %, which a factor of 2 in power either way (41 % up or 29 % down in rms) breaks.
 
 ## CMRR, PSRR and offset
 

@@ -42,15 +42,23 @@ corners as they do on silicon.
 
 | figure | model |
 |---|---|
-| supply current | tail, both PMOS sources and the five bias branches |
-| DC gain | Norton transconductance of each side with the output shorted, times the two cascode output resistances in parallel, gds at the operating point; body effect left out |
+| currents | each mirror output at its own drain voltage against its diode, through the whole bias chain (reference, feeds, PMOS diodes, tail and sources), solved together with the folding node and source drop at each corner; the CMFB sets each sink to the pair plus the branch |
+| supply current | ibias, the four feeds, the tail and both PMOS sources, as the mirrors give them |
+| DC gain | Norton transconductance of each side with the output shorted, times the two cascode output resistances in parallel; each cascode acts with gm + gmb, and every gds is the device's own at its VDS and VSB |
 | swing gain and nonlinearity | the same gain at Vd = −1 V, the middle and full scale at cap bcs (+1.22 V), at 3.0 V; 1/A quadratic through the three points, integrated over the output, referred out by 1/β of integrate at cap bcs and fitted with a line over nine charges |
 | DM phase margin | crossover gm1 β / CL against the folding-node pole gm(cascode) / C(fold), junctions included, in integrate and hold, less atan(1/8) for the input switch; the least is kept |
-| output current | min(I_tail/2, I_branch) against qfs over the 200 ns pulse, plus cload times the output slope |
+| output current | min(I_tail/2, I_branch) at the worst corner against qfs over the 200 ns pulse, plus cload times the output slope |
 | hold noise | white and 1/f input noise of pair, sink and source over the hold bandwidth, from the frame rate up, referred out by 1/β (the OTA's part only) |
 | area | each row of fingers with its two end dummies takes ((fingers + 2) × (L + 1.37 µm) + 9.9 µm) × 10.53 µm, fitted to the input pair as signoff measures it (706.46 µm² for two rows of 8 + 2 at L 1 µm, 1230.1 µm² for two rows of 24 + 2 at L 0.5 µm) |
 | block area | OTA rows plus both Cf as arrays of 10 µm cap_cmim units at an 11.8 µm pitch (52 a side), plus 10 % for SC-CMFB, switches and routing, held under the area row less 5 % |
 | W/2 gain | the chosen design with the pair's fingers halved at the same current |
+
+The rows are judged with the fingers as drawn (the kit's `pre_layout=0`) and with the wiring allowances of the
+spec, 0.1 pF on each virtual ground and each output. The schematic's fingers take the kit's default
+`pre_layout=1`, whose longer charge length and overlaps stand in for wiring and give 30 to 50 % more gate
+capacitance at short L, and the schematic draws no wiring. So the sizing also writes `predicted_schematic`,
+the same figures with the gate capacitances of `pre_layout=1` fingers (a second finger in each table sweep)
+and without the wiring allowances. `ortho-sizer compare integrator` holds the simulation to that prediction.
 
 The input switch between each virtual ground and the OTA input is sized afterwards to put its pole 8 times
 above the hold crossover, so 7.1° of lag is taken off here. The reset state, the CM margin, the switches and
@@ -63,15 +71,65 @@ every L and gm/ID of its list at each pair and branch current, and an option is 
 saturation at a corner or leaves no room for the stack above it. The sink and the source fix the folding node
 and the source drop, at the worst corner's saturation voltage plus the headroom margin, rounded up to 50 mV.
 The options left are thinned to those that no other beats in area and in each of the role's own figures (gm,
-gds, capacitance, node voltage), and spread evenly by area to eight. The tail is not searched further: each
-pair takes the least-area tail that stays in saturation under it at 3.0 V at every corner. The product of the survivors is then
-searched in order of area. A branch is cut when its area cannot beat the fifth-best design found or leaves no
-room under the area row, or when the gain or the DM margin with an ideal PMOS half already misses its row. Each of the five least-area designs that meet
-every row is then given its bias devices, its node voltages solved at each corner from the diodes, and
-judged again, and the first that still meets every row is kept.
+gds, capacitance, node voltage), and spread evenly by area to eight. Thinning always keeps the longest-L option
+and the option of highest gm/gds of each role, which high gain needs, so a role brings at most ten options.
+The tail is not searched further: each pair takes the least-area tail that stays in saturation under it at
+3.0 V at every corner. The product of the survivors is then searched in order of area. A branch is cut when its
+area cannot beat the fifth-best design found or leaves no room under the area row, or when the gain or the DM
+margin with an ideal PMOS half already misses its row. A candidate whose cascode-gate diodes cannot reach the
+gate voltages of its cascodes at 10 µA, with the longest L of the cascode's list, fails on headroom. Each of
+the five least-area designs that meet every row is then given its bias devices, its currents and node voltages
+solved at each corner, and judged again, and the first that still meets every row is kept.
 
-A specification that no design meets stops with exit status 1 and a message that names each row no design met,
-with the best value seen.
+What bounds the search is therefore the grid of each role (the L and gm/ID lists), the currents tried, the
+thinning to ten options a role, the five candidates carried past the bias, and the nominal node voltages at
+which the search judges before the bias is drawn. Role options are built once a process and reused by every
+sizing of a sweep.
+
+A specification that no design meets stops with exit status 1. Before it gives up, the sizer names a role and
+the bound that stops it, and when that role lost options to thinning it searches once more with the role's
+whole Pareto front. The rules are these:
+
+| binding row | role and bound named |
+|---|---|
+| dc_gain or nonlinearity | the half (NMOS or PMOS) that sets the output resistance of the best-gain candidate, and in it the role furthest below the highest gm/gds its options reach; if every role of that half holds its best option, "the longest L of the grid" when that option has the longest L, else "headroom at 3.0 V" |
+| supply_current, output_current | no single role, "output current" |
+| headroom of a role | that role, "headroom at 3.0 V" |
+| diff_phase_margin, cm_phase_margin | the NMOS cascode, "a phase margin" |
+| area | no single role, "the area row" |
+
+The message names each row that no design met, with the best value seen, and ends with the role and the bound.
+
+## Margins
+
+Each margin in `spec/integrator.tcl` is the model error, plus the spread over the 30 tt samples, plus the
+shift from the schematic to the extracted netlist. Only the input pair is drawn, so the extraction shift is
+the one that its extracted netlist gives (`signoff extract`, then `ortho-sizer compare integrator --extracted
+build/extracted`); it is to be measured again once the OTA is drawn. The figures come from two sizings with the
+model of this release: an intermediate one with the margins of 5e1e4ed before the mirrors and the schematic's
+gate capacitances were modelled (not committed), and the committed one. Each column takes the worse of the two.
+
+| figure | model error | tt sample spread | extraction shift | sum | margin |
+|---|---|---|---|---|---|
+| DC gain (dB) | 0.47 (intermediate, ss_hot, prediction low); 0.14 (committed, tt, prediction high) | 0.39 (intermediate, openloop, sample 19) | 0.01 | 0.87 | 0.9 |
+| DM phase margin (°) | 2.36 (intermediate, integrate at ss_hot); 1.39 (committed) | 0.62 (intermediate, loop, sample 28) | 2.77 (intermediate, hold at ss_hot); 2.37 (committed) | 5.75 | 6 |
+| CM phase margin (°) | 1.40 (intermediate); 1.98 (committed) | 0.17 (intermediate, loop, sample 14) | none (+0.4) | 2.15 | 2.5 |
+| supply current (share) | 6.6 % before the mirrors were modelled; 0.3 % after (committed, ff_cold) | 4.75 % (intermediate, op, sample 11) | none (0.0 %) | 5.05 % | 0.06 |
+
+The other margins are not set by this rule yet, and are kept:
+
+- nonlinearity (the key `swing_gain`, 0.5 of the limit): the sizer predicts only the part that finite gain
+  gives, 0.0004 to 0.0009 %, while the linearity bench measures 0.0033 % at most with the switches and the step
+  error of the bench in it (*Integrator*, section Sign-off). The row is 75 times above the simulated figure, so
+  the margin buys no area.
+- hold noise (0.5 of the limit): the sizer predicts the OTA's share only; the noise bench gives 0.12 to 0.19 mV
+  in all, 1.0 to 1.3 times that share, with about ±15 % run to run from the unseeded trnoise sources.
+- output current (0.25), headroom (0.05 V) and area (0.05): no bench measures output current or the headroom of
+  each device against the model, and the area model reads the drawn input pair of this sizing 6.9 % high
+  (2335 against its 2185 µm² outline of 103.76 × 21.06 µm).
+
+The gain margin was 3 dB and stacked on a prediction 2.0 to 2.8 dB low, so the locked design was over-sized
+for the one row that binds.
 
 ## Benches
 
@@ -82,96 +140,155 @@ virtual grounds straight to the outputs, so the crossover and the second pole ar
 
 ## Sized design
 
-The sizing of commit ba6f089 (`make`, the project's specification and limits):
+The sizing of commit HASH (`make`, the project's specification and limits):
 
-| role | device | L (µm) | fingers of 2 µm | current |
+| role | device | L (µm) | fingers of 2 µm | current at tt (nominal) |
 |---|---|---|---|---|
-| input pair, each side | sg13_hv_pmos | 1.0 | 52 | 80 µA |
-| tail | sg13_hv_pmos | 0.5 | 32 | 160 µA |
-| folding sink, each side (28 fingers on vcmfb) | sg13_hv_nmos | 2 | 56 | 140 µA |
-| NMOS cascode, each side | sg13_hv_nmos | 1.5 | 48 | 60 µA |
-| PMOS cascode, each side | sg13_hv_pmos | 0.5 | 17 | 60 µA |
-| PMOS source, each side | sg13_hv_pmos | 0.6 | 24 | 60 µA |
+| input pair, each side | sg13_hv_pmos | 0.5 | 52 | 71.5 µA (60) |
+| tail | sg13_hv_pmos | 0.5 | 24 | 143 µA (120) |
+| folding sink, each side (12 fingers on vcmfb) | sg13_hv_nmos | 0.8 | 24 | 142 µA (120) |
+| NMOS cascode, each side | sg13_hv_nmos | 1.5 | 48 | 70.1 µA (60) |
+| PMOS cascode, each side | sg13_hv_pmos | 0.5 | 17 | 70.1 µA (60) |
+| PMOS source, each side | sg13_hv_pmos | 0.6 | 24 | 70.1 µA (60) |
 
-The bias takes 4 fingers for the reference diode and each NMOS feed, 4 and 2 for the source and tail diodes,
-1 finger at L 3 µm for the NMOS cascode-gate diode and 4 at L 5 µm for the PMOS one. The currents tried were
-the least that give the output current its margin (60 µA against 54.7 µA needed), so the supply current,
-0.33 mA predicted, is far under its row. The rows closest to their margins are the DC gain (70.9 dB at
-ss_hot against the 69 dB that limit and margin ask) and the DM margin (67.5° at ff_cold against 65°).
+The bias takes 2 fingers for the reference diode and each NMOS feed, 4 and 2 for the source and tail diodes,
+2 fingers at L 5 µm for the NMOS cascode-gate diode and 4 at L 5 µm for the PMOS one. The short mirrors run
+their outputs 17 to 19 % above the nominal currents at tt, because each output sits at a lower drain voltage
+than its diode; the sizer now predicts that, and the op bench agrees within 0.3 % at every corner. The rows
+closest to their margins are the DM margin in hold (69.0° at ss_hot against the 61° that limit and margin ask,
+drawn form) and the DC gain (69.4 dB at ss_hot against 66.9 dB). Five smaller candidates of the search failed
+because their NMOS cascode-gate diode cannot reach 1.41 to 1.49 V at 10 µA with L 5 µm, so the search now
+refuses such candidates before it judges them.
 
-Predicted figures of the same run:
+Predicted figures of the same run (drawn form, with the wiring allowances):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| DC gain (dB) | 71.2 | 70.9 | 71.6 |
-| gain at Vd −1 V, middle, +1.22 V, 3.0 V, cap bcs (dB) | 69.9, 70.7, 69.1 | 69.2, 70.4, 68.0 | 70.5, 71.1, 70.0 |
-| nonlinearity from finite gain (%) | 0.0005 | 0.0009 | 0.0004 |
-| folding-node pole (MHz) | 220 | 196 | 248 |
-| DM phase margin of the search model, worst state (hold) (°) | 73.4 | 72.6 | 73.8 |
-| input noise, white, differential (nV/√Hz) | 12.5 | 14.8 | 9.9 |
-| OTA output noise in hold (mV rms) | 0.131 | 0.146 | 0.114 |
-| folding node, PMOS source drop (V) | 0.351, 0.351 | 0.392, 0.381 | 0.308, 0.321 |
-| DC gain with the pair's W cut to half (dB) | 68.7 | 68.4 | 69.0 |
+| DC gain (dB) | 69.6 | 69.4 | 69.6 |
+| gain at Vd −1 V, middle, +1.22 V, 3.0 V, cap bcs (dB) | 68.3, 69.1, 67.6 | 67.8, 68.8, 66.7 | 68.5, 69.1, 68.0 |
+| nonlinearity from finite gain (%) | 0.0006 | 0.0009 | 0.0004 |
+| folding-node pole (MHz) | 259 | 227 | 296 |
+| DM phase margin, worst state (hold) (°) | 69.4 | 69.0 | 69.5 |
+| CM phase margin, worst state (hold) (°) | 81.1 | 81.4 | 80.4 |
+| input noise, white, differential (nV/√Hz) | 10.8 | 12.8 | 8.7 |
+| OTA output noise in hold (mV rms) | 0.137 | 0.150 | 0.120 |
+| folding node, PMOS source drop (V) | 0.351, 0.369 | 0.384, 0.399 | 0.316, 0.338 |
+| supply current (mA) | 0.341 | 0.331 | 0.355 |
+| DC gain with the pair's W cut to half (dB) | 67.5 | 67.3 | 67.4 |
 
-The OTA rows take 16,135 µm² by the area model and the block estimate is 33,678 µm² against the 40,000 µm²
-row. The W/2 cut leaves the predicted gain 2.4 to 2.6 dB above the dc_gain limit, so the planned fault would
-escape. It is listed, and the design is left as sized.
+The OTA rows take 12,125 µm² by the area model (16,135 µm² at 5e1e4ed) and the block estimate is 29,266 µm²
+(33,678 µm²) against the 40,000 µm² row. The W/2 cut leaves the predicted gain 1.3 to 1.5 dB above the dc_gain
+limit, so the planned fault would still escape; it stays listed.
 
 ## Prediction against simulation
 
-The table below is that of the OTA alone, with the benches of that time, which drove the OTA's inputs through
-1 F and loaded each output with Cf in series with csrc. The comparison on the integrator is in *Integrator*.
-`ortho-sizer compare integrator` on the netlists of commit b829cde (the sizing is that of ba6f089), kit
-corner models, one ngspice run per bench and point. The swing gains come from openloop at 3.0 V with its DC
-loop holding Vd at each swing point. `predicted-simulated` in `tests/ota.test` holds every ratio within 1.5.
+`ortho-sizer compare integrator` on the netlists of commit HASH, kit corner models, one ngspice run per bench
+and point, against `predicted_schematic`. The swing gains come from openloop at 3.0 V with its DC loop holding
+Vd at each swing point. The crossovers and margins are those of the loop bench in each state, zero and full
+scale; the table gives the states that bind and the ones that miss. `predicted-simulated-gain` in
+`tests/ota.test` holds supply current, gain and swing gains within 1.1, `predicted-simulated-loops` the
+crossovers within 1.1, the margins within 10° and the second pole within 1.5.
 
 | corner | figure | predicted | simulated | ratio |
 |---|---|---|---|---|
-| tt | supply current (mA) | 0.330 | 0.347 | 1.05 |
-| tt | DC gain (dB) | 71.22 | 73.75 | 1.34 |
-| tt | unity-gain frequency (MHz) | 50.7 | 53.1 | 1.05 |
-| tt | folding-node pole (MHz) | 220 | 209 | 0.95 |
-| tt | gain at Vd −1.00, +0.11, +1.22 V (dB) | 69.88, 70.75, 69.13 | 72.23, 73.21, 71.39 | 1.31, 1.33, 1.30 |
-| ss_hot | supply current (mA) | 0.330 | 0.344 | 1.04 |
-| ss_hot | DC gain (dB) | 70.89 | 73.64 | 1.37 |
-| ss_hot | unity-gain frequency (MHz) | 44.0 | 45.8 | 1.04 |
-| ss_hot | folding-node pole (MHz) | 196 | 189 | 0.96 |
-| ss_hot | gain at Vd −1.00, +0.11, +1.22 V (dB) | 69.18, 70.37, 67.99 | 71.75, 73.06, 70.57 | 1.34, 1.36, 1.35 |
-| ff_cold | supply current (mA) | 0.330 | 0.351 | 1.06 |
-| ff_cold | DC gain (dB) | 71.57 | 73.85 | 1.30 |
-| ff_cold | unity-gain frequency (MHz) | 59.9 | 63.2 | 1.06 |
-| ff_cold | folding-node pole (MHz) | 248 | 231 | 0.93 |
-| ff_cold | gain at Vd −1.00, +0.11, +1.22 V (dB) | 70.46, 71.12, 69.95 | 72.55, 73.34, 71.91 | 1.27, 1.29, 1.25 |
+| tt | supply current (mA) | 0.341 | 0.341 | 1.000 |
+| tt | DC gain (dB) | 69.59 | 69.45 | 0.984 |
+| tt | gain at Vd −1.00, +0.11, +1.22 V (dB) | 68.28, 69.08, 67.57 | 67.88, 68.94, 67.07 | 0.955, 0.983, 0.944 |
+| tt | DM crossover in hold, integrate, reset (MHz) | 89.4, 56.2, 21.4 | 87.2, 53.1, 19.3 | 0.975, 0.945, 0.901 |
+| tt | CM crossover in hold, integrate (MHz) | 44.0, 25.6 | 42.3, 24.1 | 0.961, 0.940 |
+| tt | DM, CM margin in hold (°) | 65.4, 79.7 | 68.1, 83.7 | +2.7, +4.0 |
+| tt | second pole (MHz) | 195 | 216 | 1.108 |
+| ss_hot | supply current (mA) | 0.331 | 0.331 | 1.000 |
+| ss_hot | DC gain (dB) | 69.39 | 69.29 | 0.989 |
+| ss_hot | gain at Vd −1.00, +0.11, +1.22 V (dB) | 67.78, 68.85, 66.73 | 67.44, 68.73, 66.35 | 0.962, 0.987, 0.958 |
+| ss_hot | DM crossover in hold, integrate, reset (MHz) | 77.4, 51.8, 21.9 | 75.1, 48.6, 18.7 | 0.970, 0.937, 0.853 |
+| ss_hot | CM crossover in hold, integrate (MHz) | 37.3, 21.8 | 37.2, 21.4 | 0.999, 0.981 |
+| ss_hot | DM, CM margin in hold (°) | 64.6, 80.1 | 67.7, 83.8 | +3.1, +3.7 |
+| ss_hot | second pole (MHz) | 163 | 183 | 1.123 |
+| ff_cold | supply current (mA) | 0.355 | 0.356 | 1.003 |
+| ff_cold | DC gain (dB) | 69.61 | 69.58 | 0.997 |
+| ff_cold | gain at Vd −1.00, +0.11, +1.22 V (dB) | 68.48, 69.11, 67.97 | 68.17, 69.10, 67.51 | 0.965, 0.998, 0.948 |
+| ff_cold | DM crossover in hold, integrate, reset (MHz) | 105.4, 63.2, 23.9 | 103.8, 60.3, 22.1 | 0.984, 0.955, 0.927 |
+| ff_cold | CM crossover in hold, integrate (MHz) | 54.0, 31.3 | 49.8, 28.2 | 0.922, 0.899 |
+| ff_cold | DM, CM margin in hold (°) | 65.8, 79.0 | 67.9, 83.4 | +2.1, +4.5 |
+| ff_cold | second pole (MHz) | 235 | 255 | 1.088 |
 
-The gain is predicted 2.0 to 2.8 dB low, mostly because the model leaves out the cascodes' body effect, and
-the swing gains fall towards full scale as predicted. The simulated pole is placed from the phase at unity
-gain, -90° less atan(ugf/pole), which holds while the dominant pole lies far below.
+Gain, swing gains and supply current hold within 1.06, and every crossover but two groups within 1.1. The DM
+crossover in the three reset states reads 0.853 to 0.901 at tt and ss_hot, and the CM crossover in integrate
+0.899 at ff_cold, just past the factor; both are listed misses of `predicted-simulated-loops`. Neither state
+binds a margin (the reset margins are above 115°). With the body effect left out (`side_gain` with body 0)
+the same design reads 2.0 to 2.3 dB lower (67.1 to 67.6 dB), about the error of the gain of 5e1e4ed. Before the schematic's gate capacitances
+were in the prediction, the second pole read 0.85 and the crossovers 0.82 to 0.90.
+
+## Sweeps
+
+`ortho-sizer sweep integrator --row ROW --from A --to B --steps N` sizes the block at each limit of one row,
+the rest of the limits held, and writes a table that `doc/plot_sweep.py` draws. The two sweeps below ran on
+the tables and specification of commit HASH, one core each.
+
+![Least block area against the dc_gain limit](sweep_dc_gain.png)
+
+| dc_gain limit (dB) | block (µm²) | OTA (µm²) | supply (mA) | predicted gain (dB) |
+|---|---|---|---|---|
+| 60 | 26,172 | 9,311 | 0.536 | 62.16 |
+| 62 | 27,534 | 10,550 | 0.355 | 65.79 |
+| 64 | 28,424 | 11,359 | 0.419 | 67.25 |
+| 66 | 29,266 | 12,125 | 0.355 | 69.39 |
+| 68 | 30,800 | 13,519 | 0.351 | 71.38 |
+| 70 | 31,839 | 14,464 | 0.351 | 72.96 |
+| 71 | 36,758 | 18,936 | 0.350 | 73.41 |
+| 72 | no design: the area row (printed as a search miss, since the 73 dB design fits) | | | |
+| 73 | 37,325 | 19,451 | 0.353 | 75.52 |
+| 74 | no design: headroom at 3.0 V | | | |
+
+The sweep ran from 60 to 74 dB in 1 dB steps (229 s); the odd limits not shown lie between their
+neighbours. The area never falls as the limit tightens, and the one search miss is listed
+(`miss:reach-inside`): the search judges at nominal node voltages before the bias is drawn, and its five
+least-area candidates at 72 dB all fail on area once it is. Above 73 dB the sizer stops on headroom at 3.0 V.
+
+![Least block area against the supply_current limit](sweep_supply_current.png)
+
+The sweep of supply_current from 1.0 to 0.3 mA in 0.05 mA steps (214 s) gives the design of the locked
+table, 29,266 µm² and 0.355 mA, at every limit down to 0.40 mA. At 0.35 mA and below no design is found, and
+the bound is the output current: the least currents that give 60 µA a side draw 0.351 mA, more than the
+0.329 mA that the limit less its 6 % margin leaves.
+
+Two points of the dc_gain sweep were drawn and simulated (`ortho-sizer size`, `schematic` and `compare` with
+the limit changed in a copy of the limits): at 62 dB the openloop bench gives 65.61 to 66.40 dB over the
+corners and the hold margins are 74.7° (DM) and 86.2° (CM) or more; at 70 dB it gives 72.94 to 73.12 dB with
+hold margins of 72.2° (DM) and 81.3° (CM) or more, against limits of 55° and 50°. Both hold the rows at their
+limits; the compare runs of both points show the same reset-crossover misses as the table above. The two supply points 1.0 and 0.40 mA give the sizing of this
+release, whose simulation is in the section above.
 
 ## Sign-off
 
-`signoff run signoff/integrator.toml` on the build of commit ba6f089 ended SIGNOFF OPEN, with every failing
-item on the pending list. On the schematic:
+`signoff run signoff/integrator.toml --only spec` on the build of this sizing (697 s on 5 cores) met every row
+on the schematic at every corner and tt sample except the noise rows, whose ff_cold run found no operating
+point in integrate: the noise bench's nodesets still held the bias of the earlier sizing inside the OTA.
+They were dropped, the starting point now follows each state, and `signoff sim signoff/integrator.toml
+noise` then met both rows (hold_noise 0.139 to 0.179 mV, noise_method 0.895 to 0.934). The rows stay pending
+only because the cells have no layout. Of the stretch rows psrr is met at 60.8 dB, cmrr is missed at 58.2 dB
+as before, and offset_spread is now missed (3σ about 9.4 mV against 5 mV; 4.71 mV at 5e1e4ed), because the
+sizer has no offset model and least area shortened the pair and the sinks. It is listed in the pending file.
 
-| row | where | worst | limit |
-|---|---|---|---|
-| supply_current | 30 tt samples | 0.359 mA | at most 1.0 mA |
-| dc_gain | 30 tt samples | 73.50 dB | at least 66 dB |
-| supply_current_corners | tt, ss_hot, ff_cold | 0.351 mA (ff_cold) | at most 1.0 mA |
-| dc_gain_corners | tt, ss_hot, ff_cold | 73.64 dB (ss_hot) | at least 66 dB |
-
-The rows stay pending only because the OTA has no layout yet. They now run on the `integrator` cell, with the
-figures of *Integrator*, section Sign-off.
+The noise ratio now reads 0.895 to 0.934 with a sigma of 0.024 to 0.028 run to run, because the faster OTA
+puts 9 to 13 % of its noise beyond the 500 MHz of the 1 ns noise step. That leaves the 0.85 limit about 2σ
+away at tt and ff_cold, so an unseeded run can miss it by chance; a 0.5 ns step would cost about twice the
+bench's time, which is already over its share.
 
 ## Run time
 
-On one core, the sizing of this release took 29.4 s with the parts around the OTA, and evaluated 3,087 role
-options and 276 joint candidates, with 1,372 NMOS halves bounded. About half of that time is spent reading
-the six tables. `sized-count` in `tests/sizer.test` holds the counts at most 4,000 and 2,500.
+On one core of this machine, the sizing of this release took 33.3 s with the parts around the OTA and built
+1,155 role options (the rest reused from the first pair of currents), and evaluated 385 joint candidates with
+872 NMOS halves bounded. The sizer of 5e1e4ed took 27.2 s on the same tables, with 3,087 role options, 276
+joint candidates and 1,372 halves. `sized-count` in `tests/sizer.test` holds the counts at most 4,000 and
+2,500.
 
 ## Limits of this release
 
-- Hold noise is the OTA's share only. kT/C of the switches comes with the noise bench.
+- Hold noise is the OTA's share only; kT/C of the switches is in the noise bench.
+- The search judges candidates at nominal node voltages before the bias is drawn, which costs the miss at 72 dB
+  of the dc_gain sweep.
+- The sizer has no offset model, so the offset stretch row is no longer met.
 - The area model is fitted to the input pair alone. The other roles' rows will be measured once they are
   drawn.
-- The input offset was not simulated here. A rebuild of this OTA during the review gave a 3σ offset of 4.65 mV
-  over 30 seeds, close to the 5 mV stretch limit.
