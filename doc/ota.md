@@ -140,7 +140,7 @@ virtual grounds straight to the outputs, so the crossover and the second pole ar
 
 ## Sized design
 
-The sizing of commit HASH (`make`, the project's specification and limits):
+The sizing of commit 6a7e548 (`make`, the project's specification and limits):
 
 | role | device | L (µm) | fingers of 2 µm | current at tt (nominal) |
 |---|---|---|---|---|
@@ -182,7 +182,7 @@ limit, so the planned fault would still escape; it stays listed.
 
 ## Prediction against simulation
 
-`ortho-sizer compare integrator` on the netlists of commit HASH, kit corner models, one ngspice run per bench
+`ortho-sizer compare integrator` on the netlists of commit 6a7e548, kit corner models, one ngspice run per bench
 and point, against `predicted_schematic`. The swing gains come from openloop at 3.0 V with its DC loop holding
 Vd at each swing point. The crossovers and margins are those of the loop bench in each state, zero and full
 scale; the table gives the states that bind and the ones that miss. `predicted-simulated-gain` in
@@ -224,7 +224,7 @@ were in the prediction, the second pole read 0.85 and the crossovers 0.82 to 0.9
 
 `ortho-sizer sweep integrator --row ROW --from A --to B --steps N` sizes the block at each limit of one row,
 the rest of the limits held, and writes a table that `doc/plot_sweep.py` draws. The two sweeps below ran on
-the tables and specification of commit HASH, one core each.
+the tables and specification of commit 6a7e548, one core each.
 
 ![Least block area against the dc_gain limit](sweep_dc_gain.png)
 
