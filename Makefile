@@ -9,7 +9,7 @@ TABLES := build/tables/.built
 SIZING := build/integrator/sizing.tcl
 PAIR_PARAMS := build/integrator/input_pair.params
 
-.PHONY: all views size schematic layout tables check-layout check-tables check-ota check-integrator time-benches unit signoff test clean
+.PHONY: all views size schematic layout tables check-layout check-tables check-ota check-integrator crossings time-benches unit signoff test clean
 
 all: views signoff
 
@@ -52,6 +52,11 @@ check-ota: schematic
 check-integrator: schematic
 	JOBS=$(JOBS) $(TCLSH) benches/checks/run.tcl clocked hold_point step fullscale@tt fullscale@ss_hot fullscale@ff_cold \
 		linearity9@tt linearity9@ss_hot linearity9@ff_cold warmup@tt ktc@tt frames@ss_hot
+
+# op, openloop, loop and linearity at the sixteen crossings of the ranges on the
+# schematic, outside CI; writes doc/crossings.md
+crossings: schematic
+	$(TCLSH) benches/checks/crossings.tcl --jobs $(JOBS)
 
 # One run of each bench at tt, on the schematic and with the extracted cells, for doc/budgets.md
 time-benches: views

@@ -40,8 +40,10 @@ op
 let supply_ma = -i(VDD)*1000
 let cm_error_mv = ((v(out_p)+v(out_n))/2 - v(vocm))*1000
 let vd_v = v(out_p)-v(out_n)
+let pair_source_v = v(xdut.xota.tail)
 echo "supply_current_ma = $&supply_ma"
 echo "output_cm_error_mv = $&cm_error_mv"
 echo "output_vd_v = $&vd_v"
+echo "pair_source_v = $&pair_source_v"
 .endc
 .end

@@ -186,7 +186,9 @@ neighbour of *ortho-sizer architecture* are the ones concerned.
        swing ends. The crossing ss at −40 °C and 3.0 V is missing.
      - At each crossing the openloop, loop and linearity benches run beside op against the binding limits,
        and ss at −40 °C and 3.0 V with cap bcs joins the crossings.
-     - Not built yet, ``unbuilt:review2:crossing_benches``.
+     - Built: ``make crossings`` runs the four benches at all sixteen crossings on the schematic, and
+       *Crossings* holds the run (every row met). ``tests/crossings.test`` checks the list, the worst pick
+       and the judging.
    * - 4, SAR range clips at cap bcs
      - high
      - At ff_cold with cap bcs the gain is 287 mV/pC and qfs moves the output 2.22 V, while 256 codes of
@@ -417,8 +419,9 @@ the Cf array, the sizer's sweep, the margins and the CACE datasheet.
        the same load; tables at ss −40 °C and ff 85 °C.
      - In part: the margins are model error plus tt spread plus the extraction shift of the input pair
        (*Integrator OTA*, section Margins), and the comparison is made against a prediction in the
-       schematic's form, without wiring allowances. The tables at ss −40 °C and ff 85 °C and the OTA's own
-       extraction shift are open as ``unbuilt:review3:T4``.
+       schematic's form, without wiring allowances. The tables at ss −40 °C and ff 85 °C are built, and the
+       sizer judges every crossing with the margins (``sized-crossings`` in ``tests/sizer.test``). The OTA's
+       own extraction shift is open as ``unbuilt:review3:T4``.
    * - T5, the CACE datasheet from a second extraction
      - medium
      - cace 2.13 extracts the layout itself whenever its netlist is older than the layout, so its figures need

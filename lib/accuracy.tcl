@@ -183,7 +183,7 @@ proc ::ortho::accuracy::worst {rows} {
 # name to comparison rows.
 proc ::ortho::accuracy::run {points limits_file tables runs jobs} {
     set corners [dict create]
-    foreach corner [ortho::limits::corners $limits_file] {
+    foreach corner [ortho::crossings::table_sets $limits_file] {
         dict set corners [dict get $corner name] $corner
     }
     # Tables first, so that a missing or garbled one stops the run before any simulation
@@ -191,7 +191,7 @@ proc ::ortho::accuracy::run {points limits_file tables runs jobs} {
     foreach point $points {
         set name [dict get $point name]
         if {![dict exists $corners [dict get $point corner]]} {
-            error "point $name: no corner '[dict get $point corner]' in $limits_file"
+            error "point $name: no device table '[dict get $point corner]' for $limits_file"
         }
         set path [ortho::lookup::table_path $tables [dict get $point device] [dict get $point corner]]
         set width [expr {$ortho::tables::finger_w * [dict get $point fingers]}]

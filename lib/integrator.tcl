@@ -222,12 +222,15 @@ proc ::ortho::integrator::corner_loads {design spec figures corner} {
 
 # Fingers of each switch, the SC-CMFB capacitors and the Cf units of a sized OTA,
 # with the loop margins of every state and the reset residue at every corner.
-# sets: {{figures corner} ...} of the OTA sizing.
+# sets: {{figures corner} ...} of the OTA sizing. A design that holds its parts
+# already is judged with them at the corners of sets.
 proc ::ortho::integrator::parts {design spec limits sets} {
-    variable states
     variable least_l
+    if {[dict exists $design parts]} {
+        set parts [dict get $design parts]
+        return [dict merge [assess $design $spec $limits $sets $parts] [dict create parts $parts]]
+    }
     set bounds [dict get $limits bounds]
-    set margins [dict get $spec margins]
 
     # CF UNITS
     set side [dict get $spec cf_unit]
@@ -244,24 +247,12 @@ proc ::ortho::integrator::parts {design spec limits sets} {
     set sense_side [sensing_side [dict get $spec cmfb_cap_sides] $gate_cap [dict get $spec cmfb_divider]]
     set sense [mim $sense_side]
 
-    # SWITCH RESISTANCE OF ONE FINGER
-    set gate_level [dict get [ortho::sizer::device sg13_hv_nmos tt \
-        [dict get $design bias devices ref l] [dict get $design bias devices ref fingers] \
-        [dict get $spec ibias] 0.9 0] vgs]
-    set per_finger [dict create]
-    foreach item $sets {
-        lassign $item figures corner
-        set name [dict get $corner name]
-        dict for {switch drive} [drives $spec $corner $gate_level] {
-            lassign $drive device vgs vsb
-            dict set per_finger $name $switch [finger_ron $device $name [dict get $least_l $device] $vgs $vsb]
-        }
-    }
-
     # INPUT AND FEEDBACK SWITCHES
     # The input switch's pole, with the OTA's input capacitance, lies switch_ratio
     # times above the hold crossover at every corner. The feedback switch takes
     # the same fingers.
+    set gate_level [gate_level $design $spec]
+    set per_finger [switch_resistances $spec $sets $gate_level]
     set needs {}
     foreach item $sets {
         lassign $item figures corner
@@ -282,8 +273,8 @@ proc ::ortho::integrator::parts {design spec limits sets} {
     # still settling when the switches open, and its current through Cf leaves
     # each virtual ground off its reference by the switch's resistance, so the
     # PMOS side takes the fingers that match the NMOS side's resistance.
-    set limit [expr {[dict get $spec reset_residue] * [dict get $bounds nonlinearity max] / 100.0 * 2.0}]
-    set available [expr {min([dict get $design currents tail] / 2.0, [dict get $design currents branch])}]
+    set limit [residue_limit $spec $bounds]
+    set available [available $design]
     set by_name [dict create]
     foreach item $sets {
         dict set by_name [dict get [lindex $item 1] name] $item
@@ -296,34 +287,50 @@ proc ::ortho::integrator::parts {design spec limits sets} {
 
     set fingers [dict create input $input feedback $input track 1 dump 1 \
         preset_low [lindex $preset 0] preset_high [lindex $preset 1] refresh_out 1 refresh_gate 1]
+    set parts [dict create \
+        cf [dict create side $side units $units] \
+        cmfb [dict create sense $sense_side refresh $sense_side] \
+        switches [dict map {switch count} $fingers {
+            set device [lindex [dict get [drives $spec [lindex $sets 0 1] $gate_level] $switch] 0]
+            dict create device $device l [dict get $least_l $device] fingers $count
+        }] \
+        delay_l [dict get $spec delay_l]]
+    return [dict merge [assess $design $spec $limits $sets $parts] [dict create parts $parts]]
+}
+
+# Loop margins of every state and the reset residue of sized parts at the
+# corners of sets, their rows, and the same figures as the schematic holds them
+# for the comparison with its simulation: no wiring allowances, and the gate
+# capacitances of the kit's pre_layout=1 fingers. Returns {rows figures schematic}.
+proc ::ortho::integrator::assess {design spec limits sets parts} {
+    set bounds [dict get $limits bounds]
+    set margins [dict get $spec margins]
+    set fingers [dict map {switch item} [dict get $parts switches] {dict get $item fingers}]
+    set sense [mim [dict get $parts cmfb sense]]
+    set available [available $design]
+    set per_finger [switch_resistances $spec $sets [gate_level $design $spec]]
 
     # LOOP MARGINS OF EVERY STATE
     set figures_by_corner [loop_figures $design $spec $sets $per_finger $fingers $sense $available]
 
-    # The same figures as the schematic holds them, for the comparison with its
-    # simulation: no wiring allowances, and the gate capacitances of the kit's
-    # pre_layout=1 fingers
+    # SCHEMATIC FORM
     set bare [dict merge $spec [dict create cvg_extra 0.0 cout_extra 0.0]]
-    set ortho::sizer::form schematic
-    try {
-        set bare_sets {}
-        foreach item $sets {
-            set corner [lindex $item 1]
-            set figures [ortho::sizer::corner_figures $design $bare $corner]
-            if {[lindex $figures 0] eq "fail"} {
-                error "in the schematic's form at [dict get $corner name]: [lindex $figures 1]"
-            }
-            lappend bare_sets [list $figures $corner]
+    set bare_sets {}
+    foreach item $sets {
+        set corner [lindex $item 1]
+        set figures [ortho::sizer::corner_figures $design $bare $corner schematic]
+        if {[lindex $figures 0] eq "fail"} {
+            error "in the schematic's form at [dict get $corner name]: [lindex $figures 1]"
         }
-        set loops [loop_figures $design $bare $bare_sets $per_finger $fingers $sense $available]
-    } finally {
-        set ortho::sizer::form drawn
+        lappend bare_sets [list $figures $corner]
     }
+    set loops [loop_figures $design $bare $bare_sets $per_finger $fingers $sense $available]
     set schematic [dict create]
     foreach item $bare_sets {
         lassign $item figures corner
         set name [dict get $corner name]
-        dict set schematic $name [dict merge [dict remove $figures devices corner] [dict get $loops $name]]
+        dict set schematic $name [dict merge [dict remove $figures devices corner] [dict get $loops $name] \
+            [charge_figures $spec $parts $figures $corner]]
     }
 
     # ROWS
@@ -334,17 +341,52 @@ proc ::ortho::integrator::parts {design spec limits sets} {
         lappend rows [ortho::sizer::worst_row $row $values min $need]
     }
     set values [lmap {name result} $figures_by_corner {dict get $result residue_uv}]
-    lappend rows [ortho::sizer::worst_row reset_residue $values max [expr {$limit * 1e6}]]
+    lappend rows [ortho::sizer::worst_row reset_residue $values max [expr {[residue_limit $spec $bounds] * 1e6}]]
+    return [dict create rows $rows figures $figures_by_corner schematic $schematic]
+}
 
-    set parts [dict create \
-        cf [dict create side $side units $units] \
-        cmfb [dict create sense $sense_side refresh $sense_side] \
-        switches [dict map {switch count} $fingers {
-            set device [lindex [dict get [drives $spec [lindex $sets 0 1] $gate_level] $switch] 0]
-            dict create device $device l [dict get $least_l $device] fingers $count
-        }] \
-        delay_l [dict get $spec delay_l]]
-    return [dict create parts $parts rows $rows figures $figures_by_corner schematic $schematic]
+# Charge gain of the drawn Cf units at the corner's cap, less the error of the
+# OTA's finite gain in integrate, and the zero level that the pre-charge sets
+proc ::ortho::integrator::charge_figures {spec parts figures corner} {
+    set factor [dict get {typ 1.0 bcs 0.9 wcs 1.1} [dict get $corner cap]]
+    set cf [expr {[dict get $parts cf units] * [mim [dict get $parts cf side]] * $factor}]
+    set beta [expr {$cf / ($cf + [dict get $corner csrc] + [dict get $figures cin])}]
+    set loop [expr {10 ** ([dict get $figures gain_db] / 20.0) * $beta}]
+    return [dict create charge_gain_mv_per_pc [expr {2e-9 / $cf * $loop / (1.0 + $loop)}] \
+        zero_vd_v [dict get $spec zero_vd]]
+}
+
+# Largest full-scale residue after treset (V)
+proc ::ortho::integrator::residue_limit {spec bounds} {
+    return [expr {[dict get $spec reset_residue] * [dict get $bounds nonlinearity max] / 100.0 * 2.0}]
+}
+
+# Output current of one side in slewing
+proc ::ortho::integrator::available {design} {
+    return [expr {min([dict get $design currents tail] / 2.0, [dict get $design currents branch])}]
+}
+
+# Gate voltage of the reference diode, which the refresh switch passes to the CMFB gates
+proc ::ortho::integrator::gate_level {design spec} {
+    return [dict get [ortho::sizer::device sg13_hv_nmos tt \
+        [dict get $design bias devices ref l] [dict get $design bias devices ref fingers] \
+        [dict get $spec ibias] 0.9 0] vgs]
+}
+
+# Resistance of one finger of each switch at each corner of sets
+proc ::ortho::integrator::switch_resistances {spec sets gate_level} {
+    variable least_l
+    set per_finger [dict create]
+    foreach item $sets {
+        set corner [lindex $item 1]
+        set name [dict get $corner name]
+        set table [ortho::sizer::table_of $corner]
+        dict for {switch drive} [drives $spec $corner $gate_level] {
+            lassign $drive device vgs vsb
+            dict set per_finger $name $switch [finger_ron $device $table [dict get $least_l $device] $vgs $vsb]
+        }
+    }
+    return $per_finger
 }
 
 # Loop margins and crossovers of every state, the reset residue and the CMFB
@@ -360,7 +402,7 @@ proc ::ortho::integrator::loop_figures {design spec sets per_finger fingers sens
         foreach switch {input feedback track preset_low preset_high} {
             dict set ron $switch [expr {[dict get $per_finger $name $switch] / [dict get $fingers $switch]}]
         }
-        set junction [switch_junctions $name $fingers]
+        set junction [switch_junctions [ortho::sizer::table_of $corner] $fingers]
         dict set loads ron_input [dict get $ron input]
         dict set loads ron_feedback [dict get $ron feedback]
         dict set loads ron_track [dict get $ron track]

@@ -15,3 +15,5 @@ package ifneeded ortho::linearity 1.0 [list source [file join $dir linearity.tcl
 package ifneeded ortho::post 1.0 [list source [file join $dir post.tcl]]
 package ifneeded ortho::noise 1.0 [list source [file join $dir noise.tcl]]
 package ifneeded ortho::sweep 1.0 [list source [file join $dir sweep.tcl]]
+package ifneeded ortho::crossings 1.0 [list source [file join $dir crossings.tcl]]
+package ifneeded ortho::crossing_runs 1.0 [list source [file join $dir crossing_runs.tcl]]

@@ -33,8 +33,9 @@ proc ::ortho::runs::prepare {folder deck} {
 
 # RUNNING
 # ngspice in each folder, at most `jobs` at once. Returns the folders that failed,
-# each with its reason.
-proc ::ortho::runs::run_all {folders jobs} {
+# each with its reason. progress, when given, is called with each folder as its
+# run ends, the runs ended so far and their count.
+proc ::ortho::runs::run_all {folders jobs {progress ""}} {
     variable state
     global env
     if {![string is entier -strict $jobs] || $jobs < 1} {
@@ -44,6 +45,9 @@ proc ::ortho::runs::run_all {folders jobs} {
     array unset state
     set state(active) 0
     set state(failed) {}
+    set state(ended) 0
+    set state(count) [llength $folders]
+    set state(progress) $progress
     set queue $folders
     while {[llength $queue] > 0 || $state(active) > 0} {
         while {$state(active) < $jobs && [llength $queue] > 0} {
@@ -69,8 +73,8 @@ proc ::ortho::runs::run_all {folders jobs} {
 }
 
 # As run_all, with an error that names every failed run
-proc ::ortho::runs::run_or_fail {folders jobs what} {
-    set failed [run_all $folders $jobs]
+proc ::ortho::runs::run_or_fail {folders jobs what {progress ""}} {
+    set failed [run_all $folders $jobs $progress]
     if {[dict size $failed] > 0} {
         set reasons {}
         dict for {folder reason} $failed {
@@ -89,6 +93,10 @@ proc ::ortho::runs::finished {channel folder} {
         lappend state(failed) $folder "ngspice failed: $message"
     }
     incr state(active) -1
+    incr state(ended)
+    if {$state(progress) ne ""} {
+        {*}$state(progress) $folder $state(ended) $state(count)
+    }
     set state(done) 1
 }
 
@@ -125,15 +133,15 @@ proc ::ortho::runs::finite {value} {
 }
 
 # Figures a deck prints as "name = value"
-proc ::ortho::runs::figures {folder} {
-    set channel [open [file join $folder run.log] r]
+proc ::ortho::runs::figures {folder {log run.log}} {
+    set channel [open [file join $folder $log] r]
     set text [read $channel]
     close $channel
     set result [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
             if {![finite $value]} {
-                error "[file join $folder run.log]: $name = '$value' is not a number"
+                error "[file join $folder $log]: $name = '$value' is not a number"
             }
             dict set result $name $value
         }

@@ -4,6 +4,7 @@ package require ortho::limits
 package require ortho::lookup
 package require ortho::tables
 package require ortho::runs
+package require ortho::crossings
 
 namespace eval ::ortho::sizer {
     namespace export read_spec size
@@ -41,9 +42,6 @@ namespace eval ::ortho::sizer {
     variable evaluated 0
     variable tables_folder ""
     variable corner_names {}
-    # Gate capacitances of the fingers as drawn, or as the schematic's
-    # pre_layout=1 fingers give them
-    variable form drawn
 }
 
 # SPECIFICATION FILE
@@ -199,6 +197,9 @@ proc ::ortho::sizer::read_limits {path} {
     if {[lsearch -exact [lmap corner $corners {dict get $corner name}] tt] < 0} {
         error "limits file $path: no corner is named tt"
     }
+    set crossings [lmap crossing [ortho::crossings::cases $path] {
+        dict merge $crossing [ortho::limits::parameters $crossing]
+    }]
     set rows [ortho::limits::rows $path]
     set bounds [dict create]
     foreach name $rows_used {
@@ -213,10 +214,18 @@ proc ::ortho::sizer::read_limits {path} {
             || ![dict exists $bounds area max]} {
         error "limits file $path: supply_current, nonlinearity, hold_noise and area need a max, dc_gain, diff_phase_margin and cm_phase_margin a min"
     }
-    return [dict create corners $corners bounds $bounds]
+    return [dict create corners $corners bounds $bounds crossings $crossings]
 }
 
 # DEVICE CURVES
+# Table set of a corner: its own name, or the set that a crossing names
+proc ::ortho::sizer::table_of {corner} {
+    if {[dict exists $corner table]} {
+        return [dict get $corner table]
+    }
+    return [dict get $corner name]
+}
+
 # Per-metre quantities along gm/ID at one point, cached by device, corner and
 # bias rounded to 5 mV.
 proc ::ortho::sizer::curve {device corner l vds vsb} {
@@ -291,9 +300,12 @@ proc ::ortho::sizer::by_vgs {points vgs} {
 }
 
 # A device of some fingers carrying a current at one bias: absolute figures, or
-# "" when the density lies outside the curve
-proc ::ortho::sizer::device {device corner l fingers current vds vsb} {
-    variable form
+# "" when the density lies outside the curve. The gate capacitances are those of
+# the drawn finger, or with form schematic those of the kit's pre_layout=1 finger.
+proc ::ortho::sizer::device {device corner l fingers current vds vsb {form drawn}} {
+    if {$form ni {drawn schematic}} {
+        error "device form '$form' is not drawn or schematic"
+    }
     set width [expr {$fingers * [ortho::tables::finger_width] * 1e-6}]
     set per_metre [by_density [curve $device $corner $l $vds $vsb] [expr {$current / $width}]]
     if {$per_metre eq ""} {
@@ -475,8 +487,9 @@ proc ::ortho::sizer::hold_noise {white flicker gm beta load lowest} {
 # design: currents, roles {ROLE {l L fingers F}} and node voltages by corner
 # {fold V source V}, the source voltage counted down from vdd. Returns the
 # figures, or {fail REASON} when a device leaves its curve or its saturation.
-proc ::ortho::sizer::corner_figures {design spec corner} {
+proc ::ortho::sizer::corner_figures {design spec corner {form drawn}} {
     set name [dict get $corner name]
+    set table [table_of $corner]
     set state [conditions $spec $corner]
     set margin [dict get $spec margins headroom]
     set roles [dict get $design roles]
@@ -507,7 +520,7 @@ proc ::ortho::sizer::corner_figures {design spec corner} {
         # INPUT PAIR AND TAIL
         set vsg 0.8
         for {set pass 0} {$pass < 2} {incr pass} {
-            set pair [device sg13_hv_pmos $name $l(pair) $f(pair) $pair_current [expr {$vicm + $vsg - $fold}] 0]
+            set pair [device sg13_hv_pmos $table $l(pair) $f(pair) $pair_current [expr {$vicm + $vsg - $fold}] 0 $form]
             if {$pair eq ""} {
                 return [list fail "input pair off its curve at $name"]
             }
@@ -517,7 +530,7 @@ proc ::ortho::sizer::corner_figures {design spec corner} {
         if {$tail_drop <= 0.05} {
             return [list fail "no room for the tail at $name, $supply supply"]
         }
-        set tail [device sg13_hv_pmos $name $l(tail) $f(tail) [dict get $currents tail] $tail_drop 0]
+        set tail [device sg13_hv_pmos $table $l(tail) $f(tail) [dict get $currents tail] $tail_drop 0 $form]
         if {$tail eq ""} {
             return [list fail "tail off its curve at $name"]
         }
@@ -526,8 +539,8 @@ proc ::ortho::sizer::corner_figures {design spec corner} {
         }
 
         # FOLDING SINKS AND PMOS SOURCES
-        set sink [device sg13_hv_nmos $name $l(sink) $f(sink) [dict get $currents sink] $fold 0]
-        set source [device sg13_hv_pmos $name $l(source) $f(source) $branch $drop 0]
+        set sink [device sg13_hv_nmos $table $l(sink) $f(sink) [dict get $currents sink] $fold 0 $form]
+        set source [device sg13_hv_pmos $table $l(source) $f(source) $branch $drop 0 $form]
         if {$sink eq "" || $source eq ""} {
             return [list fail "sink or source off its curve at $name"]
         }
@@ -555,8 +568,8 @@ proc ::ortho::sizer::corner_figures {design spec corner} {
             if {$vds_n <= 0.02 || $vds_p <= 0.02} {
                 return [list fail "cascode without drain voltage at $name, output $out V"]
             }
-            set cascn [device sg13_hv_nmos $name $l(cascn) $f(cascn) $branch $vds_n $fold]
-            set cascp [device sg13_hv_pmos $name $l(cascp) $f(cascp) $branch $vds_p $drop]
+            set cascn [device sg13_hv_nmos $table $l(cascn) $f(cascn) $branch $vds_n $fold $form]
+            set cascp [device sg13_hv_pmos $table $l(cascp) $f(cascp) $branch $vds_p $drop $form]
             if {$cascn eq "" || $cascp eq ""} {
                 return [list fail "cascode off its curve at $name, output $out V"]
             }
@@ -800,7 +813,7 @@ proc ::ortho::sizer::role_options {role spec corners current} {
             set ok 1
             set worst_vdsat 0.0
             foreach corner $corners {
-                set figures [device $device [dict get $corner name] $l $fingers $current {*}$bias]
+                set figures [device $device [table_of $corner] $l $fingers $current {*}$bias]
                 if {$figures eq ""} {
                     set ok 0
                     break
@@ -952,7 +965,7 @@ proc ::ortho::sizer::tail_for {spec corners pair tails current} {
     set vicm [expr {[dict get $spec vicm_fraction] * $low}]
     set worst_vsg 0.0
     foreach corner $corners {
-        set at [device sg13_hv_pmos [dict get $corner name] [dict get $pair l] [dict get $pair fingers] $current \
+        set at [device sg13_hv_pmos [table_of $corner] [dict get $pair l] [dict get $pair fingers] $current \
             [expr {$vicm + 0.8 - 0.3}] 0]
         if {$at eq ""} {
             return ""
@@ -980,7 +993,7 @@ proc ::ortho::sizer::half_bounds {spec corners pair sink cascn currents fold} {
     set worst 1e300
     set least_margin 90.0
     foreach corner $corners {
-        set name [dict get $corner name]
+        set name [table_of $corner]
         set vdd [dict get $corner vdd]
         set vocm [expr {$vocm_fraction * $vdd}]
         set vicm [expr {[dict get $spec vicm_fraction] * $vdd}]
@@ -1197,14 +1210,111 @@ proc ::ortho::sizer::judge {design spec limits} {
     if {[catch {gate_diodes $design $spec [dict get [lindex $tt 0] vdd]} message]} {
         return [list [list [list headroom "bias: $message" "" 0]] {}]
     }
-    foreach corner [dict get $limits corners] {
+    return [judge_at $design $spec [dict get $limits bounds] [dict get $limits corners]]
+}
+
+proc ::ortho::sizer::judge_at {design spec bounds corners} {
+    set sets {}
+    foreach corner $corners {
         set figures [corner_figures $design $spec $corner]
         if {[lindex $figures 0] eq "fail"} {
             return [list [list [list headroom [lindex $figures 1] "" 0]] {}]
         }
         lappend sets [list $figures $corner]
     }
-    return [list [rows_of $design $spec [dict get $limits bounds] $sets] $sets]
+    return [list [rows_of $design $spec $bounds $sets] $sets]
+}
+
+# CROSSINGS
+# A sized design at each crossing of the limits: the bias solved there from the
+# tt nodes, the rows with their margins, the worst crossing of each row, and the
+# figures as the schematic holds them. Returns {pass 0|1 worst {row {crossing
+# value need pass}} failed {crossing reason} figures {crossing figures} schematic
+# {crossing figures}}; a crossing whose bias or devices leave their curves or
+# saturation fails the headroom row.
+proc ::ortho::sizer::crossings {design spec limits parts} {
+    set crossings [dict get $limits crossings]
+    set names [lmap crossing $crossings {dict get $crossing name}]
+    set tt [dict get $design nodes tt]
+    set at $design
+    dict set at nodes [dict create]
+    dict set at actual [dict create]
+    set failed [dict create]
+    set solved_crossings {}
+    foreach crossing $crossings {
+        set name [dict get $crossing name]
+        dict set at nodes $name $tt
+        if {[catch {corner_bias $at $spec $crossing} solved]} {
+            dict set failed $name "bias: $solved"
+            continue
+        }
+        dict set at nodes $name [list [dict get $solved fold] [dict get $solved drop]]
+        dict set at actual $name [dict remove $solved fold drop]
+        lappend solved_crossings $crossing
+    }
+    set sets {}
+    foreach crossing $solved_crossings {
+        set figures [corner_figures $at $spec $crossing]
+        if {[lindex $figures 0] eq "fail"} {
+            dict set failed [dict get $crossing name] [lindex $figures 1]
+            continue
+        }
+        lappend sets [list $figures $crossing]
+    }
+    if {[dict size $failed] > 0} {
+        return [dict create pass 0 worst [dict create] failed $failed figures [dict create] schematic [dict create]]
+    }
+
+    set rows [rows_of $at $spec [dict get $limits bounds] $sets]
+    set around [dict create figures [dict create] schematic [dict create]]
+    set checked {supply_current output_current dc_gain diff_phase_margin nonlinearity hold_noise}
+    if {$parts ne ""} {
+        set around [{*}$parts $at $spec [dict replace $limits corners $crossings] $sets]
+        lappend rows {*}[dict get $around rows]
+        lappend checked cm_phase_margin reset_residue
+    }
+    set needs [worst_rows $rows]
+
+    # VALUES BY CROSSING
+    set figures [dict create]
+    foreach item $sets {
+        lassign $item corner_figures crossing
+        set name [dict get $crossing name]
+        set currents [dict get $at actual $name currents]
+        set diff_pm [dict get $corner_figures diff_pm_deg]
+        set loops [dict create]
+        if {$parts ne ""} {
+            set loops [dict get $around figures $name]
+            set diff_pm [expr {min($diff_pm, [dict get $loops diff_pm_deg])}]
+        }
+        dict set figures $name [dict merge [dict remove $corner_figures devices corner] $loops [dict create \
+            supply_current [dict get $at actual $name supply] \
+            output_current [expr {min([dict get $currents pair], [dict get $currents branch])}] \
+            diff_pm_deg $diff_pm]]
+    }
+    set worst [dict create]
+    set pass 1
+    foreach {row key scale} {
+        supply_current supply_current 1e3 output_current output_current 1.0 dc_gain gain_db 1.0
+        diff_phase_margin diff_pm_deg 1.0 cm_phase_margin cm_pm_deg 1.0 nonlinearity nonlinearity_pct 1.0
+        hold_noise hold_noise_mv 1.0 reset_residue residue_uv 1.0
+    } {
+        if {$row ni $checked} continue
+        set values [dict map {name item} $figures {expr {[dict get $item $key] * $scale}}]
+        set sense [expr {[ceiling $row] ? "max" : "min"}]
+        lassign [ortho::crossings::worst $names $values $sense] name value
+        set need [lindex [dict get $needs $row] 1]
+        if {$row eq "output_current"} {
+            set need [lindex [output_current $at $spec [lindex $crossings 0]] 1]
+        }
+        set met [expr {$sense eq "min" ? $value >= $need : $value <= $need}]
+        dict set worst $row [list $name $value $need $met]
+        set pass [expr {$pass && $met}]
+    }
+    set schematic [dict map {name item} [dict get $around schematic] {
+        dict set item supply_current [dict get $at actual $name supply]
+    }]
+    return [dict create pass $pass worst $worst failed $failed figures $figures schematic $schematic]
 }
 
 # BIAS
@@ -1336,6 +1446,7 @@ proc ::ortho::sizer::mirrored {kind corner l fingers vgs vds vsb} {
 # Returns {fold V drop V currents {pair tail branch sink} supply A}.
 proc ::ortho::sizer::corner_bias {design spec corner} {
     set name [dict get $corner name]
+    set table [table_of $corner]
     set vdd [dict get $corner vdd]
     set vocm [expr {[dict get $spec vocm_fraction] * $vdd}]
     set vicm [expr {[dict get $spec vicm_fraction] * $vdd}]
@@ -1350,13 +1461,13 @@ proc ::ortho::sizer::corner_bias {design spec corner} {
     }
 
     # FEEDS INTO THE PMOS DIODES
-    set vref [diode_vgs $n $name $l(ref) $f(ref) $ibias]
+    set vref [diode_vgs $n $table $l(ref) $f(ref) $ibias]
     set supply $ibias
     foreach {feed diode} {source_feed source_diode tail_feed tail_diode cascp_feed cascp_diode} {
         set current [expr {$ibias * $f($feed) / double($f(ref))}]
         for {set pass 0} {$pass < 3} {incr pass} {
-            set vsg($diode) [diode_vgs $p $name $l($diode) $f($diode) $current]
-            set current [mirrored $n $name $l($feed) $f($feed) $vref [expr {$vdd - $vsg($diode)}] 0]
+            set vsg($diode) [diode_vgs $p $table $l($diode) $f($diode) $current]
+            set current [mirrored $n $table $l($feed) $f($feed) $vref [expr {$vdd - $vsg($diode)}] 0]
         }
         set supply [expr {$supply + $current}]
     }
@@ -1364,8 +1475,8 @@ proc ::ortho::sizer::corner_bias {design spec corner} {
     # FEED INTO THE NMOS CASCODE-GATE DIODE
     set current [expr {$ibias * $f(cascn_feed) / double($f(source_diode))}]
     for {set pass 0} {$pass < 3} {incr pass} {
-        set vgs_cascn [diode_vgs $n $name $l(cascn_diode) $f(cascn_diode) $current]
-        set current [mirrored $p $name $l(cascn_feed) $f(cascn_feed) $vsg(source_diode) [expr {$vdd - $vgs_cascn}] 0]
+        set vgs_cascn [diode_vgs $n $table $l(cascn_diode) $f(cascn_diode) $current]
+        set current [mirrored $p $table $l(cascn_feed) $f(cascn_feed) $vsg(source_diode) [expr {$vdd - $vgs_cascn}] 0]
     }
     set supply [expr {$supply + $current}]
 
@@ -1374,17 +1485,17 @@ proc ::ortho::sizer::corner_bias {design spec corner} {
     set tail [dict get $design currents tail]
     set vsg_pair 0.8
     for {set pass 0} {$pass < 4} {incr pass} {
-        set branch [mirrored $p $name [dict get $roles source l] [dict get $roles source fingers] $vsg(source_diode) $drop 0]
-        set pair [device $p $name [dict get $roles pair l] [dict get $roles pair fingers] [expr {$tail / 2.0}] \
+        set branch [mirrored $p $table [dict get $roles source l] [dict get $roles source fingers] $vsg(source_diode) $drop 0]
+        set pair [device $p $table [dict get $roles pair l] [dict get $roles pair fingers] [expr {$tail / 2.0}] \
             [expr {$vicm + $vsg_pair - $fold}] 0]
         if {$pair eq ""} {
             error "input pair off its curve at $name while the bias is solved"
         }
         set vsg_pair [dict get $pair vgs]
-        set tail [mirrored $p $name [dict get $roles tail l] [dict get $roles tail fingers] $vsg(tail_diode) \
+        set tail [mirrored $p $table [dict get $roles tail l] [dict get $roles tail fingers] $vsg(tail_diode) \
             [expr {$vdd - $vicm - $vsg_pair}] 0]
-        set cascn [device $n $name [dict get $roles cascn l] [dict get $roles cascn fingers] $branch [expr {$vocm - $fold}] $fold]
-        set cascp [device $p $name [dict get $roles cascp l] [dict get $roles cascp fingers] $branch [expr {$vdd - $drop - $vocm}] $drop]
+        set cascn [device $n $table [dict get $roles cascn l] [dict get $roles cascn fingers] $branch [expr {$vocm - $fold}] $fold]
+        set cascp [device $p $table [dict get $roles cascp l] [dict get $roles cascp fingers] $branch [expr {$vdd - $drop - $vocm}] $drop]
         if {$cascn eq "" || $cascp eq ""} {
             error "a cascode leaves its curve at $name while the bias is solved"
         }
@@ -1482,6 +1593,24 @@ proc ::ortho::sizer::size_once {spec limits parts open} {
                 list [dict merge $figures [dict get $around figures [dict get $corner name]]] $corner
             }]
         }
+
+        # A crossing that misses a row refuses the candidate, as a corner does
+        set crossed [crossings $design $spec $limits $parts]
+        if {![dict get $crossed pass]} {
+            set reasons {}
+            dict for {name reason} [dict get $crossed failed] {
+                lappend reasons "headroom at $name: $reason"
+            }
+            dict for {row item} [dict get $crossed worst] {
+                lassign $item name value need met
+                record seen $row $value $need [expr {[ceiling $row] ? "min" : "max"}]
+                if {!$met} {
+                    lappend reasons "$row at $name: [format %.4g $value] against [format %.4g $need]"
+                }
+            }
+            lappend refused "crossings: [join $reasons {, }]"
+            continue
+        }
         set sets [lmap item $sets {
             set name [dict get [lindex $item 1] name]
             list [dict merge [lindex $item 0] [dict create supply_current [dict get $design actual $name supply]]] [lindex $item 1]
@@ -1499,7 +1628,7 @@ proc ::ortho::sizer::size_once {spec limits parts open} {
         dict set design area_um2 [area $design]
         dict set design block_area_um2 [block_area $design $spec]
         return [dict create design $design rows $rows sets $sets schematic $schematic half_gain $halved \
-            evaluated $evaluated refused $refused]
+            crossings $crossed evaluated $evaluated refused $refused]
     }
     lassign [limiting $spec $limits $seen $thinned [dict get $found reached]] role bound
     return [dict create binding [binding_rows $seen] role $role bound $bound thinned $thinned evaluated $evaluated \
@@ -1740,6 +1869,10 @@ proc ::ortho::sizer::sizing_text {result sources} {
         lappend lines [list set predicted_schematic [dict get $result schematic]]
     }
     lappend lines [list set half_pair_gain_db [dict get $result half_gain]]
+    if {[dict exists $result crossings]} {
+        lappend lines "# The crossings of the ranges in the schematic's form, as predicted_schematic"
+        lappend lines [list set predicted_crossings [dict get $result crossings schematic]]
+    }
     return [join $lines \n]\n
 }
 
@@ -1760,6 +1893,7 @@ proc ::ortho::sizer::read_sizing {path} {
     }
     dict set design predicted [expr {[$interp eval {info exists predicted}] ? [$interp eval {set predicted}] : ""}]
     dict set design predicted_schematic [expr {[$interp eval {info exists predicted_schematic}] ? [$interp eval {set predicted_schematic}] : ""}]
+    dict set design predicted_crossings [expr {[$interp eval {info exists predicted_crossings}] ? [$interp eval {set predicted_crossings}] : ""}]
     if {[$interp eval {info exists parts}]} {
         dict set design parts [$interp eval {set parts}]
     }
@@ -1829,5 +1963,25 @@ proc ::ortho::sizer::report {result} {
     lappend lines "" [format "supply current %.3f mA, output current %.1f uA a side, OTA area %.0f um2, block estimate %.0f um2" \
         $supply [expr {1e6 * min([dict get $design currents tail] / 2.0, [dict get $design currents branch])}] \
         [dict get $design area_um2] [dict get $design block_area_um2]]
+    if {[dict exists $result crossings]} {
+        lappend lines "" [crossings_report [dict get $result crossings]]
+    }
+    return [join $lines \n]
+}
+
+# Worst crossing of each row against its limit less the margin
+proc ::ortho::sizer::crossings_report {crossed} {
+    set units {supply_current mA output_current uA dc_gain dB diff_phase_margin deg cm_phase_margin deg
+        nonlinearity % hold_noise mV reset_residue uV}
+    set lines [list [format "%-20s %-18s %12s %12s  %s" "row at crossings" "worst crossing" value need verdict]]
+    dict for {row item} [dict get $crossed worst] {
+        lassign $item name value need met
+        set scale [expr {$row eq "output_current" ? 1e6 : 1.0}]
+        lappend lines [format "%-20s %-18s %12.4g %12.4g  %s %s" $row $name [expr {$value * $scale}] \
+            [expr {$need * $scale}] [dict get $units $row] [expr {$met ? "met" : "MISSED"}]]
+    }
+    dict for {name reason} [dict get $crossed failed] {
+        lappend lines [format "%-20s %-18s %s" headroom $name $reason]
+    }
     return [join $lines \n]
 }

@@ -1,5 +1,6 @@
 package provide ortho::tables 1.0
 package require ortho::limits
+package require ortho::crossings
 package require ortho::runs
 
 namespace eval ::ortho::tables {
@@ -217,11 +218,12 @@ proc ::ortho::tables::file_name {device corner_name} {
 }
 
 # Every table: decks into runs/, tables into out/. A failed build leaves the
-# tables of the last good one.
+# tables of the last good one. The crossings add the ends of the temperature
+# range that no corner of the limits holds.
 proc ::ortho::tables::build {limits out runs jobs} {
     variable devices
     variable lengths
-    set corners [ortho::limits::corners $limits]
+    set corners [ortho::crossings::table_sets $limits]
 
     set folders {}
     set plan {}

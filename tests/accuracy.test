@@ -73,13 +73,18 @@ foreach {name rows} {
 }
 
 # POINTS FILE
-test points-committed {the committed points are three sizes of each device} -body {
+test points-committed {the committed points are five sizes of each device, one for each table set} -body {
     set sizes {}
     foreach point [ortho::accuracy::read_points $points_file] {
         dict lappend sizes [dict get $point device] [list [dict get $point l] [dict get $point fingers]]
     }
-    list [llength [lsort -unique [dict get $sizes sg13_hv_nmos]]] [llength [lsort -unique [dict get $sizes sg13_hv_pmos]]]
-} -result {3 3}
+    set sets {}
+    foreach point [ortho::accuracy::read_points $points_file] {
+        dict lappend sets [dict get $point device] [dict get $point corner]
+    }
+    list [llength [lsort -unique [dict get $sizes sg13_hv_nmos]]] [llength [lsort -unique [dict get $sizes sg13_hv_pmos]]] \
+        [lsort [dict get $sets sg13_hv_nmos]] [lsort [dict get $sets sg13_hv_pmos]]
+} -result {5 5 {ff_cold ff_hot ss_cold ss_hot tt} {ff_cold ff_hot ss_cold ss_hot tt}}
 
 test points-missing {a missing point file is an error} -body {
     ortho::accuracy::read_points [file join $scratch no_such_points.txt]
@@ -140,7 +145,7 @@ test accuracy-report {the report names the worst figure of each point and its ve
     set report [ortho::accuracy::report $results]
     list [llength [regexp -all -inline -line {^\w+: worst \w+ [-+][0-9.]+ % against [0-9]+ %$} $report]] \
         [lindex [split $report \n] end]
-} -result {6 {accuracy: 6 points, 66 figures, every one within its limit}}
+} -result {10 {accuracy: 10 points, 110 figures, every one within its limit}}
 
 test accuracy-report-miss {a figure over its limit is reported with its error} -body {
     set report [ortho::accuracy::report [dict create p1 [list {id 1 1.07 0.07 0.05} {sid 1 1.02 0.02 0.10}]]]

@@ -529,7 +529,7 @@ test bench-paths {every inner node that a bench names exists in the integrator n
             [llength [bench_devices $deck]] [missing_devices $deck $netlist]]
     }
     lsort -index 0 $result
-} -result {{clocked.sp 3 {} 0 {}} {cmrr.sp 3 {} 0 {}} {fullscale.sp 0 {} 0 {}} {hold_point.sp 3 {} 0 {}} {linearity.sp 3 {} 0 {}} {loop.sp 21 {} 0 {}} {noise.sp 26 {} 419 {}} {offset.sp 5 {} 0 {}} {op.sp 3 {} 0 {}} {openloop.sp 5 {} 0 {}} {psrr.sp 3 {} 0 {}} {settling.sp 3 {} 0 {}} {step.sp 0 {} 0 {}}}
+} -result {{clocked.sp 3 {} 0 {}} {cmrr.sp 3 {} 0 {}} {fullscale.sp 0 {} 0 {}} {hold_point.sp 3 {} 0 {}} {linearity.sp 3 {} 0 {}} {loop.sp 21 {} 0 {}} {noise.sp 26 {} 419 {}} {offset.sp 5 {} 0 {}} {op.sp 4 {} 0 {}} {openloop.sp 5 {} 0 {}} {psrr.sp 3 {} 0 {}} {settling.sp 3 {} 0 {}} {step.sp 0 {} 0 {}}}
 
 test bench-devices-planted {a renamed finger, a finger of the wrong model and a missing cell are found} -body {
     set netlist ".subckt ota a b\nXP a b fold tail pair\nXN1 a b fold fold sg13_hv_nmos w=1u\n.ends\n.subckt pair g d f s\nXA1 d g s s sg13_hv_pmos w=1u\n.ends\n"

@@ -279,6 +279,13 @@ test cli-compare-missing {compare without a sizing exits 1} -body {
     run $sizer compare integrator --sizing [file join $scratch nosizing.tcl]
 } -match glob -result {1 {ortho-sizer: sizing file */nosizing.tcl does not exist}}
 
+test cli-compare-extracted-empty {compare with an extracted folder that holds no netlist exits 1 before any run} -body {
+    set folder [file join $scratch extracted_empty]
+    file delete -force $folder
+    file mkdir $folder
+    run $sizer compare integrator --sizing $sizing_file --extracted $folder --runs [file join $scratch compare_empty]
+} -match glob -result {1 {ortho-sizer: no extracted netlist in */extracted_empty (signoff extract writes them)}}
+
 test cli-schematic-equal {the schematics built from the sizing equal the committed ones} -body {
     set folder [file join $scratch xschem_built]
     file delete -force $folder

@@ -403,6 +403,54 @@ test gate-diode-miss {a diode that lands more than 30 mV off its gate voltage fa
     ortho::sizer::gate_diode sg13_hv_nmos 1.1 10e-6 {1.0 2 3}
 } -returnCodes error -result {the best sg13_hv_nmos cascode gate diode misses 1.100 V by 45 mV}
 
+# BIAS ERRORS
+test diode-off-curve {a diode whose current lies off its curve fails and names it} -body {
+    ortho::sizer::diode_vgs sg13_hv_nmos tt 1.0 1 1e-2
+} -returnCodes error -result {a sg13_hv_nmos diode of 1 fingers at L 1.0 um leaves its curve at tt}
+
+test mirror-off-curve {a mirror gate voltage off the curve fails and names it} -body {
+    ortho::sizer::mirrored sg13_hv_pmos tt 0.5 4 3.4 1.0 0
+} -returnCodes error -result {a sg13_hv_pmos mirror at L 0.5 um leaves its curve at tt, vgs 3.400 V}
+
+test corner-bias-pair-off {a pair that the solved bias drives off its curve fails} -body {
+    set design [dict get $sized design]
+    dict set design currents tail 0.5
+    ortho::sizer::corner_bias $design $spec [lindex [dict get $limits corners] 0]
+} -returnCodes error -result {input pair off its curve at tt while the bias is solved}
+
+test judge-gate-diodes {a design whose cascode gates no diode can draw fails its headroom} -body {
+    set design [dict get $sized design]
+    dict set design nodes tt {1.2 0.3}
+    lindex [ortho::sizer::judge $design $spec $limits] 0
+} -match glob -result {{headroom {bias: no sg13_hv_nmos diode of L 0.5, * um reaches 2.* V at 1e-05 A} {} 0}}
+
+# CROSSINGS
+test sized-crossings {the sizing judges all sixteen crossings and names the worst of each row} -body {
+    set crossed [dict get $sized crossings]
+    list [dict get $crossed pass] [dict size [dict get $crossed figures]] [dict keys [dict get $crossed worst]] \
+        [lsort -unique [lmap {row item} [dict get $crossed worst] {expr {[lindex $item 0] in [dict keys [dict get $crossed figures]]}}]]
+} -result {1 16 {supply_current output_current dc_gain diff_phase_margin nonlinearity hold_noise} 1}
+
+test crossings-own-tables {a crossing reads its own table: the pair's source sits higher at -40 than at 85 C} -body {
+    set figures [dict get $sized crossings figures]
+    list [expr {[dict get $figures ss_cold_3v0_bcs vs] - [dict get $figures ss_hot_3v0_bcs vs] > 0.05}] \
+        [expr {[dict get $figures ff_cold_3v0_bcs vs] - [dict get $figures ff_hot_3v0_bcs vs] > 0.05}] \
+        [expr {[dict get $figures ss_cold_3v0_bcs vs] - [dict get $figures ff_cold_3v0_bcs vs] > 0.05}]
+} -result {1 1 1}
+
+# A crossing outside the supply range that no design reaches
+set starved $limits
+dict set starved crossings [list [dict merge [lindex [dict get $limits crossings] 0] {name ss_cold_1v8_bcs vdd 1.8}]]
+
+test crossings-starved {a crossing whose bias cannot be drawn fails its headroom} -body {
+    set crossed [ortho::sizer::crossings [dict get $sized design] $spec $starved ""]
+    list [dict get $crossed pass] [dict keys [dict get $crossed failed]]
+} -result {0 ss_cold_1v8_bcs}
+
+test crossings-refuse {a sizing whose every candidate fails a crossing names the crossing} -body {
+    ortho::sizer::size $spec $starved
+} -returnCodes error -match glob -result {*crossings: headroom at ss_cold_1v8_bcs:*}
+
 # COMMAND
 test cli-size-missing-spec {size with a missing specification exits 1 with a message} -body {
     run $sizer size integrator --spec [file join $scratch nospec.tcl]

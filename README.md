@@ -54,7 +54,7 @@ The tool itself is `bin/ortho-sizer`, and `bin/ortho-sizer help` lists its comma
 | `ortho-sizer tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at every corner and writes `build/tables/` |
 | `ortho-sizer lookup DEVICE ...` | prints every table figure of a device at one bias point |
 | `ortho-sizer accuracy` | simulates the table accuracy points and compares them with the tables |
-| `ortho-sizer size integrator` | sizes the OTA and the parts around it and prints the predicted figures per corner |
+| `ortho-sizer size integrator` | sizes the OTA and the parts around it and prints the predicted figures per corner and the worst crossing of each row |
 | `ortho-sizer schematic integrator` | writes every cell of the integrator as xschem schematics and symbols and netlists them |
 | `ortho-sizer compare integrator` | runs op, openloop and loop at each corner against the prediction |
 | `ortho-sizer bench noise` | writes the noise bench, one trnoise source for each group of fingers of the integrator netlist |
@@ -65,6 +65,9 @@ The tool itself is `bin/ortho-sizer`, and `bin/ortho-sizer help` lists its comma
 step response at tt, the full-scale residue and nine charges of the linearity bench at tt, ss_hot and ff_cold,
 the linearity bench's warm-up from uncharged capacitors at tt, the noise bench with the pre-charge switches'
 sources alone at tt, and the noise bench's cycles in the frame of the limits at ss_hot (about half an hour of one core).
+`make crossings` runs op, openloop, loop and linearity at the sixteen crossings of the supply, temperature and
+capacitor ranges on the schematic and writes their table with the sizer's predictions to `doc/crossings.md`.
+It runs outside CI.
 `make time-benches` times one run of each bench at tt, on the schematic and with the extracted input pair.
 `make JOBS=N` sets how many ngspice runs go side by side (default: the cores of the machine).
 
