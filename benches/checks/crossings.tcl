@@ -35,11 +35,17 @@ proc progress {folder ended count} {
     flush stdout
 }
 
-proc commit {root} {
+# The commit of the tree that ran, the table that the run rewrites left out
+proc commit {root out} {
     if {[catch {exec git -C $root rev-parse --short HEAD} hash]} {
         return "no commit"
     }
-    if {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+    set pathspec [list .]
+    set inside [string range $out [string length $root/] end]
+    if {[string match $root/* $out]} {
+        lappend pathspec ":(exclude)$inside"
+    }
+    if {![catch {exec git -C $root status --porcelain --untracked-files=no -- {*}$pathspec} changes] && $changes ne ""} {
         append hash " with uncommitted changes"
     }
     return $hash
@@ -66,7 +72,7 @@ if {[catch {
     set figures [ortho::crossing_runs::figures $plan $benches $root]
     set judged [ortho::crossing_runs::judge $rows $figures]
 
-    set run [list "Run of commit [commit $root] on [clock format $started -format {%Y-%m-%d} -gmt 1]:\
+    set run [list "Run of commit [commit $root [file normalize $out]] on [clock format $started -format {%Y-%m-%d} -gmt 1]:\
         [llength $plan] runs of [join $names {, }] on the schematic netlists,\
         $jobs at a time, one thread each, in $seconds s."]
     set text [ortho::crossing_runs::markdown $crossings $rows $judged $predictions $run]

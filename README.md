@@ -76,10 +76,10 @@ It runs outside CI.
 | folder | holds |
 |---|---|
 | `bin/` | the `ortho-sizer` entry script |
-| `lib/` | Tcl packages: parameter files, the pair's finger plan, tables, lookup, runs, sizer, OTA and integrator cells, loop margins, xschem |
+| `lib/` | Tcl packages: parameter files, the pair's finger plan, tables, crossings, lookup, runs, sizer, OTA and integrator cells, loop margins, xschem |
 | `spec/` | design choices the sizer reads beside the locked limits |
 | `xschem/` | schematics and symbols written by the sizer, compared by signoff with those just built |
-| `benches/` | plain ngspice testbenches that signoff runs; `benches/checks/` holds the check decks of `make check-integrator` |
+| `benches/` | plain ngspice testbenches that signoff runs; `benches/checks/` holds the check decks of `make check-integrator` and the scripts of `make crossings` and `make time-benches` |
 | `layout/` | Magic Tcl generators and the layout rule check |
 | `signoff/` | `integrator.toml`, the locked limits copy and the pending list |
 | `tests/` | tcltest files, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |

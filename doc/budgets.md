@@ -76,6 +76,12 @@ times, and the benches together to 79.9 CPU-minutes before the W/2 fault's 5, ag
 Wider fingers are the lever for every bench; the OTA's own extraction replaces the projection. Until then
 finding T1 of the third review stays open as `unbuilt:review3:T1`.
 
+The noise bench of the smaller OTA that the sizer's reach gave (6a7e548) was timed once more at commit
+c742a9d (`signoff extract` of the input pair, then `tclsh benches/checks/time.tcl noise` on one core): 203.1 s
+on the schematic and 249.7 s with the input pair extracted. Its share would then read 10.2 CPU-minutes on the
+schematic, 12.5 with the input pair extracted and 21.0 projected by the same 502/108, still over its 10. The
+table keeps the timings of the release above until every bench is timed again on the drawn OTA.
+
 ## CI time on 2 cores
 
 CI runs the serial work (apt, tables, sizing, views, layouts, unit tests, DRC, LVS, extraction, the layout
@@ -96,6 +102,18 @@ The 60 minutes hold in every case, with 9 minutes to spare in the last. `.ci/run
 the first with every bench, pinned to two cores with an empty HOME, took 25.5 minutes: 20.5 in the spec group
 and 5.0 in the rest, under the 29 projected for the schematic benches. The long noise runs (about 4 minutes
 each) start among 225 short ones, so two cores stay busy to the end; the spec group is simulation bound.
+
+`.ci/run` on a clean clone of 3009a16, the sizer's reach, pinned to two cores with an empty HOME, took 31.0
+minutes: 21.9 in the spec group and 9.1 in the rest, with 507 unit tests.
+
+## Crossings
+
+`make crossings` runs op, openloop, loop and linearity once at each of the sixteen crossings on the
+schematic, 64 runs outside CI and outside the 80 CPU-minutes of sign-off. At commit c742a9d, six at a time on
+six cores with the tables and the sizing already built, the runs took 275 s and the whole target 278 s
+elapsed, 11.6 CPU-minutes by `/usr/bin/time` (696 s user, 25 s system). The linearity and loop runs take
+most of it, as in the shares above. Building the ten device tables first adds 96 s on six cores, and the
+sizing 64 s on one.
 
 ## What shortened the benches
 

@@ -2,8 +2,8 @@
 
 The sizer works by the gm/ID method, so it needs the small-signal figures of sg13_hv_nmos and sg13_hv_pmos
 over every bias a device of the integrator can see. `ortho-sizer tables` sweeps one drawn finger of each
-device in ngspice at every corner of the locked specification and writes one table per device and corner
-to `build/tables/`. The tables are rebuilt from source by `make test` and are never committed.
+device in ngspice at every corner of the locked specification, and at the two ends of the temperature range
+that the crossings need and no corner holds, and writes one table per device and table set to `build/tables/`. The tables are rebuilt from source by `make test` and are never committed.
 
 ## Sweep
 
@@ -19,17 +19,23 @@ The wiring is not in the table, because extraction adds it.
 | VGS | 0 to 3.3 V in 25 mV steps |
 | VDS | 0.01, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.6, 0.8, 1.2, 1.65, 2.5, 2.9, 3.3 V |
 | VSB | 0 to 2.0 V in 0.25 V steps |
-| corner | the corners of the locked specification: tt at 27 °C, ss at 85 °C (ss_hot), ff at −40 °C (ff_cold) |
+| table set | the corners of the locked specification: tt at 27 °C, ss at 85 °C (ss_hot), ff at −40 °C (ff_cold); for the crossings also ss at −40 °C (ss_cold) and ff at 85 °C (ff_hot) |
 
 This is the grid of *ortho-sizer architecture* (section Device tables) with four points added. VDS = 0.01 V
 gives the on-resistance of a conducting switch, which the lookup would otherwise refuse. VDS = 0.15 V
 and 2.9 V and L = 0.5 um close cells in which gds missed 5 % (see *Design review findings*, third table).
 
+A crossing is ss or ff at −40 °C or 85 °C, so the four sets ss_cold, ss_hot, ff_cold and ff_hot cover all
+sixteen. Supply and capacitor corner need no table of their own, since VDS and VSB are swept and no device
+figure depends on the cap corner. A request for a process and temperature that no set holds (ss at 27 °C,
+say) fails and names the sets that are built.
+
 Voltages are magnitudes, so a PMOS table reads like an NMOS one. Models come from `cornerMOShv.lib`. One
-deck covers one device, corner and length (60 decks), and each runs in its own folder under
+deck covers one device, table set and length (100 decks), and each runs in its own folder under
 `build/runs/tables/` with a copy of the kit's `.spiceinit` and `set num_threads=1`. `--jobs N` (or
-`make JOBS=N`) runs N of them side by side. On one core the whole build took 62 s, sweeps and assembly
-together, at commit 39c88c6.
+`make JOBS=N`) runs N of them side by side. On one core the whole build of six table sets took 62 s,
+sweeps and assembly together, at commit 39c88c6. With the ten tables of the crossings (and the second finger
+in the schematic's form added since) it took 96 s on six cores in the working tree of this release.
 
 ## What a table holds
 
@@ -117,8 +123,8 @@ The copy with its gate at the source has no channel, so the bulk current under a
 flows through the junction alone. The least density of the drain noise lies between the flicker corner and
 the rise that gate resistance gives above fT, so no fixed frequency has to suit every point.
 
-The six points lie mid-cell in L (geometric middle), VGS, VDS and VSB, at three unequal sizes per device
-and one at each corner:
+The ten points lie mid-cell in L (geometric middle), VGS, VDS and VSB, at unequal sizes, one for each
+device and table set:
 
 | point | device | corner | L (um) | fingers | VGS (V) | VDS (V) | VSB (V) |
 |---|---|---|---|---|---|---|---|
@@ -128,6 +134,10 @@ and one at each corner:
 | pmos_tt | sg13_hv_pmos | tt | 2.45 | 5 | 1.0375 | 0.7 | 0.625 |
 | pmos_ss | sg13_hv_pmos | ss_hot | 0.895 | 2 | 0.7625 | 1.425 | 0.125 |
 | pmos_ff | sg13_hv_pmos | ff_cold | 4.47 | 4 | 1.2375 | 0.35 | 1.125 |
+| nmos_ss_cold | sg13_hv_nmos | ss_cold | 1.73 | 2 | 0.9125 | 0.5 | 0.375 |
+| nmos_ff_hot | sg13_hv_nmos | ff_hot | 0.548 | 4 | 0.7875 | 1.425 | 0.875 |
+| pmos_ss_cold | sg13_hv_pmos | ss_cold | 0.693 | 3 | 1.0875 | 1.0 | 0.375 |
+| pmos_ff_hot | sg13_hv_pmos | ff_hot | 2.449 | 6 | 0.9625 | 0.275 | 1.375 |
 
 The largest errors of `bin/ortho-sizer accuracy` at commit 39c88c6, table against simulation:
 
@@ -145,6 +155,10 @@ The largest errors of `bin/ortho-sizer accuracy` at commit 39c88c6, table agains
 | sfl | +3.19 % | pmos_ss |
 
 Every figure is within its limit. gds reads high at every point, by 0.3 % to 2.3 %.
+
+The four points of the crossings' table sets were added with them. Their worst figures in a run of
+`bin/ortho-sizer accuracy` at commit c742a9d: Csb +1.72 % at nmos_ss_cold, Cdb −3.03 % at nmos_ff_hot,
+ID +0.79 % at pmos_ss_cold and gds +1.14 % at pmos_ff_hot.
 
 Eight more points lie where the amplifier's devices seldom sit but switches and the output stack can: below
 saturation, at its knee and edge, at the top of VDS and at the shortest lengths

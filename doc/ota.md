@@ -260,6 +260,47 @@ hold margins of 72.2° (DM) and 81.3° (CM) or more, against limits of 55° and 
 limits; the compare runs of both points show the same reset-crossover misses as the table above. The two supply points 1.0 and 0.40 mA give the sizing of this
 release, whose simulation is in the section above.
 
+## Crossings
+
+The specification's ranges allow sixteen crossings beyond the three corners: ss or ff, at −40 or 85 °C, at
+3.0 or 3.6 V, with cap bcs or wcs (*ortho-sizer architecture*, section Specification). The tables hold the
+four process and temperature pairs they need (*Device tables*), so the sizer predicts every row it models at
+each crossing. The chosen design's bias is solved there from the tt nodes, and the crossing is judged with
+the same margins as a corner. A candidate that misses a row or its headroom at a crossing is refused as at
+a corner, and the next candidate of the search is tried. `ortho-sizer size integrator` prints the worst
+crossing of each row and writes the figures in the schematic's form as `predicted_crossings`.
+
+Worst crossings of the sizing at commit c742a9d (drawn form, with the wiring allowances):
+
+| row | worst crossing | predicted | limit less margin |
+|---|---|---|---|
+| supply current | ff_cold_3v6_bcs | 0.368 mA | 0.94 mA |
+| output current | ss_hot_3v0_bcs | 66.6 µA | 54.7 µA |
+| DC gain | ss_hot_3v0_bcs | 68.86 dB | 66.9 dB |
+| DM phase margin | ff_cold_3v6_wcs | 62.5° | 61° |
+| CM phase margin | ff_cold_3v6_bcs | 80.4° | 52.5° |
+| nonlinearity | ss_hot_3v6_bcs | 0.0010 % | 0.125 % |
+| hold noise | ss_hot_3v0_bcs | 0.150 mV | 1.0 mV |
+| reset residue | ss_hot_3v0_wcs | 1.0 µV | 50 µV |
+
+Every crossing meets every row, so the design of the three corners stands and no crossing row was added.
+The DM margin is the closest, 1.5° above what limit and margin ask.
+
+`make crossings` runs op, openloop, loop and linearity at each crossing on the schematic netlists, one run
+folder each under `build/runs/crossings/`, and holds every binding row that those benches print against its
+limit. The table of crossing by row, with the prediction beside each simulated figure, is *Crossings*. In
+the run of commit c742a9d every crossing met every row. Against the prediction in the schematic's form:
+
+- supply current agrees within 0.4 % and the charge gain within 0.15 %;
+- the DC gain lies 0.00 to 0.21 dB under the prediction, lowest at ss_hot_3v0_bcs (68.74 dB);
+- the DM margin lies 2.1 to 3.2° above it and the CM margin 2.7 to 5.1° above it;
+- the zero level reads −1.0018 to −1.0033 V, where the sizer gives the pre-charge level −1.0 V alone;
+- the nonlinearity reads 0.0004 to 0.0036 %, at the resolution of the linearity bench, against 0.25 %.
+
+The test `crossing-against-prediction` in `tests/crossings.test` runs the op bench at ss_cold_3v0_bcs and
+holds the pair's common source (2.3421 V in the run above) within 20 mV of its prediction (2.3428 V), while the
+predictions at the swapped temperature, process and supply lie 115 mV or more away.
+
 ## Sign-off
 
 `signoff run signoff/integrator.toml --only spec` on the build of this sizing (697 s on 5 cores) met every row
@@ -278,15 +319,17 @@ bench's time, which is already over its share.
 
 ## Run time
 
-On one core of this machine, the sizing of this release took 33.3 s with the parts around the OTA and built
+On one core of this machine, the sizing of 6a7e548 took 33.3 s with the parts around the OTA and built
 1,155 role options (the rest reused from the first pair of currents), and evaluated 385 joint candidates with
 872 NMOS halves bounded. The sizer of 5e1e4ed took 27.2 s on the same tables, with 3,087 role options, 276
 joint candidates and 1,372 halves. `sized-count` in `tests/sizer.test` holds the counts at most 4,000 and
-2,500.
+2,500. Judging the crossings adds four tables to load and sixteen bias solutions with their loop figures.
+The same sizing took 39.0 s without them and 63.7 s with them, one core each, at commit c742a9d.
 
 ## Limits of this release
 
 - Hold noise is the OTA's share only; kT/C of the switches is in the noise bench.
+- The crossings run on the schematic only. Their runs on the extracted netlist wait for the drawn cells.
 - The search judges candidates at nominal node voltages before the bias is drawn, which costs the miss at 72 dB
   of the dc_gain sweep.
 - The sizer has no offset model, so the offset stretch row is no longer met.
