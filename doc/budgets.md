@@ -104,7 +104,9 @@ and 5.0 in the rest, under the 29 projected for the schematic benches. The long 
 each) start among 225 short ones, so two cores stay busy to the end; the spec group is simulation bound.
 
 `.ci/run` on a clean clone of 3009a16, the sizer's reach, pinned to two cores with an empty HOME, took 31.0
-minutes: 21.9 in the spec group and 9.1 in the rest, with 507 unit tests.
+minutes: 21.9 in the spec group and 9.1 in the rest, with 507 unit tests. On a clean clone of c742a9d, with
+the tables of the crossings and the sizer's judgement of them, it took 30.4 minutes: 20.0 in the spec group
+and 10.4 in the rest, with 560 unit tests.
 
 ## Crossings
 
