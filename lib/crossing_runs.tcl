@@ -217,7 +217,11 @@ proc ::ortho::crossing_runs::markdown {crossings rows judged predictions run} {
         lassign $worst name value
         set expected [predicted $predictions $name $row]
         set met [lindex [dict get $judged $name $row] 1]
-        lappend lines "| $row | [string trim "[bounds $item] [dict get $item unit]"] | $name | [cell $value] | [expr {$expected eq "" ? "not modelled" : [cell $expected]}] | [expr {$met ? "met" : "missed"}] |"
+        set shown "not modelled"
+        if {$expected ne ""} {
+            set shown [cell $expected]
+        }
+        lappend lines "| $row | [string trim "[bounds $item] [dict get $item unit]"] | $name | [cell $value] | $shown | [expr {$met ? "met" : "missed"}] |"
     }
     return [join $lines \n]\n
 }

@@ -175,8 +175,20 @@ test report-worst-window {a row with both bounds names the crossing nearest eith
     set judged [dict create a {charge_gain {230 1}} b {charge_gain {290 1}}]
     set two [list [dict create name a process ss temp -40 vdd 3.0 cap wcs] [dict create name b process ff temp 85 vdd 3.0 cap bcs]]
     set predictions [dict create a {charge_gain_mv_per_pc 231} b {charge_gain_mv_per_pc 289}]
-    lindex [split [ortho::crossing_runs::markdown $two $rows $judged $predictions {run}] \n] end-1
-} -result {| charge_gain | 219 to 297 mV/pC | b | 290.0 | 289.0 | met |}
+    set high [lindex [split [ortho::crossing_runs::markdown $two $rows $judged $predictions {run}] \n] end-1]
+    set judged [dict create a {charge_gain {222 1}} b {charge_gain {290 1}}]
+    set low [lindex [split [ortho::crossing_runs::markdown $two $rows $judged $predictions {run}] \n] end-1]
+    list $high $low
+} -result {{| charge_gain | 219 to 297 mV/pC | b | 290.0 | 289.0 | met |} {| charge_gain | 219 to 297 mV/pC | a | 222.0 | 231.0 | met |}}
+
+test report-worst-order {the worst crossing of a floor is the least whichever comes first} -body {
+    set rows [dict create dc_gain {min 66 bench openloop key gain_db unit dB}]
+    set two [list [dict create name a process ss temp -40 vdd 3.0 cap wcs] [dict create name b process ff temp 85 vdd 3.0 cap bcs]]
+    set predictions [dict create a {gain_db 70} b {gain_db 69}]
+    lmap judged [list [dict create a {dc_gain {68.5 1}} b {dc_gain {69.5 1}}] [dict create a {dc_gain {69.5 1}} b {dc_gain {68.5 1}}]] {
+        lindex [split [ortho::crossing_runs::markdown $two $rows $judged $predictions {run}] \n] end-1
+    }
+} -result {{| dc_gain | at least 66 dB | a | 68.50 | 70.00 | met |} {| dc_gain | at least 66 dB | b | 68.50 | 69.00 | met |}}
 
 # CHARGE FIGURES
 # By hand: 51 units of 10 um are 51 x (150 + 1.6) fF = 7.7316 pF, 6.9584 pF at cap bcs and

@@ -438,6 +438,30 @@ test crossings-own-tables {a crossing reads its own table: the pair's source sit
         [expr {[dict get $figures ss_cold_3v0_bcs vs] - [dict get $figures ff_cold_3v0_bcs vs] > 0.05}]
 } -result {1 1 1}
 
+# The crossings' verdict of one row with its limit set just either side of the
+# worst crossing's figure, the margin counted
+proc crossing_verdict {row bound value} {
+    global sized spec limits
+    set moved $limits
+    dict set moved bounds $row $bound $value
+    set crossed [ortho::sizer::crossings [dict get $sized design] $spec $moved ""]
+    list [dict get $crossed pass] [lindex [dict get $crossed worst $row] 3]
+}
+
+test crossings-gain-past {a gain limit just above the worst crossing less its margin fails there, just below it passes} -body {
+    set worst [lindex [dict get $sized crossings worst dc_gain] 1]
+    set margin [dict get $spec margins dc_gain]
+    list [crossing_verdict dc_gain min [expr {$worst - $margin + 0.01}]] \
+        [crossing_verdict dc_gain min [expr {$worst - $margin - 0.01}]]
+} -result {{0 0} {1 1}}
+
+test crossings-supply-past {a supply limit just under the worst crossing with its margin fails there, just over it passes} -body {
+    set worst [lindex [dict get $sized crossings worst supply_current] 1]
+    set share [expr {1.0 - [dict get $spec margins supply_current]}]
+    list [crossing_verdict supply_current max [expr {$worst / $share * 0.999}]] \
+        [crossing_verdict supply_current max [expr {$worst / $share * 1.001}]]
+} -result {{0 0} {1 1}}
+
 # A crossing outside the supply range that no design reaches
 set starved $limits
 dict set starved crossings [list [dict merge [lindex [dict get $limits crossings] 0] {name ss_cold_1v8_bcs vdd 1.8}]]

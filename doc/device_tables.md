@@ -35,7 +35,7 @@ deck covers one device, table set and length (100 decks), and each runs in its o
 `build/runs/tables/` with a copy of the kit's `.spiceinit` and `set num_threads=1`. `--jobs N` (or
 `make JOBS=N`) runs N of them side by side. On one core the whole build of six table sets took 62 s,
 sweeps and assembly together, at commit 39c88c6. With the ten tables of the crossings (and the second finger
-in the schematic's form added since) it took 96 s on six cores in the working tree of this release.
+in the schematic's form added since) it took 96 s on six cores at commit c742a9d.
 
 ## What a table holds
 

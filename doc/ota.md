@@ -324,7 +324,7 @@ On one core of this machine, the sizing of 6a7e548 took 33.3 s with the parts ar
 872 NMOS halves bounded. The sizer of 5e1e4ed took 27.2 s on the same tables, with 3,087 role options, 276
 joint candidates and 1,372 halves. `sized-count` in `tests/sizer.test` holds the counts at most 4,000 and
 2,500. Judging the crossings adds four tables to load and sixteen bias solutions with their loop figures.
-The same sizing took 39.0 s without them and 63.7 s with them, one core each, at commit c742a9d.
+The same sizing took 39.0 s at 3009a16, without them, and 63.7 s at c742a9d, one core each.
 
 ## Limits of this release
 
