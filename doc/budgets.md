@@ -113,7 +113,7 @@ and 10.4 in the rest, with 560 unit tests.
 `make crossings` runs op, openloop, loop and linearity once at each of the sixteen crossings on the
 schematic, 64 runs outside CI and outside the 80 CPU-minutes of sign-off. At commit c742a9d, six at a time on
 six cores with the tables and the sizing already built, the runs took 275 s and the whole target 278 s
-elapsed, 11.6 CPU-minutes by `/usr/bin/time` (696 s user, 25 s system). The linearity and loop runs take
+elapsed, 11.6 CPU-minutes by `/usr/bin/time` (696 s user, 25 s system). The same target at 5e24edf took 237 s for the runs and 12.3 CPU-minutes (735 s user). The linearity and loop runs take
 most of it, as in the shares above. Building the ten device tables first adds 96 s on six cores, and the
 sizing 64 s on one.
 

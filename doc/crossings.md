@@ -2,7 +2,7 @@
 
 Written by `make crossings` (benches/checks/crossings.tcl); edit the generator, not this file.
 
-Run of commit c742a9d on 2026-12-23: 64 runs of op, openloop, loop, linearity on the schematic netlists, 6 at a time, one thread each, in 275 s.
+Run of commit 5e24edf on 2026-12-23: 64 runs of op, openloop, loop, linearity on the schematic netlists, 6 at a time, one thread each, in 237 s.
 
 | crossing | process | temp (C) | vdd (V) | cap | supply_current (mA) | dc_gain (dB) | diff_phase_margin (deg) | cm_phase_margin (deg) | nonlinearity (%) | charge_gain (mV/pC) | zero_level (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -33,4 +33,4 @@ Each cell holds the simulated figure and, in brackets, the sizer's prediction in
 | cm_phase_margin | at least 50 deg | ff_cold_3v6_wcs | 81.67 | 78.96 | met |
 | nonlinearity | at most 0.25 % | ss_cold_3v6_bcs | 0.0036 | 0.00048 | met |
 | charge_gain | 219 to 297 mV/pC | ff_cold_3v6_bcs | 287.0 | 287.3 | met |
-| zero_level | -1.05 to -0.95 V | ff_cold_3v6_bcs | -1.0033 | -1.0 | met |
+| zero_level | -1.05 to -0.95 V | ff_cold_3v6_bcs | -1.0033 | -1.0000 | met |

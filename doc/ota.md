@@ -289,7 +289,7 @@ The DM margin is the closest, 1.5° above what limit and margin ask.
 `make crossings` runs op, openloop, loop and linearity at each crossing on the schematic netlists, one run
 folder each under `build/runs/crossings/`, and holds every binding row that those benches print against its
 limit. The table of crossing by row, with the prediction beside each simulated figure, is *Crossings*. In
-the run of commit c742a9d every crossing met every row. Against the prediction in the schematic's form:
+the runs of commits c742a9d and 5e24edf, which gave the same figures, every crossing met every row. Against the prediction in the schematic's form:
 
 - supply current agrees within 0.4 % and the charge gain within 0.15 %;
 - the DC gain lies 0.00 to 0.21 dB under the prediction, lowest at ss_hot_3v0_bcs (68.74 dB);
