@@ -9,7 +9,7 @@ TABLES := build/tables/.built
 SIZING := build/integrator/sizing.tcl
 PAIR_PARAMS := build/integrator/input_pair.params
 
-.PHONY: all views size schematic layout tables check-layout check-tables check-ota check-integrator crossings time-benches unit signoff test clean
+.PHONY: all views size schematic layout tables check-layout check-tables check-ota check-integrator crossings extraction picture time-benches unit signoff test clean
 
 all: views signoff
 
@@ -23,7 +23,8 @@ tables:
 	bin/ortho-sizer tables --jobs $(JOBS)
 	touch $(TABLES)
 
-$(SIZING): $(TABLES) spec/integrator.tcl signoff/integrator.limits.toml lib/sizer.tcl lib/integrator.tcl lib/margin.tcl lib/lookup.tcl lib/limits.tcl
+$(SIZING): $(TABLES) spec/integrator.tcl signoff/integrator.limits.toml lib/sizer.tcl lib/integrator.tcl lib/margin.tcl lib/lookup.tcl lib/limits.tcl \
+		lib/ota.tcl lib/ota_layout.tcl lib/rows.tcl lib/pair.tcl
 	bin/ortho-sizer size integrator
 
 size: $(SIZING)
@@ -36,9 +37,14 @@ schematic: $(SIZING)
 
 layout: $(SIZING)
 	bin/ortho-sizer layout input_pair --params $(PAIR_PARAMS)
+	bin/ortho-sizer layout ota --sizing $(SIZING)
 
+# Both cells are checked before the target fails, so that one run reports both
 check-layout: layout
-	$(PYTHON_EXE) layout/check_rules.py build/gds/input_pair.gds
+	status=0; \
+	$(PYTHON_EXE) layout/check_rules.py build/gds/input_pair.gds || status=1; \
+	$(PYTHON_EXE) layout/check_rules.py build/gds/ota.gds --cell ota || status=1; \
+	exit $$status
 
 check-tables: $(TABLES)
 	bin/ortho-sizer accuracy --jobs $(JOBS)
@@ -58,10 +64,23 @@ check-integrator: schematic
 crossings: schematic
 	$(TCLSH) benches/checks/crossings.tcl --jobs $(JOBS)
 
-# One run of each bench at tt, on the schematic and with the extracted cells, for doc/budgets.md
+# One run of each bench at tt, on the schematic and with the extracted OTA, for doc/budgets.md
 time-benches: views
-	$(SIGNOFF) extract signoff/integrator.toml input_pair
+	rm -f build/extracted/*.spice
+	$(SIGNOFF) extract signoff/integrator.toml ota
 	$(TCLSH) benches/checks/time.tcl
+
+# op, openloop and loop at every corner on the schematic and with the extracted
+# OTA, outside CI; writes doc/extraction.md
+extraction: views
+	rm -f build/extracted/*.spice
+	$(SIGNOFF) extract signoff/integrator.toml ota
+	$(TCLSH) benches/checks/extraction.tcl --jobs $(JOBS)
+
+# The pictures of the layouts in doc/input_pair.md and doc/ota.md
+picture: layout
+	$(PYTHON_EXE) doc/render_layout.py build/gds/input_pair.gds doc/input_pair.png --cell input_pair
+	$(PYTHON_EXE) doc/render_layout.py build/gds/ota.gds doc/ota_layout.png --cell ota --width 700
 
 # The tests read the tables, the sizing and the netlists
 unit: views

@@ -224,3 +224,38 @@ proc ::ortho::compare::report {rows} {
     }
     return [join $lines \n]
 }
+
+# EXTRACTION SHIFT
+# Shift of a figure from the schematic to the extracted netlist: {difference D}
+# for gains in dB and margins in degrees, {ratio R} for currents and frequencies
+proc ::ortho::compare::shift {figure schematic extracted} {
+    foreach value [list $schematic $extracted] {
+        if {![ortho::params::decimal $value]} {
+            error "$figure: '$value' is not a number"
+        }
+    }
+    if {[string match gain_db* $figure] || [string match pm_* $figure]} {
+        return [list difference [expr {$extracted - $schematic}]]
+    }
+    if {$schematic == 0} {
+        error "$figure: no ratio to a schematic figure of 0"
+    }
+    return [list ratio [expr {$extracted / $schematic}]]
+}
+
+# Least margin of a kind (dm or cm) over the loop states of one corner, from
+# the rows of run: {value state}
+proc ::ortho::compare::least_margin {rows corner kind} {
+    set least ""
+    foreach row $rows {
+        lassign $row name figure predicted simulated
+        if {$name ne $corner || ![string match "pm_${kind}_*" $figure]} continue
+        if {$least eq "" || $simulated < [lindex $least 0]} {
+            set least [list $simulated [string range $figure [string length "pm_${kind}_"] end]]
+        }
+    }
+    if {$least eq ""} {
+        error "no $kind margin at $corner"
+    }
+    return $least
+}

@@ -1,6 +1,7 @@
 package provide ortho::ota 1.0
 package require ortho::pair
 package require ortho::tables
+package require ortho::ota_layout
 
 namespace eval ::ortho::ota {
     namespace export cell pair_params ports
@@ -32,8 +33,18 @@ proc ::ortho::ota::fingers {prefix count model l d g s b} {
     return $result
 }
 
-# The folded-cascode core with its bias mirror, as an xschem cell description
+# The OTA as drawn, as an xschem cell description: its devices and the
+# dummies at the row ends of its layout (ortho::ota_layout), which the
+# layout shares diffusion with and so holds as devices
 proc ::ortho::ota::cell {design} {
+    set core [core $design]
+    set plan [lindex [ortho::ota_layout::choose $core [pair_params $design]] 0]
+    dict lappend core instances {*}[ortho::ota_layout::dummies $plan]
+    return $core
+}
+
+# The folded-cascode core with its bias mirror, without dummies
+proc ::ortho::ota::core {design} {
     variable ports
     set roles [dict get $design roles]
     set bias [dict get $design bias devices]

@@ -1,4 +1,5 @@
 package provide ortho::pair 1.0
+package require ortho::rows
 
 namespace eval ::ortho::pair {
     namespace export rows names terminals ports
@@ -6,52 +7,49 @@ namespace eval ::ortho::pair {
     variable ports {ga gb da db s b}
 }
 
-# Finger order of each row, left to right: A and B are the two sides, D a dummy.
-# Rows alternate ABBA and BAAB so that both sides share one centroid.
-proc ::ortho::pair::rows {fingers {count 2}} {
-    set per_row [expr {$fingers / $count}]
-    if {$fingers % $count != 0 || $per_row % 2 != 0} {
-        error "$fingers fingers per side don't split into $count rows of ABBA groups"
+# Rows of the pair: each row one segment of shared diffusion, the two sides in
+# units of two fingers about the common source strip, spread so that each row
+# is the other's mirror image and both sides share one centroid, with a dummy
+# at both ends (ortho::rows). Returns rows of segments of fingers
+# {member gate left right}, members A, B and dummy.
+proc ::ortho::pair::rows {fingers} {
+    if {![string is entier -strict $fingers] || $fingers < 1} {
+        error "a side of the pair needs a positive whole number of fingers, not '$fingers'"
     }
-    set result {}
-    for {set row 0} {$row < $count} {incr row} {
-        if {$row % 2 == 0} {
-            set group {A B B A}
-        } else {
-            set group {B A A B}
-        }
-        set order {}
-        for {set index 0} {$index < $per_row / 2} {incr index} {
-            lappend order {*}$group
-        }
-        lappend result [list D {*}$order D]
-    }
-    return $result
+    return [ortho::rows::plan [list [list A $fingers da ga s] [list B $fingers db gb s]] b [expr {max(2, $fingers)}]]
 }
 
-# Nets on the drain, gate, source and bulk of a finger
-proc ::ortho::pair::terminals {role} {
-    switch -- $role {
-        A {return {da ga s b}}
-        B {return {db gb s b}}
-        D {return {b b b b}}
-        default {error "unknown finger role '$role'"}
-    }
-}
-
-# Instance names in the same shape as the rows, shared by the layout and the schematic
+# Instance names in the same shape as the rows' fingers, shared by the layout
+# and the schematic: XMA, XMB and XMD (dummies) counted across rows
 proc ::ortho::pair::names {rows} {
     set counts [dict create A 0 B 0 D 0]
     set result {}
     foreach row $rows {
         set names {}
-        foreach role $row {
-            dict incr counts $role
-            lappend names XM$role[dict get $counts $role]
+        foreach segment $row {
+            foreach finger $segment {
+                set role [dict get {A A B B dummy D} [lindex $finger 0]]
+                dict incr counts $role
+                lappend names XM$role[dict get $counts $role]
+            }
         }
         lappend result $names
     }
     return $result
+}
+
+# Nets on the drain, gate, source and bulk of a finger {member gate left right}:
+# a side's drain is the strip that is not s; a dummy's strips are both s
+proc ::ortho::pair::terminals {finger} {
+    lassign $finger member gate left right
+    switch -- $member {
+        A - B {
+            set drain [expr {$left eq "s" ? $right : $left}]
+            return [list $drain $gate s b]
+        }
+        dummy {return [list $left $gate $right b]}
+        default {error "unknown finger member '$member'"}
+    }
 }
 
 proc ::ortho::pair::ports {} {
@@ -69,8 +67,9 @@ proc ::ortho::pair::cell {params} {
     set rows [rows [dict get $params fingers]]
     set instances {}
     foreach row $rows row_names [names $rows] {
-        foreach role $row name $row_names {
-            lassign [terminals $role] drain gate source bulk
+        set fingers [concat {*}$row]
+        foreach finger $fingers name $row_names {
+            lassign [terminals $finger] drain gate source bulk
             lappend instances [dict create kind mos name $name model [dict get $params device] \
                 d $drain g $gate s $source b $bulk \
                 w [dict get $params w] l [dict get $params l] ng 1]

@@ -106,7 +106,7 @@ proc ::ortho::params::check_input_pair {values} {
     }
     set fingers [dict get $values fingers]
     if {$fingers % 4 != 0} {
-        error "fingers $fingers per side is not a multiple of 4, which two mirrored ABBA rows need"
+        error "fingers $fingers per side is not a multiple of 4, which two rows need, each the mirror image of the other in units of two fingers"
     }
     foreach key {w l} {
         set scaled [expr {[dict get $values $key] * 200.0}]

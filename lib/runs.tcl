@@ -1,7 +1,7 @@
 package provide ortho::runs 1.0
 
 namespace eval ::ortho::runs {
-    namespace export spiceinit prepare run_all run_or_fail figures finite not_finite
+    namespace export spiceinit prepare run_all run_or_fail figures finite not_finite options
 }
 
 # The kit's .spiceinit with one thread per run
@@ -145,6 +145,23 @@ proc ::ortho::runs::figures {folder {log run.log}} {
             }
             dict set result $name $value
         }
+    }
+    return $result
+}
+
+# Options of a check script: defaults {--flag value ...} give the flags it
+# knows; returns them with argv's values in, or an error that shows the usage
+proc ::ortho::runs::options {argv defaults script} {
+    set usage "usage: tclsh $script [join [lmap {flag value} $defaults {string cat {[} $flag { } [string toupper [string range $flag 2 end]] {]}}] { }]"
+    if {[llength $argv] % 2} {
+        error "option [lindex $argv end] has no value; $usage"
+    }
+    set result $defaults
+    foreach {flag value} $argv {
+        if {![dict exists $defaults $flag]} {
+            error "unknown option '$flag'; $usage"
+        }
+        dict set result $flag $value
     }
     return $result
 }

@@ -5,6 +5,7 @@ package require ortho::lookup
 package require ortho::tables
 package require ortho::runs
 package require ortho::crossings
+package require ortho::ota
 
 namespace eval ::ortho::sizer {
     namespace export read_spec size
@@ -25,12 +26,20 @@ namespace eval ::ortho::sizer {
         lappend samples $value
     }
 
-    # Area of one row of 2 um fingers, dummies counted, fitted to the input pair
-    # as signoff measures it: 706.46 um2 for two rows of ten at L 1 um and
-    # 1230.1 um2 for two rows of 26 at L 0.5 um, ring and routing channels included.
+    # Area of one row of fingers for the role-by-role search and its bounds, in
+    # the weights fitted to the input pair of single fingers on their own
+    # diffusion (706.46 um2 for two rows of ten at L 1 um, 1230.1 um2 for two
+    # rows of 26 at L 0.5 um). The rows are now drawn with shared diffusion at a
+    # strip pitch of L + 0.38 um; weights refitted to that floorplan (pitch
+    # 0.38, height 11.7 um) left the search with 8 survivors a role no
+    # candidate whose bias could be drawn, and with 16 a design of 1.3 % less
+    # drawn area (doc/ota.md, section Layout). A design with its bias drawn
+    # takes the generator's floorplan itself (floorplan), so the area that the
+    # sizer reports and judges is the drawn one.
     variable finger_pitch 1.37
     variable row_ends 9.9
     variable row_height 10.53
+    variable floorplans {}
 
     # cap_cmim of the kit, per area and per edge
     variable mim_area 1.5e-15
@@ -747,21 +756,31 @@ proc ::ortho::sizer::meets {rows} {
 }
 
 # AREA
-# Rows of fingers with two end dummies each; the input pair is two rows of one
-# side's fingers, every other role has one row for each side.
+# A design with its bias drawn: the outline of its drawn layout, from the
+# generator's floorplan (ortho::ota_layout). Before the bias is drawn, rows of
+# fingers with two end dummies each; the input pair is two rows of one side's
+# fingers, every other role has one row for each side.
 proc ::ortho::sizer::area {design} {
+    if {[dict exists $design bias] && [dict exists $design cmfb_fingers]} {
+        return [lindex [floorplan $design] 1]
+    }
     set roles [dict get $design roles]
     set total 0.0
     foreach role {pair sink cascn cascp source} {
         set total [expr {$total + 2 * [row_area [dict get $roles $role fingers] [dict get $roles $role l]]}]
     }
     set total [expr {$total + [row_area [dict get $roles tail fingers] [dict get $roles tail l]]}]
-    if {[dict exists $design bias]} {
-        foreach {name device} [dict get $design bias devices] {
-            set total [expr {$total + [row_area [dict get $device fingers] [dict get $device l]]}]
-        }
-    }
     return $total
+}
+
+# The layout generator's plan of least area for a design: {plan area width height}
+proc ::ortho::sizer::floorplan {design} {
+    variable floorplans
+    set key [list [dict get $design roles] [dict get $design bias devices] [dict get $design cmfb_fingers]]
+    if {![dict exists $floorplans $key]} {
+        dict set floorplans $key [ortho::ota_layout::choose [ortho::ota::core $design] [ortho::ota::pair_params $design]]
+    }
+    return [dict get $floorplans $key]
 }
 
 # SEARCH
@@ -1344,7 +1363,8 @@ proc ::ortho::sizer::bias {design spec vdd} {
     set sink_fingers [expr {max(2, int(round(($tail / 2.0 + $branch) / $unit_n)))}]
     set cmfb_fingers [expr {max(1, int(round([dict get $spec cmfb_share] * $sink_fingers)))}]
 
-    # The pair's rows are ABBA groups, so each side takes a multiple of four fingers
+    # The pair's two rows mirror each other in units of two fingers, so each side
+    # takes a multiple of four fingers
     dict set design roles pair fingers [expr {max(4, 4 * int(round([dict get $roles pair fingers] / 4.0)))}]
     dict set design roles source fingers $source_fingers
     dict set design roles tail fingers $tail_fingers

@@ -62,10 +62,10 @@ set survivors 8                 ;# options of each role kept for the joint searc
 # schematic to extraction, as measured in the integrator OTA note, section Margins.
 set margins {
     supply_current    0.06
-    dc_gain           0.9
+    dc_gain           1.1
     swing_gain        0.5
     diff_phase_margin 6.0
-    cm_phase_margin   2.5
+    cm_phase_margin   2.9
     output_current    0.25
     hold_noise        0.5
     headroom          0.05

@@ -12,7 +12,7 @@ test cli-unknown-command {an unknown command fails with a hint} -body {
 
 test cli-unknown-cell {a cell without a generator fails} -body {
     run $sizer layout nocell
-} -result {1 {ortho-sizer: no layout generator for cell 'nocell' (known: input_pair)}}
+} -result {1 {ortho-sizer: no layout generator for cell 'nocell' (known: input_pair, ota)}}
 
 test cli-unknown-option {an unknown option fails} -body {
     run $sizer layout input_pair --colour red

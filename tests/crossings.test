@@ -247,7 +247,7 @@ set script [file join $root benches checks crossings.tcl]
 
 test cli-no-value {an option without its value fails before any run} -body {
     run [info nameofexecutable] $script --jobs
-} -result {1 {crossings: option --jobs has no value}}
+} -match glob -result {1 {crossings: option --jobs has no value; usage: *}}
 
 test cli-unknown-option {an unknown option prints the usage} -body {
     lindex [run [info nameofexecutable] $script --corner tt] 0

@@ -27,7 +27,7 @@ test ota-ports {the cell's ports in symbol order} -body {
 
 test ota-fingers {one kit device for each finger of every role and bias device} -body {
     set count 0
-    foreach instance [dict get [ortho::ota::cell $design] instances] {
+    foreach instance [dict get [ortho::ota::core $design] instances] {
         if {[dict get $instance kind] eq "mos"} {
             incr count
         }
@@ -35,6 +35,28 @@ test ota-fingers {one kit device for each finger of every role and bias device} 
     # tail 6, each side 5 sinks, 4 + 3 cascodes, 2 sources, and nine bias devices
     set count
 } -result [expr {6 + 2 * (5 + 4 + 3 + 2) + 9}]
+
+test ota-dummies {the cell adds the layout's dummies, two a segment, each shorted and off} -body {
+    set core [ortho::ota::core $design]
+    set plan [lindex [ortho::ota_layout::choose $core [ortho::ota::pair_params $design]] 0]
+    set segments 0
+    foreach group [dict get $plan groups] {
+        foreach family [dict get $group families] {
+            foreach row [dict get $family rows] {
+                incr segments [llength $row]
+            }
+        }
+    }
+    set dummies {}
+    foreach instance [dict get [ortho::ota::cell $design] instances] {
+        if {[string match XDUM* [dict get $instance name]]} {
+            set off [expr {[dict get $instance model] eq "sg13_hv_nmos" ? "vss" : "vdd"}]
+            lappend dummies [expr {[dict get $instance d] eq [dict get $instance s] && [dict get $instance g] eq $off
+                && [dict get $instance b] eq $off}]
+        }
+    }
+    list [expr {[llength $dummies] == 2 * $segments}] [lsort -unique $dummies]
+} -result {1 1}
 
 test ota-cmfb-share {the CMFB share of each sink is gated by vcmfb} -body {
     set gates [dict create]
@@ -298,5 +320,52 @@ test cli-schematic-equal {the schematics built from the sizing equal the committ
     }
     list $status [lsort -unique $same] [llength $same]
 } -result {0 1 12}
+
+# EXTRACTION SHIFT
+set compare_rows {
+    {tt pm_dm_hold 65.2 64.1 0 1} {tt pm_dm_integrate 88.0 86.0 0 1} {tt pm_cm_hold 80.0 82.3 0 1}
+    {ss_hot pm_dm_hold 64.0 60.5 0 1} {tt ugf_dm_hold 8e7 7.9e7 1 1}
+}
+
+test shift-forms {gains and margins shift by a difference, currents and frequencies by a ratio} -body {
+    lmap item [list [ortho::compare::shift gain_db 69.45 69.21] [ortho::compare::shift pm_dm_hold_zero 67.21 65.17] \
+        [ortho::compare::shift supply_current_ma 0.341 0.3425] [ortho::compare::shift ugf_dm_hold_zero 8e7 4e7]] {
+        list [lindex $item 0] [format %.4f [lindex $item 1]]
+    }
+} -result {{difference -0.2400} {difference -2.0400} {ratio 1.0044} {ratio 0.5000}}
+
+test shift-garbled {a figure that is no number fails} -body {
+    ortho::compare::shift gain_db 69.4 nan
+} -returnCodes error -result {gain_db: 'nan' is not a number}
+
+test shift-zero {a ratio to zero fails} -body {
+    ortho::compare::shift second_pole_hz 0 2e8
+} -returnCodes error -result {second_pole_hz: no ratio to a schematic figure of 0}
+
+test least-margin-orders {the least margin over the states, whichever comes first} -body {
+    list [ortho::compare::least_margin $compare_rows tt dm] [ortho::compare::least_margin [lreverse $compare_rows] tt dm] \
+        [ortho::compare::least_margin $compare_rows ss_hot dm] [ortho::compare::least_margin $compare_rows tt cm]
+} -result {{64.1 hold} {64.1 hold} {60.5 hold} {82.3 hold}}
+
+test least-margin-equal-tie {two states just apart: the lower one, in both orders} -body {
+    set rows {{tt pm_dm_a 60.0 60.01 0 1} {tt pm_dm_b 60.0 60.0 0 1}}
+    list [ortho::compare::least_margin $rows tt dm] [ortho::compare::least_margin [lreverse $rows] tt dm]
+} -result {{60.0 b} {60.0 b}}
+
+test least-margin-missing {a corner without margins fails} -body {
+    ortho::compare::least_margin $compare_rows ff_cold cm
+} -returnCodes error -result {no cm margin at ff_cold}
+
+test extraction-no-netlist {the extraction script fails without an extracted netlist} -body {
+    set empty [file join $scratch extracted_none]
+    file delete -force $empty
+    file mkdir $empty
+    run [info nameofexecutable] [file join $root benches checks extraction.tcl] --extracted $empty \
+        --out [file join $scratch extraction.md]
+} -match glob -result {1 {extraction: no extracted netlist in */extracted_none: run 'signoff extract signoff/integrator.toml ota' first}}
+
+test extraction-unknown-option {an unknown option fails with the usage} -body {
+    run [info nameofexecutable] [file join $root benches checks extraction.tcl] --corner tt
+} -result {2 {extraction: unknown option '--corner'; usage: tclsh benches/checks/extraction.tcl [--jobs JOBS] [--out OUT] [--extracted EXTRACTED]}}
 
 cleanupTests

@@ -93,7 +93,7 @@ test params-fingers-above {68 fingers is over the limit} -body {
     parse_pair fingers 68
 } -returnCodes error -match glob -result {*fingers 68 is outside 4 to 64}
 
-test params-fingers-odd-group {6 fingers don't make two ABBA rows} -body {
+test params-fingers-odd-group {6 fingers don't make two mirrored rows} -body {
     parse_pair fingers 6
 } -returnCodes error -match glob -result {fingers 6 per side is not a multiple of 4*}
 

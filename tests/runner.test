@@ -46,4 +46,24 @@ test runner-no-pending {a missing pending list fails the run} -body {
     run [info nameofexecutable] $runner $folder [file join $scratch no_such_pending]
 } -match glob -result {1 {tests: the pending list can't be read*}}
 
+# SCRIPT OPTIONS
+package require ortho::runs
+
+test options-defaults {no options give the defaults} -body {
+    ortho::runs::options {} {--jobs 1 --out a.md} x.tcl
+} -result {--jobs 1 --out a.md}
+
+test options-given {given options replace their defaults, in either order} -body {
+    list [ortho::runs::options {--out b.md --jobs 4} {--jobs 1 --out a.md} x.tcl] \
+        [ortho::runs::options {--jobs 4 --out b.md} {--jobs 1 --out a.md} x.tcl]
+} -result {{--jobs 4 --out b.md} {--jobs 4 --out b.md}}
+
+test options-unknown {an unknown option fails with the usage} -body {
+    ortho::runs::options {--corner tt} {--jobs 1} x.tcl
+} -returnCodes error -result {unknown option '--corner'; usage: tclsh x.tcl [--jobs JOBS]}
+
+test options-no-value {an option without its value fails} -body {
+    ortho::runs::options {--jobs} {--jobs 1} x.tcl
+} -returnCodes error -result {option --jobs has no value; usage: tclsh x.tcl [--jobs JOBS]}
+
 cleanupTests

@@ -63,7 +63,7 @@ test spec-kit {a device outside the kit fails} -body {
 } -returnCodes error -match glob -result {*input_device 'nokit_pmos' is not sg13_hv_nmos or sg13_hv_pmos}
 
 test spec-margin-missing {a row without its margin fails} -body {
-    ortho::sizer::read_spec [spec_case margin {^    dc_gain           0.9$} ""]
+    ortho::sizer::read_spec [spec_case margin {^    dc_gain           1.1$} ""]
 } -returnCodes error -match glob -result {*margin 'dc_gain' is missing*}
 
 test spec-switch-ratio-past {a switch ratio just past 50 fails} -body {
@@ -212,9 +212,9 @@ foreach {order sets} [list \
     } -result {{supply_current 0.33 1} {output_current 6e-05 1} {dc_gain 66 0} {diff_phase_margin 60 0} {nonlinearity 0.03 1} {hold_noise 0.3 1}}
 }
 
-test rows-gain-margin {dc_gain needs its limit plus the 0.9 dB margin} -body {
-    set rows [ortho::sizer::rows_of $trial $spec [dict get $limits bounds] [list [corner_set tt 66.91 70 0.01 0.1]]]
-    set below [ortho::sizer::rows_of $trial $spec [dict get $limits bounds] [list [corner_set tt 66.89 70 0.01 0.1]]]
+test rows-gain-margin {dc_gain needs its limit plus the 1.1 dB margin} -body {
+    set rows [ortho::sizer::rows_of $trial $spec [dict get $limits bounds] [list [corner_set tt 67.11 70 0.01 0.1]]]
+    set below [ortho::sizer::rows_of $trial $spec [dict get $limits bounds] [list [corner_set tt 67.09 70 0.01 0.1]]]
     list [lindex $rows 2 3] [lindex $below 2 3]
 } -result {1 0}
 
@@ -366,7 +366,7 @@ test sized-round-trip {the sizing file reads back to the same design} -body {
         [lsort [dict keys [dict get $design predicted]]]
 } -result {1 {ff_cold ss_hot tt}}
 
-test sized-pair-plan {the pair's fingers split into ABBA rows} -body {
+test sized-pair-plan {the pair's fingers split into two mirrored rows} -body {
     expr {[dict get $sized design roles pair fingers] % 4}
 } -result 0
 
@@ -488,7 +488,7 @@ test cli-size-unmeetable {a specification no design meets names the row that bin
     set out [file join $scratch unmeetable]
     file delete -force $out
     lassign [run $sizer size integrator --limits [file join $cases limits_unmeetable.toml] --out $out] status output
-    list $status [string match {*no candidate meets the specification; the rows that bind:*dc_gain (best * against 120.9 needed)*} $output] \
+    list $status [string match {*no candidate meets the specification; the rows that bind:*dc_gain (best * against 121.1 needed)*} $output] \
         [file exists [file join $out sizing.tcl]]
 } -result {1 1 0}
 

@@ -11,24 +11,14 @@ package require ortho::crossing_runs
 package require ortho::sizer
 
 set names {op openloop loop linearity}
-set jobs 2
-set out [file join $root doc crossings.md]
-set sizing [file join $root build integrator sizing.tcl]
-if {[llength $argv] % 2} {
-    puts stderr "crossings: option [lindex $argv end] has no value"
+if {[catch {ortho::runs::options $argv [list --jobs 2 --out [file join $root doc crossings.md] \
+        --sizing [file join $root build integrator sizing.tcl]] benches/checks/crossings.tcl} opts]} {
+    puts stderr "crossings: $opts"
     exit 1
 }
-foreach {option value} $argv {
-    switch -- $option {
-        --jobs {set jobs $value}
-        --out {set out $value}
-        --sizing {set sizing $value}
-        default {
-            puts stderr "usage: tclsh benches/checks/crossings.tcl \[--jobs N\] \[--out FILE\] \[--sizing FILE\]"
-            exit 1
-        }
-    }
-}
+set jobs [dict get $opts --jobs]
+set out [dict get $opts --out]
+set sizing [dict get $opts --sizing]
 
 proc progress {folder ended count} {
     puts "crossings: $ended/$count [file tail [file dirname $folder]] [file tail $folder] ended"

@@ -43,7 +43,7 @@ failing item is on the pending list, which is the state of this release.
 A newcomer runs exactly two commands from a fresh clone:
 
 ```
-make        # tables, sizing, schematics and the input pair layout, then run sign-off
+make        # tables, sizing, schematics and the layouts of the input pair and the OTA, then run sign-off
 make test   # the same views, every test, then signoff run whole
 ```
 
@@ -59,6 +59,7 @@ The tool itself is `bin/ortho-sizer`, and `bin/ortho-sizer help` lists its comma
 | `ortho-sizer compare integrator` | runs op, openloop and loop at each corner against the prediction |
 | `ortho-sizer bench noise` | writes the noise bench, one trnoise source for each group of fingers of the integrator netlist |
 | `ortho-sizer layout input_pair --params FILE` | draws the input pair from a parameter file |
+| `ortho-sizer layout ota --sizing FILE` | draws the OTA of a sizing, the input pair placed on top |
 
 `make check-ota` runs the op, openloop and loop benches at every corner and compares them with the sizing.
 `make check-integrator` runs the clocked transient from uncharged capacitors, its DC-aided hold point and the
@@ -68,7 +69,11 @@ sources alone at tt, and the noise bench's cycles in the frame of the limits at 
 `make crossings` runs op, openloop, loop and linearity at the sixteen crossings of the supply, temperature and
 capacitor ranges on the schematic and writes their table with the sizer's predictions to `doc/crossings.md`.
 It runs outside CI.
-`make time-benches` times one run of each bench at tt, on the schematic and with the extracted input pair.
+`make time-benches` times one run of each bench at tt, on the schematic and with the extracted OTA.
+`make extraction` runs op, openloop and loop at every corner on the schematic and with the extracted OTA and
+writes the shift of each figure to `doc/extraction.md`. It runs outside CI.
+`make check-layout` runs the layout rule check on the input pair and the OTA, and `make picture` draws the
+pictures of both layouts in `doc/`.
 `make JOBS=N` sets how many ngspice runs go side by side (default: the cores of the machine).
 
 ## Folders
@@ -76,11 +81,11 @@ It runs outside CI.
 | folder | holds |
 |---|---|
 | `bin/` | the `ortho-sizer` entry script |
-| `lib/` | Tcl packages: parameter files, the pair's finger plan, tables, crossings, lookup, runs, sizer, OTA and integrator cells, loop margins, xschem |
+| `lib/` | Tcl packages: parameter files, finger plans of rows, the pair and the OTA's floorplan, tables, crossings, lookup, runs, sizer, OTA and integrator cells, loop margins, xschem |
 | `spec/` | design choices the sizer reads beside the locked limits |
 | `xschem/` | schematics and symbols written by the sizer, compared by signoff with those just built |
-| `benches/` | plain ngspice testbenches that signoff runs; `benches/checks/` holds the check decks of `make check-integrator` and the scripts of `make crossings` and `make time-benches` |
-| `layout/` | Magic Tcl generators and the layout rule check |
+| `benches/` | plain ngspice testbenches that signoff runs; `benches/checks/` holds the check decks of `make check-integrator` and the scripts of `make crossings`, `make extraction` and `make time-benches` |
+| `layout/` | Magic Tcl generators (the row generator, the input pair and the OTA) and the layout rule check |
 | `signoff/` | `integrator.toml`, the locked limits copy and the pending list |
 | `tests/` | tcltest files, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
 | `doc/` | design notes, the design review table and run reports |
