@@ -74,7 +74,15 @@ if {[catch {
     }
 
     set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-    set dirty [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne "" ? " with changes not yet committed" : ""}]
+    # changes to the notes alone leave the runs as committed
+    set changed {}
+    foreach line [split [exec git -C $root status --porcelain --untracked-files=no] \n] {
+        set path [string range $line 3 end]
+        if {$path ne "" && ![string match doc/* $path]} {
+            lappend changed $path
+        }
+    }
+    set dirty [expr {[llength $changed] ? " with changes to [join $changed {, }] not yet committed" : ""}]
     set text "# Extraction shift\n\n"
     append text "Written by `benches/checks/extraction.tcl` (`make extraction`) at commit $commit$dirty; never edit it.\n"
     append text "The op, openloop and loop benches ran at each corner of the limits on the schematic, then with the\n"
