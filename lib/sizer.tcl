@@ -33,9 +33,9 @@ namespace eval ::ortho::sizer {
     # strip pitch of L + 0.38 um; weights refitted to that floorplan (pitch
     # 0.38, height 11.7 um) left the search with 8 survivors a role no
     # candidate whose bias could be drawn, and with 16 a design of 1.3 % less
-    # drawn area (doc/ota.md, section Layout). A design with its bias drawn
-    # takes the generator's floorplan itself (floorplan), so the area that the
-    # sizer reports and judges is the drawn one.
+    # drawn area (*Integrator OTA*, section Limits of this release). A design
+    # with its bias drawn takes the generator's floorplan itself (floorplan),
+    # so the area that the sizer reports and judges is the drawn one.
     variable finger_pitch 1.37
     variable row_ends 9.9
     variable row_height 10.53

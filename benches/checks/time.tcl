@@ -1,7 +1,7 @@
 # Times one run of each bench that signoff runs, at tt, on one core at a time:
 # first on the schematic netlists, then with each cell that has an extracted
 # netlist in build/extracted (signoff extract) in place of its schematic. The
-# figures go into the budget ledger, doc/budgets.md.
+# figures go into the budget ledger (*Budgets*).
 #
 #   tclsh benches/checks/time.tcl [BENCH ...]
 #
