@@ -29,4 +29,18 @@ test cli-bad-params-keep-views {bad parameters fail and leave the last views in 
     list $status $output [expr {"[file mtime $gds][file size $gds]" eq $before}]
 } -match glob -result {1 {ortho-sizer: fingers 6 per side is not a multiple of 4*} 1}
 
+test cli-width-not-drawn {a finger width the generator does not draw fails before Magic runs} -body {
+    set bad [write_case width.params "device sg13_hv_pmos\nw 3.0\nl 1.0\nfingers 8\n"]
+    run $sizer layout input_pair --build [file join $scratch width] --params $bad
+} -match glob -result {1 {ortho-sizer: */width.params: finger width 3.0 um is not one the generator draws (2.0, 4.0 um)}}
+
+test cli-ota-missing-sizing {the OTA without its sizing file fails} -body {
+    run $sizer layout ota --sizing [file join $scratch nosizing.tcl] --build [file join $scratch ota_none]
+} -match glob -result {1 {ortho-sizer: sizing file */nosizing.tcl does not exist}}
+
+test cli-ota-garbled-sizing {a garbled sizing file fails} -body {
+    set bad [write_case garbled_sizing.tcl "set roles \{pair\n"]
+    run $sizer layout ota --sizing $bad --build [file join $scratch ota_garbled]
+} -match glob -result {1 {ortho-sizer: sizing file */garbled_sizing.tcl: *}}
+
 cleanupTests

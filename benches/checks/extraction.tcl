@@ -9,6 +9,7 @@ lappend auto_path [file join $root lib]
 package require ortho::compare
 package require ortho::sizer
 package require ortho::runs
+package require ortho::params
 
 if {[catch {ortho::runs::options $argv [list --jobs 1 --out [file join $root doc extraction.md] \
         --extracted [file join $root build extracted]] benches/checks/extraction.tcl} opts]} {
@@ -18,6 +19,21 @@ if {[catch {ortho::runs::options $argv [list --jobs 1 --out [file join $root doc
 set jobs [dict get $opts --jobs]
 set out [dict get $opts --out]
 set extracted_dir [dict get $opts --extracted]
+
+# Resistors and capacitors of the extracted netlists, as words for the table
+proc parasitics {paths} {
+    set resistors 0
+    set capacitors 0
+    foreach path $paths {
+        foreach line [split [ortho::params::read_text $path "extracted netlist"] \n] {
+            switch -regexp -- $line {
+                {^[Rr]} {incr resistors}
+                {^[Cc]} {incr capacitors}
+            }
+        }
+    }
+    return "$resistors resistors and $capacitors capacitors"
+}
 
 if {[catch {
     set cells [lsort [glob -nocomplain [file join $extracted_dir *.spice]]]
@@ -86,7 +102,7 @@ if {[catch {
     set text "# Extraction shift\n\n"
     append text "Written by `benches/checks/extraction.tcl` (`make extraction`) at commit $commit$dirty; never edit it.\n"
     append text "The op, openloop and loop benches ran at each corner of the limits on the schematic, then with the\n"
-    append text "extracted netlists of [join $replaced {, }] (Magic's RC extraction by `signoff extract`) in place of\n"
+    append text "extracted netlists of [join $replaced {, }] (`signoff extract`, [parasitics $cells]) in place of\n"
     append text "their schematics and every other cell as in the schematic, in [format %.0f $seconds] s with $jobs runs at a time.\n\n"
     append text "## Gain and least margins\n\n"
     append text "| corner | gain schematic (dB) | gain extracted (dB) | shift | DM margin schematic (deg) | DM extracted | shift | CM margin schematic (deg) | CM extracted | shift |\n"
