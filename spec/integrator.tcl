@@ -65,7 +65,7 @@ set margins {
     dc_gain           1.1
     swing_gain        0.5
     diff_phase_margin 6.0
-    cm_phase_margin   2.9
+    cm_phase_margin   3.9
     output_current    0.25
     hold_noise        0.5
     headroom          0.05
