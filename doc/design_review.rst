@@ -53,8 +53,9 @@ Design review of the integrator plan
      - The fault has one entry, on spec:dc_gain, and the sizer predicts the W/2 gain at each corner. A
        predicted escape is still written and listed as a miss, with the design left as sized.
      - The sizer predicts the W/2 gain at each corner (``sized-half`` in ``tests/sizer.test``). It predicts
-       68.7 to 68.9 dB, an escape at the 66 dB limit. The fault entry waits for the ota layout and stays
-       pending as ``unbuilt:review:R3``.
+       67.3 to 67.5 dB for the sizing of *Integrator OTA*, an escape at the 66 dB limit. The fault entry
+       waits for the integrator tile, on whose extraction the row will run, and stays pending as
+       ``unbuilt:review:R3``.
    * - R4, phase margins taken only in integrate
      - high
      - In hold and reset csrc sits on the dump node, β rises from 0.86 to 0.96 or 1.0 and the load falls from
@@ -300,8 +301,10 @@ review rebuilt the OTA in ngspice from the sizer's output and worked tt, ss_hot,
        19,200 µm² OTA left 6,300 µm² for everything else. The row formula read 7.7 % off its own drawn
        reference.
      - The sizer adds both Cf arrays and a 10 % share for SC-CMFB, switches and routing, and holds that block
-       estimate under the area row less 5 %. The row formula is fitted to both drawn input pairs.
-     - ``hand-row-area``, ``hand-cf-area`` and ``sized-rows`` in ``tests/sizer.test``.
+       estimate under the area row less 5 %. A design with its bias drawn takes the OTA layout generator's
+       floorplan, which equals the drawn outline.
+     - ``hand-row-area``, ``hand-cf-area`` and ``sized-rows`` in ``tests/sizer.test``;
+       ``layout-estimate-gds`` in ``tests/ota_layout.test`` holds the floorplan within 1 % of the drawn OTA.
    * - O5, no reference for the SC-CMFB
      - low
      - vcmfb settles 22 to 25 mV above the sink diode's gate in every corner, from 0.76 V to 0.92 V over the
@@ -391,8 +394,10 @@ the Cf array, the sizer's sweep, the margins and the CACE datasheet.
        gmin stepping at tt and ss_hot. With the input pair extracted the built benches take 34 CPU-minutes,
        each inside its share, and CI is projected at 23 minutes on 2 cores (21.0 measured on the schematic); a linear projection with every
        cell drawn puts op, openloop and loop at 1.2 times their share and linearity at 1.08 times, and CI at
-       45 minutes with every other share spent at its budget. Open as ``unbuilt:review3:T1`` until the OTA
-       is drawn and timed.
+       45 minutes with every other share spent at its budget. With the OTA drawn and extracted the benches
+       run three to four times as long as on the schematic, 131.7 CPU-minutes against 70, and fingers 4 µm
+       wide halve that for the loop, op, openloop and linearity (*Budgets*, section The drawn OTA). Open as
+       ``unbuilt:review3:T1``.
    * - T2, solid Metal4 shield under the Cf array
      - high
      - A plate of about 81 µm a side breaks Slt.c and Slt.i of the kit's rules; only Metal5 and TopMetal1
@@ -417,11 +422,12 @@ the Cf array, the sizer's sweep, the margins and the CACE datasheet.
        costs anything, and the sizer has no tables at ss −40 °C or ff 85 °C to mend a crossing.
      - Each margin is model error plus extraction shift plus tt sample spread; prediction and simulation under
        the same load; tables at ss −40 °C and ff 85 °C.
-     - In part: the margins are model error plus tt spread plus the extraction shift of the input pair
-       (*Integrator OTA*, section Margins), and the comparison is made against a prediction in the
-       schematic's form, without wiring allowances. The tables at ss −40 °C and ff 85 °C are built, and the
-       sizer judges every crossing with the margins (``sized-crossings`` in ``tests/sizer.test``). The OTA's
-       own extraction shift is open as ``unbuilt:review3:T4``.
+     - In part: the margins are model error plus tt spread plus the extraction shift of the drawn OTA
+       (*Integrator OTA*, section Margins; *Extraction shift*), and the comparison is made against a
+       prediction in the schematic's form, without wiring allowances. The tables at ss −40 °C and ff 85 °C
+       are built, and the sizer judges every crossing with the margins (``sized-crossings`` in
+       ``tests/sizer.test``). The tt spread on the extracted OTA and the crossings on it are open as
+       ``unbuilt:review3:T4``.
    * - T5, the CACE datasheet from a second extraction
      - medium
      - cace 2.13 extracts the layout itself whenever its netlist is older than the layout, so its figures need

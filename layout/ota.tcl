@@ -1,16 +1,5 @@
-# The OTA: its devices in four guard-ringed groups of shared-diffusion rows,
-# stacked in one column under the input_pair cell, every net on one Metal3
-# spine at the left. ortho-sizer passes the project root, the sizing file and
-# the output paths in the environment.
-#
-# Groups, bottom to top, and what each row holds:
-#   n_fold  NMOS folding sinks of both sides, their CMFB shares, and the bias
-#           reference with the feeds it mirrors into the other branches
-#   n_casc  NMOS cascodes of both sides; the cascode-gate diode in its own row
-#   p_casc  PMOS cascodes of both sides; the cascode-gate diode in its own row
-#   p_src   PMOS sources of both sides with their diode and the NMOS-cascode
-#           feed; the tail with its diode
-#   input_pair, the cell as drawn alone, whose spine lines the OTA's continue
+# ortho-sizer passes the project root, the sizing file and the output paths in
+# the environment. The groups and their order come from ortho::ota_layout.
 lappend auto_path [file join $env(ORTHO_ROOT) lib]
 package require ortho::params
 package require ortho::pair

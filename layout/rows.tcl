@@ -1,13 +1,7 @@
-# Rows of shared-diffusion fingers, guard rings and a Metal3 spine, drawn in
-# Magic with the kit's device generators. Sourced by the cell generators
-# under layout/; the finger plans come from ortho::rows.
-#
-# A segment is one kit device of nf fingers with a gate contact on top of
-# each finger and Metal1 on each strip. Each strip reaches the Metal2 track of
-# its net over or below the diffusion through Via1; each gate rises in Metal1
-# to the Metal2 track of its net above the row. Every track runs left over the
-# guard ring to the spine: one vertical Metal3 line for each net, left of all
-# groups, where Via2 joins it. Metal4 and above stay free.
+# Drawing of rows, guard rings and the Metal3 spine for the Magic generators.
+# Each strip reaches the Metal2 track of its net through Via1, each gate rises
+# in Metal1 to a track above its row, and every track runs left over the ring
+# to the spine, so nothing is drawn above Metal3.
 
 namespace eval ::draw {
     # RULES AND PITCHES (um), shared with the area estimate (ortho::rows)

@@ -1,15 +1,9 @@
 package provide ortho::rows 1.0
 
-# Finger plans of the drawn rows. A row segment is one kit device of several
-# fingers on one diffusion, so neighbouring fingers share the strip between
-# them. A finger is {member gate left right}: the nets of its gate and of the
-# strips on its left and right. Members that share a source net share strips
-# through units of two fingers (source, drain, source); a member of an odd
-# finger count puts one finger at an end of its run. Each segment has a dummy
-# at both ends, whose two strips are the end strip's net (shorted) and whose
-# gate is on the group's off net.
+# A finger is {member gate left right}, the nets of its gate and of the strips
+# on either side; neighbouring fingers of a segment share the strip between them.
 namespace eval ::ortho::rows {
-    namespace export widths check_width interleave class_plan segments plan
+    namespace export widths check_width interleave class_plan cut segment plan
 
     # Finger widths (um) that the generator draws
     variable widths {2.0 4.0}

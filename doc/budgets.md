@@ -9,9 +9,10 @@ bench, the runs that signoff makes of it, the seconds a run from a timed run, an
 
 `make time-benches` (`benches/checks/time.tcl`) runs each bench once at tt, one run at a time on one core,
 first on the schematic netlists and then with every cell that has a layout replaced by its extracted netlist
-from `signoff extract`. In this release only `input_pair` is drawn (108 fingers, 936 resistors and 78
-capacitors in its RC netlist). The machine's timings spread by up to 45 % between runs of the same deck, so
-the table gives the median of four timed sets of this release's netlists (three of `make time-benches`, each
+from `signoff extract`. The table below is that of the release before the OTA was drawn, when only the
+single-finger `input_pair` was (108 fingers, 936 resistors and 78 capacitors in its RC netlist); the drawn
+OTA's timings are in section The drawn OTA. The machine's timings spread by up to 45 % between runs of the same deck, so
+the table gives the median of four timed sets of those netlists (three of `make time-benches`, each
 on one core, and one of the same decks two at a time on two cores, timed by `/usr/bin/time` around ngspice
 rather than by the script, which agrees with the script's within the spread) and, in brackets, the slowest:
 
@@ -108,6 +109,11 @@ minutes: 21.9 in the spec group and 9.1 in the rest, with 507 unit tests. On a c
 the tables of the crossings and the sizer's judgement of them, it took 30.4 minutes: 20.0 in the spec group
 and 10.4 in the rest, with 560 unit tests.
 
+On a clean clone of c7e125f, with the OTA drawn and signed off with its wiring capacitance and the loop
+bench on its extraction, it took 38.0 minutes: 21.7 in the spec group (1,304 s) and 16.3 in the rest, with
+691 unit tests, the four layout faults and the table fault (267 s). The rest grew by the OTA's layout, its
+checks and their tests, and by the layout faults, each of which sizes the design again in its copy.
+
 ## Crossings
 
 `make crossings` runs op, openloop, loop and linearity once at each of the sixteen crossings on the
@@ -116,6 +122,84 @@ six cores with the tables and the sizing already built, the runs took 275 s and 
 elapsed, 11.6 CPU-minutes by `/usr/bin/time` (696 s user, 25 s system). The same target at 5e24edf took 237 s for the runs and 12.3 CPU-minutes (735 s user). The linearity and loop runs take
 most of it, as in the shares above. Building the ten device tables first adds 96 s on six cores, and the
 sizing 64 s on one.
+
+## The drawn OTA
+
+The OTA is now drawn (*Integrator OTA*, section Layout), the input pair inside it. Of the benches that
+signoff runs, only the loop bench instantiates the OTA itself, with the SC-CMFB, the Cf array and the
+switches wired around it; every other bench instantiates the integrator, which has no layout, and runs on its
+schematic. The run folders of the CI run of 9874507 show it: the op and openloop runs held the OTA's
+schematic, the loop runs its extraction.
+
+With the wires' resistance, the OTA's extraction holds 428 devices, 2,660 resistors and 388 capacitors.
+`make time-benches` ran each bench once at tt on one core with that extraction in place of the OTA's
+schematic, on the sizing and layout of commit 9874507 (timed just before the commit; the commit's own
+extraction holds the same devices, resistors and capacitors of the same values). One timed set, so the 45 %
+spread of the machine applies:
+
+| bench | runs in signoff | schematic (s) | OTA extracted with R (s) | ratio |
+|---|---|---|---|---|
+| op | 33 | 1.79 | 2.62 | 1.47 |
+| openloop | 33 | 2.59 | 7.09 | 2.74 |
+| loop | 33 | 15.29 | 58.45 | 3.82 |
+| linearity | 33 | 20.85 | 77.80 | 3.73 |
+| settling, tgate 440 ns | 3 | 7.13 | 23.48 | 3.29 |
+| settling, tgate 20 ns | 3 | 6.83 | 21.48 | 3.14 |
+| noise | 3 | 228.15 | 730.93 | 3.20 |
+| cmrr | 30 | 2.67 | 6.75 | 2.53 |
+| psrr | 30 | 1.68 | 2.60 | 1.55 |
+| offset | 30 | 1.63 | 3.66 | 2.24 |
+
+The extracted OTA costs three to four times the schematic in every long bench, against 1.15 for the input
+pair alone, so the linear projection by device count above was far too low: the resistor network, not the
+device count, sets the cost. In CPU-minutes, with the loop's 15 samples through gmin stepping counted 6.5 s
+longer times the loop's ratio:
+
+| share | budget (CPU-min) | schematic | OTA extracted with R |
+|---|---|---|---|
+| op, openloop, loop | 20 | 12.4 | 43.7 |
+| linearity | 25 | 11.5 | 42.8 |
+| noise | 10 | 11.4 | 36.5 |
+| cmrr, psrr, offset | 10 | 3.0 | 6.5 |
+| settling | 5 | 0.7 | 2.2 |
+| all | 70 | 39.0 | 131.7 |
+
+In this release only the loop bench's 33 runs move to the extraction, 33 × 58.45 s against 33 × 15.29 s, 23.7
+CPU-minutes more, about 12 minutes on 2 cores. The CI run of 9874507, with the OTA signed off with the wires'
+resistance, was still in the loop bench's tt samples after 51 minutes and was stopped. Once every bench runs
+on a drawn integrator, the 131.7 CPU-minutes would take 66 minutes on 2 cores before the serial work.
+
+The OTA is therefore signed off with its wiring capacitance only (`parasitics = "c"`, 98 capacitors, no
+resistor). Each bench ran once at tt with that extraction, one bench a core side by side, on the
+configuration of commit fce1258:
+
+| bench | schematic (s) | OTA extracted, C only (s) | ratio |
+|---|---|---|---|
+| op | 1.91 | 1.77 | 0.93 |
+| openloop | 2.79 | 2.80 | 1.00 |
+| loop | 14.65 | 15.92 | 1.09 |
+| linearity | 20.60 | 22.45 | 1.09 |
+| settling, tgate 440 ns | 7.48 | 7.86 | 1.05 |
+| noise | 220.72 | 225.91 | 1.02 |
+| cmrr | 5.45 | 5.74 | 1.05 |
+| psrr | 3.48 | 1.82 | 0.52 |
+| offset | 3.41 | 3.49 | 1.02 |
+
+Ratios under 1 are the machine's spread, which these single runs show as well (psrr took 3.48 s on the
+schematic here against 1.68 s above). The loop bench's share grows by about 10 %, within the 45 % spread,
+so the shares stay as in the table of the schematic. The extraction shift with and without the resistance
+is in *Integrator OTA*, section Sign-off and extraction. Finding T1 of the third review stays open as
+`unbuilt:review3:T1`, because the wires' resistance is left out of sign-off.
+
+Two levers were tried outside CI. ngspice's KLU solver (`.options klu`) made the extracted loop run slower,
+251 s against 58 s with the resistance. Fingers 4 µm wide halve the devices of the OTA; an experimental copy
+of the sizing with every count halved (the pair rounded up to 28 fingers a side), drawn and extracted with
+the resistance by the same generator, held 236 devices, 1,437 resistors and 378 capacitors. Timed the same
+way (one core, `make time-benches` of that copy for op, openloop, loop and linearity), the extracted runs
+took 1.80, 3.48, 24.77 and 38.53 s, about half of the 2 µm figures above, which would bring the four benches
+from 80.3 to 37.7 CPU-minutes at 33 runs each (the gmin extra left out). The copy's figures don't count as a
+design: its tables are the 2 µm ones, which a 4 µm finger doesn't match (*Integrator OTA*, section Finger
+width), so the sizer can take 4 µm fingers only once tables are swept at that width.
 
 ## What shortened the benches
 

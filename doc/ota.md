@@ -28,9 +28,11 @@ of each mirror, and the sink takes the tail half plus the branch current. The ca
 diodes sized from the tables so that the folding node and the PMOS source drop sit where the sizer put them.
 The bias draws five times ibias, 50 µA, reference included.
 
-Every device is a row of single 2 µm fingers of sg13_hv_nmos or sg13_hv_pmos, one kit instance per finger, as
-the layout will draw them. The table fingers have the same width, so a device of n fingers is n times the
-table.
+Every device is a number of 2 µm fingers of sg13_hv_nmos or sg13_hv_pmos, one kit instance per finger in the
+schematic. The layout draws the fingers of a row on shared diffusion (section Layout), and LVS merges the
+parallel fingers again. The table fingers have the same width, so a device of n fingers is n times the
+table. The dummies at the row ends share diffusion with the rows, so the schematic holds them too (XDUM, each
+shorted on its strip with its gate on vss or vdd).
 
 ## Sizing
 
@@ -103,18 +105,25 @@ The message names each row that no design met, with the best value seen, and end
 ## Margins
 
 Each margin in `spec/integrator.tcl` is the model error, plus the spread over the 30 tt samples, plus the
-shift from the schematic to the extracted netlist. Only the input pair is drawn, so the extraction shift is
-the one that its extracted netlist gives (`signoff extract`, then `ortho-sizer compare integrator --extracted
-build/extracted`); it is to be measured again once the OTA is drawn. The figures come from two sizings with the
-model of this release: an intermediate one with the margins of 5e1e4ed before the mirrors and the schematic's
-gate capacitances were modelled (not committed), and the committed one. Each column takes the worse of the two.
+shift from the schematic to the extracted netlist. The extraction shift is now that of the drawn OTA, the
+input pair inside it, with the other cells as schematics, and each column takes the worse of its two forms:
+with the wiring's capacitance only, as signoff simulates it (*Extraction shift*, run at cd9d3b3), and with
+the wires' resistance too (*Extraction shift* as committed at dd96cc4, run at 4ed6c68). The model error and
+the sample spread come from two sizings with the model of this release: an intermediate one with the
+margins of 5e1e4ed before the mirrors and the schematic's gate capacitances were modelled (not committed),
+and the committed one. Each column takes the worse of the two. The spread was measured on the schematic and
+has not been measured again on the extracted OTA.
 
 | figure | model error | tt sample spread | extraction shift | sum | margin |
 |---|---|---|---|---|---|
-| DC gain (dB) | 0.47 (intermediate, ss_hot, prediction low); 0.14 (committed, tt, prediction high) | 0.39 (intermediate, openloop, sample 19) | 0.01 | 0.87 | 0.9 |
-| DM phase margin (°) | 2.36 (intermediate, integrate at ss_hot); 1.39 (committed) | 0.62 (intermediate, loop, sample 28) | 2.77 (intermediate, hold at ss_hot); 2.37 (committed) | 5.75 | 6 |
-| CM phase margin (°) | 1.40 (intermediate); 1.98 (committed) | 0.17 (intermediate, loop, sample 14) | none (+0.4) | 2.15 | 2.5 |
-| supply current (share) | 6.6 % before the mirrors were modelled; 0.3 % after (committed, ff_cold) | 4.75 % (intermediate, op, sample 11) | none (0.0 %) | 5.05 % | 0.06 |
+| DC gain (dB) | 0.47 (intermediate, ss_hot, prediction low); 0.14 (committed, tt, prediction high) | 0.39 (intermediate, openloop, sample 19) | 0.24 (with resistance, tt and ff_cold; 0.01 capacitance only) | 1.10 | 1.1 |
+| DM phase margin (°) | 2.36 (intermediate, integrate at ss_hot); 1.39 (committed) | 0.62 (intermediate, loop, sample 28) | 2.68 (capacitance only, hold at ss_hot; 2.10 with resistance) | 5.66 | 6 |
+| CM phase margin (°) | 1.40 (intermediate); 1.98 (committed) | 0.17 (intermediate, loop, sample 14) | 1.72 (capacitance only, hold at ff_cold; 0.70 with resistance) | 3.87 | 3.9 |
+| supply current (share) | 6.6 % before the mirrors were modelled; 0.3 % after (committed, ff_cold) | 4.75 % (intermediate, op, sample 11) | 0.5 % (with resistance, ff_cold, extracted higher; 0.0 % capacitance only) | 5.55 % | 0.06 |
+
+The drawn OTA raised the gain margin from 0.9 to 1.1 dB and the CM margin from 2.5 to 3.9°; neither row
+binds, and the sizing is the same. The DM margin keeps 6°. With only the input pair drawn, the shifts had
+been 0.01 dB, 2.77° and +0.4°.
 
 The other margins are not set by this rule yet, and are kept:
 
@@ -125,8 +134,8 @@ The other margins are not set by this rule yet, and are kept:
 - hold noise (0.5 of the limit): the sizer predicts the OTA's share only; the noise bench gives 0.12 to 0.19 mV
   in all, 1.0 to 1.3 times that share, with about ±15 % run to run from the unseeded trnoise sources.
 - output current (0.25), headroom (0.05 V) and area (0.05): no bench measures output current or the headroom of
-  each device against the model, and the area model reads the drawn input pair of this sizing 6.9 % high
-  (2335 against its 2185 µm² outline of 103.76 × 21.06 µm).
+  each device against the model. The area of a design with its bias drawn is the floorplan of the layout
+  generator, which equals the drawn outline (section Layout).
 
 The gain margin was 3 dB and stacked on a prediction 2.0 to 2.8 dB low, so the locked design was over-sized
 for the one row that binds.
@@ -176,8 +185,9 @@ Predicted figures of the same run (drawn form, with the wiring allowances):
 | supply current (mA) | 0.341 | 0.331 | 0.355 |
 | DC gain with the pair's W cut to half (dB) | 67.5 | 67.3 | 67.4 |
 
-The OTA rows take 12,125 µm² by the area model (16,135 µm² at 5e1e4ed) and the block estimate is 29,266 µm²
-(33,678 µm²) against the 40,000 µm² row. The W/2 cut leaves the predicted gain 1.3 to 1.5 dB above the dc_gain
+The drawn OTA takes 6,383 µm² (section Layout); the area model of rows of single fingers gave 12,125 µm² for
+the same sizing, and the block estimate is now 22,951 µm² (29,266 µm² with the old model) against the 40,000 µm²
+row. The W/2 cut leaves the predicted gain 1.3 to 1.5 dB above the dc_gain
 limit, so the planned fault would still escape; it stays listed.
 
 ## Prediction against simulation
@@ -301,6 +311,132 @@ The test `crossing-against-prediction` in `tests/crossings.test` runs the op ben
 holds the pair's common source (2.3421 V in the run above) within 20 mV of its prediction (2.3428 V), while the
 predictions at the swapped temperature, process and supply lie 115 mV or more away.
 
+## Layout
+
+`ortho-sizer layout ota` draws the OTA of a sizing in Magic (`layout/ota.tcl` on the row generator
+`layout/rows.tcl`), with the kit's device generators and the finger plans of `lib/rows.tcl` and
+`lib/ota_layout.tcl`, which also give the schematic its dummies. `make layout` draws it after the input pair.
+
+![OTA layout](ota_layout.png)
+
+The picture is made by `doc/render_layout.py` from `build/gds/ota.gds` (`make picture`): Metal3 in violet,
+Metal2 in orange, Metal1 in blue, diffusion in green and gate poly in red.
+
+### Floorplan
+
+The devices stand in four groups, each in its own guard ring, stacked in one column with the input_pair cell
+on top. A spine of Metal3 lines at the left carries every net, one line a net, and every row reaches it on
+Metal2. Outline sizes of the sizing above (rings included, NWell and thick oxide outside them not):
+
+| group, bottom to top | ring | rows | outline (µm) |
+|---|---|---|---|
+| n_fold: folding sinks and their CMFB shares, both sides; the reference diode and the three NMOS feeds | p+ to vss | 2 of 30 fingers, L 0.8 µm | 38.94 × 14.98 |
+| n_casc: NMOS cascodes, both sides; the NMOS cascode-gate diode | p+ to vss | 6 of two segments of 10 fingers, L 1.5 µm; 1 of 4, L 5 µm | 42.64 × 33.80 |
+| p_casc: PMOS cascodes, both sides; the PMOS cascode-gate diode | n+ in NWell to vdd | 2 of two segments, of 10 and of 11 fingers, L 0.5 µm; 1 of 6, L 5 µm | 35.82 × 17.20 |
+| p_src: PMOS sources, both sides, with their diode and the NMOS-cascode feed; the tail with its diode | n+ in NWell to vdd | 2 of 30 fingers, L 0.6 µm; 1 of 28, L 0.5 µm | 32.94 × 17.50 |
+| input_pair (*Input pair*) | n+ in NWell to tail | 2 of 54 fingers, L 0.5 µm | 56.06 × 13.48 |
+
+Finger counts include the dummies. The cell's outline is 58.11 × 109.85 µm, 6,383 µm², with NWell and thick
+oxide past the rings. The generator cuts each family's rows to one length from 16 to 96 µm in 2 µm steps and
+takes the length of least outline (34 µm here, the shorter on a tie), and the sizer's area for a design
+with its bias drawn is that same floorplan (`ortho::ota_layout::estimate`), so the predicted and drawn
+outlines agree to the digit (6,383.4 µm² both; `layout-estimate-gds` in `tests/ota_layout.test` holds them
+within 1 %).
+
+### Rows
+
+A row segment is one kit device of many fingers with a gate contact on top of each finger, so neighbouring
+fingers share the diffusion strip between them; the strip pitch is L + 0.38 µm, against L + 1.37 µm for
+fingers on their own diffusion. Each strip carries Metal1 and reaches the Metal2 track of its net through
+Via1. Three tracks fit over the diffusion of a 2 µm finger and the rest go below it. Each gate rises in
+Metal1 from its contact to a Metal2 track above the row. All tracks run left over the ring to the spine,
+where Via2 joins them to their lines, so nothing is routed above Metal3 and Metal4 stays free for the shield
+under the Cf array.
+
+A dummy stands at both ends of every segment. Its two strips are the segment's end strip, so it is shorted,
+and its gate is on the ring's net (vss for NMOS, vdd for PMOS), so it is off. LVS compares the dummies as
+devices, so the schematic holds them; in the sizing above there are 46 in the OTA and 4 in the pair.
+
+### Matching
+
+- Members on one source net share a run of diffusion in units of two fingers around a drain strip. Half of
+  each member's units are spread evenly over the left half of the run, and the right half is the left half
+  read backwards, so each member is centred. A member with an odd number of units puts one in the middle;
+  a second such member puts its unit at the two ends as single fingers, so the run stays its own mirror
+  image. A run longer than a row is cut at the unit boundary nearest each even place.
+- In n_fold the sinks of both sides and both CMFB shares are spread through the same rows, with the reference
+  diode and two of the feeds it mirrors in the middle and the third feed split between the two ends, so each
+  CMFB share is matched with its bias share and each mirror sits with its reference. The two rows are the two
+  halves of one run.
+- The cascodes of the two sides have different sources (fold_p and fold_n, drop_p and drop_n), so they can't
+  share diffusion. Each side has its own segments, and the rows alternate the sides' order (P then N, then
+  N then P) over an even number of rows.
+- The PMOS sources share rows with their diode, and the tail with its diode. The cascode-gate diodes are at
+  L 5 µm and stand in their own rows inside their cascodes' rings.
+- The input pair is common-centroid in two rows, each the mirror image of the other (*Input pair*).
+
+### Nets
+
+Every net is reachable on its Metal3 line at the left edge, labelled at the line's top. The ports are
+in_p, in_n, out_p, out_n, vcmfb, ibias, vdd and vss, and the inner nets that the benches probe are labelled
+on their lines as well: fold_p, fold_n, tail, drop_p, drop_n, vbt, vbp, vcn and vcp. The first six lines
+continue the input pair's own lines (in_p, in_n, fold_n, fold_p, tail and the pair's well), which Metal2
+joins to the tail below the pair. vdd and vss are 1.2 µm wide, every other line 0.3 µm. Each ring is tied to
+its line by Metal2 at its lower left corner.
+
+### Finger width
+
+The generator draws fingers 2 or 4 µm wide and refuses any other width. The device tables are swept with
+2 µm fingers, and a 4 µm finger does not match them: at the tables' own bias points a 4 µm NMOS finger at
+L 0.8 µm draws 13 to 18 % less current per µm than the 2 µm table at gm/ID 6 to 14, and 4.7 % less at L 1.5 µm;
+PMOS fingers at L 0.5 and 0.6 µm draw 3.9 to 4.6 % less (single-point ngspice runs at tt against
+`ortho-sizer lookup`, outside CI). Every role of the sizing therefore keeps 2 µm fingers, until tables are
+swept at 4 µm.
+
+### Layout rule check and faults
+
+`make check-layout` runs `layout/check_rules.py` on the pair and on the OTA (*Input pair*, section Layout
+rule check). In the OTA it finds five closed rings and 25 rows, and each row's end fingers must be dummies
+shorted with their gate on the ring's net. `tests/check_rules.test` damages the OTA's GDS (a ring opened by
+5 nm in an NMOS group, a PMOS group and the pair, a tap removed, the ring types swapped, the contacts removed,
+an end dummy cut away in rows of each kind, a dummy 5 nm narrower than its neighbour and the reverse), and
+every damage must be reported. Two faults in `signoff/integrator.toml` guard the check on the OTA:
+`tests/faults/ota_no_end_dummies.patch` draws the families of one member without dummies, and
+`tests/faults/ota_open_ring.patch` erases a piece of one ring.
+
+### Sign-off and extraction
+
+In the CI run of commit c7e125f, `signoff run` passed drc, lvs and pex for `ota`: no DRC error in the kit's
+deck, the layout equal to the schematic in ports, wiring and device sizes, and an extracted netlist of 428
+devices (`ota.wiring_fF` 915.57). `ota.area_um2` was 6,383.38 µm², the figure the sizer predicts. The four
+layout faults were caught.
+
+signoff simulates the OTA with its wiring capacitance only (98 capacitors). Magic's extraction with the wires'
+resistance too holds 2,660 resistors and 388 capacitors, and with it every bench ran three to four times as
+long as on the schematic (*Budgets*, section The drawn OTA), which CI can't hold. Of the benches signoff
+runs, only the loop bench instantiates the OTA itself, so its margin rows are the ones that run on the
+extraction in this release; the other benches run on the integrator's schematic until the integrator is
+drawn.
+
+`make extraction` runs op, openloop and loop at each corner with the extracted OTA in place of its schematic
+and every other cell as a schematic. Against the schematic, in both forms:
+
+| figure | capacitance only (*Extraction shift*, cd9d3b3) | with resistance (at dd96cc4, run at 4ed6c68) |
+|---|---|---|
+| DC gain | −0.01 to 0.00 dB | −0.23 to −0.24 dB (−0.22 to −0.25 dB at the swing points) |
+| least DM phase margin (hold) | −2.41 to −2.68° | −1.99 to −2.10° |
+| least CM phase margin (hold) | −1.36 to −1.72° | −0.32 to −0.70° |
+| DM and CM crossovers | × 0.92 to 0.98 | × 0.93 to 0.99, × 0.93 to 0.94 in hold |
+| second pole | × 0.81 to 0.82 | × 0.84 to 0.85 |
+| supply current | × 1.000 | × 1.004 to 1.005 |
+
+The wiring loads the folding nodes and the outputs, so the crossovers and the second pole come down and the
+margins with them. The wires' resistance costs a quarter of a dB of gain in the rails and hides part of the
+capacitance behind it, so the margins fall less with it than without. The margins take the worse of the two
+(section Margins). Two extractions with resistance of the same layout gave DM shifts of 2.10 and 2.12° at
+ss_hot; Magic names the RC nodes differently from one extraction to the next, with the same devices and
+values, and the runs differ by that much.
+
 ## Sign-off
 
 `signoff run signoff/integrator.toml --only spec` on the build of this sizing (697 s on 5 cores) met every row
@@ -311,6 +447,11 @@ noise` then met both rows (hold_noise 0.139 to 0.179 mV, noise_method 0.895 to 0
 only because the cells have no layout. Of the stretch rows psrr is met at 60.8 dB, cmrr is missed at 58.2 dB
 as before, and offset_spread is now missed (3σ about 9.4 mV against 5 mV; 4.71 mV at 5e1e4ed), because the
 sizer has no offset model and least area shortened the pair and the sinks. It is listed in the pending file.
+
+With the OTA drawn, the loop bench runs on its extraction with the wiring capacitance (section Layout),
+with the SC-CMFB, the Cf array and the switches as schematics. In the CI run of c7e125f the DM margin was
+63.61° at the worst of the 30 tt samples and 64.20° at the worst corner (ss_hot), against 55°, and the CM
+margin 80.99° and 80.73° (ff_cold) against 50°. Every other row ran on the integrator's schematic as before.
 
 The noise ratio now reads 0.895 to 0.934 with a sigma of 0.024 to 0.028 run to run, because the faster OTA
 puts 9 to 13 % of its noise beyond the 500 MHz of the 1 ns noise step. That leaves the 0.85 limit about 2σ
@@ -330,8 +471,14 @@ The same sizing took 39.0 s at 3009a16, without them, and 63.7 s at c742a9d, one
 
 - Hold noise is the OTA's share only; kT/C of the switches is in the noise bench.
 - The crossings run on the schematic only. Their runs on the extracted netlist wait for the drawn cells.
+- Every role keeps 2 µm fingers, because the tables are swept at that width only (section Finger width).
+  4 µm fingers would halve the extracted benches' run time (*Budgets*, section The drawn OTA).
 - The search judges candidates at nominal node voltages before the bias is drawn, which costs the miss at 72 dB
   of the dc_gain sweep.
 - The sizer has no offset model, so the offset stretch row is no longer met.
-- The area model is fitted to the input pair alone. The other roles' rows will be measured once they are
-  drawn.
+- The role search ranks a role's options by the row weights of single fingers on their own diffusion; only a
+  design with its bias drawn is measured by the layout's floorplan (section Layout). Weights refitted to the
+  drawn rows (L + 0.38 µm a finger, 11.7 µm of height) left the search with 8 survivors a role without a design
+  whose bias could be drawn: its five least-area candidates all missed the NMOS cascode-gate diode's headroom.
+  With 16 survivors it found a design of 6,234.6 µm² floorplan against 6,313.7 µm² for the one kept (one run
+  each, outside CI, before the last plan change).
