@@ -259,3 +259,18 @@ proc ::ortho::compare::least_margin {rows corner kind} {
     }
     return $least
 }
+
+# Resistors and capacitors of extracted netlists, as words for a table
+proc ::ortho::compare::parasitics {paths} {
+    set resistors 0
+    set capacitors 0
+    foreach path $paths {
+        foreach line [split [ortho::params::read_text $path "extracted netlist"] \n] {
+            switch -regexp -- $line {
+                {^[Rr]} {incr resistors}
+                {^[Cc]} {incr capacitors}
+            }
+        }
+    }
+    return "$resistors resistors and $capacitors capacitors"
+}

@@ -368,4 +368,14 @@ test extraction-unknown-option {an unknown option fails with the usage} -body {
     run [info nameofexecutable] [file join $root benches checks extraction.tcl] --corner tt
 } -result {2 {extraction: unknown option '--corner'; usage: tclsh benches/checks/extraction.tcl [--jobs JOBS] [--out OUT] [--extracted EXTRACTED]}}
 
+test parasitics-count {resistors and capacitors are counted over every netlist, devices and comments left out} -body {
+    set one [write_case parasitics_one.spice "* RC\n.subckt x a b\nR0 a n1 10\nr1 n1 b 5\nC0 a 0 1f\nX0 a b 0 0 sg13_hv_nmos w=2u\n.ends\n"]
+    set two [write_case parasitics_two.spice ".subckt y a\nc5 a 0 2f\nCw1 a 0 1f\n.ends\n"]
+    list [ortho::compare::parasitics [list $one]] [ortho::compare::parasitics [list $one $two]]
+} -result {{2 resistors and 1 capacitors} {2 resistors and 3 capacitors}}
+
+test parasitics-missing {a missing netlist fails} -body {
+    ortho::compare::parasitics [list [file join $scratch no_such.spice]]
+} -returnCodes error -match glob -result {extracted netlist */no_such.spice does not exist}
+
 cleanupTests

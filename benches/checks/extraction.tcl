@@ -20,21 +20,6 @@ set jobs [dict get $opts --jobs]
 set out [dict get $opts --out]
 set extracted_dir [dict get $opts --extracted]
 
-# Resistors and capacitors of the extracted netlists, as words for the table
-proc parasitics {paths} {
-    set resistors 0
-    set capacitors 0
-    foreach path $paths {
-        foreach line [split [ortho::params::read_text $path "extracted netlist"] \n] {
-            switch -regexp -- $line {
-                {^[Rr]} {incr resistors}
-                {^[Cc]} {incr capacitors}
-            }
-        }
-    }
-    return "$resistors resistors and $capacitors capacitors"
-}
-
 if {[catch {
     set cells [lsort [glob -nocomplain [file join $extracted_dir *.spice]]]
     if {[llength $cells] == 0} {
@@ -102,7 +87,7 @@ if {[catch {
     set text "# Extraction shift\n\n"
     append text "Written by `benches/checks/extraction.tcl` (`make extraction`) at commit $commit$dirty; never edit it.\n"
     append text "The op, openloop and loop benches ran at each corner of the limits on the schematic, then with the\n"
-    append text "extracted netlists of [join $replaced {, }] (`signoff extract`, [parasitics $cells]) in place of\n"
+    append text "extracted netlists of [join $replaced {, }] (`signoff extract`, [ortho::compare::parasitics $cells]) in place of\n"
     append text "their schematics and every other cell as in the schematic, in [format %.0f $seconds] s with $jobs runs at a time.\n\n"
     append text "## Gain and least margins\n\n"
     append text "| corner | gain schematic (dB) | gain extracted (dB) | shift | DM margin schematic (deg) | DM extracted | shift | CM margin schematic (deg) | CM extracted | shift |\n"

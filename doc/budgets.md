@@ -192,8 +192,8 @@ is in *Integrator OTA*, section Sign-off and extraction. Finding T1 of the third
 `unbuilt:review3:T1`, because the wires' resistance is left out of sign-off.
 
 Two levers were tried outside CI. ngspice's KLU solver (`.options klu`) made the extracted loop run slower,
-251 s against 58 s with the resistance. Fingers 4 µm wide halve the devices of the OTA; an experimental copy
-of the sizing with every count halved (the pair rounded up to 28 fingers a side), drawn and extracted with
+251 s against 58 s with the resistance (the loop deck of the timed set above, one core, 9874507). Fingers 4 µm
+wide halve the devices of the OTA; an experimental copy of commit 9874507 and its sizing with every count halved (the pair rounded up to 28 fingers a side), drawn and extracted with
 the resistance by the same generator, held 236 devices, 1,437 resistors and 378 capacitors. Timed the same
 way (one core, `make time-benches` of that copy for op, openloop, loop and linearity), the extracted runs
 took 1.80, 3.48, 24.77 and 38.53 s, about half of the 2 µm figures above, which would bring the four benches

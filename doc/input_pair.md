@@ -100,4 +100,4 @@ DRC, LVS and extraction pass; the RC netlist holds 108 devices, 595 resistors an
 single fingers on their own diffusion that the earlier generator drew for the same sizing had an outline of
 103.76 x 21.06 µm, 2,185 µm² (*Integrator OTA*, section Margins, at commit 9b8767b). Both faults of the pair and
 both of the OTA are caught. The NMOS case of `tests/cases/input_pair_nmos.params` (4 µm fingers) passed DRC
-and LVS once outside CI with a configuration of its own; CI signs off the pair of the sizing only.
+and LVS once outside CI with a configuration of its own, on the generator as committed in 9874507; CI signs off the pair of the sizing only.

@@ -326,7 +326,8 @@ Metal2 in orange, Metal1 in blue, diffusion in green and gate poly in red.
 
 The devices stand in four groups, each in its own guard ring, stacked in one column with the input_pair cell
 on top. A spine of Metal3 lines at the left carries every net, one line a net, and every row reaches it on
-Metal2. Outline sizes of the sizing above (rings included, NWell and thick oxide outside them not):
+Metal2. Outline sizes of the sizing above, as `make layout` printed them in the CI run of 3b4f285 (rings
+included, NWell and thick oxide outside them not):
 
 | group, bottom to top | ring | rows | outline (µm) |
 |---|---|---|---|
@@ -390,7 +391,7 @@ The generator draws fingers 2 or 4 µm wide and refuses any other width. The dev
 2 µm fingers, and a 4 µm finger does not match them: at the tables' own bias points a 4 µm NMOS finger at
 L 0.8 µm draws 13 to 18 % less current per µm than the 2 µm table at gm/ID 6 to 14, and 4.7 % less at L 1.5 µm;
 PMOS fingers at L 0.5 and 0.6 µm draw 3.9 to 4.6 % less (single-point ngspice runs at tt against
-`ortho-sizer lookup`, outside CI). Every role of the sizing therefore keeps 2 µm fingers, until tables are
+`ortho-sizer lookup` on the tables of 9874507, outside CI). Every role of the sizing therefore keeps 2 µm fingers, until tables are
 swept at 4 µm.
 
 ### Layout rule check and faults
@@ -481,4 +482,5 @@ The same sizing took 39.0 s at 3009a16, without them, and 63.7 s at c742a9d, one
   drawn rows (L + 0.38 µm a finger, 11.7 µm of height) left the search with 8 survivors a role without a design
   whose bias could be drawn: its five least-area candidates all missed the NMOS cascode-gate diode's headroom.
   With 16 survivors it found a design of 6,234.6 µm² floorplan against 6,313.7 µm² for the one kept (one run
-  each, outside CI, before the last plan change).
+  each, outside CI, on the working tree before 9874507, whose finger plans then gave the kept design
+  6,313.7 µm² where 9874507 gives 6,383.4 µm²).
