@@ -9,7 +9,7 @@ TABLES := build/tables/.built
 SIZING := build/integrator/sizing.tcl
 PAIR_PARAMS := build/integrator/input_pair.params
 
-.PHONY: all views size schematic layout tables check-layout check-tables check-ota check-integrator crossings extraction picture time-benches unit signoff test clean
+.PHONY: all views size schematic layout tables check-layout check-tables check-ota check-integrator crossings extraction picture time-benches unit refusals signoff test clean
 
 all: views signoff
 
@@ -54,10 +54,18 @@ check-ota: schematic
 
 # Clocked transient from uncharged capacitors, its DC-aided hold point, the step response,
 # the full-scale residue, nine charges of the linearity bench and its warm-up, the
-# reset noise of the pre-charge switches alone, and the noise cycles in the frame of the limits
+# sampled noise of the pre-charge and track switches alone, the noise cycles in the frame
+# of the limits and with trnoise sources, and the planted doubling of the pre-charge sources
 check-integrator: schematic
+	bin/ortho-sizer bench noise --cycles trnoise --out build/benches/noise_trnoise.sp
+	rm -rf build/planted
+	mkdir -p build/planted
+	cp -r bin lib build/planted/
+	patch -d build/planted -p1 < tests/cases/noise/precharge_doubled.patch
+	build/planted/bin/ortho-sizer bench noise --out build/planted/noise.sp
 	JOBS=$(JOBS) $(TCLSH) benches/checks/run.tcl clocked hold_point step fullscale@tt fullscale@ss_hot fullscale@ff_cold \
-		linearity9@tt linearity9@ss_hot linearity9@ff_cold warmup@tt ktc@tt frames@ss_hot
+		linearity9@tt linearity9@ss_hot linearity9@ff_cold warmup@tt ktc@tt ktc_track@tt frames@ss_hot \
+		trnoise_cycles@tt precharge_doubled@tt
 
 # op, openloop, loop and linearity at the sixteen crossings of the ranges on the
 # schematic, outside CI; writes doc/crossings.md
@@ -85,6 +93,11 @@ picture: layout
 # The tests read the tables, the sizing and the netlists
 unit: views
 	$(TCLSH) tests/all.tcl
+
+# Each planted wrong answer of tests/cases/refusals applied to a copy of the tree,
+# whose matching tests must then fail; outside CI
+refusals: $(SIZING)
+	$(TCLSH) tests/refusals.tcl
 
 signoff: views
 	$(SIGNOFF) run signoff/integrator.toml

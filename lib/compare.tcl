@@ -44,6 +44,8 @@ proc ::ortho::compare::deck {bench corner netlists {supply ""} {settings {}}} {
     dict for {key value} [ortho::limits::parameters $corner] {
         lappend lines ".param $key=$value"
     }
+    # a fixed seed, as signoff sets one, so that trrandom sources repeat
+    lappend lines ".option seed=1"
     foreach netlist $netlists {
         if {![file exists $netlist]} {
             error "netlist $netlist does not exist (ortho-sizer schematic integrator writes it)"

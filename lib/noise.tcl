@@ -211,18 +211,26 @@ proc ::ortho::noise::netlist_groups {text} {
 # DECK
 # Bench text for the groups: the integrator in each phase with the DC aids of the
 # static benches, .noise there, the densities of every group read at each phase's
-# operating point, then the static hold case and the clocked cycles with a
-# trnoise source across every group.
-proc ::ortho::noise::deck {groups netlist} {
+# operating point, then the static windows with a trnoise source across every
+# group and the clocked cycles with a trrandom source (cycles trnoise: trnoise
+# sources in the cycles too, for the check outside sign-off).
+proc ::ortho::noise::deck {groups netlist {cycles trrandom}} {
     variable phases
+    switch -- $cycles {
+        trrandom {set cycle_source "trrandom(2 {cycle_step} 0 {sqrt(0.5/cycle_step)} 0)"}
+        trnoise {set cycle_source "trnoise({sqrt(0.5/cycle_step)} {cycle_step} 0 0)"}
+        default {error "cycle sources '$cycles' are neither trrandom nor trnoise"}
+    }
     set lines {}
-    lappend lines "* noise: hold noise of the integrator from trnoise sources sized at each phase's operating point"
+    lappend lines "* noise: hold noise of the integrator from noise sources sized at each phase's operating point"
     lappend lines "* Written by ortho-sizer bench noise from $netlist, one source for each of its"
-    lappend lines "* [llength $groups] groups of parallel fingers. make views writes it again; never edit it."
+    lappend lines "* [llength $groups] groups of parallel fingers, $cycles in the cycles. make views writes it again; never edit it."
     lappend lines [template head]
     lappend lines "" "* NOISE SOURCES"
-    lappend lines "* A unit trnoise of one-sided density 1 V^2/Hz scaled by the group's amplitude"
+    lappend lines "* A unit source of one-sided density 1 V^2/Hz scaled by the group's amplitude"
     lappend lines "* (A/rtHz) in each phase, or, for a switch, by its gate drive above its turn-off level."
+    lappend lines "* RCP and RCN cancel. In the .noise of the sources, RCP carries the source's density"
+    lappend lines "* as its thermal noise, and RCN carries none."
     set index 0
     foreach group $groups {
         incr index
@@ -231,14 +239,28 @@ proc ::ortho::noise::deck {groups netlist} {
         lappend lines "* $name: [llength $devices] x $model, drain $d, gate $g, source $s"
         lappend lines ".param use$k=1"
         lappend lines ".param ar$k=0 ai$k=0 ah$k=0 as$k=0 off$k=[expr {$model eq "sg13_hv_pmos" ? "{vdd}" : 0}]"
-        lappend lines "VNU$k nu$k 0 dc 0 trnoise({sqrt(0.5/step)} {step} 0 0)"
         if {$model eq "sg13_hv_pmos"} {
             set drive "min(max(({off$k}-v($g))/{off$k},0),1)"
         } else {
             set drive "min(max((v($g)-{off$k})/({vdd}-{off$k}),0),1)"
         }
         lappend lines "BN$k $d $s I={use$k}*v(nu$k)*({ar$k}*v(wr)+{ai$k}*v(wi)+{ah$k}*v(wh)+{as$k}*$drive)"
+        lappend lines ".param rc$k=1e30 rn$k={use$k > 0 ? rc$k/use$k^2 : 1e30}"
+        lappend lines "RCP$k $d $s {rn$k}"
+        lappend lines "RCN$k $d $s {-rn$k} noisy=0"
     }
+    lappend lines "" "* UNIT SOURCES"
+    lappend lines "* trnoise points step apart, linearly interpolated, in the static windows, and"
+    lappend lines "* cycle_step apart in the cycles. trrandom follows the seed of the run."
+    lappend lines ".if (state == 3)"
+    for {set k 1} {$k <= [llength $groups]} {incr k} {
+        lappend lines "VNU$k nu$k 0 dc 0 $cycle_source"
+    }
+    lappend lines ".else"
+    for {set k 1} {$k <= [llength $groups]} {incr k} {
+        lappend lines "VNU$k nu$k 0 dc 0 trnoise({sqrt(0.5/step)} {step} 0 0)"
+    }
+    lappend lines ".endif"
     lappend lines "" ".control" [template control_head]
 
     # phase operating points: densities, gate levels and turn-off levels
@@ -267,8 +289,8 @@ proc ::ortho::noise::deck {groups netlist} {
         }
         lappend lines "noise v(out_p,out_n) vnin dec 10 1k 10g 1" "setplot previous"
         lappend lines "write noise_$phase.raw"
-        if {$phase eq "hold"} {
-            lappend lines "wrdata noise_spectrum.txt onoise_spectrum"
+        if {$phase in {reset hold}} {
+            lappend lines "wrdata noise_spectrum_$phase.txt onoise_spectrum"
         }
     }
 
@@ -293,9 +315,20 @@ proc ::ortho::noise::deck {groups netlist} {
         lappend lines "  if lead > 0.5" "    let off = edge_integrate_$k $sign vth_integrate_$k" "  end"
         lappend lines "  if lead > 1.5" "    let off = edge_hold_$k $sign vth_hold_$k" "  end"
         lappend lines "  alterparam as$k = \$&amplitude" "  alterparam off$k = \$&off"
+        foreach phase {reset hold} {
+            if {$model eq "sg13_hv_pmos"} {
+                set drive "(off - gate_${phase}_$k)/off"
+            } else {
+                set drive "(gate_${phase}_$k - off)/(supply - off)"
+            }
+            lappend lines "  let carry_${phase}_$k = amplitude*[side min [side max $drive 0] 1]"
+        }
         lappend lines "else"
         foreach phase $phases short {r i h} {
             lappend lines "  let amplitude = sqrt(sid_${phase}_$k)" "  alterparam a$short$k = \$&amplitude"
+            if {$phase ne "integrate"} {
+                lappend lines "  let carry_${phase}_$k = amplitude"
+            }
         }
         lappend lines "  let off = 0"
         lappend lines "end"
@@ -305,6 +338,37 @@ proc ::ortho::noise::deck {groups netlist} {
         }
         lappend lines "echo \"group = $k\" >> noise_sources.txt"
         lappend lines "print switch sid_reset_$k sid_integrate_$k sid_hold_$k off >> noise_sources.txt"
+    }
+
+    # .noise of the sources themselves in each static window
+    # RCP's noise is that of the circuit's temperature, which its own instance
+    # gives; with temp=27 on the instance ngspice 45 gave the noise of 54 C.
+    lappend lines "" "* CARRIED NOISE" "setplot const" "let kelvin = @rcp1\[temp\] + 273.15"
+    foreach phase {hold reset} state {2 0} {
+        lappend lines "setplot const"
+        for {set k 1} {$k <= [llength $groups]} {incr k} {
+            lappend lines "let rc = 1e30" "if carry_${phase}_$k > 0" "  let rc = 4*1.380649e-23*kelvin/carry_${phase}_$k^2" "end"
+            lappend lines "alterparam rc$k = \$&rc"
+        }
+        lappend lines "alterparam state=$state" "reset" "op"
+        lappend lines "noise v(out_p,out_n) vnin dec 10 1k 10g 1" "setplot previous"
+        set terms {}
+        for {set k 1} {$k <= [llength $groups]} {incr k} {
+            lappend terms "onoise_rcp$k^2"
+        }
+        for {set start 0} {$start < [llength $terms]} {incr start 8} {
+            set chunk [join [lrange $terms $start [expr {$start + 7}]] " + "]
+            if {$start == 0} {
+                lappend lines "let carried = $chunk"
+            } else {
+                lappend lines "let carried = carried + $chunk"
+            }
+        }
+        lappend lines "let carried = sqrt(carried)" "wrdata noise_carried_$phase.txt carried"
+    }
+    lappend lines "setplot const"
+    for {set k 1} {$k <= [llength $groups]} {incr k} {
+        lappend lines "alterparam rc$k = 1e30"
     }
     lappend lines [template control_tail] ".endc" ".end"
     return [join $lines \n]\n
@@ -325,17 +389,19 @@ set ::ortho::noise::templates [dict create head {
 .param ibias_ref=10u
 .param vd_dc=-1
 
-* TRNOISE
-* step: time between noise points; the static hold case runs static_time and is
-* measured from static_skip on
+* STATIC WINDOWS
+* step: time between trnoise points; each window is measured from static_skip on
 .param step=1n
-.param static_time=3u
+.param static_hold=1.8u
+.param static_reset=1.6u
 .param static_skip=50n
 
 * CYCLES
-* warm cycles, then `cycles` cycles of reset, integrate at zero charge and hold
+* warm cycles, then `cycles` cycles of reset, integrate at zero charge and hold.
+* Each phase must last a whole number of cycle_step.
 .param cycles=30
 .param warm=1
+.param cycle_step={4e-9/3}
 .param cycle_reset=100n
 .param cycle_gate=40n
 .param cycle_hold=40n
@@ -347,7 +413,9 @@ set ::ortho::noise::templates [dict create head {
 .param trk_static={state == 1 ? vdd : 0}
 .param aid={state == 1 || state == 2 ? 1m : 1e15}
 .csparam step_c={step}
-.csparam static_c={static_time}
+.csparam cycle_step_c={cycle_step}
+.csparam hold_c={static_hold}
+.csparam reset_c={static_reset}
 .csparam skip_c={static_skip}
 .csparam cycles_c={cycles}
 .csparam warm_c={warm}
@@ -368,8 +436,8 @@ VNIN nin 0 dc 0 ac 1
 * cycle_reset at the start of each cycle and trk for cycle_gate after it. Every
 * edge lies half a step off the noise points: a breakpoint a rounding error away
 * from another one cut the step to 1e-21 s and stopped the run.
-VRST rst 0 pulse({clocked ? vdd : rst_static} {clocked ? 0 : rst_static} {cycle_reset-step/2} 1n 1n {cycle_gate+cycle_hold-2n} {cycle_reset+cycle_gate+cycle_hold})
-VTRK trk 0 pulse({clocked ? 0 : trk_static} {clocked ? vdd : trk_static} {cycle_reset-step/2} 1n 1n {cycle_gate-2n} {cycle_reset+cycle_gate+cycle_hold})
+VRST rst 0 pulse({clocked ? vdd : rst_static} {clocked ? 0 : rst_static} {cycle_reset-cycle_step/2} 1n 1n {cycle_gate+cycle_hold-2n} {cycle_reset+cycle_gate+cycle_hold})
+VTRK trk 0 pulse({clocked ? 0 : trk_static} {clocked ? vdd : trk_static} {cycle_reset-cycle_step/2} 1n 1n {cycle_gate-2n} {cycle_reset+cycle_gate+cycle_hold})
 * The SC-CMFB refresh moves the common mode only, so the cycles keep cm1 high. With
 * refresh = 1 they clock the three refresh cycles of the phase table in each reset,
 * with 1 ns edges; cycle_reset must then be 400 ns or more.
@@ -424,14 +492,21 @@ set wr_singlescale
 set wr_vecnames
 } control_tail {
 
-* STATIC HOLD CASE
+* STATIC WINDOWS
 alterparam state=2
 reset
 save out_p out_n
-tran $&step_c $&static_c 0 $&step_c
+tran $&step_c $&hold_c 0 $&step_c
 let vd = v(out_p) - v(out_n)
-wrdata noise_static.txt vd
-echo "static_time_s = $&static_c" > noise_static_head.txt
+wrdata noise_static_hold.txt vd
+alterparam state=0
+reset
+save out_p out_n
+tran $&step_c $&reset_c 0 $&step_c
+let vd = v(out_p) - v(out_n)
+wrdata noise_static_reset.txt vd
+echo "static_hold_s = $&hold_c" > noise_static_head.txt
+echo "static_reset_s = $&reset_c" >> noise_static_head.txt
 echo "static_skip_s = $&skip_c" >> noise_static_head.txt
 echo "step_s = $&step_c" >> noise_static_head.txt
 
@@ -440,7 +515,7 @@ alterparam state=3
 reset
 save out_p out_n
 let stop = (warm_c + cycles_c)*period_c
-tran $&step_c $&stop 0 $&step_c
+tran $&cycle_step_c $&stop 0 $&cycle_step_c
 let vd = v(out_p) - v(out_n)
 echo "cycles = $&cycles_c" > noise_cycles.txt
 let k = 1
@@ -812,31 +887,68 @@ proc ::ortho::noise::greatest {pairs} {
     return $best
 }
 
+# STATIC WINDOWS
+# One static window of a run folder against the .noise of its phase:
+# {rms R reference N ratio Q sigma S samples P loss L expected E}. The reference
+# is the .noise of the phase weighted by the sinc^4(f step) of trnoise. The ratio
+# expects 1 less what the sources leave out (flicker, induced gate noise, bulk
+# and gate resistance): `expected` is the .noise of the sources themselves
+# (noise_carried) over all of .noise, in the same weighted band.
+proc ::ortho::noise::window {folder phase length skip step} {
+    set record [record_rms [read_columns [file join $folder noise_static_$phase.txt] "static $phase record" {time vd}] $skip]
+    set expected_length [expr {$length - $skip}]
+    if {[dict get $record length] < 0.99 * $expected_length} {
+        error "the static $phase record spans [format %.4g [dict get $record length]] s of the [format %.4g $expected_length] s set"
+    }
+    set spectrum [read_columns [file join $folder noise_spectrum_$phase.txt] ".noise spectrum of $phase" {frequency onoise_spectrum}]
+    set carried [read_columns [file join $folder noise_carried_$phase.txt] "carried .noise of $phase" {frequency carried}]
+    if {[lmap row $carried {lindex $row 0}] ne [lmap row $spectrum {lindex $row 0}]} {
+        error "the carried .noise of $phase is not on the frequencies of its .noise spectrum"
+    }
+    set band [band_variance $spectrum [dict get $record length] $step]
+    set carried_band [band_variance $carried [dict get $record length] $step]
+    set reference [expr {sqrt([dict get $band shaped])}]
+    set ratio [expr {[dict get $record rms] / $reference}]
+    return [dict create rms [dict get $record rms] reference $reference ratio $ratio \
+        sigma [expr {$ratio / sqrt(2.0 * [dict get $band points])}] samples [dict get $band points] \
+        loss [expr {100.0 * (1.0 - sqrt([dict get $band shaped] / [dict get $band full]))}] \
+        expected [expr {sqrt([dict get $carried_band shaped] / [dict get $band shaped])}]]
+}
+
+# The window whose ratio lies farther from 1, the first on a tie: {phase P ..}
+proc ::ortho::noise::worse {windows} {
+    set best ""
+    foreach {phase window} $windows {
+        set distance [expr {abs([dict get $window ratio] - 1.0)}]
+        if {$best eq "" || $distance > [lindex $best 0]} {
+            set best [list $distance $phase $window]
+        }
+    }
+    return [dict merge [dict create phase [lindex $best 1]] [lindex $best 2]]
+}
+
 # REPORT
 # Figures of a run folder of the noise bench, as "name = value" lines. The budget
-# of every group in each phase goes to noise_budget.txt in the folder.
+# of every group in each phase goes to noise_budget.txt in the folder. The method
+# ratio is that of the worse static window.
 proc ::ortho::noise::report {folder} {
     variable phases
     variable unsourced_limit
-    set head [read_settings [file join $folder noise_static_head.txt] "static head" {static_time_s static_skip_s step_s}]
+    set head [read_settings [file join $folder noise_static_head.txt] "static head" {static_hold_s static_reset_s static_skip_s step_s}]
     dict with head {}
-    set record [record_rms [read_columns [file join $folder noise_static.txt] "static record" {time vd}] $static_skip_s]
-    set expected [expr {$static_time_s - $static_skip_s}]
-    if {[dict get $record length] < 0.99 * $expected} {
-        error "the static record spans [format %.4g [dict get $record length]] s of the [format %.4g $expected] s set"
-    }
-    set spectrum [read_columns [file join $folder noise_spectrum.txt] ".noise spectrum" {frequency onoise_spectrum}]
-    set band [band_variance $spectrum [dict get $record length] $step_s]
-    set reference [expr {sqrt([dict get $band band])}]
-    set loss [expr {100.0 * (1.0 - sqrt([dict get $band shaped] / [dict get $band full]))}]
-    set ratio [expr {[dict get $record rms] / $reference}]
-    set sigma [expr {$ratio / sqrt(2.0 * [dict get $band points])}]
-
     set groups [read_groups [file join $folder noise_groups.txt]]
+    foreach phase $phases {
+        set raw($phase) [read_raw [file join $folder noise_$phase.raw]]
+    }
+    set windows {}
+    foreach phase {hold reset} {
+        dict set windows $phase [window $folder $phase [dict get $head static_${phase}_s] $static_skip_s $step_s]
+    }
+
     set budget [list [format "%-20s %14s %14s %14s" group {*}[lmap phase $phases {format "%s_uv" $phase}]]]
     set results {}
     foreach phase $phases {
-        dict set results $phase [phase_budget [read_raw [file join $folder noise_$phase.raw]] $groups]
+        dict set results $phase [phase_budget $raw($phase) $groups]
     }
     foreach group $groups {
         set name [dict get $group name]
@@ -853,12 +965,19 @@ proc ::ortho::noise::report {folder} {
     set hold [cycles_spread [file join $folder noise_cycles.txt]]
 
     set lines {}
-    lappend lines [format "static_trnoise_uv = %.3f" [expr {[dict get $record rms] * 1e6}]]
-    lappend lines [format "static_noise_uv = %.3f" [expr {$reference * 1e6}]]
-    lappend lines [format "static_samples = %.0f" [dict get $band points]]
-    lappend lines [format "step_loss_pct = %.2f" $loss]
-    lappend lines [format "trnoise_to_noise_ratio = %.4f" $ratio]
-    lappend lines [format "trnoise_ratio_sigma = %.4f" $sigma]
+    dict for {phase window} $windows {
+        dict with window {}
+        lappend lines [format "static_%s_trnoise_uv = %.3f" $phase [expr {$rms * 1e6}]]
+        lappend lines [format "static_%s_noise_uv = %.3f" $phase [expr {$reference * 1e6}]]
+        lappend lines [format "static_%s_samples = %.0f" $phase $samples]
+        lappend lines [format "static_%s_loss_pct = %.2f" $phase $loss]
+        lappend lines [format "static_%s_expected = %.4f" $phase $expected]
+        lappend lines [format "static_%s_ratio = %.4f" $phase $ratio]
+        lappend lines [format "static_%s_sigma = %.4f" $phase $sigma]
+    }
+    set worst [worse $windows]
+    lappend lines [format "trnoise_to_noise_ratio = %.4f" [dict get $worst ratio]]
+    lappend lines [format "trnoise_ratio_sigma = %.4f" [dict get $worst sigma]]
     set shares {}
     foreach phase $phases {
         set result [dict get $results $phase]

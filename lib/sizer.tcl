@@ -1516,11 +1516,22 @@ proc ::ortho::sizer::corner_bias {design spec corner} {
             [expr {$vdd - $vicm - $vsg_pair}] 0]
         set cascn [device $n $table [dict get $roles cascn l] [dict get $roles cascn fingers] $branch [expr {$vocm - $fold}] $fold]
         set cascp [device $p $table [dict get $roles cascp l] [dict get $roles cascp fingers] $branch [expr {$vdd - $drop - $vocm}] $drop]
-        if {$cascn eq "" || $cascp eq ""} {
-            error "a cascode leaves its curve at $name while the bias is solved"
+        foreach {role at} [list cascn $cascn cascp $cascp] {
+            if {$at eq ""} {
+                error "cascode $role leaves its curve at $name while the bias is solved"
+            }
         }
         set fold [expr {$vgs_cascn - [dict get $cascn vgs]}]
         set drop [expr {$vsg(cascp_diode) - [dict get $cascp vgs]}]
+
+        # A node outside the rails would reach the tables as a negative drain
+        # voltage, so it is refused here with the node named.
+        if {$fold <= 0.02 || $vocm - $fold <= 0.02} {
+            error "the folding node lies at [format %.3f $fold] V at $name while the bias is solved, so the sink or cascn has no drain voltage"
+        }
+        if {$drop <= 0.02 || $vdd - $drop - $vocm <= 0.02} {
+            error "the PMOS source drop lies at [format %.3f $drop] V at $name while the bias is solved, so the source or cascp has no drain voltage"
+        }
     }
     set supply [expr {$supply + $tail + 2.0 * $branch}]
     return [dict create fold $fold drop $drop supply $supply currents [dict create \

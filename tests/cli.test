@@ -43,4 +43,53 @@ test cli-ota-garbled-sizing {a garbled sizing file fails} -body {
     run $sizer layout ota --sizing $bad --build [file join $scratch ota_garbled]
 } -match glob -result {1 {ortho-sizer: sizing file */garbled_sizing.tcl: *}}
 
+# EXTRACTED CELLS
+# The netlist folder is left empty so that a compare which passed the check
+# would stop at its first deck instead of running the benches.
+proc compare_extracted {name folder} {
+    set runs [file join $::scratch compare_$name]
+    file delete -force $runs
+    lassign [run $::sizer compare integrator --sizing [file join $::root build integrator sizing.tcl] \
+        --netlist [file join $::scratch compare_no_netlist] --runs $runs --jobs 1 --extracted $folder] status output
+    list $status $output [file exists $runs]
+}
+
+test cli-compare-extracted-empty {compare with an empty folder of extracted cells fails and writes nothing} -body {
+    set folder [file join $scratch extracted_empty]
+    file delete -force $folder
+    file mkdir $folder
+    list {*}[compare_extracted empty $folder] [glob -nocomplain -directory $folder *]
+} -result [list 1 "ortho-sizer: no extracted netlist in [file join $scratch extracted_empty] (signoff extract writes them)" 0 {}]
+
+test cli-compare-extracted-missing {compare with a folder of extracted cells that does not exist fails and writes nothing} -body {
+    set folder [file join $scratch extracted_none]
+    file delete -force $folder
+    list {*}[compare_extracted missing $folder] [file exists $folder]
+} -result [list 1 "ortho-sizer: no extracted netlist in [file join $scratch extracted_none] (signoff extract writes them)" 0 0]
+
+test cli-compare-extracted-other {a folder that holds no .spice file, only a partial one, fails the same way} -body {
+    set folder [file join $scratch extracted_partial]
+    file delete -force $folder
+    file mkdir $folder
+    close [open [file join $folder ota.spice.part] w]
+    compare_extracted partial $folder
+} -result [list 1 "ortho-sizer: no extracted netlist in [file join $scratch extracted_partial] (signoff extract writes them)" 0]
+
+# NOISE BENCH
+test cli-bench-cycles-trnoise {the noise bench with trnoise cycles differs from the sign-off deck in its cycles' sources} -body {
+    set out [file join $scratch noise_trnoise.sp]
+    lassign [run $sizer bench noise --cycles trnoise --out $out] status
+    set channel [open $out]
+    set text [read $channel]
+    close $channel
+    list $status [regexp -all -line {^VNU\d+ nu\d+ 0 dc 0 trnoise\(\{sqrt\(0.5/cycle_step\)\}} $text] \
+        [regexp -all -line {trrandom\(} $text]
+} -result {0 56 0}
+
+test cli-bench-cycles-unknown {an unknown kind of cycle source fails and writes no deck} -body {
+    set out [file join $scratch noise_unknown.sp]
+    file delete -force $out
+    list {*}[run $sizer bench noise --cycles pink --out $out] [file exists $out]
+} -result {1 {ortho-sizer: cycle sources 'pink' are neither trrandom nor trnoise} 0}
+
 cleanupTests

@@ -68,13 +68,50 @@ test flatten-no-ends {a cell without .ends stops the parse} -body {
     ortho::noise::subckts ".subckt a x\nXP x x x x sg13_hv_nmos\n"
 } -returnCodes error -result {netlist: .subckt a has no .ends}
 
-test deck-sources {one unit trnoise and one scaled source a group, the drive by the device's polarity} -body {
+test deck-sources {one unit source a group in each branch and one scaled source, the drive by the device's polarity} -body {
     set deck [ortho::noise::deck [ortho::noise::groups [small_devices] xdut] netlist.spice]
     list [regexp -all -line {^VNU\d+ } $deck] [regexp -all -line {^BN\d+ } $deck] \
         [regexp -line {^BN1 y xdut.xamp.mid I=.*\(\{off1\}-v\(in_a\)\)/\{off1\}} $deck] \
         [regexp -line {^BN2 y 0 I=.*\(v\(in_b\)-\{off2\}\)/\(\{vdd\}-\{off2\}\)} $deck] \
         [regexp {@n.xdut.xamp.xp1.nsg13_hv_pmos\[sid\] \+ @n.xdut.xamp.xp2.nsg13_hv_pmos\[sid\]} $deck]
-} -result {3 3 1 1 1}
+} -result {6 3 1 1 1}
+
+# The unit source lines of a deck by branch of its .if on the cycles' state
+proc unit_sources {deck} {
+    set lines [split $deck \n]
+    set start [lsearch -exact $lines ".if (state == 3)"]
+    set middle [lsearch -exact -start $start $lines ".else"]
+    set stop [lsearch -exact -start $start $lines ".endif"]
+    if {$start < 0 || $middle < $start || $stop < $middle} {
+        error "the deck has no .if (state == 3) block of unit sources"
+    }
+    return [list [lrange $lines $start+1 $middle-1] [lrange $lines $middle+1 $stop-1]]
+}
+
+test deck-sources-by-state {the cycles carry trrandom Gaussian sources with no seed of their own, the static windows trnoise} -body {
+    set deck [ortho::noise::deck [ortho::noise::groups [small_devices] xdut] netlist.spice]
+    lassign [unit_sources $deck] cycles static
+    list [llength $cycles] [llength [lsearch -all -regexp $cycles {^VNU\d+ nu\d+ 0 dc 0 trrandom\(2 \{cycle_step\} 0 \{sqrt\(0.5/cycle_step\)\} 0\)$}]] \
+        [llength $static] [llength [lsearch -all -regexp $static {^VNU\d+ nu\d+ 0 dc 0 trnoise\(\{sqrt\(0.5/step\)\} \{step\} 0 0\)$}]] \
+        [regexp -nocase -line {^\s*(\.option.*seed|set\s+rndseed|setseed)} $deck]
+} -result {3 3 3 3 0}
+
+test deck-trnoise-cycles {the deck of trnoise cycles differs from the sign-off deck only in the cycles' sources and its title} -body {
+    set groups [ortho::noise::groups [small_devices] xdut]
+    set signoff [split [ortho::noise::deck $groups netlist.spice] \n]
+    set check [split [ortho::noise::deck $groups netlist.spice trnoise] \n]
+    set differ {}
+    foreach a $signoff b $check {
+        if {$a ne $b} {
+            lappend differ [regsub {^(\S+) .*$} $a {\1}] [regsub {^VNU\d+ nu\d+ 0 dc 0 } $b ""]
+        }
+    }
+    list [expr {[llength $signoff] == [llength $check]}] $differ
+} -result {1 {* {* 3 groups of parallel fingers, trnoise in the cycles. make views writes it again; never edit it.} VNU1 {trnoise({sqrt(0.5/cycle_step)} {cycle_step} 0 0)} VNU2 {trnoise({sqrt(0.5/cycle_step)} {cycle_step} 0 0)} VNU3 {trnoise({sqrt(0.5/cycle_step)} {cycle_step} 0 0)}}}
+
+test deck-cycles-unknown {cycle sources of another kind fail} -body {
+    ortho::noise::deck [ortho::noise::groups [small_devices] xdut] netlist.spice trrandom4
+} -returnCodes error -result {cycle sources 'trrandom4' are neither trrandom nor trnoise}
 
 test deck-committed {the committed noise bench is the one the built netlist gives} -body {
     set netlist build/netlist/integrator.spice
@@ -161,8 +198,8 @@ test band-falling {a spectrum whose frequencies do not rise fails} -body {
 } -returnCodes error -result {the .noise spectrum is not rising in frequency with positive densities at 100000.0 Hz}
 
 # RUN FOLDERS
-# The files of a run of benches/noise.sp, made up: the static record a triangle
-# wave, the spectrum flat, each phase's raw file with two groups of one device.
+# The files of a run of benches/noise.sp, made up: each static record a triangle
+# wave, the spectra flat, each phase's raw file with two groups of one device.
 proc write_raw {path names rows} {
     set head [list "Title: * made up" "Date: today" "Plotname: Noise Spectral Density Curves" "Flags: real" \
         "No. Variables: [llength $names]" "No. Points: [llength $rows]" "Variables:"]
@@ -185,33 +222,40 @@ proc write_text {path text} {
     close $channel
 }
 
-# density: V/rtHz of the flat spectrum; amplitude: of the triangle wave, picked
-# from the ratio that the static case is to give; cycles: held Vd values;
+# density: V/rtHz of the flat spectra; hold and reset: ratio of each static
+# record to its weighted .noise, set by the triangle's amplitude; carried: the
+# .noise of the sources over all of .noise, in power; cycles: held Vd values;
 # unsourced: each phase's power on elements without a source, against 1 on the
 # one device of xota.xa and 2 on the two of xsw.xb (1 V^2/Hz at 1e-16 scale
-# each, so 1 is 316.228 uV over 1 kHz to 1 GHz)
+# each, so 1 is 1000 uV over 1 kHz to 10 GHz).
 proc run_folder {name args} {
-    set options [dict merge {ratio 1.0 cycles {} set_cycles "" density 1e-8 unsourced {reset 0 integrate 0 hold 0} points 4000} $args]
+    set options [dict merge {hold 1.0 reset 1.0 carried {hold 1.0 reset 1.0} cycles {} set_cycles "" density 1e-8 unsourced {reset 0 integrate 0 hold 0} points 4000} $args]
     dict with options {}
     set folder [file join $::scratch noise_runs $name]
     file delete -force $folder
     file mkdir $folder
-    write_text [file join $folder noise_static_head.txt] "static_time_s = 4.05e-6\nstatic_skip_s = 5e-8\nstep_s = 1e-9\n"
+    write_text [file join $folder noise_static_head.txt] "static_hold_s = 4.05e-6\nstatic_reset_s = 4.05e-6\nstatic_skip_s = 5e-8\nstep_s = 1e-9\n"
     set spectrum [flat_spectrum $density]
     set band [ortho::noise::band_variance $spectrum 4e-6 1e-9]
-    set amplitude [expr {$ratio * sqrt([dict get $band band]) * sqrt(3.0)}]
-    set rows [lmap row [triangle $amplitude $points 1e-9] {list [expr {[lindex $row 0] + 5e-8}] [expr {[lindex $row 1] - 1.0}]}]
-    write_text [file join $folder noise_static.txt] " time vd\n[join [lmap row $rows {format { %.10e %.10e} {*}$row}] \n]\n"
-    write_text [file join $folder noise_spectrum.txt] " frequency onoise_spectrum\n[join [lmap row $spectrum {format { %.10e %.10e} {*}$row}] \n]\n"
+    foreach phase {hold reset} {
+        set amplitude [expr {[set $phase] * sqrt([dict get $band shaped]) * sqrt(3.0)}]
+        set rows [lmap row [triangle $amplitude $points 1e-9] {list [expr {[lindex $row 0] + 5e-8}] [expr {[lindex $row 1] - 1.0}]}]
+        write_text [file join $folder noise_static_$phase.txt] " time vd\n[join [lmap row $rows {format { %.10e %.10e} {*}$row}] \n]\n"
+        write_text [file join $folder noise_spectrum_$phase.txt] " frequency onoise_spectrum\n[join [lmap row $spectrum {format { %.10e %.10e} {*}$row}] \n]\n"
+        set share [dict get $carried $phase]
+        write_text [file join $folder noise_carried_$phase.txt] " frequency carried\n[join [lmap row $spectrum {format { %.10e %.10e} [lindex $row 0] [expr {[lindex $row 1] * sqrt($share)}]}] \n]\n"
+    }
     write_text [file join $folder noise_groups.txt] "groups 2\ngroup 1 xota.xa\nmember 1 n.xa1.n\ngroup 2 xsw.xb\nmember 2 n.xb1.n n.xb2.n\n"
     foreach phase {reset integrate hold} {
         # four parts of the total power: 1 on xa, 2 on xb, the rest without a source
         set rest [dict get $unsourced $phase]
         set total [expr {1.0 + 2.0 + $rest}]
         set rows {}
-        foreach f {1e3 1e6 1e9} {
-            lappend rows [list $f [expr {$density * sqrt($total)}] [expr {$density * sqrt(1.0)}] \
-                [expr {$density * sqrt(0.5)}] [expr {$density * sqrt(1.5)}] [expr {$density * 0.1}]]
+        foreach f {1e3 1e6 1e9 1e10} {
+            set xa [expr {$density * sqrt(1.0)}]
+            set xb1 [expr {$density * sqrt(0.5)}]
+            set xb2 [expr {$density * sqrt(1.5)}]
+            lappend rows [list $f [expr {$density * sqrt($total)}] $xa $xb1 $xb2 [expr {$density * 0.1}]]
         }
         write_raw [file join $folder noise_$phase.raw] \
             {frequency onoise_spectrum onoise_n.xa1.n onoise_n.xb1.n onoise_n.xb2.n onoise_n.xb2.n_flicker} $rows
@@ -253,11 +297,48 @@ proc judge {row value} {
 set alternating [lmap k [lrange {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30} 0 end] {expr {$k % 2 ? -1.0003 : -0.9997}}]
 
 foreach {label ratio verdict} {inside_low 0.8505 pass past_low 0.8495 fail inside_high 1.1495 pass past_high 1.1505 fail} {
-    test ratio-$label "a static case at $ratio of .noise gives that ratio and the row says $verdict" -body {
-        set value [report_value [run_folder ratio_$label ratio $ratio cycles $alternating] trnoise_to_noise_ratio]
-        list $value [judge noise_method $value]
-    } -result [list $ratio $verdict]
+    foreach phase {hold reset} {
+        test ratio-$phase-$label "a static $phase window at $ratio of .noise gives that ratio and the row says $verdict" -body {
+            set value [report_value [run_folder ratio_${phase}_$label $phase $ratio cycles $alternating] trnoise_to_noise_ratio]
+            list $value [judge noise_method $value]
+        } -result [list $ratio $verdict]
+    }
 }
+
+foreach {label hold reset result} {
+    reset_worse 0.95 1.08 1.0800
+    hold_worse 1.08 0.95 1.0800
+    low_worse 0.91 1.07 0.9100
+    high_worse 1.07 0.91 0.9100
+} {
+    test ratio-$label "hold $hold and reset $reset give the one farther from 1" -body {
+        report_value [run_folder ratio_$label hold $hold reset $reset cycles $alternating] trnoise_to_noise_ratio
+    } -result $result
+}
+
+test worse-tie {two windows as far from 1 give the first} -body {
+    dict get [ortho::noise::worse {hold {ratio 0.75 sigma 1} reset {ratio 1.25 sigma 2}}] phase
+} -result hold
+
+test window-expected {the expected ratio is the .noise of the sources over all of .noise, weighted} -body {
+    set folder [run_folder expected carried {hold 0.98 reset 1.02} cycles $alternating]
+    list [report_value $folder static_hold_expected] [report_value $folder static_reset_expected]
+} -result [list [format %.4f [expr {sqrt(0.98)}]] [format %.4f [expr {sqrt(1.02)}]]]
+
+foreach phase {hold reset} {
+    test carried-missing-$phase "a missing carried .noise of $phase fails" -body {
+        set folder [run_folder carried_missing_$phase cycles $alternating]
+        file delete [file join $folder noise_carried_$phase.txt]
+        ortho::noise::report $folder
+    } -returnCodes error -match glob -result "carried .noise of $phase *noise_carried_$phase.txt does not exist"
+}
+
+test carried-frequencies {a carried .noise on other frequencies than the spectrum fails} -body {
+    set folder [run_folder carried_frequencies cycles $alternating]
+    set path [file join $folder noise_carried_reset.txt]
+    write_text $path [string map {1.0000000000e+06 2.0000000000e+06} [ortho::params::read_text $path carried]]
+    ortho::noise::report $folder
+} -returnCodes error -result {the carried .noise of reset is not on the frequencies of its .noise spectrum}
 
 test cycles-known {thirty cycles at -1 V plus and minus 0.3 mV give 0.3 mV sqrt(30/29)} -body {
     report_value [run_folder cycles_known cycles $alternating] hold_noise_mv
@@ -296,17 +377,31 @@ test cycles-missing {a cycle that is missing from the sequence fails} -body {
 
 test static-early-end {a static record that stops before the set time fails} -body {
     ortho::noise::report [run_folder static_short points 3000 cycles $alternating]
-} -returnCodes error -result {the static record spans 3e-06 s of the 4e-06 s set}
+} -returnCodes error -result {the static hold record spans 3e-06 s of the 4e-06 s set}
 
-test static-missing {a missing static record fails} -body {
-    set folder [run_folder static_missing cycles $alternating]
-    file delete [file join $folder noise_static.txt]
+foreach phase {hold reset} {
+    test static-missing-$phase "a missing static $phase record fails" -body {
+        set folder [run_folder static_missing_$phase cycles $alternating]
+        file delete [file join $folder noise_static_$phase.txt]
+        ortho::noise::report $folder
+    } -returnCodes error -match glob -result "static $phase record *noise_static_$phase.txt does not exist"
+
+    test spectrum-missing-$phase "a missing .noise spectrum of $phase fails" -body {
+        set folder [run_folder spectrum_missing_$phase cycles $alternating]
+        file delete [file join $folder noise_spectrum_$phase.txt]
+        ortho::noise::report $folder
+    } -returnCodes error -match glob -result ".noise spectrum of $phase *noise_spectrum_$phase.txt does not exist"
+}
+
+test static-head-garbled {a static head without the reset window's time fails} -body {
+    set folder [run_folder head_garbled cycles $alternating]
+    write_text [file join $folder noise_static_head.txt] "static_hold_s = 4.05e-6\nstatic_skip_s = 5e-8\nstep_s = 1e-9\n"
     ortho::noise::report $folder
-} -returnCodes error -match glob -result {static record *noise_static.txt does not exist}
+} -returnCodes error -match glob -result {static head *noise_static_head.txt has no static_reset_s}
 
 test raw-truncated {a raw file cut short fails} -body {
     set folder [run_folder raw_cut cycles $alternating]
-    set path [file join $folder noise_hold.raw]
+    set path [file join $folder noise_reset.raw]
     set channel [open $path rb]
     set data [read $channel]
     close $channel
@@ -314,7 +409,7 @@ test raw-truncated {a raw file cut short fails} -body {
     puts -nonewline $channel [string range $data 0 end-8]
     close $channel
     ortho::noise::report $folder
-} -returnCodes error -match glob -result {raw file *noise_hold.raw holds 136 bytes of data, not 144}
+} -returnCodes error -match glob -result {raw file *noise_reset.raw holds 184 bytes of data, not 192}
 
 test groups-garbled {a group file out of order fails} -body {
     set folder [run_folder groups_garbled cycles $alternating]
@@ -326,7 +421,7 @@ test budget-shares {each group's power in each phase, the flicker part apart} -b
     set folder [run_folder budget cycles $alternating unsourced {reset 0.01 integrate 0 hold 0}]
     ortho::noise::report $folder
     lrange [split [ortho::params::read_text [file join $folder noise_budget.txt] budget] \n] 1 2
-} -result [list [format "%-20s %14s %14s %14s" xota.xa 316.228 316.228 316.228] [format "%-20s %14s %14s %14s" xsw.xb 447.213 447.213 447.213]]
+} -result [list [format "%-20s %14s %14s %14s" xota.xa 1000.000 1000.000 1000.000] [format "%-20s %14s %14s %14s" xsw.xb 1414.213 1414.213 1414.213]]
 
 foreach {label shares phase} {
     hold_last {reset 0.001 integrate 0.002 hold 0.004} hold
@@ -361,11 +456,11 @@ proc hand_cf {{factor 1.0}} {
 
 # Both hand checks allow 20 %: a factor of 2 in noise power moves the rms by 41 %
 # up or 29 % down. The 60 cycles of ktc@tt know their rms to 9 % (1 sigma).
-test kt-hand {the reset noise of the pre-charge switches alone against kT/C by hand, within 20 %} -body {
-    # The far plate of Cf sits on the OTA output, held through about 1/gm1, so the
-    # switch of resistance R leaves R/(R + 1/gm1) of kT/Cf across Cf. R of each
-    # switch and gm1 are the sizer's at tt; both sides add in the differential.
-    set sizing [ortho::sizer::read_sizing [file join $root build integrator sizing.tcl]]
+# Reset kT/C by hand (mV): the far plate of Cf sits on the OTA output, held
+# through about 1/gm1, so the switch of resistance R leaves R/(R + 1/gm1) of
+# kT/Cf across Cf. R of each switch and gm1 are the sizer's at tt; both sides add.
+proc hand_reset_ktc {} {
+    set sizing [ortho::sizer::read_sizing [file join $::root build integrator sizing.tcl]]
     set tt [dict get $sizing predicted tt]
     set output [expr {1.0 / [dict get $tt gm1]}]
     set share 0.0
@@ -373,18 +468,82 @@ test kt-hand {the reset noise of the pre-charge switches alone against kT/C by h
         set resistance [dict get $tt ron $side]
         set share [expr {$share + $resistance / ($resistance + $output)}]
     }
-    set hand [expr {sqrt($::boltzmann * 300.15 / [hand_cf] * $share) * 1e3}]
+    return [expr {sqrt($::boltzmann * 300.15 / [hand_cf] * $share) * 1e3}]
+}
+
+test kt-hand {the reset noise of the pre-charge switches alone against kT/C by hand, within 20 %} -body {
+    set hand [hand_reset_ktc]
     set ratio [expr {[post_value [file join $noise_cases ktc_tt.post] hold_noise_mv] / $hand}]
     list [format %.4f $hand] [expr {$ratio > 0.8 && $ratio < 1.2}]
 } -result {0.0225 1}
 
 test kt-hand-planted {a factor of 2 in the sampled power either way, or the far plate taken as held ideally, is caught} -body {
     set measured [post_value [file join $noise_cases ktc_tt.post] hold_noise_mv]
-    set hand 0.0212
+    set hand [hand_reset_ktc]
     set ideal [expr {sqrt(2.0 * $::boltzmann * 300.15 / [hand_cf]) * 1e3}]
     list [expr {abs($measured * sqrt(2.0) / $hand - 1.0) < 0.2}] [expr {abs($measured / sqrt(2.0) / $hand - 1.0) < 0.2}] \
         [expr {abs($measured / $ideal - 1.0) < 0.2}]
 } -result {0 0 0}
+
+test kt-track-hand {the sampled noise of the track switches alone against kT csrc by hand, within 20 %} -body {
+    # When a track switch opens, csrc keeps the noise that its resistance put across
+    # it, and the charge it let through stays on Cf. The virtual ground presents
+    # beta / (2 pi f Cf) in series at the crossover f of the integrate loop, the
+    # mean of the DM and CM loops for a source on one side, so R/(R + R_vg) of
+    # kT csrc is sampled. R, the crossovers and the OTA's input capacitance are the
+    # sizer's at tt; both sides add.
+    set sizing [ortho::sizer::read_sizing [file join $root build integrator sizing.tcl]]
+    set tt [dict get $sizing predicted_schematic tt]
+    set csrc 1e-12
+    set cf [hand_cf]
+    set beta [expr {$cf / ($cf + $csrc + [dict get $tt cin])}]
+    set virtual 0.0
+    foreach loop {ugf_dm_integrate ugf_cm_integrate} {
+        set virtual [expr {$virtual + 0.5 * $beta / (2.0 * acos(-1.0) * [dict get $tt $loop] * $cf)}]
+    }
+    set resistance [dict get $tt ron track]
+    set share [expr {$resistance / ($resistance + $virtual)}]
+    set hand [expr {sqrt(2.0 * $::boltzmann * 300.15 * $csrc * $share) / $cf * 1e3}]
+    set measured [post_value [file join $noise_cases ktc_track_tt.post] hold_noise_mv]
+    set ratio [expr {$measured / $hand}]
+    list [format %.4f $hand] [expr {$ratio > 0.8 && $ratio < 1.2}] \
+        [expr {$ratio * 2.0 < 1.2}] [expr {$ratio / 2.0 > 0.8}]
+} -result {0.0104 1 0 0}
+
+# The tt hold spectrum read off at the centres of quarter-decade bands from
+# 300 kHz to 3 GHz (nV/rtHz), as in the hand table of *Noise, CMRR, PSRR and
+# offset*. Each band's power takes 1 - sinc^2(f T) of the record and the source's
+# sinc^4(f step) at its centre.
+set hand_spectrum {18.25 15.95 14.5 13.65 13.13 12.84 12.66 12.52 12.32 11.75 10.01 6.152 2.845 1.426 0.8898 0.5836}
+
+proc hand_band {weight} {
+    set record 1.75e-6
+    set step 1e-9
+    set sum 0.0
+    set index 0
+    foreach density $::hand_spectrum {
+        set low [expr {3e5 * 10.0 ** ($index / 4.0)}]
+        set high [expr {3e5 * 10.0 ** (($index + 1) / 4.0)}]
+        set centre [expr {sqrt($low * $high)}]
+        set power [expr {($density * 1e-9) ** 2 * ($high - $low) * (1.0 - [ortho::noise::sinc [expr {$centre * $record}]] ** 2)}]
+        switch -- $weight {
+            sinc4 {set power [expr {$power * [ortho::noise::sinc [expr {$centre * $step}]] ** 4}]}
+            sinc2 {set power [expr {$power * [ortho::noise::sinc [expr {$centre * $step}]] ** 2}]}
+            nyquist {if {$centre > 0.5 / $step} {set power 0.0}}
+        }
+        set sum [expr {$sum + $power}]
+        incr index
+    }
+    return [expr {sqrt($sum) * 1e6}]
+}
+
+test weighted-band-hand {the bench's weighted .noise of the tt hold window against the hand table, within 2 %} -body {
+    set bench [post_value [file join $noise_cases tt.post] static_hold_noise_uv]
+    set hand [hand_band sinc4]
+    list [format %.1f $hand] [expr {abs($bench / $hand - 1.0) < 0.02}] \
+        [expr {abs($bench / [hand_band sinc2] - 1.0) < 0.02}] [expr {abs($bench / [hand_band nyquist] - 1.0) < 0.02}] \
+        [expr {abs($bench * sqrt(2.0) / $hand - 1.0) < 0.02}] [expr {abs($bench / sqrt(2.0) / $hand - 1.0) < 0.02}]
+} -result {157.4 1 0 0 0 0}
 
 test ota-hand {the OTA's share of .noise in hold against the sizer's figure, within 20 %} -body {
     set sizing [ortho::sizer::read_sizing [file join $root build integrator sizing.tcl]]
@@ -416,6 +575,37 @@ test committed-ratio {the committed runs meet the method row at every corner} -b
         judge noise_method [post_value [file join $noise_cases $corner.post] trnoise_to_noise_ratio]
     }
 } -result {pass pass pass}
+
+test committed-windows {every window's expected ratio lies at least 3.5 sigma inside both limits at every corner} -body {
+    lmap corner {tt ss_hot ff_cold} {
+        set path [file join $noise_cases $corner.post]
+        set least ""
+        foreach window {hold reset} {
+            set expected [post_value $path static_${window}_expected]
+            set sigma [post_value $path static_${window}_sigma]
+            foreach distance [list [expr {($expected - 0.85) / $sigma}] [expr {(1.15 - $expected) / $sigma}]] {
+                if {$least eq "" || $distance < $least} {
+                    set least $distance
+                }
+            }
+        }
+        expr {$least >= 3.5}
+    }
+} -result {1 1 1}
+
+test planted-doubling {the planted doubling of the pre-charge sources takes the reset window and the row past the limit} -body {
+    set path [file join $noise_cases precharge_doubled_tt.post]
+    set ratio [post_value $path trnoise_to_noise_ratio]
+    list [expr {$ratio == [post_value $path static_reset_ratio]}] [judge noise_method $ratio] \
+        [judge noise_method [post_value $path static_hold_ratio]]
+} -result {1 fail pass}
+
+test trnoise-cycles {the trnoise cycles agree with the trrandom cycles of the sign-off deck within their spread} -body {
+    # 30 values give each standard deviation to 13 % (1 sigma), 18 % for the ratio
+    set trrandom [post_value [file join $noise_cases tt.post] hold_noise_mv]
+    set trnoise [post_value [file join $noise_cases trnoise_cycles_tt.post] hold_noise_mv]
+    expr {abs(log($trnoise / $trrandom)) < 2.0 * sqrt(2.0) * 0.13}
+} -result 1
 
 # POST SCRIPT
 set saved [array get env SIGNOFF_DIR]

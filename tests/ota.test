@@ -169,6 +169,13 @@ test deck-corner {a plain deck carries the corner's models, temperature and para
         [llength [lsearch -all -glob $lines {* op: *}]]
 } -result {{.lib cornerMOShv.lib mos_ss} {.lib cornerCAP.lib cap_wcs} {.temp 85} {.param vdd=3.3} 1 0}
 
+test deck-seed {a plain deck fixes the random seed once} -body {
+    set netlist [write_case empty.spice "* empty\n"]
+    set corner [lindex [ortho::limits::corners $limits_file] 0]
+    set lines [split [ortho::compare::deck [file join $root benches noise.sp] $corner [list $netlist]] \n]
+    lsearch -all -inline -regexp $lines {(?i)^[^*].*seed}
+} -result {{.option seed=1}}
+
 test deck-settings {a deck takes another supply and a bench parameter} -body {
     set netlist [write_case empty.spice "* empty\n"]
     set corner [lindex [ortho::limits::corners $limits_file] 0]

@@ -335,14 +335,29 @@ test sizing-garbled {a sizing file without its bias fails} -body {
 } -returnCodes error -match glob -result {*'cmfb_fingers' is missing*}
 
 # THE SIZING
-# One full run on the built tables, shared by the tests below
+# One full run on the built tables, shared by the tests below. A sizing that
+# fails is caught so that the tests which do not need it still run.
+set sizing_failure ""
 if {[file exists [file join $tables sg13_hv_pmos_ff_cold.tab]]} {
     set started [clock milliseconds]
-    set sized [ortho::sizer::size $spec $limits]
+    if {[catch {ortho::sizer::size $spec $limits} sized]} {
+        set sizing_failure $sized
+        set sized ""
+    }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 } else {
+    set sizing_failure "no device tables in $tables"
     set sized ""
 }
+
+# The design of build/integrator/sizing.tcl, its bias drawn and its nodes solved
+proc sizing_design {} {
+    return [ortho::sizer::read_sizing [file join $::root build integrator sizing.tcl]]
+}
+
+test sized-runs {the shared sizing finds a design} -body {
+    set sizing_failure
+} -result {}
 
 test sized-count {the search evaluates fewer candidates than its bound} -body {
     set evaluated [dict get $sized evaluated]
@@ -399,18 +414,66 @@ test gate-diode-exact {the gate voltage of one finger at L 3 um gives back that 
     ortho::sizer::gate_diode sg13_hv_nmos $vgs 10e-6 {3}
 } -result {device sg13_hv_nmos l 3 fingers 1}
 
+test gate-diode-order {of two lengths within 30 mV the closer diode is taken, in either order} -body {
+    # At 0.87 V one finger at L 0.8 um lands 1 mV off and three at L 2 um 14 mV off.
+    list [ortho::sizer::gate_diode sg13_hv_nmos 0.87 10e-6 {2 0.8}] [ortho::sizer::gate_diode sg13_hv_nmos 0.87 10e-6 {0.8 2}]
+} -result {{device sg13_hv_nmos l 0.8 fingers 1} {device sg13_hv_nmos l 0.8 fingers 1}}
+
 test gate-diode-miss {a diode that lands more than 30 mV off its gate voltage fails} -body {
     ortho::sizer::gate_diode sg13_hv_nmos 1.1 10e-6 {1.0 2 3}
 } -returnCodes error -result {the best sg13_hv_nmos cascode gate diode misses 1.100 V by 45 mV}
+
+test gate-diode-miss-edge {a diode 25 mV under its gate voltage is kept, one 35 mV under fails} -body {
+    # Above the gate voltage of one finger the diode keeps that finger, so it
+    # falls short by the whole difference.
+    set points [ortho::sizer::curve sg13_hv_nmos tt 2 1.0 0]
+    set vgs [dict get [ortho::sizer::by_density $points [expr {10e-6 / 2e-6}]] vgs]
+    list [ortho::sizer::gate_diode sg13_hv_nmos [expr {$vgs + 0.025}] 10e-6 {2}] \
+        [catch {ortho::sizer::gate_diode sg13_hv_nmos [expr {$vgs + 0.035}] 10e-6 {2}} message] $message
+} -match glob -result {{device sg13_hv_nmos l 2 fingers 1} 1 {the best sg13_hv_nmos cascode gate diode misses * V by 3? mV}}
 
 # BIAS ERRORS
 test diode-off-curve {a diode whose current lies off its curve fails and names it} -body {
     ortho::sizer::diode_vgs sg13_hv_nmos tt 1.0 1 1e-2
 } -returnCodes error -result {a sg13_hv_nmos diode of 1 fingers at L 1.0 um leaves its curve at tt}
 
+test diode-off-curve-low {a diode whose current lies below its curve fails and names it} -body {
+    ortho::sizer::diode_vgs sg13_hv_pmos tt 1.0 1 1e-10
+} -returnCodes error -result {a sg13_hv_pmos diode of 1 fingers at L 1.0 um leaves its curve at tt}
+
+test diode-vgs-fixed-point {the gate voltage of a diode carries its current with the drain at that voltage, by the table lookup} -body {
+    # 200 uA in one finger at L 0.45 um puts the gate 0.55 V above the first
+    # guess of 0.9 V. The lookup interpolates the table by its own route and
+    # lands within 1 % of the sizer's curve here.
+    set faults {}
+    foreach {kind l current} {sg13_hv_nmos 0.45 200e-6 sg13_hv_pmos 0.5 50e-6} {
+        set vgs [ortho::sizer::diode_vgs $kind tt $l 1 $current]
+        set path [ortho::lookup::table_path $tables $kind tt]
+        set id [dict get [ortho::lookup::at $path $l $vgs 0 [ortho::tables::finger_width] vgs $vgs] id]
+        set again [dict get [ortho::sizer::device $kind tt $l 1 $current $vgs 0] vgs]
+        if {abs($id / $current - 1) > 0.03 || abs($again - $vgs) > 0.002} {
+            lappend faults [format "%s: %.4f V carries %.4g A and gives back %.4f V" $kind $vgs $id $again]
+        }
+    }
+    set faults
+} -result {}
+
 test mirror-off-curve {a mirror gate voltage off the curve fails and names it} -body {
     ortho::sizer::mirrored sg13_hv_pmos tt 0.5 4 3.4 1.0 0
 } -returnCodes error -result {a sg13_hv_pmos mirror at L 0.5 um leaves its curve at tt, vgs 3.400 V}
+
+test mirror-off-curve-low {a mirror gate voltage below the curve fails and names it} -body {
+    ortho::sizer::mirrored sg13_hv_pmos tt 0.5 4 0.4 1.0 0
+} -returnCodes error -result {a sg13_hv_pmos mirror at L 0.5 um leaves its curve at tt, vgs 0.400 V}
+
+test mirror-curve-ends {5 mV inside either end of the curve gives a current, 5 mV outside fails} -body {
+    set points [ortho::sizer::curve sg13_hv_pmos tt 0.5 1.0 0]
+    set high [dict get [lindex $points 0] vgs]
+    set low [dict get [lindex $points end] vgs]
+    lmap vgs [list [expr {$high - 0.005}] [expr {$high + 0.005}] [expr {$low + 0.005}] [expr {$low - 0.005}]] {
+        catch {ortho::sizer::mirrored sg13_hv_pmos tt 0.5 4 $vgs 1.0 0}
+    }
+} -result {0 1 0 1}
 
 test corner-bias-pair-off {a pair that the solved bias drives off its curve fails} -body {
     set design [dict get $sized design]
@@ -418,11 +481,101 @@ test corner-bias-pair-off {a pair that the solved bias drives off its curve fail
     ortho::sizer::corner_bias $design $spec [lindex [dict get $limits corners] 0]
 } -returnCodes error -result {input pair off its curve at tt while the bias is solved}
 
+test corner-bias-diode-off {a bias diode driven off either end of its curve fails and names the diode} -body {
+    set tt [lindex [dict get $limits corners] 0]
+    set strong $spec
+    dict set strong ibias 5e-3
+    set weak [sizing_design]
+    dict set weak bias devices cascn_diode fingers 100000
+    list [catch {ortho::sizer::corner_bias [sizing_design] $strong $tt} message] $message \
+        [catch {ortho::sizer::corner_bias $weak $spec $tt} message] $message
+} -match glob -result {1 {a sg13_hv_nmos diode of * fingers at L * um leaves its curve at tt} 1 {a sg13_hv_nmos diode of 100000 fingers at L * um leaves its curve at tt}}
+
+test corner-bias-cascode-off {a cascode that the solved bias drives off its curve fails and names the cascode} -body {
+    lmap role {cascn cascp} {
+        set design [sizing_design]
+        dict set design roles $role fingers 100000
+        list [catch {ortho::sizer::corner_bias $design $spec [lindex [dict get $limits corners] 0]} message] $message
+    }
+} -result {{1 {cascode cascn leaves its curve at tt while the bias is solved}} {1 {cascode cascp leaves its curve at tt while the bias is solved}}}
+
+test corner-bias-nodes {a cascode that leaves its node under 20 mV fails, one finger wider it is kept} -body {
+    lmap {role l fingers} {cascn 1.0 3 cascn 1.0 4 cascp 0.6 4 cascp 0.6 5} {
+        set design [sizing_design]
+        dict set design roles $role l $l
+        dict set design roles $role fingers $fingers
+        if {[catch {ortho::sizer::corner_bias $design $spec [lindex [dict get $limits corners] 0]} solved]} {
+            set solved
+        } else {
+            list kept [expr {[dict get $solved fold] > 0.02 && [dict get $solved drop] > 0.02}]
+        }
+    }
+} -result {{the folding node lies at 0.017 V at tt while the bias is solved, so the sink or cascn has no drain voltage} {kept 1} {the PMOS source drop lies at 0.019 V at tt while the bias is solved, so the source or cascp has no drain voltage} {kept 1}}
+
 test judge-gate-diodes {a design whose cascode gates no diode can draw fails its headroom} -body {
     set design [dict get $sized design]
     dict set design nodes tt {1.2 0.3}
     lindex [ortho::sizer::judge $design $spec $limits] 0
 } -match glob -result {{headroom {bias: no sg13_hv_nmos diode of L 0.5, * um reaches 2.* V at 1e-05 A} {} 0}}
+
+test judge-gate-diodes-kept {a design whose cascode gate diodes can be drawn is judged on its rows} -body {
+    lmap row [lindex [ortho::sizer::judge [sizing_design] $spec $limits] 0] {lindex $row 0}
+} -result {supply_current output_current area dc_gain diff_phase_margin nonlinearity hold_noise}
+
+test judge-gate-diodes-nodes {the same design is judged on its rows at a folding node of 0.42 V and refused at 1.2 V} -body {
+    lmap fold {0.42 1.2} {
+        set design [sizing_design]
+        dict set design nodes tt [list $fold 0.37]
+        set rows [lindex [ortho::sizer::judge $design $spec $limits] 0]
+        expr {[lindex $rows 0 0] eq "headroom" ? [lindex $rows 0 1] : [llength $rows]}
+    }
+} -match glob -result {7 {bias: no sg13_hv_nmos diode of L * um reaches 2.* V at 1e-05 A}}
+
+# DEVICE FORM
+test device-form-caps {the schematic form takes the pre_layout=1 gate capacitances and leaves every other figure} -body {
+    set faults {}
+    foreach kind {sg13_hv_nmos sg13_hv_pmos} {
+        set per_metre [ortho::sizer::by_density [ortho::sizer::curve $kind tt 0.5 1.0 0] [expr {20e-6 / 8e-6}]]
+        set drawn [ortho::sizer::device $kind tt 0.5 4 20e-6 1.0 0 drawn]
+        set schematic [ortho::sizer::device $kind tt 0.5 4 20e-6 1.0 0 schematic]
+        foreach {figures key column} [list $drawn cgg cgg_w $drawn cgd cgd_w $schematic cgg cgg_sch_w $schematic cgd cgd_sch_w] {
+            if {abs([dict get $figures $key] / ([dict get $per_metre $column] * 8e-6) - 1) > 1e-9} {
+                lappend faults "$kind $key is not $column"
+            }
+        }
+        if {[dict get $schematic cgg] < 1.1 * [dict get $drawn cgg]} {
+            lappend faults "$kind cgg_sch_w lies within 10 % of cgg_w, so the forms are not told apart"
+        }
+        if {[dict remove $drawn cgg cgd] ne [dict remove $schematic cgg cgd]} {
+            lappend faults "$kind figures other than cgg and cgd differ"
+        }
+        if {[ortho::sizer::device $kind tt 0.5 4 20e-6 1.0 0] ne $drawn} {
+            lappend faults "$kind without a form is not drawn"
+        }
+    }
+    set faults
+} -result {}
+
+test corner-figures-form {corner_figures passes its form to every device and the schematic input capacitance takes cgg_sch_w} -body {
+    set tt [lindex [dict get $limits corners] 0]
+    set drawn [ortho::sizer::corner_figures [sizing_design] $spec $tt]
+    set schematic [ortho::sizer::corner_figures [sizing_design] $spec $tt schematic]
+    set unchanged {}
+    dict for {role device} [dict get $drawn devices] {
+        set other [dict get $schematic devices $role]
+        if {[dict get $other cgg] == [dict get $device cgg] || [dict get $other cgd] == [dict get $device cgd]} {
+            lappend unchanged $role
+        }
+    }
+    set pair [dict get $schematic devices pair]
+    list $unchanged [expr {abs([dict get $schematic cin] - [dict get $pair cgg] - [dict get $spec cvg_extra]) < 1e-20}] \
+        [expr {[dict get $schematic gain_db] == [dict get $drawn gain_db]}]
+} -result {{} 1 1}
+
+test device-form-unknown {a form other than drawn or schematic fails in the device and in corner_figures} -body {
+    list [catch {ortho::sizer::device sg13_hv_nmos tt 0.5 4 20e-6 1.0 0 layout} message] $message \
+        [catch {ortho::sizer::corner_figures [sizing_design] $spec [lindex [dict get $limits corners] 0] extracted} message] $message
+} -result {1 {device form 'layout' is not drawn or schematic} 1 {device form 'extracted' is not drawn or schematic}}
 
 # CROSSINGS
 test sized-crossings {the sizing judges all sixteen crossings and names the worst of each row} -body {

@@ -18,9 +18,14 @@ package require ortho::noise
 # warmup: from uncharged capacitors, four zero-charge frames, then half scale, zero,
 # full scale and zero, to count the frames that the warm-up needs.
 # ktc: the noise bench with the sources of the pre-charge switches alone, for the
-# sampled reset noise on Cf against kT/C; sixty cycles and a short static case.
+# sampled reset noise on Cf against kT/C; sixty cycles and short static windows.
+# ktc_track: the same with the sources of the track switches alone.
 # frames: the noise bench's 30 cycles in the frame of the limits (500 ns reset with
 # the SC-CMFB refresh clocked, 440 ns gate, 1 us hold) against its short cycles.
+# trnoise_cycles: the deck with trnoise sources in the cycles, against the
+# trrandom cycles of the sign-off deck.
+# precharge_doubled: the deck of the planted noise patch, whose static reset
+# window must leave the method row's limits; two cycles only.
 set forms {
     linearity9 {deck linearity settings {frames 10 warm 1 uncharged 0
         charge_1 0.5 charge_2 0 charge_3 0.75 charge_4 0.25 charge_5 0.125
@@ -28,8 +33,11 @@ set forms {
     warmup {deck linearity settings {frames 8 warm 0 uncharged 1
         charge_1 0 charge_2 0 charge_3 0 charge_4 0 charge_5 0.5
         charge_6 0 charge_7 1 charge_8 0}}
-    ktc {deck noise settings {cycles 60 warm 1 static_time 0.3u} keep {xsw.xprep xsw.xpren}}
-    frames {deck noise settings {cycle_reset 500n cycle_gate 440n cycle_hold 1u refresh 1 static_time 0.3u}}
+    ktc {deck noise settings {cycles 60 warm 1 static_hold 0.3u static_reset 0.3u} keep {xsw.xprep xsw.xpren}}
+    ktc_track {deck noise settings {cycles 60 warm 1 static_hold 0.3u static_reset 0.3u} keep {xsw.xtrkp xsw.xtrkn}}
+    frames {deck noise settings {cycle_reset 500n cycle_gate 440n cycle_hold 1u refresh 1 static_hold 0.3u static_reset 0.3u}}
+    trnoise_cycles {deck build/benches/noise_trnoise settings {static_hold 0.3u static_reset 0.3u}}
+    precharge_doubled {deck build/planted/noise settings {cycles 2 warm 0}}
 }
 
 # use<K> settings of the noise bench that leave only the named groups' sources
@@ -73,7 +81,12 @@ if {[catch {
             if {$corner_name eq ""} {
                 error "$name is a form of a bench and needs a corner: $name@CORNER"
             }
-            set path [file join [file dirname $here] [dict get $forms $name deck].sp]
+            set deck [dict get $forms $name deck]
+            if {[string first / $deck] >= 0} {
+                set path [file join $root $deck.sp]
+            } else {
+                set path [file join [file dirname $here] $deck.sp]
+            }
             set settings [dict get $forms $name settings]
             if {[dict exists $forms $name keep]} {
                 lappend settings {*}[keep_settings [file join $netlists integrator.spice] [dict get $forms $name keep]]

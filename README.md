@@ -57,7 +57,7 @@ The tool itself is `bin/ortho-sizer`, and `bin/ortho-sizer help` lists its comma
 | `ortho-sizer size integrator` | sizes the OTA and the parts around it and prints the predicted figures per corner and the worst crossing of each row |
 | `ortho-sizer schematic integrator` | writes every cell of the integrator as xschem schematics and symbols and netlists them |
 | `ortho-sizer compare integrator` | runs op, openloop and loop at each corner against the prediction |
-| `ortho-sizer bench noise` | writes the noise bench, one trnoise source for each group of fingers of the integrator netlist |
+| `ortho-sizer bench noise [--cycles trnoise]` | writes the noise bench from the integrator netlist, one noise source for each group of fingers: trnoise in its static windows, trrandom in its cycles (or trnoise, for the check outside sign-off) |
 | `ortho-sizer layout input_pair --params FILE` | draws the input pair from a parameter file |
 | `ortho-sizer layout ota --sizing FILE` | draws the OTA of a sizing, the input pair placed on top |
 
@@ -65,7 +65,12 @@ The tool itself is `bin/ortho-sizer`, and `bin/ortho-sizer help` lists its comma
 `make check-integrator` runs the clocked transient from uncharged capacitors, its DC-aided hold point and the
 step response at tt, the full-scale residue and nine charges of the linearity bench at tt, ss_hot and ff_cold,
 the linearity bench's warm-up from uncharged capacitors at tt, the noise bench with the pre-charge switches'
-sources alone at tt, and the noise bench's cycles in the frame of the limits at ss_hot (about half an hour of one core).
+sources alone and with the track switches' alone at tt, its cycles with trnoise sources at tt, the planted
+doubling of the pre-charge sources at tt, and the noise bench's cycles in the frame of the limits at ss_hot
+(about half an hour of one core).
+`make refusals` applies each deliberate test bug of `tests/cases/refusals` (wrong answers of the sizer's bias
+refusals, its device forms and the extracted-cell check of `ortho-sizer compare`) to a copy of the tree and
+requires the tests that guard it to fail, about 15 minutes of one core.
 `make crossings` runs op, openloop, loop and linearity at the sixteen crossings of the supply, temperature and
 capacitor ranges on the schematic and writes their table with the sizer's predictions to `doc/crossings.md`.
 It runs outside CI.
