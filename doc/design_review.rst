@@ -7,8 +7,9 @@ first table keeps the twelve findings of *Design review of the integrator plan* 
 second keeps the five cases of *Cases from a second review of the plan*. The third keeps the four findings
 of a review of the changed device-table plan, *Device tables*, the fourth the five of a review of the
 OTA sizing plan, *Integrator OTA*, the fifth the two of a review of the integrator's parts, *Integrator*,
-the sixth the five findings of *Design review of the integrator plan*, section Third review, and the seventh
-the four of a review of the noise bench and the stretch benches.
+the sixth the five findings of *Design review of the integrator plan*, section Third review, the seventh
+the four of a review of the noise bench and the stretch benches, and the eighth the four findings of *Design
+review of the integrator plan*, section Fourth review.
 
 Each finding gets a test or a run once the part it concerns is built. Until then its row stays on the
 pending list under the key given in the last column, and CI prints it there.
@@ -461,13 +462,16 @@ the plan and the changed plan found four faults.
        0.91 and a 4 ns step 0.86. The review's fix, the whole spectrum, puts the expected ratio at 0.90 at
        ff_cold, under two sigma from 0.85, so the row would fail about one run in thirty by chance; the static
        case is 3 µs, which puts every corner's expected ratio 3.5 sigma above 0.85.
-     - ``band-flat``, ``band-step`` and ``ratio-*`` in ``tests/noise.test``; the committed runs.
+     - Superseded by U1 of the fourth review, whose weighting brings the failing case back: a coarser
+       static step reads about 1 again. The step's loss stays printed (``static_hold_loss_pct``), and the
+       cycles' step is set at the loss of trnoise at 1 ns (*Noise, CMRR, PSRR and offset*).
    * - N2, the noise bench over its share
      - medium
      - 235 s a corner on the schematic, 11.8 CPU-minutes against 10, more on the extracted netlist.
      - The reset of the cycles is cut from 150 ns to 100 ns, five time constants of the reset loop at tt;
        the static case grew to 3 µs for N1.
-     - ``doc/budgets.md``; the bench stays over its share, under ``unbuilt:review3:T1``.
+     - ``doc/budgets.md``. Under the shares of the fourth review (noise 16) the re-timed bench takes 13.6
+       CPU-minutes on the schematic and 13.9 with the OTA extracted.
    * - N3, CMRR set by Cf mismatch
      - medium
      - A common-mode input current lands on both Cf, so CMRR is about 1/|ΔCf/Cf|. The kit gives each Cf
@@ -484,13 +488,65 @@ the plan and the changed plan found four faults.
        limits with the refresh clocked at ss_hot.
      - ``frames@ss_hot`` in ``make check-integrator``.
 
+Fourth review of the integrator plan
+------------------------------------
+
+The fourth review read the plan's seeded noise sources, stretch predictions, tile, shield and budget against
+the locked limits. The failing cases below are that review's. Its minor findings are folded into the plan and
+wait for the tile.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 32 32 14
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1, the method row measured with a source it does not name
+     - high
+     - With trrandom in the sign-off bench the noise_method row would no longer judge trnoise, and trnoise
+       at 1 ns had read 0.895 to 0.934, 1 to 2 sigma above 0.85.
+     - The static windows keep trnoise and weigh ``.noise`` by the source's own sinc⁴(f step); the 30 cycles
+       take seeded trrandom Gaussian sources, so hold_noise repeats. Built here, the sources were found to
+       carry only the drain channel noise (sid), so each run also takes the ``.noise`` of the sources
+       themselves: the expected ratio is 0.988 to 0.994, and every window's lies 3.8 sigma or more inside
+       both limits at every corner. The weighting replaces the band of N1; the step's loss stays printed.
+     - ``ratio-*``, ``worse-tie``, ``window-expected``, ``deck-sources-by-state``, ``weighted-band-hand``
+       and ``committed-windows`` in ``tests/noise.test``; the sign-off runs and the repeated tt run in
+       *Noise, CMRR, PSRR and offset*.
+   * - U2, a static hold case blind to kT/C
+     - high
+     - In hold every switch is off, so a kT/C source sized ten times wrong leaves the hold window's ratio
+       unchanged.
+     - A static reset window beside the hold window, with the figure the worse of the two, and a hand check
+       of the track switch's sampled kT/C beside that of the reset.
+     - ``precharge_doubled@tt`` (the planted doubling reads 1.243 in the reset window) and ``ktc_track@tt``
+       in ``make check-integrator``; ``planted-doubling`` and ``kt-track-hand`` in ``tests/noise.test``.
+   * - U3, one Cf plate a side
+     - high
+     - At 7.75 pF one 71.8 µm plate a side is the least-area array, and two plates cannot share a centroid.
+     - At least eight units a capacitor, outside the area search, interleaved about a common centroid, with
+       a layout rule check of the two centroids.
+     - Not built; the Cf array cell that follows covers it (``unbuilt:review4:U3``).
+   * - U4, the ledger does not close for the drawn tile
+     - high
+     - Projected at 79.9 CPU-minutes before the W/2 fault, with noise at 21.5 against 10, and the tile's
+       serial work left out.
+     - New shares (noise 16), the W/2 fault on the gain row's corner copy, the cycles' step lengthened at
+       the loss that trnoise has at 1 ns, and the tile's serial work in the ledger.
+     - The shares and the re-timed noise bench in ``doc/budgets.md``; the W/2 fault and the tile's serial
+       work wait for the tile (``unbuilt:review4:U4``).
+
 Status
 ------
 
-The project holds the ``input_pair`` cell with its Magic generator, the layout rule check and two faults, the
-device tables with their lookup, accuracy test and swap fault, the sized OTA, and the integrator's schematics
-(SC-CMFB, Cf array, switches and top cell) with the op, openloop, loop, linearity, settling, noise, CMRR, PSRR
-and offset benches and the budget ledger. Findings R2, R4, R5, R6, R7, R8, R9, R10 and R11, cases 1, 2 and 5
-of the second review, the four findings of the device-table review, O1, O3, O4 and O5 of the OTA review, I1 of
-the integrator review and N1, N3 and N4 of the noise review are covered. R1, R3, I2, T1 and N2 are covered in
-part. The other findings have no test or run yet.
+The project holds the ``input_pair`` and ``ota`` cells with their Magic generator, the layout rule check and
+four layout faults, the device tables with their lookup, accuracy test and swap fault, the sized OTA, and the
+integrator's schematics (SC-CMFB, Cf array, switches and top cell) with the op, openloop, loop, linearity,
+settling, noise, CMRR, PSRR and offset benches and the budget ledger. Findings R2, R4, R5, R6, R7, R8, R9, R10
+and R11, cases 1, 2 and 5 of the second review, the four findings of the device-table review, O1, O3, O4 and
+O5 of the OTA review, I1 of the integrator review, N2, N3 and N4 of the noise review and U1 and U2 of the
+fourth review are covered, and N1 is superseded by U1. R1, R3, I2, T1 and U4 are covered in part. The other
+findings have no test or run yet.

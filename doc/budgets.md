@@ -104,15 +104,26 @@ the first with every bench, pinned to two cores with an empty HOME, took 25.5 mi
 and 5.0 in the rest, under the 29 projected for the schematic benches. The long noise runs (about 4 minutes
 each) start among 225 short ones, so two cores stay busy to the end; the spec group is simulation bound.
 
-`.ci/run` on a clean clone of 3009a16, the sizer's reach, pinned to two cores with an empty HOME, took 31.0
-minutes: 21.9 in the spec group and 9.1 in the rest, with 507 unit tests. On a clean clone of c742a9d, with
-the tables of the crossings and the sizer's judgement of them, it took 30.4 minutes: 20.0 in the spec group
-and 10.4 in the rest, with 560 unit tests.
+Since the sizer's reach, every clean clone that `.ci/run` was run on, pinned to two cores (`taskset -c 0,1`)
+with an empty HOME, took the minutes below. The spec group and the faults are signoff's own times from the
+same log; the unit tests are those that passed, beside the two listed misses. The commits between these
+(notes and ledger only) had no run of their own.
 
-On a clean clone of c7e125f, with the OTA drawn and signed off with its wiring capacitance and the loop
-bench on its extraction, it took 38.0 minutes: 21.7 in the spec group (1,304 s) and 16.3 in the rest, with
-691 unit tests, the four layout faults and the table fault (267 s). The rest grew by the OTA's layout, its
-checks and their tests, and by the layout faults, each of which sizes the design again in its copy.
+| commit | what it added | total (min) | spec group (s) | faults (s) | unit tests |
+|---|---|---|---|---|---|
+| 3009a16 | the sizer's reach | 31.0 | 1,314 | not recorded | 507 |
+| c742a9d | the crossings' tables and the sizer's judgement of them | 30.4 | 1,198 | 203 | 560 |
+| 0dcd824 | ledger | 29.6 | 1,130 | 202 | 560 |
+| 9b8767b | crossings table | 30.3 | 1,147 | 239 | 563 |
+| 9874507 | the OTA drawn, signed off with the wires' resistance | stopped at 48.3, still in the spec group | | 390 | 686 |
+| c7e125f | the OTA signed off with its wiring capacitance, loop bench on its extraction | 38.0 | 1,304 | 267 | 689 |
+| 3b4f285 | notes of the drawn OTA | 31.3 | 1,181 | 273 | 689 |
+| 0796f37 | second read of the drawn OTA | 32.8 | 1,211 | 293 | 691 |
+
+The c7e125f run took 6 to 7 minutes longer than the runs before and after it on the same work, within the
+machine's spread. The rest grew from about 9 minutes before the OTA was drawn to about 12 after it, by the
+OTA's layout, its checks and their tests, and by the layout faults, each of which sizes the design again in
+its copy.
 
 ## Crossings
 
@@ -200,6 +211,41 @@ took 1.80, 3.48, 24.77 and 38.53 s, about half of the 2 µm figures above, which
 from 80.3 to 37.7 CPU-minutes at 33 runs each (the gmin extra left out). The copy's figures don't count as a
 design: its tables are the 2 µm ones, which a 4 µm finger doesn't match (*Integrator OTA*, section Finger
 width), so the sizer can take 4 µm fingers only once tables are swept at that width.
+
+## Shares of the fourth review
+
+*Design review of the integrator plan*, section Fourth review, U4, sets the shares again from the projection of
+the linearity and noise benches: op, openloop and loop 24, linearity 26, noise 16, cmrr, psrr and offset 6,
+settling 2, the W/2 fault 1 (three runs of the gain row's corner copy) and 5 held back, 80 CPU-minutes in
+all.
+
+The noise bench now runs two static windows with trnoise and its cycles with trrandom (*Noise, CMRR, PSRR and
+offset*). `tclsh benches/checks/time.tcl noise` timed it on the deck of commit 59d4a7c (before the commit, on the same
+files), one core, with other runs on other cores: 271.1 s on the schematic and 278.3 s with the OTA extracted with its wiring
+capacitance (`signoff extract` of the same layout), a ratio of 1.03. The bench before, timed the same way at
+fce1258, took 220.7 and 225.9 s. The new bench has 3.4 µs of static windows at 1 ns against 3 µs, 4,185
+trrandom values in its cycles against 5,580 trnoise points, and two more operating points and `.noise` runs
+for the `.noise` of its own sources.
+
+The other benches are those of the timed set in section The drawn OTA (OTA extracted with its capacitance,
+fce1258), with the loop's 15 samples through gmin stepping counted 6.5 s longer:
+
+| share | budget (CPU-min) | OTA extracted, C only |
+|---|---|---|
+| op, openloop, loop | 24 | 13.0 |
+| linearity | 26 | 12.3 |
+| noise | 16 | 13.9 |
+| cmrr, psrr, offset | 6 | 5.5 |
+| settling | 2 | 0.8 |
+| W/2 fault | 1 | not built |
+| held back | 5 | |
+| all | 80 | 45.5 |
+
+Every built bench stays inside its share. The plan's projection of 21.5 CPU-minutes for noise with every cell
+drawn assumed the wires' resistance, which sign-off leaves out under `unbuilt:review3:T1`. With the
+capacitance only, the OTA, which holds 428 of the integrator's 469 MOS devices, costs the noise bench 1.03
+times, so every cell drawn is projected near 14 CPU-minutes. The tile's serial work and the W/2 fault are
+not counted yet (`unbuilt:review4:U4`).
 
 ## What shortened the benches
 
