@@ -119,9 +119,13 @@ same log; the unit tests are those that passed, beside the two listed misses. Th
 | c7e125f | the OTA signed off with its wiring capacitance, loop bench on its extraction | 38.0 | 1,304 | 267 | 689 |
 | 3b4f285 | notes of the drawn OTA | 31.3 | 1,181 | 273 | 689 |
 | 0796f37 | second read of the drawn OTA | 32.8 | 1,211 | 293 | 691 |
+| 174da5e | the repeatable noise bench and the refusals' tests | 40.3 | 1,476 | 378 | 737 |
 
 The c7e125f run took 6 to 7 minutes longer than the runs before and after it on the same work, within the
-machine's spread. The rest grew from about 9 minutes before the OTA was drawn to about 12 after it, by the
+machine's spread. The 174da5e run shared the machine with `make refusals` on a third core. Its noise runs
+cost about 46 s more each than before (section Shares of the fourth review), 2.3 CPU-minutes in all. That
+explains about one of the 4.4 minutes that its spec group took over the 0796f37 run; the rest has no cause
+that we measured, and the spec groups above spread over 1,130 to 1,314 s. The rest grew from about 9 minutes before the OTA was drawn to about 12 after it, by the
 OTA's layout, its checks and their tests, and by the layout faults, each of which sizes the design again in
 its copy.
 
