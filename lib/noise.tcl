@@ -611,12 +611,11 @@ proc ::ortho::noise::record_rms {rows skip} {
 
 # Variance (V^2) that a record of `length` s, taken about its mean, holds of the
 # output density S (V/rtHz, a list of frequency density pairs), as integrals of
-# S^2 (1 - sinc^2(f T)): `band` up to the noise points' Nyquist frequency
-# 1/(2 step), `full` over the whole spectrum, and `shaped` over the whole spectrum
-# with the sinc^4(f step) of a trnoise source, which interpolates linearly
-# between its points. S is a straight line in log-log between its points.
-# `points` is the number of independent samples of the record, T (integral P)^2 /
-# integral P^2 with P the shaped integrand.
+# S^2 (1 - sinc^2(f T)): `full` over the whole spectrum, and `shaped` over the
+# whole spectrum with the sinc^4(f step) of a trnoise source, which interpolates
+# linearly between its points. S is a straight line in log-log between its
+# points. `points` is the number of independent samples of the record,
+# T (integral P)^2 / integral P^2 with P the shaped integrand.
 proc ::ortho::noise::band_variance {spectrum length step} {
     if {[llength $spectrum] < 2} {
         error "the .noise spectrum holds fewer than two points"
@@ -628,8 +627,6 @@ proc ::ortho::noise::band_variance {spectrum length step} {
     if {[lindex $spectrum end 0] < 5.0 / $step} {
         error "the .noise spectrum ends at [lindex $spectrum end 0] Hz, below five times the noise rate of [format %.3g [expr {1.0 / $step}]] Hz"
     }
-    set nyquist [expr {0.5 / $step}]
-    set band 0.0
     set full 0.0
     set shaped 0.0
     set square 0.0
@@ -640,38 +637,28 @@ proc ::ortho::noise::band_variance {spectrum length step} {
             error "the .noise spectrum is not rising in frequency with positive densities at $f0 Hz"
         }
         set slope [expr {log($s1 * $s1 / ($s0 * $s0)) / log($f1 / $f0)}]
-        # the Nyquist frequency as a point of its own, so the band ends on it
-        set edges [list $f0 $f1]
-        if {$nyquist > $f0 && $nyquist < $f1} {
-            set edges [list $f0 $nyquist $f1]
-        }
-        foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
-            set steps 40
-            set ratio [expr {pow($stop / $start, 1.0 / $steps)}]
-            set f $start
-            set previous ""
-            for {set i 0} {$i <= $steps} {incr i} {
-                if {$i == $steps} {
-                    set f $stop
-                }
-                set density [expr {$s0 * $s0 * pow($f / $f0, $slope) * (1.0 - pow([sinc [expr {$f * $length}]], 2))}]
-                set weighted [expr {$density * pow([sinc [expr {$f * $step}]], 4)}]
-                if {$previous ne ""} {
-                    lassign $previous g p q
-                    set width [expr {$f - $g}]
-                    set full [expr {$full + ($p + $density) / 2.0 * $width}]
-                    if {$f <= $nyquist} {
-                        set band [expr {$band + ($p + $density) / 2.0 * $width}]
-                    }
-                    set shaped [expr {$shaped + ($q + $weighted) / 2.0 * $width}]
-                    set square [expr {$square + ($q * $q + $weighted * $weighted) / 2.0 * $width}]
-                }
-                set previous [list $f $density $weighted]
-                set f [expr {$f * $ratio}]
+        set steps 40
+        set ratio [expr {pow($f1 / $f0, 1.0 / $steps)}]
+        set f $f0
+        set previous ""
+        for {set i 0} {$i <= $steps} {incr i} {
+            if {$i == $steps} {
+                set f $f1
             }
+            set density [expr {$s0 * $s0 * pow($f / $f0, $slope) * (1.0 - pow([sinc [expr {$f * $length}]], 2))}]
+            set weighted [expr {$density * pow([sinc [expr {$f * $step}]], 4)}]
+            if {$previous ne ""} {
+                lassign $previous g p q
+                set width [expr {$f - $g}]
+                set full [expr {$full + ($p + $density) / 2.0 * $width}]
+                set shaped [expr {$shaped + ($q + $weighted) / 2.0 * $width}]
+                set square [expr {$square + ($q * $q + $weighted * $weighted) / 2.0 * $width}]
+            }
+            set previous [list $f $density $weighted]
+            set f [expr {$f * $ratio}]
         }
     }
-    return [dict create band $band full $full shaped $shaped points [expr {$length * $shaped * $shaped / $square}]]
+    return [dict create full $full shaped $shaped points [expr {$length * $shaped * $shaped / $square}]]
 }
 
 proc ::ortho::noise::sinc {x} {

@@ -151,37 +151,35 @@ test record-short {a record of fewer than 100 points after the skip fails} -body
     ortho::noise::record_rms [triangle 1e-4 120 1e-9] 30e-9
 } -returnCodes error -result {the static record holds 91 points after 3e-08 s, fewer than 100}
 
-# A flat density S0 from 1 kHz to 10 GHz: band = S0^2 (1/(2 step) - 1/(2T)),
-# full = S0^2 (F - 1/(2T)) and shaped = S0^2 (1/(3 step) - 1/(2T)) to well
-# under 1 %, since the integral of sinc^2 is 1/2 and that of sinc^4 is 1/3.
+# A flat density S0 from 1 kHz to 10 GHz: full = S0^2 (F - 1/(2T)) and shaped =
+# S0^2 (1/(3 step) - 1/(2T)) to well under 1 %, since the integral of sinc^4 is 1/3.
 proc flat_spectrum {density} {
     lmap exponent {3 4 5 6 7 8 9 10} {list [expr {10.0 ** $exponent}] $density}
 }
 
 test band-flat {a flat density against its integral by hand} -body {
     set band [ortho::noise::band_variance [flat_spectrum 1e-8] 2e-6 1e-9]
-    list [format %.3f [expr {[dict get $band band] / (1e-16 * (0.5e9 - 0.25e6))}]] \
-        [format %.3f [expr {[dict get $band full] / (1e-16 * (1e10 - 0.25e6))}]] \
+    list [format %.3f [expr {[dict get $band full] / (1e-16 * (1e10 - 0.25e6))}]] \
         [format %.2f [expr {[dict get $band shaped] / (1e-16 * (1.0 / 3e-9 - 0.25e6))}]]
-} -result {1.000 1.000 1.00}
+} -result {1.000 1.00}
 
-test band-step {halving the noise rate halves the band by hand} -body {
+test band-step {halving the noise rate halves the shaped band by hand} -body {
     set fine [ortho::noise::band_variance [flat_spectrum 1e-8] 2e-6 1e-9]
     set coarse [ortho::noise::band_variance [flat_spectrum 1e-8] 2e-6 2e-9]
-    format %.3f [expr {[dict get $coarse band] / [dict get $fine band]}]
+    format %.3f [expr {[dict get $coarse shaped] / [dict get $fine shaped]}]
 } -result 0.500
 
-# A density S^2 = K f (K = 1e-25 V^2/Hz^2), a straight line between its points,
-# so the trapezoids are exact and the band is K fN^2 / 2 by hand (the low end
-# and 1 - sinc^2(f T) change it by under 1e-5). fN = 1e8 10^(28.5/40) Hz lies
-# halfway between two grid steps of the segment from 100 MHz to 1 GHz: a band
-# ended on the grid step below it gives 0.944.
-test band-sloped-nyquist {a rising segment split at the Nyquist frequency against its integral by hand} -body {
-    set spectrum [lmap exponent {3 4 5 6 7 8 9 10} {list [expr {10.0 ** $exponent}] [expr {sqrt(1e-25 * 10.0 ** $exponent)}]}]
-    set nyquist [expr {1e8 * 10.0 ** (28.5 / 40)}]
-    set band [ortho::noise::band_variance $spectrum 2e-6 [expr {0.5 / $nyquist}]]
-    format %.3f [expr {[dict get $band band] / (1e-25 * $nyquist * $nyquist / 2.0)}]
-} -result 1.000
+# A density S^2 = K f (K = 1e-25 V^2/Hz^2) up to 100 GHz: the integral of
+# f sinc^4(f step) is ln 2 / (pi step)^2, and 1 - sinc^2(f T) changes it by under
+# 1e-5. A sinc^2 weight in its place would not converge, and a factor of 2 in
+# the step moves it by 4.
+foreach step {1e-9 2e-9} {
+    test band-sloped-$step "a rising density weighted by sinc^4 at a step of $step s against its integral by hand" -body {
+        set spectrum [lmap exponent {3 4 5 6 7 8 9 10 11} {list [expr {10.0 ** $exponent}] [expr {sqrt(1e-25 * 10.0 ** $exponent)}]}]
+        set band [ortho::noise::band_variance $spectrum 2e-6 $step]
+        expr {abs([dict get $band shaped] / (1e-25 * log(2.0) / (acos(-1.0) * $step) ** 2) - 1.0) < 0.002}
+    } -result 1
+}
 
 test band-short-spectrum {a spectrum that ends below five times the noise rate fails} -body {
     ortho::noise::band_variance [lrange [flat_spectrum 1e-8] 0 end-1] 2e-6 1e-9

@@ -56,7 +56,7 @@ source across its channel that scales it to the group's amplitude. One run:
    whose thermal noise is the group's density in that state and a negative twin with `noisy=0`, so the two
    cancel in every analysis and only the first adds noise. Their summed output density is what the sources
    can carry. The resistor takes the circuit's temperature: with `temp=27` on the instance, ngspice 45 gave
-   the noise of a resistor at 54 °C, 9 % too much power.
+   the noise of a resistor at 54 °C, 9 % too much power (a one-resistor scratch deck at .temp 27 and 125).
 4. Two static windows with trnoise sources, points 1 ns apart: the integrator in hold for 1.8 µs and in reset
    for 1.6 µs, every source on, Vd measured from 50 ns on.
 5. One warm cycle and 30 cycles of reset, integrate at zero charge and hold, with trrandom Gaussian sources
@@ -79,8 +79,9 @@ We take the worse window, not the ratio over both. Doubling the amplitude of the
 carry 24 % of the reset window's power, moves the reset window's ratio by about 31 % and a ratio over both
 windows by about 10 %, inside the row's limits. The worse window costs a wider spread, so both windows are
 longer than half of the 3 µs that a single window took: at 1.8 µs and 1.6 µs every window's expected ratio
-lies at least 3.8 sigma inside both limits at every corner (table below). At 1.5 µs each, the hold window at
-ss_hot came to 3.3 sigma from 0.85. Each window holds 340 to 430 independent samples (its length times the
+lies at least 3.8 sigma inside both limits at every corner (table below). In a run of the three corners with
+1.5 µs windows, on an earlier form of the deck that was not committed, the hold window at ss_hot came to 3.3
+sigma from 0.85. Each window holds 340 to 430 independent samples (its length times the
 output's noise bandwidth in the weighted band), so its ratio is known to 3.5 to 3.8 % (1 sigma).
 
 The static windows still differ from run to run: ngspice 45 fills the Gaussian pool of trnoise at start-up
@@ -93,7 +94,7 @@ seed that signoff sets (`.option seed`), so the cycles, and with them `hold_nois
 |---|---|---|
 | trnoise step | 1 ns | The weighting takes the step's loss out of the ratio, and the loss against the whole spectrum is printed apart (`static_*_loss_pct`, 8.6 to 24 %). The 1 ns step keeps the windows' bandwidth, and with it their samples. |
 | static windows | hold 1.8 µs, reset 1.6 µs | Both limits at least 3.5 sigma from every window's expected ratio at every corner, with the worse window as the figure. |
-| cycle step | 4/3 ns | A value held for T carries sinc²(f T) of its set density. On the tt hold spectrum, trrandom held for 4/3 ns loses 9.9 % of the output rms, trnoise at 1 ns 10.4 %; 1.41 ns would match it exactly, and 4/3 ns is the longest step under it that divides the phases of the cycles, whose edges must lie half a step off the noise points. |
+| cycle step | 4/3 ns | A value held for T carries sinc²(f T) of its set density. On the tt hold spectrum of 59d4a7c, integrated once in a scratch script that is not committed, trrandom held for 4/3 ns loses 9.9 % of the output rms, trnoise at 1 ns 10.4 %; 1.41 ns would match it exactly, and 4/3 ns is the longest step under it that divides the phases of the cycles, whose edges must lie half a step off the noise points. |
 | cycles | 30, reset 100 ns, gate 40 ns, hold 40 ns | 30 values give the spread to ±13 % (1 sigma), and hold noise sits ten times under its limit. The frame of the limits (1.94 µs) would cost about 50 s a cycle. The reset is five time constants of the reset loop at tt, gate and hold over eight of their loops. |
 | warm cycle | 1 | From the DC-aided start the first cycle sits 1.3 mV off the others at tt. |
 
