@@ -9,7 +9,7 @@ TABLES := build/tables/.built
 SIZING := build/integrator/sizing.tcl
 PAIR_PARAMS := build/integrator/input_pair.params
 
-.PHONY: all views size schematic layout tables check-layout check-tables check-ota check-integrator crossings extraction picture time-benches unit refusals signoff test clean
+.PHONY: all views size schematic layout tables check-layout check-tables check-ota check-integrator crossings extraction extraction-cells picture time-benches unit refusals signoff test clean
 
 all: views signoff
 
@@ -24,7 +24,7 @@ tables:
 	touch $(TABLES)
 
 $(SIZING): $(TABLES) spec/integrator.tcl signoff/integrator.limits.toml lib/sizer.tcl lib/integrator.tcl lib/margin.tcl lib/lookup.tcl lib/limits.tcl \
-		lib/ota.tcl lib/ota_layout.tcl lib/rows.tcl lib/pair.tcl
+		lib/ota.tcl lib/ota_layout.tcl lib/rows.tcl lib/pair.tcl lib/cf_layout.tcl lib/switch_layout.tcl
 	bin/ortho-sizer size integrator
 
 size: $(SIZING)
@@ -38,12 +38,17 @@ schematic: $(SIZING)
 layout: $(SIZING)
 	bin/ortho-sizer layout input_pair --params $(PAIR_PARAMS)
 	bin/ortho-sizer layout ota --sizing $(SIZING)
+	bin/ortho-sizer layout cf_array --sizing $(SIZING)
+	bin/ortho-sizer layout int_switches --sizing $(SIZING)
+	bin/ortho-sizer layout sc_cmfb --sizing $(SIZING)
 
-# Both cells are checked before the target fails, so that one run reports both
+# Every cell is checked before the target fails, so that one run reports them all
 check-layout: layout
 	status=0; \
 	$(PYTHON_EXE) layout/check_rules.py build/gds/input_pair.gds || status=1; \
-	$(PYTHON_EXE) layout/check_rules.py build/gds/ota.gds --cell ota || status=1; \
+	for cell in ota cf_array int_switches sc_cmfb; do \
+		$(PYTHON_EXE) layout/check_rules.py build/gds/$$cell.gds --cell $$cell || status=1; \
+	done; \
 	exit $$status
 
 check-tables: $(TABLES)
@@ -85,10 +90,21 @@ extraction: views
 	$(SIGNOFF) extract signoff/integrator.toml ota
 	$(TCLSH) benches/checks/extraction.tcl --jobs $(JOBS)
 
-# The pictures of the layouts in doc/input_pair.md and doc/ota.md
+# loop and linearity at tt with the extracted cells around the OTA, the extracted
+# Cf against its units, cmrr at the tt samples with the extracted array, outside
+# CI; writes doc/cells_extraction.md
+extraction-cells: views
+	rm -f build/extracted/*.spice
+	$(SIGNOFF) extract signoff/integrator.toml ota cf_array int_switches sc_cmfb
+	$(TCLSH) benches/checks/cells.tcl --jobs $(JOBS)
+
+# The pictures of the layouts in doc/input_pair.md, doc/ota.md and doc/integrator.md
 picture: layout
 	$(PYTHON_EXE) doc/render_layout.py build/gds/input_pair.gds doc/input_pair.png --cell input_pair
 	$(PYTHON_EXE) doc/render_layout.py build/gds/ota.gds doc/ota_layout.png --cell ota --width 700
+	for cell in cf_array int_switches sc_cmfb; do \
+		$(PYTHON_EXE) doc/render_layout.py build/gds/$$cell.gds doc/$${cell}_layout.png --cell $$cell --width 700 || exit 1; \
+	done
 
 # The tests read the tables, the sizing and the netlists
 unit: views

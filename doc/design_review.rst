@@ -141,7 +141,10 @@ Design review of the integrator plan
        Cf array would take 21,000 to 27,000 µm² at about 1.8 µm between bottom plates.
      - The plan states the limit, the SC-CMFB and SAR capacitors are kept small, and the Cf array has dummy
        strips at its edges.
-     - Not built yet, ``unbuilt:review:R12``.
+     - The ``cf_array`` layout: a shorted strip of 1.14 µm of MIM along each side, at 12,568 µm² for both Cf
+       (*Integrator*, section Layout of the parts); the layout rule check fails a missing strip
+       (``rules-array-no-strip-*`` in ``tests/check_rules.test``), and the fault ``cf_array_no_dummy_strips``
+       must be caught in ``signoff run``.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -405,7 +408,8 @@ the Cf array, the sizer's sweep, the margins and the CACE datasheet.
        are exempt under MIM.
      - vss stripes at most 30 µm wide with gaps of at least 0.6 µm, no clock line under a gap, and the
        shield's capacitance counted over 54 to 82 aF/µm².
-     - Not built yet, ``unbuilt:review3:T2``.
+     - The Cf array is drawn with nothing below Metal5; the shield stripes come with the integrator tile
+       (``unbuilt:review3:T2``).
    * - T3, a search miss named as the topology's limit
      - medium
      - Thinning a role to eight options spread by area can drop the long devices that high gain needs, and a
@@ -529,7 +533,11 @@ wait for the tile.
      - At 7.75 pF one 71.8 µm plate a side is the least-area array, and two plates cannot share a centroid.
      - At least eight units a capacitor, outside the area search, interleaved about a common centroid, with
        a layout rule check of the two centroids.
-     - Not built; the Cf array cell that follows covers it (``unbuilt:review4:U3``).
+     - ``cf_units`` of eight in ``spec/integrator.tcl``; ``cf-units-odd``, ``cf-units-seven`` and ``cf-side-most`` in
+       ``tests/cf_layout.test`` refuse an odd count, seven units and a unit over MIM.g, and ``cf-centroid-*``
+       hold both centroids at the middle for 8 and 52 units; the layout rule check fails centroids 0.006 µm
+       apart (``rules-array-centroid-*`` in ``tests/check_rules.test``) and passes the drawn array, both centroids at
+       (55.160, 56.960) µm.
    * - U4, the ledger does not close for the drawn tile
      - high
      - Projected at 79.9 CPU-minutes before the W/2 fault, with noise at 21.5 against 10, and the tile's

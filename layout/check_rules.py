@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from fractions import Fraction
 
 import klayout.db as db
 
@@ -17,11 +18,24 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+LABELS = {METAL5: (67, 25), TOPMETAL1: (126, 25), TOPMETAL2: (134, 25)}
+
+ARRAY_CELL = "cf_array"
 
 EXIT_FAIL = 1
 EXIT_UNREADABLE = 2
 
 PROBE_STEP = 0.02  # um into the diffusion beside a gate
+CENTROID_LIMIT = Fraction(5, 1000)  # um
+STRIP_REACH = Fraction(2)  # um from a side of the units to its dummy strip
 
 
 class Unreadable(Exception):
@@ -74,9 +88,10 @@ class Flat:
         # that subcell's circuit. Flattened, every net is in one circuit.
         cell.flatten(True)
         self.dbu = layout.dbu
+        self.dbu_exact = Fraction(layout.dbu).limit_denominator(10**9)
         self.layout = layout
         self.cell = cell
-        self.regions = {spec: self.region(spec) for spec in (ACTIV, GATPOLY, CONT, PSD, NWELL)}
+        self.regions = {spec: self.region(spec) for spec in (ACTIV, GATPOLY, CONT, PSD, NWELL, MIM)}
 
         activ = self.regions[ACTIV]
         poly = self.regions[GATPOLY]
@@ -100,7 +115,8 @@ class Flat:
         iterator = db.RecursiveShapeIterator(self.layout, self.cell, [])
         l2n = db.LayoutToNetlist(iterator)
         conductors = {}
-        for spec in (ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4):
+        for spec in (ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5,
+                     MIM, VMIM, TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2):
             index = self.layout.find_layer(*spec)
             if index is None:
                 conductors[spec] = l2n.make_polygon_layer(self.layout.layer(), str(spec))
@@ -111,13 +127,33 @@ class Flat:
         l2n.register(diffusion, "diffusion")
         self.diffusion = diffusion
         self.poly = poly
+
+        # MIM stack as the kit's LVS joins it: Vmim or TopVia1 over MIM is the top
+        # plate's via, and only TopVia1 outside MIM joins Metal5 to TopMetal1.
+        mim = conductors[MIM]
+        mim_via = (conductors[VMIM] + conductors[TOPVIA1]) & mim
+        l2n.register(mim_via, "mim_via")
+        plain_via = conductors[TOPVIA1] - mim_via
+        l2n.register(plain_via, "topvia1_outside_mim")
+        self.mim = mim
+        self.mim_via = mim_via
+        self.metal5 = conductors[METAL5]
+
         stack = [diffusion, conductors[CONT], conductors[METAL1], conductors[VIA1], conductors[METAL2],
-                 conductors[VIA2], conductors[METAL3], conductors[VIA3], conductors[METAL4]]
-        for layer in stack + [poly]:
+                 conductors[VIA2], conductors[METAL3], conductors[VIA3], conductors[METAL4], conductors[VIA4],
+                 conductors[METAL5], plain_via, conductors[TOPMETAL1], conductors[TOPVIA2], conductors[TOPMETAL2]]
+        for layer in stack + [poly, mim, mim_via]:
             l2n.connect(layer)
         for lower, upper in zip(stack, stack[1:]):
             l2n.connect(lower, upper)
         l2n.connect(poly, conductors[CONT])
+        l2n.connect(mim, mim_via)
+        l2n.connect(mim_via, conductors[TOPMETAL1])
+
+        for spec, label_spec in LABELS.items():
+            index = self.layout.find_layer(*label_spec)
+            if index is not None:
+                l2n.connect(conductors[spec], l2n.make_text_layer(index, str(label_spec)))
         l2n.extract_netlist()
         return l2n
 
@@ -274,34 +310,265 @@ def check_rows(flat, ring):
     return faults
 
 
-def check(path, cell_name):
-    layout, cell = load(path, cell_name)
-    flat = Flat(layout, cell)
-    if flat.gates.is_empty():
-        return [f"no transistor found in {cell_name}"], flat
+# MIM CAPACITORS
+
+class Plate:
+    """One MIM shape with the nets of its top electrode and of the Metal5 under it."""
+
+    def __init__(self, flat, polygon):
+        self.polygon = polygon
+        self.box = polygon.bbox()
+        x, y = inner_point(polygon)
+        self.top = flat.l2n.probe_net(flat.mim, db.DPoint(flat.um(x), flat.um(y)))
+        self.bottom = flat.l2n.probe_net(flat.metal5, db.DPoint(flat.um(x), flat.um(y)))
+        self.contacted = not (flat.mim_via & db.Region(polygon)).is_empty()
+        self.area, self.moment_x, self.moment_y = moments(polygon)
+
+    def nets(self):
+        return (self.top.cluster_id, self.bottom.cluster_id)
+
+
+def moments(polygon):
+    """Area and first moments in dbu, exact, holes taken off."""
+    contours = [(list(polygon.each_point_hull()), 1)]
+    contours += [(list(polygon.each_point_hole(n)), -1) for n in range(polygon.holes())]
+    area = moment_x = moment_y = 0
+    for points, sign in contours:
+        twice = mx = my = 0
+        for a, b in zip(points, points[1:] + points[:1]):
+            cross = a.x * b.y - b.x * a.y
+            twice += cross
+            mx += (a.x + b.x) * cross
+            my += (a.y + b.y) * cross
+        # Each contour counts by its own orientation sign, whatever way it runs
+        flip = sign if twice >= 0 else -sign
+        area += flip * Fraction(twice, 2)
+        moment_x += flip * Fraction(mx, 6)
+        moment_y += flip * Fraction(my, 6)
+    return area, moment_x, moment_y
+
+
+class Capacitor:
+    def __init__(self, plates):
+        self.plates = plates
+        self.area = sum(plate.area for plate in plates)
+        self.x = sum(plate.moment_x for plate in plates) / self.area
+        self.y = sum(plate.moment_y for plate in plates) / self.area
+        self.number = 0
+
+    def name(self):
+        top, bottom = (net.name or "an unlabelled net" for net in (self.plates[0].top, self.plates[0].bottom))
+        return f"capacitor {self.number} (top {top}, bottom {bottom})"
+
+
+def plates_of(flat):
+    """Sorts the MIM shapes into capacitor units and shorted dummies; faults of those with an open plate."""
+    units, dummies, faults = [], [], []
+    for polygon in flat.regions[MIM].each():
+        plate = Plate(flat, polygon)
+        if not plate.contacted:
+            faults.append(f"MIM: the top electrode at {flat.where(plate.box)} has no Vmim or TopVia1 "
+                          "to TopMetal1")
+        elif plate.bottom is None:
+            faults.append(f"MIM: the shape at {flat.where(plate.box)} has no Metal5 under it")
+        elif plate.top.cluster_id == plate.bottom.cluster_id:
+            dummies.append(plate)
+        else:
+            units.append(plate)
+    return units, dummies, faults
+
+
+def capacitors_of(units):
+    """Units grouped by their top and bottom nets, numbered by the lowest, then leftmost, unit."""
+    groups = {}
+    for plate in sorted(units, key=lambda plate: (plate.box.bottom, plate.box.left)):
+        groups.setdefault(plate.nets(), []).append(plate)
+    capacitors = [Capacitor(plates) for plates in groups.values()]
+    for number, capacitor in enumerate(capacitors, start=1):
+        capacitor.number = number
+    return capacitors
+
+
+def square_um(flat, area):
+    return f"{float(area) * flat.dbu * flat.dbu:.3f} um2"
+
+
+def check_pair(flat, capacitors):
+    """Faults of the two capacitors of a Cf array: unit counts, areas and centroids."""
+    listing = "; ".join(f"{capacitor.name()}, {counted(len(capacitor.plates), 'unit')}"
+                        for capacitor in capacitors)
+    if len(capacitors) != 2:
+        return [f"capacitors: {len(capacitors)} found, a Cf array holds exactly two"
+                + (f": {listing}" if listing else "")]
+    first, second = capacitors
+    faults = []
+    if len(first.plates) != len(second.plates):
+        faults.append(f"capacitors: unequal unit counts, {listing}")
+    if first.area != second.area:
+        faults.append(f"capacitors: unequal MIM area, {first.name()} {square_um(flat, first.area)} and "
+                      f"{second.name()} {square_um(flat, second.area)}")
+    dx = abs(second.x - first.x) * flat.dbu_exact
+    dy = abs(second.y - first.y) * flat.dbu_exact
+    if dx > CENTROID_LIMIT or dy > CENTROID_LIMIT:
+        faults.append(f"centroids: {first.name()} at {centroid(flat, first)} and {second.name()} at "
+                      f"{centroid(flat, second)} differ by {float(dx):.4f} um in x and {float(dy):.4f} um in y, "
+                      f"more than {float(CENTROID_LIMIT):.3f} um")
+    return faults
+
+
+def centroid(flat, capacitor):
+    return f"x {float(capacitor.x) * flat.dbu:.4f}, y {float(capacitor.y) * flat.dbu:.4f} um"
+
+
+# DUMMY STRIPS
+
+def beyond(box, outer, side):
+    """The part of the outer box beyond one side of a box, as long as that side."""
+    return {"left": db.Box(outer.left, box.bottom, box.left, box.top),
+            "right": db.Box(box.right, box.bottom, outer.right, box.top),
+            "bottom": db.Box(box.left, outer.bottom, box.right, box.bottom),
+            "top": db.Box(box.left, box.top, box.right, outer.top)}[side]
+
+
+def gap(box, piece, side):
+    return {"left": box.left - piece.right, "right": piece.left - box.right,
+            "bottom": box.bottom - piece.top, "top": piece.bottom - box.top}[side]
+
+
+def along(box, side):
+    return (box.bottom, box.top) if side in ("left", "right") else (box.left, box.right)
+
+
+def merge(intervals):
+    joined = []
+    for low, high in sorted(intervals):
+        if joined and low <= joined[-1][1]:
+            joined[-1] = (joined[-1][0], max(joined[-1][1], high))
+        else:
+            joined.append((low, high))
+    return joined
+
+
+def edge(flat, box, side):
+    low, high = (flat.um(end) for end in along(box, side))
+    if side in ("left", "right"):
+        return f"x {flat.um(box.left if side == 'left' else box.right):.2f} um, y {low:.2f} to {high:.2f} um"
+    return f"y {flat.um(box.bottom if side == 'bottom' else box.top):.2f} um, x {low:.2f} to {high:.2f} um"
+
+
+def check_strips(flat, units, dummies):
+    """One dummy beyond each side of the units' bounding box, within reach, along the side's full length."""
+    box = bounds(plate.polygon for plate in units)
+    outer = flat.cell.bbox().enlarged(1, 1)
+    reach = STRIP_REACH / flat.dbu_exact
+    faults = []
+    for side in ("left", "right", "bottom", "top"):
+        low, high = along(box, side)
+        reached, gaps = [], []
+        for dummy in dummies:
+            clipped = db.Region(dummy.polygon) & db.Region(beyond(box, outer, side))
+            pieces = [piece.bbox() for piece in clipped.each()]
+            spans = merge(along(piece, side) for piece in pieces if gap(box, piece, side) <= reach)
+            if any(start <= low and end >= high for start, end in spans):
+                break
+            reached += spans
+            gaps += [gap(box, piece, side) for piece in pieces]
+        else:
+            axis = "y" if side in ("left", "right") else "x"
+            joined = merge(reached)
+            if any(start <= low and end >= high for start, end in joined):
+                reason = "the dummies within reach cover it only together, no one of them alone"
+            elif reached:
+                found = ", ".join(f"{axis} {flat.um(start):.2f} to {flat.um(end):.2f} um" for start, end in joined)
+                reason = f"the dummies within reach cover only {found}"
+            elif gaps:
+                reason = f"the nearest dummy beyond it is {flat.um(min(gaps)):.3f} um away"
+            else:
+                reason = "no dummy lies beyond it"
+            faults.append(f"dummy strip: none along the {side} side of the units ({edge(flat, box, side)}) "
+                          f"covers its full length within {float(STRIP_REACH):.2f} um, {reason}")
+    return faults
+
+
+def check_capacitors(flat, cell_name):
+    """Faults of the MIM capacitors, and what was found for the PASS line."""
+    units, dummies, faults = plates_of(flat)
+    capacitors = capacitors_of(units)
+    if cell_name != ARRAY_CELL:
+        found = counted(len(capacitors), "MIM capacitor")
+        if capacitors:
+            sizes = [str(len(capacitor.plates)) for capacitor in capacitors]
+            found += f" of {' and '.join([', '.join(sizes[:-1]), sizes[-1]] if len(sizes) > 1 else sizes)} "
+            found += "unit" if len(units) == 1 else "units"
+        return faults, [f"{found}, {counted(len(dummies), 'dummy', 'dummies')}, every MIM contacted with "
+                        "Metal5 under it"]
+    faults += check_pair(flat, capacitors)
+    if units:
+        faults += check_strips(flat, units, dummies)
+    else:
+        faults.append("dummy strip: no capacitor unit to place strips around")
+    if faults or len(capacitors) != 2:
+        return faults, []
+    first, second = capacitors
+    return faults, [f"2 capacitors of {len(first.plates)} units and {square_um(flat, first.area)} each, "
+                    f"centroids within {float(CENTROID_LIMIT):.3f} um ({centroid(flat, first)} and "
+                    f"{centroid(flat, second)}), a dummy strip within {float(STRIP_REACH):.2f} um along each "
+                    f"of the four sides of the units, {counted(len(dummies), 'dummy', 'dummies')}"]
+
+
+def check_transistors(flat):
     loose = enclose(flat)
     faults = check_loose(flat, loose)
     for ring in flat.rings:
         if ring.segments:
             faults += check_ring(flat, ring)
             faults += check_rows(flat, ring)
-    return faults, flat
+    rings = [ring for ring in flat.rings if ring.segments]
+    return faults, [f"{counted(len(rings), 'ring')}, {counted(len(flat.segments), 'row')}, "
+                    f"{counted(flat.gates.count(), 'finger')}, every finger in a closed guard ring, "
+                    "a dummy at both ends of every row"]
 
 
-def counted(number, word):
-    return f"{number} {word}" if number == 1 else f"{number} {word}s"
+def check(path, cell_name):
+    """Faults of a cell, and what it passed."""
+    layout, cell = load(path, cell_name)
+    flat = Flat(layout, cell)
+    has_mim = not flat.regions[MIM].is_empty()
+    if cell_name == ARRAY_CELL and not has_mim:
+        return [f"no MIM capacitor found in {cell_name}"], []
+    if flat.gates.is_empty() and not has_mim:
+        return [f"no transistor or MIM capacitor found in {cell_name}"], []
+    faults, passed = [], []
+    if not flat.gates.is_empty():
+        found, summary = check_transistors(flat)
+        faults += found
+        passed += summary
+    if has_mim:
+        found, summary = check_capacitors(flat, cell_name)
+        faults += found
+        passed += summary
+    return faults, passed
+
+
+def counted(number, word, plural=None):
+    return f"{number} {word}" if number == 1 else f"{number} {plural or word + 's'}"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Layout rule check of a cell of rows: every finger inside a closed, contacted guard ring "
-                    "of the right type, and a dummy at both ends of every row. Rings are numbered bottom to "
-                    "top, then left to right; the rows of a ring likewise.")
+        description="Layout rule check of a cell. Rows of transistors: every finger inside a closed, contacted "
+                    "guard ring of the right type, and a dummy at both ends of every row; rings are numbered "
+                    "bottom to top, then left to right, and the rows of a ring likewise. MIM capacitors: every "
+                    "MIM contacted, with Metal5 under it; a MIM whose top and bottom are one net is a dummy, "
+                    "the others are units grouped into capacitors by their top and bottom nets, numbered by "
+                    f"their lowest unit. In {ARRAY_CELL}: exactly two capacitors of equal unit count and MIM "
+                    f"area, centroids within {float(CENTROID_LIMIT)} um, and a dummy strip within "
+                    f"{float(STRIP_REACH)} um along each side of the units.")
     parser.add_argument("layout", help="GDS file")
     parser.add_argument("--cell", default="input_pair")
     args = parser.parse_args(argv)
     try:
-        faults, flat = check(args.layout, args.cell)
+        faults, passed = check(args.layout, args.cell)
     except Unreadable as error:
         print(f"layout rules: FAIL {args.cell}: {error}")
         return EXIT_UNREADABLE
@@ -313,10 +580,7 @@ def main(argv=None):
     if faults:
         print(f"layout rules: FAIL {args.cell}, {len(faults)} fault(s)")
         return EXIT_FAIL
-    rings = [ring for ring in flat.rings if ring.segments]
-    print(f"layout rules: PASS {args.cell}, {counted(len(rings), 'ring')}, {counted(len(flat.segments), 'row')}, "
-          f"{counted(flat.gates.count(), 'finger')}, every finger in a closed guard ring, "
-          "a dummy at both ends of every row")
+    print(f"layout rules: PASS {args.cell}, " + ", ".join(passed))
     return 0
 
 

@@ -374,3 +374,37 @@ proc ::draw::write {} {
     writeall force
     gds write $env(ORTHO_GDS)
 }
+
+# A group as draw::group draws it, but each row centred on the vertical axis
+# at x_axis, so that a row that is its own mirror image stays one about the
+# cell's axis. Returns {x0 x1 y1 tracks}: the ring's outer left, right and top
+# and the {net y x_end} of each track to draw.
+proc ::draw::centred_group {families kind ring_net x_axis y0} {
+    variable ring_w
+    variable ring_margin
+    variable row_gap
+    lassign [ortho::rows::group_size $families] width height
+    set x0 [expr {$x_axis - $width / 2.0}]
+    set y [expr {$y0 + $ring_w + $ring_margin}]
+    set tracks {}
+    foreach family $families {
+        foreach segments [dict get $family rows] {
+            lassign [ortho::rows::row_size [dict get $family device] [dict get $family l] [dict get $family w] \
+                $segments] row_width
+            lassign [row $family $segments [expr {$x_axis - $row_width / 2.0}] $y] row_right row_top row_tracks
+            foreach track $row_tracks {
+                lappend tracks [list {*}$track $row_right]
+            }
+            set y [expr {$row_top + $row_gap}]
+        }
+    }
+    set y [expr {$y - $row_gap}]
+    set x1 [expr {$x0 + $width}]
+    set y1 [expr {$y + $ring_margin + $ring_w}]
+    ring $kind $x0 $y0 $x1 $y1
+    # tie: Metal2 from the ring's lower left corner to the spine
+    set tie_y [expr {$y0 + $ring_w / 2.0}]
+    via_at via1 [expr {$x0 + $ring_w / 2.0}] $tie_y
+    lappend tracks [list $ring_net $tie_y [expr {$x0 + $ring_w / 2.0 + 0.15}]]
+    return [list $x0 $x1 $y1 $tracks]
+}

@@ -4,6 +4,7 @@ package require ortho::limits
 package require ortho::params
 package require ortho::tables
 package require ortho::margin
+package require ortho::cf_layout
 
 namespace eval ::ortho::compare {
     namespace export deck run within
@@ -22,8 +23,9 @@ namespace eval ::ortho::compare {
 }
 
 # A bench deck made plain for ngspice at one corner: models, temperature and the
-# corner's parameters in front, the netlists included, the bench's title dropped
-proc ::ortho::compare::deck {bench corner netlists {supply ""} {settings {}}} {
+# corner's parameters in front, the netlists included, the bench's title dropped.
+# A seed gives a mismatch sample, drawn as signoff draws its sample of that number.
+proc ::ortho::compare::deck {bench corner netlists {supply ""} {settings {}} {seed ""}} {
     set text [ortho::params::read_text $bench "bench deck"]
     set body [lrange [split $text \n] 1 end]
     dict for {name value} $settings {
@@ -37,15 +39,23 @@ proc ::ortho::compare::deck {bench corner netlists {supply ""} {settings {}}} {
         set supply [dict get $corner vdd]
     }
     set lines [list "* [file rootname [file tail $bench]] at [dict get $corner name], written by ortho-sizer compare"]
-    lappend lines [ortho::tables::model_line [dict get $corner process]]
-    lappend lines ".lib cornerCAP.lib cap_[dict get $corner cap]"
+    if {$seed eq ""} {
+        lappend lines [ortho::tables::model_line [dict get $corner process]]
+        lappend lines ".lib cornerCAP.lib cap_[dict get $corner cap]"
+    } else {
+        if {![string is entier -strict $seed] || $seed < 1} {
+            error "sample seed '$seed' is not a positive whole number"
+        }
+        lappend lines "[ortho::tables::model_line [dict get $corner process]]_mismatch"
+        lappend lines ".lib cornerCAP.lib cap_[dict get $corner cap]_mismatch"
+    }
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param vdd=$supply"
     dict for {key value} [ortho::limits::parameters $corner] {
         lappend lines ".param $key=$value"
     }
     # a fixed seed, as signoff sets one, so that trrandom sources repeat
-    lappend lines ".option seed=1"
+    lappend lines ".option seed=[expr {$seed eq "" ? 1 : $seed}]"
     foreach netlist $netlists {
         if {![file exists $netlist]} {
             error "netlist $netlist does not exist (ortho-sizer schematic integrator writes it)"
@@ -275,4 +285,78 @@ proc ::ortho::compare::parasitics {paths} {
         }
     }
     return "$resistors resistors and $capacitors capacitors"
+}
+
+# EXTRACTED CF
+# Each Cf of a cf_array netlist by simulation: the AC current that 1 V on one
+# top plate drives into its own bottom plate, every other port at ground, so
+# that the plates' capacitance to the rest of the array stays out
+proc ::ortho::compare::cf_deck {netlist {frequency 1e6}} {
+    if {![file exists $netlist]} {
+        error "cf_array netlist $netlist does not exist (signoff extract writes it)"
+    }
+    set text [ortho::params::read_text $netlist "cf_array netlist"]
+    if {![regexp -nocase -line {^\.subckt\s+cf_array\s+(.*)$} $text -> ports]} {
+        error "$netlist holds no cf_array subcircuit"
+    }
+    if {[string trim $ports] ne "top_a bottom_a top_b bottom_b"} {
+        error "$netlist: cf_array's ports are '[string trim $ports]', not top_a bottom_a top_b bottom_b"
+    }
+    return [join [list \
+        "* cf_array between its plates, written by ortho-sizer" \
+        ".lib cornerCAP.lib cap_typ" \
+        ".include [file normalize $netlist]" \
+        "XCF top_a bottom_a top_b bottom_b cf_array" \
+        "VTA top_a 0 dc 0 ac 1" \
+        "VBA bottom_a 0 dc 0" \
+        "VTB top_b 0 dc 0 ac 0" \
+        "VBB bottom_b 0 dc 0" \
+        ".control" \
+        "ac lin 1 $frequency $frequency" \
+        "let cf_a = mag(i(vba)) / (2 * pi * $frequency)" \
+        "print cf_a" \
+        "alter vta ac = 0" \
+        "alter vtb ac = 1" \
+        "ac lin 1 $frequency $frequency" \
+        "let cf_b = mag(i(vbb)) / (2 * pi * $frequency)" \
+        "print cf_b" \
+        ".endc" \
+        ".end"] \n]
+}
+
+# Both Cf of a cf_array netlist (F): {a A b B}
+proc ::ortho::compare::measure_cf {netlist folder} {
+    ortho::runs::prepare $folder [cf_deck $netlist]
+    ortho::runs::run_or_fail [list $folder] 1 "cf_array run"
+    set figures [ortho::runs::figures $folder]
+    set result [dict create]
+    foreach side {a b} {
+        if {![dict exists $figures cf_$side]} {
+            error "[file join $folder run.log]: no cf_$side printed"
+        }
+        set value [dict get $figures cf_$side]
+        if {$value <= 0} {
+            error "[file join $folder run.log]: cf_$side = $value is not a capacitance"
+        }
+        dict set result $side $value
+    }
+    return $result
+}
+
+# Each measured Cf against the hand value of its units, the kit's area and
+# edge terms: {side ratio pass ...}, pass within tolerance either way
+proc ::ortho::compare::cf_against_hand {measured units side {tolerance 0.02}} {
+    if {![string is entier -strict $units] || $units < 1} {
+        error "unit count '$units' is not a positive whole number"
+    }
+    set hand [expr {$units * [ortho::cf_layout::unit_cap $side]}]
+    set result {}
+    foreach name {a b} {
+        if {![dict exists $measured $name]} {
+            error "no measured Cf of side $name"
+        }
+        set ratio [expr {[dict get $measured $name] / $hand}]
+        lappend result $name $ratio [expr {abs($ratio - 1.0) <= $tolerance}]
+    }
+    return $result
 }

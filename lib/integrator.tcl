@@ -6,6 +6,8 @@ package require ortho::margin
 package require ortho::ota
 package require ortho::pair
 package require ortho::runs
+package require ortho::cf_layout
+package require ortho::switch_layout
 
 namespace eval ::ortho::integrator {
     namespace export parts cells states
@@ -193,7 +195,7 @@ proc ::ortho::integrator::half_circuit {mode state loads} {
 
 # PART SIZING
 proc ::ortho::integrator::mim {side} {
-    return [expr {$ortho::sizer::mim_area * $side ** 2 + $ortho::sizer::mim_edge * 4 * $side}]
+    return [ortho::cf_layout::unit_cap $side]
 }
 
 # Figures of one corner that the OTA sizing left: node loads, the CMFB gates
@@ -233,8 +235,8 @@ proc ::ortho::integrator::parts {design spec limits sets} {
     set bounds [dict get $limits bounds]
 
     # CF UNITS
-    set side [dict get $spec cf_unit]
-    set units [expr {max(1, int(round([dict get $spec cf] / [mim $side])))}]
+    # The unit count is a design choice; the side and the arrangement are the array's least area.
+    set array [ortho::cf_layout::choose [dict get $spec cf_units] [dict get $spec cf]]
 
     # SENSING AND REFRESH CAPACITORS
     # The gate share grows with the CMFB fingers; the largest over the corners sets the divider.
@@ -288,7 +290,7 @@ proc ::ortho::integrator::parts {design spec limits sets} {
     set fingers [dict create input $input feedback $input track 1 dump 1 \
         preset_low [lindex $preset 0] preset_high [lindex $preset 1] refresh_out 1 refresh_gate 1]
     set parts [dict create \
-        cf [dict create side $side units $units] \
+        cf $array \
         cmfb [dict create sense $sense_side refresh $sense_side] \
         switches [dict map {switch count} $fingers {
             set device [lindex [dict get [drives $spec [lindex $sets 0 1] $gate_level] $switch] 0]
@@ -592,9 +594,19 @@ proc ::ortho::integrator::report {result} {
     }
     set sense [dict get $parts cmfb sense]
     set side [dict get $parts cf side]
-    lappend lines [format "sensing and refresh capacitors %g um square (%.1f fF); each Cf %d units of %g um (%.3f pF)" \
+    lappend lines [format "sensing and refresh capacitors %g um square (%.1f fF); each Cf %d units of %g um (%.3f pF) in %d rows of %d" \
         $sense [expr {[mim $sense] * 1e15}] [dict get $parts cf units] $side \
-        [expr {[dict get $parts cf units] * [mim $side] * 1e12}]]
+        [expr {[dict get $parts cf units] * [mim $side] * 1e12}] [dict get $parts cf rows] [dict get $parts cf columns]]
+
+    # CELL AREAS
+    set areas [dict merge [dict create ota [dict get $design area_um2]] [cell_areas $parts]]
+    lappend lines "" "cell areas as drawn (estimated):"
+    set sum 0.0
+    dict for {cell area} $areas {
+        lappend lines [format "  %-14s %9.0f um2" $cell $area]
+        set sum [expr {$sum + $area}]
+    }
+    lappend lines [format "  %-14s %9.0f um2" "all four" $sum]
     return [join $lines \n]
 }
 
@@ -640,6 +652,7 @@ proc ::ortho::integrator::cf_array_cell {parts} {
             lappend instances [mim_instance XCF$label$index $side $top $bottom]
         }
     }
+    lappend instances {*}[ortho::cf_layout::dummies [dict get $parts cf]]
     return [dict create cell cf_array instances $instances ports {
         {top_a inout} {bottom_a inout} {top_b inout} {bottom_b inout}
     }]
@@ -714,6 +727,35 @@ proc ::ortho::integrator::integrator_cell {} {
     return [dict create cell integrator ports $ports instances $instances]
 }
 
+# A switch cell as drawn: its devices and the dummies at the row ends of its
+# layout, which LVS compares
+proc ::ortho::integrator::drawn {cell} {
+    dict lappend cell instances {*}[ortho::switch_layout::dummies [ortho::switch_layout::plan $cell]]
+    return $cell
+}
+
+# Plan of one drawn cell around the OTA, checked before Magic runs
+proc ::ortho::integrator::layout_plan {name design} {
+    if {![dict exists $design parts]} {
+        error "the sizing has no parts around the OTA (ortho-sizer size integrator writes them)"
+    }
+    set parts [dict get $design parts]
+    switch -- $name {
+        cf_array {return [ortho::cf_layout::plan [dict get $parts cf]]}
+        int_switches {return [ortho::switch_layout::plan [switches_cell $parts]]}
+        sc_cmfb {return [ortho::switch_layout::plan [sc_cmfb_cell $parts]]}
+        default {error "no layout plan for cell '$name' (known: cf_array, int_switches, sc_cmfb)"}
+    }
+}
+
+# Estimated area of each drawn cell around the OTA (um2): {cell area ...}
+proc ::ortho::integrator::cell_areas {parts} {
+    return [dict create \
+        cf_array [lindex [ortho::cf_layout::estimate [dict get $parts cf]] 0] \
+        int_switches [lindex [ortho::switch_layout::estimate [ortho::switch_layout::plan [switches_cell $parts]]] 0] \
+        sc_cmfb [lindex [ortho::switch_layout::estimate [ortho::switch_layout::plan [sc_cmfb_cell $parts]]] 0]]
+}
+
 # Every cell of a sizing, children first
 proc ::ortho::integrator::cells {design} {
     if {![dict exists $design parts]} {
@@ -723,8 +765,8 @@ proc ::ortho::integrator::cells {design} {
     return [list \
         [ortho::pair::cell [ortho::ota::pair_params $design]] \
         [ortho::ota::cell $design] \
-        [sc_cmfb_cell $parts] \
+        [drawn [sc_cmfb_cell $parts]] \
         [cf_array_cell $parts] \
-        [switches_cell $parts] \
+        [drawn [switches_cell $parts]] \
         [integrator_cell]]
 }

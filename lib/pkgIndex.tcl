@@ -19,3 +19,5 @@ package ifneeded ortho::crossings 1.0 [list source [file join $dir crossings.tcl
 package ifneeded ortho::crossing_runs 1.0 [list source [file join $dir crossing_runs.tcl]]
 package ifneeded ortho::rows 1.0 [list source [file join $dir rows.tcl]]
 package ifneeded ortho::ota_layout 1.0 [list source [file join $dir ota_layout.tcl]]
+package ifneeded ortho::cf_layout 1.0 [list source [file join $dir cf_layout.tcl]]
+package ifneeded ortho::switch_layout 1.0 [list source [file join $dir switch_layout.tcl]]

@@ -6,13 +6,14 @@ package require ortho::tables
 package require ortho::runs
 package require ortho::crossings
 package require ortho::ota
+package require ortho::cf_layout
 
 namespace eval ::ortho::sizer {
     namespace export read_spec size
 
     variable scalars {
         vocm_fraction vicm_fraction ibias vdd_low cap_bcs cf zero_vd pulse cvg_extra cout_extra
-        cmfb_share bias_branches survivors cf_unit cf_pitch block_overhead
+        cmfb_share bias_branches survivors cf_units block_overhead
         switch_ratio cmfb_divider reset_residue nonoverlap delay_l preset_match
     }
     variable lists {pair_currents branch_currents fold_voltages source_voltages cmfb_cap_sides}
@@ -41,9 +42,6 @@ namespace eval ::ortho::sizer {
     variable row_height 10.53
     variable floorplans {}
 
-    # cap_cmim of the kit, per area and per edge
-    variable mim_area 1.5e-15
-    variable mim_edge 40e-18
 
     variable boltzmann 1.380649e-23
     variable curves
@@ -357,14 +355,9 @@ proc ::ortho::sizer::row_area {fingers l} {
     return [expr {(($fingers + 2) * ($l + $finger_pitch) + $row_ends) * $row_height}]
 }
 
-# Both Cf as arrays of square cap_cmim units spaced at their pitch
+# Both Cf as their array draws them, the unit count fixed by the spec
 proc ::ortho::sizer::cf_area {spec} {
-    variable mim_area
-    variable mim_edge
-    set side [dict get $spec cf_unit]
-    set unit [expr {$mim_area * $side ** 2 + $mim_edge * 4 * $side}]
-    set count [expr {int(ceil([dict get $spec cf] / $unit))}]
-    return [expr {2 * $count * [dict get $spec cf_pitch] ** 2}]
+    return [dict get [ortho::cf_layout::choose [dict get $spec cf_units] [dict get $spec cf]] area]
 }
 
 # Block estimate: OTA rows and Cf arrays, with a share for SC-CMFB, switches and top-level routing

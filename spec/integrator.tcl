@@ -13,8 +13,7 @@ set zero_vd -1.0                ;# signed Vd after the reset pre-charge
 set pulse 200e-9                ;# width of the bench's rectangular charge pulse
 
 # BLOCK AREA ESTIMATE
-set cf_unit 10.0                ;# side of a square cap_cmim unit of Cf, um
-set cf_pitch 11.8               ;# unit pitch, 1.8 um between bottom plates
+set cf_units 8                 ;# cap_cmim units of each Cf, even, at least eight
 set block_overhead 0.10         ;# SC-CMFB, switches and top-level routing, share of OTA and Cf
 
 # PARASITICS OUTSIDE THE OTA

@@ -211,6 +211,184 @@ test rules-ota-dummy-wider {an OTA end dummy 5 nm wider than its neighbour fails
     width_step [run $python $check [damaged_ota ota_narrow_neighbour narrow --ring 3 --row 1 --position 1 --width 0.005] --cell ota]
 } -result {1 left 1 0.005}
 
+# CF ARRAY
+# Synthetic arrays of two capacitors of eight 10 um units, 46 um a side, with
+# a dummy strip 1.8 um beyond each side; one damage each.
+set arrays [file join $root tests cf_arrays.py]
+file mkdir [file join $scratch arrays]
+
+proc array_case {name args} {
+    set target [file join $::scratch arrays $name.gds]
+    lassign [run $::python $::arrays $target {*}$args] status output
+    if {$status != 0} {
+        error "array $args failed: $output"
+    }
+    return $target
+}
+
+proc check_array {name args} {
+    run $::python $::check [array_case $name {*}$args] --cell cf_array
+}
+
+test rules-array-clean {the synthetic array passes} -body {
+    check_array clean none
+} -result {0 {layout rules: PASS cf_array, 2 capacitors of 8 units and 800.000 um2 each, centroids within 0.005 um (x 23.0000, y 23.0000 um and x 23.0000, y 23.0000 um), a dummy strip within 2.00 um along each of the four sides of the units, 4 dummies}}
+
+# TopVia1 over MIM is the top plate's via: taken as Metal5 to TopMetal1, it would short every unit
+test rules-array-topvia1 {units contacted by TopVia1 instead of Vmim pass} -body {
+    check_array topvia1 none --via topvia1
+} -match glob -result {0 {layout rules: PASS cf_array, 2 capacitors of 8 units and 800.000 um2 each,*4 dummies}}
+
+test rules-array-other-cell {MIM capacitors in a cell other than cf_array are counted, not held to the array's rules} -body {
+    run $python $check [array_case other strip_gap --side top --gap 3.0 --cell sc_caps] --cell sc_caps
+} -result {0 {layout rules: PASS sc_caps, 2 MIM capacitors of 8 and 8 units, 4 dummies, every MIM contacted with Metal5 under it}}
+
+test rules-array-open-top {a unit without a via on its top electrode fails} -body {
+    check_array open_top open_top --capacitor A
+} -match regexp -result {^1 \{layout rules: cf_array: MIM: the top electrode at x 12\.00 to 22\.00, y 12\.00 to 22\.00 um has no Vmim or TopVia1 to TopMetal1\n[^\n]*unequal unit counts[^\n]*\n[^\n]*unequal MIM area[^\n]*\n[^\n]*centroids: [^\n]*\nlayout rules: FAIL cf_array, 4 fault}
+
+# A unit as Magic writes the kit's cap_cmim: Vmim squares, no TopVia1 over MIM
+test rules-kit-cap {a kit cap_cmim drawn by Magic is one contacted capacitor} -body {
+    set gds [file join $scratch arrays kit_cap.gds]
+    file delete $gds
+    set script [write_case kit_cap.tcl [join [list "load kit_cap -silent" "box values 0 0 0 0" \
+        "magic::gencell sg13g2::cap_cmim c1 w 20 l 20" "load kit_cap -silent" "gds write $gds" \
+        "quit -noprompt"] \n]]
+    set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    lassign [run magic -dnull -noconsole -rcfile $rcfile $script] status output
+    if {![file exists $gds]} {
+        error "Magic wrote no GDS: $output"
+    }
+    run $python $check $gds --cell kit_cap
+} -result {0 {layout rules: PASS kit_cap, 1 MIM capacitor of 1 unit, 0 dummies, every MIM contacted with Metal5 under it}}
+
+# DUMMY STRIPS
+foreach side {left right bottom top} edge {
+    {x 0.00 um, y 0.00 to 46.00 um} {x 46.00 um, y 0.00 to 46.00 um}
+    {y 0.00 um, x 0.00 to 46.00 um} {y 46.00 um, x 0.00 to 46.00 um}
+} {
+    test rules-array-no-strip-$side "an array without its $side dummy strip fails" -body {
+        check_array no_strip_$side no_strip --side $side
+    } -result [list 1 "layout rules: cf_array: dummy strip: none along the $side side of the units ($edge) covers its full length within 2.00 um, no dummy lies beyond it
+layout rules: FAIL cf_array, 1 fault(s)"]
+}
+
+test rules-array-short-left {a left strip one unit short of its side fails} -body {
+    check_array short_left short_strip --side left
+} -result {1 {layout rules: cf_array: dummy strip: none along the left side of the units (x 0.00 um, y 0.00 to 46.00 um) covers its full length within 2.00 um, the dummies within reach cover only y 0.00 to 34.00 um
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-array-short-top {a top strip one unit short of its side fails} -body {
+    check_array short_top short_strip --side top
+} -result {1 {layout rules: cf_array: dummy strip: none along the top side of the units (y 46.00 um, x 0.00 to 46.00 um) covers its full length within 2.00 um, the dummies within reach cover only x 0.00 to 34.00 um
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-array-far-left {a left strip 2.5 um from the units fails} -body {
+    check_array far_left strip_gap --side left --gap 2.5
+} -result {1 {layout rules: cf_array: dummy strip: none along the left side of the units (x 0.00 um, y 0.00 to 46.00 um) covers its full length within 2.00 um, the nearest dummy beyond it is 2.500 um away
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-array-reach {a right strip 2.000 um from the units passes} -body {
+    check_array reach_right strip_gap --side right --gap 2.0
+} -match glob -result {0 {layout rules: PASS cf_array, *}}
+
+test rules-array-past-reach {a right strip 2.005 um from the units fails} -body {
+    check_array past_reach_right strip_gap --side right --gap 2.005
+} -result {1 {layout rules: cf_array: dummy strip: none along the right side of the units (x 46.00 um, y 0.00 to 46.00 um) covers its full length within 2.00 um, the nearest dummy beyond it is 2.005 um away
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-array-nearest-first {of two far strips the nearer, drawn first, is named} -body {
+    check_array nearest_first two_strips --side left --gap 2.5 --second-gap 3.0
+} -match glob -result {1 {*the nearest dummy beyond it is 2.500 um away
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-array-nearest-second {of two far strips the nearer, drawn second, is named} -body {
+    check_array nearest_second two_strips --side top --gap 3.0 --second-gap 2.5
+} -match glob -result {1 {*none along the top side *the nearest dummy beyond it is 2.500 um away
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-array-halves {two strips with a space between them fail} -body {
+    check_array halves two_strips --side left
+} -match glob -result {1 {*none along the left side *the dummies within reach cover only y 0.00 to 22.00 um, y 24.00 to 46.00 um
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-array-one-near {a strip within reach and one past it fail, the near one named} -body {
+    check_array one_near two_strips --side right --gap 2.5 --second-gap 1.0
+} -match glob -result {1 {*none along the right side *the dummies within reach cover only y 24.00 to 46.00 um
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-array-staggered {two staggered strips that cover the side only together fail} -body {
+    check_array staggered two_strips --side bottom --gap 1.8 --second-gap 1.3 --strip-width 0.2 --overlap 2
+} -match glob -result {1 {*none along the bottom side *the dummies within reach cover it only together, no one of them alone
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+# CENTROIDS
+# Moving one of eight units by d moves its capacitor's centroid by d / 8.
+test rules-array-centroid-limit {a unit of A moved 0.040 um, its centroid 0.005 um off, passes} -body {
+    check_array centroid_limit move --capacitor A --dx 0.040
+} -match glob -result {0 {layout rules: PASS cf_array, 2 capacitors of 8 units and 800.000 um2 each, centroids within 0.005 um (x 23.0050, y 23.0000 um and x 23.0000, y 23.0000 um)*}}
+
+test rules-array-centroid-a {a unit of A moved 0.048 um right fails} -body {
+    check_array centroid_a move --capacitor A --dx 0.048
+} -result {1 {layout rules: cf_array: centroids: capacitor 1 (top inn, bottom outp) at x 23.0060, y 23.0000 um and capacitor 2 (top inp, bottom outn) at x 23.0000, y 23.0000 um differ by 0.0060 um in x and 0.0000 um in y, more than 0.005 um
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-array-centroid-b {a unit of B moved 0.048 um right fails} -body {
+    check_array centroid_b move --capacitor B --dx 0.048
+} -result {1 {layout rules: cf_array: centroids: capacitor 1 (top inn, bottom outp) at x 23.0000, y 23.0000 um and capacitor 2 (top inp, bottom outn) at x 23.0060, y 23.0000 um differ by 0.0060 um in x and 0.0000 um in y, more than 0.005 um
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-array-centroid-y-limit {a unit of B moved 0.040 um up passes} -body {
+    check_array centroid_y_limit move --capacitor B --dy 0.040
+} -match glob -result {0 {layout rules: PASS cf_array, *(x 23.0000, y 23.0000 um and x 23.0000, y 23.0050 um)*}}
+
+test rules-array-centroid-y {a unit of B moved 0.048 um up fails} -body {
+    check_array centroid_y move --capacitor B --dy 0.048
+} -result {1 {layout rules: cf_array: centroids: capacitor 1 (top inn, bottom outp) at x 23.0000, y 23.0000 um and capacitor 2 (top inp, bottom outn) at x 23.0000, y 23.0060 um differ by 0.0000 um in x and 0.0060 um in y, more than 0.005 um
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-array-centroid-both {a unit of A moved 0.048 um left and down fails in both coordinates} -body {
+    check_array centroid_both move --capacitor A --dx -0.048 --dy -0.048
+} -match glob -result {1 {*at x 22.9940, y 22.9940 um and * differ by 0.0060 um in x and 0.0060 um in y, more than 0.005 um
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+# UNITS AND AREA
+# A unit split in two halves keeps its area and centroid.
+test rules-array-count-a {A with a unit split in two, 9 units against 8, fails} -body {
+    check_array count_a split --capacitor A
+} -result {1 {layout rules: cf_array: capacitors: unequal unit counts, capacitor 1 (top inn, bottom outp), 9 units; capacitor 2 (top inp, bottom outn), 8 units
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-array-count-b {B with a unit split in two, 8 units against 9, fails} -body {
+    check_array count_b split --capacitor B
+} -result {1 {layout rules: cf_array: capacitors: unequal unit counts, capacitor 1 (top inn, bottom outp), 8 units; capacitor 2 (top inp, bottom outn), 9 units
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-array-area-a {a unit of A 5 nm narrower on each side fails} -body {
+    check_array area_a narrow --capacitor A --width 0.005
+} -result {1 {layout rules: cf_array: capacitors: unequal MIM area, capacitor 1 (top inn, bottom outp) 799.900 um2 and capacitor 2 (top inp, bottom outn) 800.000 um2
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-array-area-b {a unit of B 5 nm narrower on each side fails} -body {
+    check_array area_b narrow --capacitor B --width 0.005
+} -result {1 {layout rules: cf_array: capacitors: unequal MIM area, capacitor 1 (top inn, bottom outp) 800.000 um2 and capacitor 2 (top inp, bottom outn) 799.900 um2
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-array-three {a unit of B with its top on a net of its own makes three capacitors and fails} -body {
+    check_array three third --capacitor B
+} -result {1 {layout rules: cf_array: capacitors: 3 found, a Cf array holds exactly two: capacitor 1 (top inn, bottom outp), 8 units; capacitor 2 (top inp, bottom outn), 7 units; capacitor 3 (top an unlabelled net, bottom outn), 1 unit
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-array-no-mim {a cf_array without MIM fails} -body {
+    check_array no_mim no_mim
+} -result {1 {layout rules: cf_array: no MIM capacitor found in cf_array
+layout rules: FAIL cf_array, 1 fault(s)}}
+
+test rules-no-device {a cell with neither transistors nor MIM fails} -body {
+    run $python $check [array_case empty no_mim --cell empty] --cell empty
+} -result {1 {layout rules: empty: no transistor or MIM capacitor found in empty
+layout rules: FAIL empty, 1 fault(s)}}
+
 # INPUT FILES
 test rules-missing-file {a missing layout fails} -body {
     run $python $check [file join $scratch no_such.gds]
@@ -231,5 +409,21 @@ test rules-wrong-cell {a layout without the cell fails} -body {
 test rules-no-ota {the pair's layout holds no OTA} -body {
     run $python $check $clean --cell ota
 } -match glob -result {2 {layout rules: FAIL ota: * has no cell ota*}}
+
+test rules-array-garbled-file {a garbled layout fails for the Cf array} -body {
+    run $python $check [file join $cases garbled.gds] --cell cf_array
+} -match glob -result {2 {layout rules: FAIL cf_array: * can't be read as a layout*}}
+
+test rules-array-missing-file {a missing layout fails for the Cf array} -body {
+    run $python $check [file join $scratch arrays no_such.gds] --cell cf_array
+} -match glob -result {2 {layout rules: FAIL cf_array: layout file * does not exist}}
+
+test rules-array-wrong-cell {an array's layout without the cell asked for fails} -body {
+    run $python $check [array_case clean none] --cell nocell
+} -match glob -result {2 {layout rules: FAIL nocell: * has no cell nocell (cells: cf_array, strip_bottom, *)}}
+
+test rules-no-array {the pair's layout holds no Cf array} -body {
+    run $python $check $clean --cell cf_array
+} -match glob -result {2 {layout rules: FAIL cf_array: * has no cell cf_array*}}
 
 cleanupTests

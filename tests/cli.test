@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
+package require ortho::params
 
 set sizer [file join $root bin ortho-sizer]
 
@@ -12,7 +13,7 @@ test cli-unknown-command {an unknown command fails with a hint} -body {
 
 test cli-unknown-cell {a cell without a generator fails} -body {
     run $sizer layout nocell
-} -result {1 {ortho-sizer: no layout generator for cell 'nocell' (known: input_pair, ota)}}
+} -result {1 {ortho-sizer: no layout generator for cell 'nocell' (known: input_pair, ota, cf_array, int_switches, sc_cmfb)}}
 
 test cli-unknown-option {an unknown option fails} -body {
     run $sizer layout input_pair --colour red
@@ -42,6 +43,28 @@ test cli-ota-garbled-sizing {a garbled sizing file fails} -body {
     set bad [write_case garbled_sizing.tcl "set roles \{pair\n"]
     run $sizer layout ota --sizing $bad --build [file join $scratch ota_garbled]
 } -match glob -result {1 {ortho-sizer: sizing file */garbled_sizing.tcl: *}}
+
+# THE CELLS AROUND THE OTA
+# Each refusal comes before Magic starts, so no GDS is written
+foreach cell {cf_array int_switches sc_cmfb} {
+    test cli-$cell-missing-sizing "$cell without its sizing file fails" -body {
+        run $sizer layout $cell --sizing [file join $scratch nosizing.tcl] --build [file join $scratch ${cell}_none]
+    } -match glob -result {1 {ortho-sizer: sizing file */nosizing.tcl does not exist}}
+}
+
+test cli-parts-missing {a sizing without the parts around the OTA fails and writes no layout} -body {
+    set sizing [ortho::params::read_text [file join $root build integrator sizing.tcl] sizing]
+    set bare [write_case bare_sizing.tcl [regsub -line {^set parts .*$} $sizing ""]]
+    set build [file join $scratch cf_bare]
+    file delete -force $build
+    list {*}[run $sizer layout cf_array --sizing $bare --build $build] [file exists [file join $build gds cf_array.gds]]
+} -match glob -result {1 {ortho-sizer: the sizing has no parts around the OTA*} 0}
+
+test cli-cf-odd-units {a sizing whose Cf has an odd unit count fails before Magic runs} -body {
+    set sizing [ortho::params::read_text [file join $root build integrator sizing.tcl] sizing]
+    set sizing [string map {"units 8 rows 4 columns 4" "units 9 rows 2 columns 9"} $sizing]
+    run $sizer layout cf_array --sizing [write_case odd_sizing.tcl $sizing] --build [file join $scratch cf_odd]
+} -match glob -result {1 {ortho-sizer: 9 units a capacitor is odd*}}
 
 # EXTRACTED CELLS
 # The netlist folder is left empty so that a compare which passed the check

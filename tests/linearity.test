@@ -331,7 +331,7 @@ test hand-slope {the slope of each corner's run is 2/Cf by hand within 0.2 %, Cf
         lappend result $name $units [format %.1f $hand] [expr {abs($ratio - 1.0) < 0.002}]
     }
     set result
-} -result {tt 51 258.7 1 ss_hot 51 235.4 1 ff_cold 51 287.1 1}
+} -result {tt 8 258.1 1 ss_hot 8 234.7 1 ff_cold 8 286.6 1}
 
 test hand-slope-sense {a swapped cap corner or a factor of 2 is outside the 0.2 % of hand-slope} -body {
     set netlist [ortho::params::read_text [file join $root build netlist integrator.spice] "netlist"]
@@ -392,7 +392,7 @@ test kit-cap-mismatch-sections {every cap corner's mismatch section loads the mi
 test netlist-cap-mismatch {no cap_cmim instance of the integrator netlist sets mm_ok} -body {
     set text [ortho::params::read_text [file join $root build netlist integrator.spice] "netlist"]
     list [regexp -all -line {^X\S+ \S+ \S+ cap_cmim } $text] [mismatch_overrides $text]
-} -result {106 {}}
+} -result {24 {}}
 
 test netlist-cap-mismatch-planted {an instance that sets mm_ok=0 is found} -body {
     mismatch_overrides "XC1 top_a bottom_a cap_cmim w=16e-6 l=16e-6 m=1\nXC2 top_a bottom_a cap_cmim w=16e-6 l=16e-6 mm_ok=0 m=1\n"

@@ -446,10 +446,10 @@ proc post_value {path name} {
     return [dict get $pairs $name]
 }
 
-# Cf of one side by hand: 51 units of 10 um x 10 um at 1.5 fF/um^2 times the cap
-# corner's area factor and 40 aF/um of edge
+# Cf of one side by hand: 8 units of 25.36 um x 25.36 um at 1.5 fF/um^2 times the
+# cap corner's area factor and 40 aF/um of edge
 proc hand_cf {{factor 1.0}} {
-    expr {51 * (100.0 * 1.5e-15 * $factor + 40.0 * 40e-18)}
+    expr {8 * (25.36 ** 2 * 1.5e-15 * $factor + 4 * 25.36 * 40e-18)}
 }
 
 # Both hand checks allow 20 %: a factor of 2 in noise power moves the rms by 41 %

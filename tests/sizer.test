@@ -290,10 +290,11 @@ test line-residual-straight {points on a line have no residual} -body {
     format %.9f [ortho::sizer::line_residual {0 1 2 3} {1 3 5 7}]
 } -result 0.000000000
 
-test hand-cf-area {Cf of 7.75 pF in 10 um units at an 11.8 um pitch} -body {
-    # a unit holds 150 fF of area and 1.6 fF of edge, so 52 units a side, 104 in all
+test hand-cf-area {Cf of 7.75 pF in eight units a side on a 4 x 4 array} -body {
+    # units of 25.36 um, 0.6 um apart in a row and 1.8 um between rows, with
+    # 3.54 um of strip and Metal5 on every side
     format %.1f [ortho::sizer::cf_area $spec]
-} -result [format %.1f [expr {104 * 11.8 ** 2}]]
+} -result [format %.1f [expr {(4 * 25.36 + 3 * 0.6 + 2 * 3.54) * (4 * 25.36 + 3 * 1.8 + 2 * 3.54)}]]
 
 test hand-row-area {a row's area lies within 0.5 % of both drawn input pairs} -body {
     list [expr {abs(2 * [ortho::sizer::row_area 8 1.0] / 706.46 - 1) < 0.005}] \

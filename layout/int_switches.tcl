@@ -1,0 +1,49 @@
+# ortho-sizer passes the project root, the sizing file and the output paths in
+# the environment. The rows, rings and places come from ortho::switch_layout.
+lappend auto_path [file join $env(ORTHO_ROOT) lib]
+package require ortho::sizer
+package require ortho::rows
+package require ortho::integrator
+package require ortho::switch_layout
+source [file join $env(ORTHO_ROOT) layout rows.tcl]
+
+set design [ortho::sizer::read_sizing $env(ORTHO_SIZING)]
+if {![dict exists $design parts]} {
+    error "the sizing $env(ORTHO_SIZING) has no parts around the OTA"
+}
+set plan [ortho::switch_layout::plan [ortho::integrator::switches_cell [dict get $design parts]]]
+set frame [ortho::switch_layout::frame $plan]
+lassign [ortho::switch_layout::estimate $plan] estimated
+
+# DEVICE CELLS
+foreach group [dict get $plan groups] {
+    draw::prepare [dict get $group families]
+}
+
+# SPINE
+draw::reset
+load int_switches -silent
+draw::spine [ortho::switch_layout::spine_lines $plan] 0.0
+
+# GROUPS
+# Each ring must land where the frame put it, or the estimate is wrong.
+set tracks {}
+foreach group [dict get $plan groups] ring [dict get $frame rings] {
+    lassign $ring x0 y0 x1 y1
+    lassign [draw::centred_group [dict get $group families] [dict get $group kind] [dict get $group ring] \
+        [dict get $frame axis] $y0] drawn_x0 drawn_x1 drawn_y1 group_tracks
+    if {abs($drawn_x1 - $x1) > 0.01 || abs($drawn_y1 - $y1) > 0.01} {
+        error "the [dict get $group name] ring ends at ($drawn_x1, $drawn_y1), not at ($x1, $y1) as planned"
+    }
+    lappend tracks {*}$group_tracks
+    puts "group [dict get $group name]: [format %.2f [expr {$x1 - $x0}]] x [format %.2f [expr {$y1 - $y0}]] um"
+}
+draw::tracks $tracks
+draw::lines
+lassign [dict get $frame outline] left bottom right top
+draw::ports [dict get $plan ports] $left $bottom $right $top
+
+# WRITE
+draw::write
+puts "int_switches: $draw::finger_count fingers in $draw::device_count segments, [llength [ortho::switch_layout::dummies $plan]] of them dummies, [format %.2f [expr {$right - $left}]] x [format %.2f [expr {$top - $bottom}]] um, outline estimated [format %.1f $estimated] um2"
+quit -noprompt

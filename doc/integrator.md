@@ -389,6 +389,88 @@ when the gate ends, so the hold keeps about half of qfs. *ortho-sizer architectu
 charge in 20 ns needs about 460 µA a side against about 225 µA that 1 mA leaves. The row is printed as missed
 and gates nothing; `signoff/pending` lists it as `unbuilt:spec:gate_settling`.
 
+## Layout of the parts
+
+`ortho-sizer layout cf_array`, `layout int_switches` and `layout sc_cmfb` draw the three cells around the OTA
+from a sizing in Magic (`layout/cf_array.tcl`, `layout/int_switches.tcl`, `layout/sc_cmfb.tcl`), and `make
+layout` draws them after the OTA. Their plans come from `lib/cf_layout.tcl` and `lib/switch_layout.tcl`, which
+also give the schematics their dummies and the sizer its area of each cell. The pictures are made by
+`doc/render_layout.py` (`make picture`). The outlines below are those of the sizing of this release, as `make
+layout` printed them, and the sizer's estimate of each equals the drawn outline (`cell-areas-gds` in
+`tests/cells.test` holds them within 1 %).
+
+| cell | outline (µm) | area (µm²) | contents |
+|---|---|---|---|
+| cf_array | 110.32 × 113.92 | 12,567.7 | both Cf, 8 units a side of 25.36 µm, 4 rows of 4, dummy strips |
+| int_switches | 32.52 × 61.63 | 2,004.2 | track, dump, input, feedback and pre-charge switches, phase logic; 33 devices and 32 dummies |
+| sc_cmfb | 45.90 × 37.13 | 1,704.3 | four 7 µm cap_cmim, eight refresh switches and 16 dummies |
+
+### Cf array
+
+The unit count is a design choice (`cf_units` in `spec/integrator.tcl`, eight a side), fixed outside the area
+search because the kit's cap_cmim mismatch depends on area alone and no bench would see a single plate. The
+count must be even and at least eight; an odd count cannot give both capacitors one centroid on a grid, and
+`ortho::cf_layout::choose` refuses it, as it refuses a unit over the 5,625 µm² of MIM.g. With the count
+fixed, the sizer takes the square side that gives Cf on the 5 nm grid (25.36 µm, 7.7500 pF a side by the
+kit's area and edge terms) and the arrangement of least outline among those it can draw: 4 rows of 4 units
+(12,568 µm²), against 12,998 µm² for 8 rows of 2 and 14,268 µm² for 16 rows of 1.
+
+![Cf array layout](cf_array_layout.png)
+
+Each row holds units of one capacitor, and the rows run a b b a from the bottom, so the centroids of both
+capacitors coincide in y. Every row spans all four columns, so they coincide in x as well; the capacitors are
+interleaved in y only. Interleaving in x too would put units of both capacitors in one row, whose plates then
+need a Metal5 tab and a TopMetal1 island of their own in each gap, which a 1.8 µm gap cannot hold. The layout
+rule check reads both centroids at (55.160, 56.960) µm, the middle of the outline.
+
+- Units of one row share their Metal5 bottom plate and their TopMetal1 top plate and sit 0.6 µm apart
+  (SG13G2 Layout Rules, MIM.b). Every row has plates of its own, 1.8 µm from the next row (MIM.c on each side
+  and the Metal5 space of wide lines), also between the two b rows. A first drawing shared one plate between
+  the two b rows and left the extracted a 9.4 fF above b; with a plate a row, the difference is 7.0 fF
+  (0.09 %), from the dummy strips and the rows' neighbours.
+- A dummy strip of 1.14 µm of MIM (MIM.a) lies 1.8 µm outside the units along each of the four sides, over
+  its own Metal5 and shorted to it through Vmim, TopMetal1 and one TopVia1. The left and bottom strips are
+  on bottom_a, the right and top strips on bottom_b, so the array is point-symmetric between the two
+  capacitors. LVS drops the shorted strips on both sides; the schematic holds them as shorted cap_cmim.
+- Nothing of the array is drawn below Metal5, so it can sit over the circuit in the tile.
+
+Where each net is reached:
+
+| net | integrator net | drawn | reached |
+|---|---|---|---|
+| bottom_a | out_p | Metal5 of the a rows, joined to the left strip's Metal5 | along the left edge, on Metal5 |
+| bottom_b | out_n | Metal5 of the b rows, joined to the right strip's Metal5 | along the right edge, on Metal5 |
+| top_a | vg_n | TopMetal1 of the a rows, TopVia2 to a 2 µm TopMetal2 strap 2.5 µm left of the middle | the strap's ends, top and bottom |
+| top_b | vg_p | the same for the b rows, on the strap 2.5 µm right of the middle | the strap's ends, top and bottom |
+
+The two straps run the full height, each over every row, so each capacitor's top plate wiring crosses the
+other's rows as much as its own rows are crossed.
+
+### Switches
+
+![int_switches layout](int_switches_layout.png)
+
+Each switch role is one row of shared-diffusion fingers: the P side's segment and, beside it, the N side's
+segment drawn as its mirror image, the row centred on the cell's axis, with a dummy at both ends of each
+segment (shorted on its end strip, gate on the ring's net). The NMOS rows stand in one substrate ring on vss,
+the PMOS rows above in one NWell ring on vdd. The two pre-charge switches are different devices (one NMOS
+finger to vrst_p, four PMOS fingers to vrst_n), so each takes a row of its own in the ring of its kind. The
+phase logic follows in rows of its kind, its devices joined into runs that share diffusion. Each strip and
+gate reaches a Metal2 track, and every track runs left to a spine of Metal3 lines, one a net, so every net
+of the cell is reached on its labelled line at the left, and nothing is drawn above Metal3.
+
+### SC-CMFB
+
+![sc_cmfb layout](sc_cmfb_layout.png)
+
+The eight refresh switches are rows in one substrate ring, drawn as in int_switches. The four capacitors come
+from the kit's cap_cmim generator and stand in one row along the top edge, in the order CSP CRP | CRN CSN,
+mirrored about the cell's axis. MIM is one layer, so in the tile this row sits beside the Cf array, not under
+it. Each plate drops outside its MIM to a Metal2 track (the top plate through TopVia1 onto a Metal5 island,
+both through Via4, a Metal4 pad and Via3), the N side's drops mirror the P side's, and every capacitor track
+runs the same length. Metal4 holds only the eight pads of 0.5 × 1.3 µm, none under the MIM. Every net is
+reached on its Metal3 line at the left.
+
 ## Sign-off
 
 signoff runs every bench on the schematic netlists, because no cell of the integrator has a layout yet. Its
