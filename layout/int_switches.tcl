@@ -20,24 +20,8 @@ foreach group [dict get $plan groups] {
     draw::prepare [dict get $group families]
 }
 
-# SPINE
-draw::reset
-load int_switches -silent
-draw::spine [ortho::switch_layout::spine_lines $plan] 0.0
-
-# GROUPS
-# Each ring must land where the frame put it, or the estimate is wrong.
-set tracks {}
-foreach group [dict get $plan groups] ring [dict get $frame rings] {
-    lassign $ring x0 y0 x1 y1
-    lassign [draw::centred_group [dict get $group families] [dict get $group kind] [dict get $group ring] \
-        [dict get $frame axis] $y0] drawn_x0 drawn_x1 drawn_y1 group_tracks
-    if {abs($drawn_x1 - $x1) > 0.01 || abs($drawn_y1 - $y1) > 0.01} {
-        error "the [dict get $group name] ring ends at ($drawn_x1, $drawn_y1), not at ($x1, $y1) as planned"
-    }
-    lappend tracks {*}$group_tracks
-    puts "group [dict get $group name]: [format %.2f [expr {$x1 - $x0}]] x [format %.2f [expr {$y1 - $y0}]] um"
-}
+# SPINE AND GROUPS
+set tracks [draw::planned_groups int_switches $plan $frame]
 draw::tracks $tracks
 draw::lines
 lassign [dict get $frame outline] left bottom right top

@@ -408,3 +408,24 @@ proc ::draw::centred_group {families kind ring_net x_axis y0} {
     lappend tracks [list $ring_net $tie_y [expr {$x0 + $ring_w / 2.0 + 0.15}]]
     return [list $x0 $x1 $y1 $tracks]
 }
+
+# A switch cell's spine and rings as its frame places them, in a new cell of
+# that name; returns the tracks still to draw. Each ring must land where the
+# frame put it, or the area estimate is wrong.
+proc ::draw::planned_groups {cell plan frame} {
+    reset
+    load $cell -silent
+    spine [ortho::switch_layout::spine_lines $plan] 0.0
+    set tracks {}
+    foreach group [dict get $plan groups] ring [dict get $frame rings] {
+        lassign $ring x0 y0 x1 y1
+        lassign [centred_group [dict get $group families] [dict get $group kind] [dict get $group ring] \
+            [dict get $frame axis] $y0] drawn_x0 drawn_x1 drawn_y1 group_tracks
+        if {abs($drawn_x1 - $x1) > 0.01 || abs($drawn_y1 - $y1) > 0.01} {
+            error "the [dict get $group name] ring ends at ($drawn_x1, $drawn_y1), not at ($x1, $y1) as planned"
+        }
+        lappend tracks {*}$group_tracks
+        puts "group [dict get $group name]: [format %.2f [expr {$x1 - $x0}]] x [format %.2f [expr {$y1 - $y0}]] um"
+    }
+    return $tracks
+}

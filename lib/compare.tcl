@@ -360,3 +360,18 @@ proc ::ortho::compare::cf_against_hand {measured units side {tolerance 0.02}} {
     }
     return $result
 }
+
+# Where a report's runs come from: "at commit C", with the files other than the
+# notes that differ from it, since changes to the notes alone leave the runs as committed
+proc ::ortho::compare::run_note {root} {
+    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+    set changed {}
+    foreach line [split [exec git -C $root status --porcelain --untracked-files=no] \n] {
+        set path [string range $line 3 end]
+        if {$path ne "" && ![string match doc/* $path]} {
+            lappend changed $path
+        }
+    }
+    set dirty [expr {[llength $changed] ? " with changes to [join $changed {, }] not yet committed" : ""}]
+    return "at commit $commit$dirty"
+}

@@ -123,27 +123,7 @@ proc ::ortho::ota_layout::plan {cell row_length} {
 # The dummies of a plan as kit devices of the cell description: each shorts
 # the strip at its row end and has its gate on the group's off net
 proc ::ortho::ota_layout::dummies {plan} {
-    variable groups
-    set result {}
-    set index 0
-    foreach group [dict get $plan groups] {
-        set off [dict get $groups [dict get $group name] off]
-        foreach family [dict get $group families] {
-            foreach row [dict get $family rows] {
-                foreach segment $row {
-                    foreach finger $segment {
-                        lassign $finger member gate left right
-                        if {$member ne "dummy"} continue
-                        incr index
-                        lappend result [dict create kind mos name XDUM$index model [dict get $family device] \
-                            d $left g $off s $right b [dict get $group ring] \
-                            w [dict get $family w] l [dict get $family l] ng 1]
-                    }
-                }
-            }
-        }
-    }
-    return $result
+    return [ortho::rows::dummies [dict get $plan groups]]
 }
 
 # Lines of the OTA's spine {net width}: the six that continue the input pair's,

@@ -3,7 +3,7 @@ package provide ortho::rows 1.0
 # A finger is {member gate left right}, the nets of its gate and of the strips
 # on either side; neighbouring fingers of a segment share the strip between them.
 namespace eval ::ortho::rows {
-    namespace export widths check_width interleave class_plan cut segment plan
+    namespace export widths check_width interleave class_plan cut segment plan dummies
 
     # Finger widths (um) that the generator draws
     variable widths {2.0 4.0}
@@ -421,6 +421,30 @@ proc ::ortho::rows::centroids {rows} {
             set sy [expr {$sy + [lindex $point 1]}]
         }
         dict set result $name [list [expr {$sx / [llength $points]}] [expr {$sy / [llength $points]}]]
+    }
+    return $result
+}
+
+# The dummies of groups of families as kit devices of a cell description:
+# each shorts the strip at its segment's end, its gate on the net the plan gave it
+proc ::ortho::rows::dummies {groups} {
+    set result {}
+    set index 0
+    foreach group $groups {
+        foreach family [dict get $group families] {
+            foreach row [dict get $family rows] {
+                foreach segment $row {
+                    foreach finger $segment {
+                        lassign $finger member gate left right
+                        if {$member ne "dummy"} continue
+                        incr index
+                        lappend result [dict create kind mos name XDUM$index model [dict get $family device] \
+                            d $left g $gate s $right b [dict get $group ring] \
+                            w [dict get $family w] l [dict get $family l] ng 1]
+                    }
+                }
+            }
+        }
     }
     return $result
 }

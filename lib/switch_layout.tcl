@@ -403,28 +403,9 @@ proc ::ortho::switch_layout::plan {cell} {
     return [dict create cell $cell_name ports $ports groups $groups capacitors $capacitor_row spine $spine]
 }
 
-# The dummies of a plan as kit devices of the cell description: each shorts
-# the strip at its segment's end and has its gate on the ring's net
+# The dummies of a plan as kit devices of the cell description
 proc ::ortho::switch_layout::dummies {plan} {
-    set result {}
-    set index 0
-    foreach group [dict get $plan groups] {
-        foreach family [dict get $group families] {
-            foreach row [dict get $family rows] {
-                foreach segment $row {
-                    foreach finger $segment {
-                        lassign $finger member gate left right
-                        if {$member ne "dummy"} continue
-                        incr index
-                        lappend result [dict create kind mos name XDUM$index model [dict get $family device] \
-                            d $left g $gate s $right b [dict get $group ring] \
-                            w [dict get $family w] l [dict get $family l] ng 1]
-                    }
-                }
-            }
-        }
-    }
-    return $result
+    return [ortho::rows::dummies [dict get $plan groups]]
 }
 
 # Lines of the spine {net width}, the supplies wider

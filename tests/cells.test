@@ -59,6 +59,41 @@ test cf-hand-units {a unit count that is no positive whole number fails} -body {
     ortho::compare::cf_against_hand {a 1e-12 b 1e-12} 0 25.0
 } -returnCodes error -match glob -result {*not a positive whole number*}
 
+# WHERE A REPORT'S RUNS COME FROM
+test run-note-clean-and-changed {a clean tree gives its commit, a changed file outside doc/ is named, doc/ alone is not} -body {
+    set repo [file join $scratch note_repo]
+    file delete -force $repo
+    file mkdir [file join $repo doc] [file join $repo lib]
+    foreach path {doc/note.md lib/code.tcl} {
+        set channel [open [file join $repo $path] w]
+        puts $channel one
+        close $channel
+    }
+    exec git -C $repo init -q
+    exec git -C $repo add -A
+    exec git -C $repo -c user.name=test -c user.email=test@localhost commit -q -m first
+    set commit [string trim [exec git -C $repo rev-parse --short HEAD]]
+    set result [list [expr {[ortho::compare::run_note $repo] eq "at commit $commit"}]]
+    set channel [open [file join $repo doc note.md] a]
+    puts $channel two
+    close $channel
+    lappend result [expr {[ortho::compare::run_note $repo] eq "at commit $commit"}]
+    set channel [open [file join $repo lib code.tcl] a]
+    puts $channel two
+    close $channel
+    lappend result [expr {[ortho::compare::run_note $repo] eq "at commit $commit with changes to lib/code.tcl not yet committed"}]
+} -result {1 1 1}
+
+test run-note-no-repository {a folder outside git fails} -body {
+    # outside the project, whose own repository would answer
+    set folder [file join /tmp ortho_note_none_[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    set status [catch {ortho::compare::run_note $folder} message]
+    file delete -force $folder
+    list $status [string match {*not a git repository*} $message]
+} -result {1 1}
+
 # CELL AREAS AGAINST THE DRAWN OUTLINES
 set outline_script {
 import sys

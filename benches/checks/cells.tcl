@@ -133,17 +133,9 @@ if {[catch {
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
     # REPORT
-    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-    set changed {}
-    foreach line [split [exec git -C $root status --porcelain --untracked-files=no] \n] {
-        set path [string range $line 3 end]
-        if {$path ne "" && ![string match doc/* $path]} {
-            lappend changed $path
-        }
-    }
-    set dirty [expr {[llength $changed] ? " with changes to [join $changed {, }] not yet committed" : ""}]
+    set note [ortho::compare::run_note $root]
     set text "# Extraction shift of the cells around the OTA\n\n"
-    append text "Written by `benches/checks/cells.tcl` (`make extraction-cells`) at commit $commit$dirty; never edit it.\n"
+    append text "Written by `benches/checks/cells.tcl` (`make extraction-cells`) $note; never edit it.\n"
     append text "The loop and linearity benches ran at tt on the schematic, with the extracted OTA, and with the extracted\n"
     append text "OTA, cf_array, int_switches and sc_cmfb (`signoff extract`, [ortho::compare::parasitics [dict values $paths]]),\n"
     append text "every other cell as in the schematic; then both Cf of the extracted array by an AC run, and the cmrr bench at\n"

@@ -74,18 +74,9 @@ if {[catch {
             [expr {$gain_drawn - $gain_plain}] {*}$cells_text]
     }
 
-    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-    # changes to the notes alone leave the runs as committed
-    set changed {}
-    foreach line [split [exec git -C $root status --porcelain --untracked-files=no] \n] {
-        set path [string range $line 3 end]
-        if {$path ne "" && ![string match doc/* $path]} {
-            lappend changed $path
-        }
-    }
-    set dirty [expr {[llength $changed] ? " with changes to [join $changed {, }] not yet committed" : ""}]
+    set note [ortho::compare::run_note $root]
     set text "# Extraction shift\n\n"
-    append text "Written by `benches/checks/extraction.tcl` (`make extraction`) at commit $commit$dirty; never edit it.\n"
+    append text "Written by `benches/checks/extraction.tcl` (`make extraction`) $note; never edit it.\n"
     append text "The op, openloop and loop benches ran at each corner of the limits on the schematic, then with the\n"
     append text "extracted netlists of [join $replaced {, }] (`signoff extract`, [ortho::compare::parasitics $cells]) in place of\n"
     append text "their schematics and every other cell as in the schematic, in [format %.0f $seconds] s with $jobs runs at a time.\n\n"

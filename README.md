@@ -15,7 +15,9 @@ supply current, gain and both phase margins in the op, openloop and loop benches
 nonlinearity, zero level and gate settling in the clocked linearity and settling benches (`doc/integrator.md`),
 and the hold noise, CMRR, PSRR and offset in their own benches (`doc/noise.md`).
 `doc/budgets.md` keeps the CPU time of every bench against its share. The
-OTA's input pair is also drawn in Magic and taken through sign-off (`doc/input_pair.md`). Everything that the specification asks for and that is not built
+OTA with its input pair is drawn in Magic and taken through sign-off (`doc/input_pair.md`, `doc/ota.md`), and
+so are the Cf array, the switches and the SC-CMFB (`doc/integrator.md`, section Layout of the parts), which
+puts the loop bench's margin rows on extracted netlists. Everything that the specification asks for and that is not built
 yet is listed in `signoff/pending`.
 
 ## Set-up
@@ -43,7 +45,7 @@ failing item is on the pending list, which is the state of this release.
 A newcomer runs exactly two commands from a fresh clone:
 
 ```
-make        # tables, sizing, schematics and the layouts of the input pair and the OTA, then run sign-off
+make        # tables, sizing, schematics and the layouts of every drawn cell, then run sign-off
 make test   # the same views, every test, then signoff run whole
 ```
 
@@ -60,6 +62,7 @@ The tool itself is `bin/ortho-sizer`, and `bin/ortho-sizer help` lists its comma
 | `ortho-sizer bench noise [--cycles trnoise]` | writes the noise bench from the integrator netlist, one noise source for each group of fingers: trnoise in its static windows, trrandom in its cycles (or trnoise, for the check outside sign-off) |
 | `ortho-sizer layout input_pair --params FILE` | draws the input pair from a parameter file |
 | `ortho-sizer layout ota --sizing FILE` | draws the OTA of a sizing, the input pair placed on top |
+| `ortho-sizer layout CELL --sizing FILE` | draws `cf_array`, `int_switches` or `sc_cmfb` of a sizing |
 
 `make check-ota` runs the op, openloop and loop benches at every corner and compares them with the sizing.
 `make check-integrator` runs the clocked transient from uncharged capacitors, its DC-aided hold point and the
@@ -77,8 +80,12 @@ It runs outside CI.
 `make time-benches` times one run of each bench at tt, on the schematic and with the extracted OTA.
 `make extraction` runs op, openloop and loop at every corner on the schematic and with the extracted OTA and
 writes the shift of each figure to `doc/extraction.md`. It runs outside CI.
-`make check-layout` runs the layout rule check on the input pair and the OTA, and `make picture` draws the
-pictures of both layouts in `doc/`.
+`make extraction-cells` extracts the OTA and the three cells around it and runs loop and linearity at tt on
+the schematic, with the extracted OTA and with all four extracted, measures both Cf of the extracted array
+against their units by hand, and runs cmrr at the 30 tt samples with the schematic and the extracted array; it
+writes `doc/cells_extraction.md` and runs outside CI.
+`make check-layout` runs the layout rule check on the input pair, the OTA, the Cf array, the switches and the
+SC-CMFB, and `make picture` draws the pictures of their layouts in `doc/`.
 `make JOBS=N` sets how many ngspice runs go side by side (default: the cores of the machine).
 
 ## Folders
@@ -86,11 +93,11 @@ pictures of both layouts in `doc/`.
 | folder | holds |
 |---|---|
 | `bin/` | the `ortho-sizer` entry script |
-| `lib/` | Tcl packages: parameter files, finger plans of rows, the pair and the OTA's floorplan, tables, crossings, lookup, runs, sizer, OTA and integrator cells, loop margins, xschem |
+| `lib/` | Tcl packages: parameter files, finger plans of rows, the floorplans of the pair, the OTA, the Cf array and the switch cells, tables, crossings, lookup, runs, sizer, OTA and integrator cells, loop margins, xschem |
 | `spec/` | design choices the sizer reads beside the locked limits |
 | `xschem/` | schematics and symbols written by the sizer, compared by signoff with those just built |
 | `benches/` | plain ngspice testbenches that signoff runs; `benches/checks/` holds the check decks of `make check-integrator` and the scripts of `make crossings`, `make extraction` and `make time-benches` |
-| `layout/` | Magic Tcl generators (the row generator, the input pair and the OTA) and the layout rule check |
+| `layout/` | Magic Tcl generators (the row generator, the input pair, the OTA, the Cf array, the switches and the SC-CMFB) and the layout rule check |
 | `signoff/` | `integrator.toml`, the locked limits copy and the pending list |
 | `tests/` | tcltest files, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
 | `doc/` | design notes, the design review table and run reports |

@@ -216,6 +216,52 @@ from 80.3 to 37.7 CPU-minutes at 33 runs each (the gmin extra left out). The cop
 design: its tables are the 2 µm ones, which a 4 µm finger doesn't match (*Integrator OTA*, section Finger
 width), so the sizer can take 4 µm fingers only once tables are swept at that width.
 
+## The cells around the OTA drawn
+
+The Cf array, the switches and the SC-CMFB are drawn and signed off with the wires' resistance (`parasitics =
+"rc"`; 514 resistors and 860 capacitors in their extractions and the OTA's together). The loop bench wires
+these cells and the OTA itself, so its 33 runs now hold all four extractions; every other bench still
+instantiates the integrator, which has no layout, and runs on the schematic.
+
+`tclsh benches/checks/time.tcl` timed each bench once at tt on one core (`taskset -c 3`), with other runs on
+other cores, on the tree of commit 04895b2: first on the schematic netlists, then with the extracted OTA
+(capacitance only), cf_array, int_switches and sc_cmfb in place of their schematics. One timed set, so the
+machine's spread of up to 45 % applies:
+
+| bench | runs in signoff | schematic (s) | four cells extracted (s) | ratio |
+|---|---|---|---|---|
+| op | 33 | 2.77 | 1.93 | 0.70 |
+| openloop | 33 | 4.84 | 5.86 | 1.21 |
+| loop | 33 | 23.10 | 24.68 | 1.07 |
+| linearity | 33 | 28.14 | 37.81 | 1.34 |
+| settling, tgate 440 ns | 3 | 7.95 | 12.50 | 1.57 |
+| settling, tgate 20 ns | 3 | 8.07 | 11.50 | 1.43 |
+| noise | 3 | 250.91 | 352.34 | 1.40 |
+| cmrr | 30 | 3.18 | 4.41 | 1.39 |
+| psrr | 30 | 1.87 | 1.48 | 0.79 |
+| offset | 30 | 1.96 | 2.33 | 1.19 |
+
+In CPU-minutes, with the loop's 15 samples through gmin stepping counted 6.5 s longer as before:
+
+| share | budget (CPU-min) | schematic | four cells extracted |
+|---|---|---|---|
+| op, openloop, loop | 24 | 18.6 | 19.6 |
+| linearity | 26 | 15.5 | 20.8 |
+| noise | 16 | 12.5 | 17.6 |
+| cmrr, psrr, offset | 6 | 3.5 | 4.1 |
+| settling | 2 | 0.8 | 1.2 |
+| all | 74 | 50.9 | 63.3 |
+
+This release runs the loop bench on the extraction and the rest on the schematic, about 51.8 CPU-minutes. With
+every bench on these extractions the total stays under its 74, but the noise bench reads 17.6 against its 16,
+as the fifth review (V3) expected; the tile's shield and wiring and the W/2 fault's three openloop runs come on
+top. The serial line of this release grows by the three cells' layouts (under 2 s of Magic each), their DRC,
+LVS and extraction (about 10 s in all in signoff's log), the 94 new unit tests of the plans and the Cf measurement, the 36 of the
+layout rule check (about 35 s, most of it the Magic run of one kit capacitor), and the fault
+`cf_array_no_dummy_strips`, which rebuilds the views of its copy. `signoff run signoff/integrator.toml` on the
+same tree took 12.7 minutes on eight cores, 58.7 CPU-minutes of user time by `time`, the spec group 554 s and
+the faults 208 s.
+
 ## Shares of the fourth review
 
 *Design review of the integrator plan*, section Fourth review, U4, sets the shares again from the projection of

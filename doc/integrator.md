@@ -84,7 +84,7 @@ same tables, for each of the five least-area OTAs in turn, and the first whose p
 
 | part | rule | result |
 |---|---|---|
-| Cf | units of the spec's 10 µm cap_cmim, rounded to the nearest count | 51 units a side, 7.732 pF (−0.2 %) |
+| Cf | the spec's count of square cap_cmim units, the side that gives Cf on the 5 nm grid, the arrangement of least area (section Layout of the parts) | 8 units a side of 25.36 µm, 7.750 pF, 4 rows of 4 |
 | sensing and refresh capacitors | least square side from the spec's list whose capacitor gives a divider of at least 0.5 against one side's CMFB gates | 16 µm, 386.6 fF |
 | input switches | fingers that put the pole of the switch and the OTA input capacitance 8 times above the hold crossover at every corner | 2 NMOS fingers |
 | feedback switches | as the input switches | 2 NMOS fingers |
@@ -206,7 +206,8 @@ switches. The refresh capacitor in cm2 raises the CM loop gain but adds as much 
 `make check-integrator` runs the check decks of `benches/checks` on the built netlist. `clocked.sp` runs twelve
 zero-charge frames at tt from uncharged capacitors (`uic`, every node at 0 V, the supplies on from the start,
 1 ns largest step) and prints the end of each hold. `hold_point.sp` is the op of the integrator in hold with
-the DC aids of the static benches. The run of this release's netlist:
+the DC aids of the static benches. The run of the netlist before the Cf array was drawn (51 units of 10 µm a
+side, 7.732 pF), not run again since:
 
 | frame | output CM (V) | Vd (V) | vcmfb (V) | virtual-ground CM (V) |
 |---|---|---|---|---|
@@ -242,7 +243,9 @@ the middle of the gate, and a zero-charge frame after it, at each corner:
 
 The zero-charge frame after full scale reads within 2 µV of the one before, far under the 5 mV of the
 nonlinearity row. The full-scale step gives 258.6, 235.3 and 287.1 mV/pC, inside the charge_gain row; by hand, 2/Cf with the
-7.732 pF of 51 units is 258.7 mV/pC at typ, 235.1 at cap wcs and 287.4 at cap bcs.
+7.732 pF of 51 units is 258.7 mV/pC at typ, 235.1 at cap wcs and 287.4 at cap bcs. These clocked checks ran on the
+netlist of that earlier Cf (51 units of 10 µm), before the array was drawn with 8 units of 25.36 µm (7.750 pF), and
+have not been run again.
 
 ## Second method
 
@@ -325,20 +328,21 @@ half-scale, zero, full-scale and zero frames that follow read −0.5336 mV, −1
 the same to 0.02 µV as frames 1, 2, 5 and 6 of the CI form at tt, which starts from the DC-aided point with one
 warm frame. That start leaves the common mode 0.4 mV from the warmed-up run, which moves no frame's Vd.
 
-**Figures.** The spec group of `signoff run signoff/integrator.toml --only spec` on this release's schematics,
-and 2/Cf by hand from the 51 units of 10 µm × 10 µm a side (1.5 fF/µm² times the cap corner's factor of area
-and 40 aF/µm of edge: 7.732 pF at typ, 8.497 pF at wcs, 6.967 pF at bcs), which `hand-slope` in
-`tests/linearity.test` checks against the committed frames of these runs within 0.2 %:
+**Figures.** The spec group of `signoff run signoff/integrator.toml` on the tree committed as 04895b2 (section
+Sign-off), on the schematics, and 2/Cf by hand from the 8 units of 25.36 µm × 25.36 µm a side (1.5 fF/µm² times
+the cap corner's factor of area and 40 aF/µm of edge: 7.750 pF at typ, 8.522 pF at wcs, 6.978 pF at bcs), which
+`hand-slope` in `tests/linearity.test` checks against the committed frames of these runs within 0.2 %:
 
 | where | gain (mV/pC) | 2/Cf by hand | nonlinearity (%) | zero_vd_v (V) |
 |---|---|---|---|---|
-| tt | 258.614 | 258.7 | 0.00077 | −1.002654 |
-| ss_hot (cap wcs) | 235.277 | 235.4 | 0.00014 | −1.002252 |
-| ff_cold (cap bcs) | 287.080 | 287.1 | 0.0033 | −1.003197 |
-| 30 tt samples | 258.58 to 258.68 | | 0.00021 to 0.0014 | −1.0079 to −0.9953 |
+| tt | 257.961 | 258.1 | 0.00067 | −1.003592 |
+| ss_hot (cap wcs) | 234.545 | 234.7 | 0.0014 | −1.003078 |
+| ff_cold (cap bcs) | 286.545 | 286.6 | 0.0040 | −1.004283 |
+| 30 tt samples | 257.89 to 258.03 | | 0.00022 to 0.0022 | −1.0164 to −0.9897 |
 | limit | 219 to 297 | | at most 0.25 | −1.05 to −0.95 |
 
-The nine charges of `make check-integrator` give 258.615, 235.277 and 287.078 mV/pC and 0.00049 %, 0.00019 %
+The nine charges of `make check-integrator`, run on the netlist of the earlier Cf of 51 units of 10 µm
+(7.732 pF, 0.24 % under today's) and not run again, give 258.615, 235.277 and 287.078 mV/pC and 0.00049 %, 0.00019 %
 and 0.0040 % at tt, ss_hot and ff_cold, with the zero frame after qfs at −1.002680, −1.002251 and −1.003193 V.
 The sizer predicts 0.0005, 0.0009 and 0.0004 % from the OTA's finite gain (*Integrator OTA*); the runs agree in
 size, but at tt and ss_hot the 10 ns step error is of the same order, so they cannot test the prediction
@@ -346,13 +350,13 @@ more closely than that.
 
 **What the samples vary.** signoff runs the samples on the kit's `_mismatch` sections. They draw MOS mismatch
 for every device, and in `capacitors_mod_mismatch.lib` each cap_cmim instance draws its own area factor of
-1 % over the square root of its area in µm² (0.1 % for a 10 µm unit), unless the instance sets `mm_ok` to
+1 % over the square root of its area in µm² (0.04 % for a 25.36 µm unit), unless the instance sets `mm_ok` to
 another value than 1. The kit's default is 1, its xschem symbol writes no `mm_ok`, and no cap_cmim line of the
 integrator netlist sets it (`kit-cap-mismatch-*` and `netlist-cap-mismatch` in `tests/linearity.test`), so
-every Cf unit and every SC-CMFB capacitor carries mismatch in the samples. Averaged over 51 units, Cf varies by
-about 0.014 % (1 sigma) a side and the differential gain by about 0.01 %; 30 samples span some four sigma, and
-the gain spans 0.04 % (258.58 to 258.68 mV/pC). Cf mismatch cannot move the zero level, which holds no charge,
-so its spread of 12.6 mV over the samples is MOS mismatch: the input offset, which a review found to move it by
+every Cf unit and every SC-CMFB capacitor carries mismatch in the samples. Over the 643 µm² of each of its 8 units, Cf varies by
+about 0.014 % (1 sigma) a side, as with any units of the same total area, and the differential gain by about
+0.01 %; 30 samples span some four sigma, and the gain spans 0.05 % (257.89 to 258.03 mV/pC). Cf mismatch cannot
+move the zero level, which holds no charge, so its spread of 26.7 mV over the samples is MOS mismatch: the input offset, which a review found to move it by
 about twice its value (*Design review findings*, section Review of the integrator plan), and the switch charge
 at the end of reset. These runs do not split the two.
 
@@ -473,36 +477,63 @@ reached on its Metal3 line at the left.
 
 ## Sign-off
 
-signoff runs every bench on the schematic netlists, because no cell of the integrator has a layout yet. Its
-spec group on this release's build (`signoff run signoff/integrator.toml --only spec`, 870 s on three cores)
-gave:
+The Cf array, the switches and the SC-CMFB are drawn, and the loop bench wires them itself around the OTA, so
+the four margin rows run on extracted netlists: the OTA with its wiring capacitance, the other three cells
+with the wires' resistance. Every other bench instantiates the integrator, which has no layout yet, and runs
+on its schematic. `signoff run signoff/integrator.toml` on the tree committed as 04895b2 (before its pending
+list dropped the four margin rows, which it asked for; 12.7 minutes on eight cores) gave:
 
-| row | where | worst | limit |
-|---|---|---|---|
-| supply_current | 30 tt samples | 0.359 mA | at most 1.0 mA |
-| dc_gain | 30 tt samples | 73.56 dB | at least 66 dB |
-| diff_phase_margin | 30 tt samples | 70.05° (70.05 to 71.47) | at least 55° |
-| cm_phase_margin | 30 tt samples | 80.01° (80.01 to 80.54) | at least 50° |
-| nonlinearity | 30 tt samples | 0.0014 % (0.00021 to 0.0014) | at most 0.25 % |
-| charge_gain | 30 tt samples | 258.58 to 258.68 mV/pC | 219 to 297 mV/pC |
-| zero_level | 30 tt samples | −1.0079 V (−1.0079 to −0.9953) | −1.05 to −0.95 V |
-| supply_current_corners | tt, ss_hot, ff_cold | 0.351 mA | at most 1.0 mA |
-| dc_gain_corners | tt, ss_hot, ff_cold | 73.69 dB | at least 66 dB |
-| diff_phase_margin_corners | tt, ss_hot, ff_cold | 70.41° (ss_hot) | at least 55° |
-| cm_phase_margin_corners | tt, ss_hot, ff_cold | 80.17° (ss_hot) | at least 50° |
-| nonlinearity_corners | tt, ss_hot, ff_cold | 0.0033 % (ff_cold) | at most 0.25 % |
-| charge_gain_corners | tt, ss_hot, ff_cold | 235.28 to 287.08 mV/pC | 219 to 297 mV/pC |
-| zero_level_corners | tt, ss_hot, ff_cold | −1.0032 V (ff_cold) | −1.05 to −0.95 V |
-| hold_noise | tt, ss_hot, ff_cold | 0.193 mV (ss_hot; 0.128 to 0.193) | at most 2.0 mV |
-| noise_method | tt, ss_hot, ff_cold | 0.927 (ff_cold; 0.927 to 0.991) | 0.85 to 1.15 |
-| gate_settling (stretch) | tt, ss_hot, ff_cold at 20 ns and 440 ns | 272.9 % (ss_hot, 20 ns); 0.00085 % or less at 440 ns | at most 0.2 % |
-| cmrr (stretch) | 30 tt samples | 60.07 dB (60.07 to 79.22) | at least 80 dB |
-| psrr (stretch) | 30 tt samples | 64.89 dB (64.89 to 68.55) | at least 60 dB |
-| offset_spread (stretch) | 30 tt samples | 4.71 mV, 3 sigma about a mean of −0.43 mV | at most 5 mV |
+| row | where | netlist | worst | limit |
+|---|---|---|---|---|
+| supply_current | 30 tt samples | schematic | 0.375 mA | at most 1.0 mA |
+| dc_gain | 30 tt samples | schematic | 68.94 dB (68.94 to 69.78) | at least 66 dB |
+| diff_phase_margin | 30 tt samples | extracted | 67.54° (67.54 to 70.11) | at least 55° |
+| cm_phase_margin | 30 tt samples | extracted | 81.94° (81.94 to 82.34) | at least 50° |
+| nonlinearity | 30 tt samples | schematic | 0.0022 % (0.00022 to 0.0022) | at most 0.25 % |
+| charge_gain | 30 tt samples | schematic | 257.89 to 258.03 mV/pC | 219 to 297 mV/pC |
+| zero_level | 30 tt samples | schematic | −1.0164 V (−1.0164 to −0.9897) | −1.05 to −0.95 V |
+| supply_current_corners | tt, ss_hot, ff_cold | schematic | 0.356 mA (ff_cold) | at most 1.0 mA |
+| dc_gain_corners | tt, ss_hot, ff_cold | schematic | 69.29 dB (ss_hot) | at least 66 dB |
+| diff_phase_margin_corners | tt, ss_hot, ff_cold | extracted | 68.05° (ss_hot) | at least 55° |
+| cm_phase_margin_corners | tt, ss_hot, ff_cold | extracted | 81.53° (ff_cold) | at least 50° |
+| nonlinearity_corners | tt, ss_hot, ff_cold | schematic | 0.0040 % (ff_cold) | at most 0.25 % |
+| charge_gain_corners | tt, ss_hot, ff_cold | schematic | 234.54 to 286.55 mV/pC | 219 to 297 mV/pC |
+| zero_level_corners | tt, ss_hot, ff_cold | schematic | −1.0043 V (ff_cold) | −1.05 to −0.95 V |
+| hold_noise | tt, ss_hot, ff_cold | schematic | 0.175 mV (ss_hot; 0.136 to 0.175) | at most 2.0 mV |
+| noise_method | tt, ss_hot, ff_cold | schematic | 0.928 (tt; 0.928 to 1.038) | 0.85 to 1.15 |
+| gate_settling (stretch) | tt, ss_hot, ff_cold at 20 ns and 440 ns | schematic | 328.4 % (ss_hot, 20 ns) | at most 0.2 % |
+| cmrr (stretch) | 30 tt samples | schematic | 59.89 dB (59.89 to 89.33) | at least 80 dB |
+| psrr (stretch) | 30 tt samples | schematic | 60.68 dB (60.68 to 79.93) | at least 60 dB |
+| offset_spread (stretch) | 30 tt samples | schematic | 8.50 mV, mean + 3 sigma | at most 5 mV |
 
-signoff runs a row with samples at the tt samples only, so the `_corners` copies in `signoff/integrator.toml`
-hold the same figures at every corner. hold_noise, noise_method and the stretch rows cmrr, psrr and
-offset_spread are in *Noise, CMRR, PSRR and offset*. `doc/budgets.md` has the time of each bench.
+DRC, LVS and pex passed for all five drawn cells, and the six faults were caught, among them
+`cf_array_no_dummy_strips`. signoff runs a row with samples at the tt samples only, so the `_corners` copies in
+`signoff/integrator.toml` hold the same figures at every corner. hold_noise, noise_method and the stretch rows
+cmrr, psrr and offset_spread are in *Noise, CMRR, PSRR and offset*. `doc/budgets.md` has the time of each
+bench.
+
+### Extraction shift of the three cells
+
+`make extraction-cells` (`benches/checks/cells.tcl`) ran loop and linearity at tt on the schematic, with the
+extracted OTA, and with the OTA and the three cells extracted, at commit 04895b2 (`doc/cells_extraction.md`):
+
+| figure at tt | schematic | OTA extracted | all four extracted | shift of the three cells |
+|---|---|---|---|---|
+| least DM margin | 67.45° | 64.93° | 68.46° | +3.53° |
+| least CM margin | 83.04° | 81.54° | 82.10° | +0.57° |
+| charge gain | 257.96 mV/pC | 257.96 | 257.46 | × 0.9981 |
+| zero level | −1.0036 V | −1.0036 | −1.0161 | −12.5 mV |
+| nonlinearity | 0.0007 % | 0.0017 | 0.0040 | +0.0023 |
+
+The charge gain falls by the 0.3 % of plate wiring that the extracted array adds to each Cf. The zero level
+moves by 12.5 mV, a quarter of the row's window, which the drawn switches cause and the sizer does not model;
+the tile's extraction will show whether it stays. The same script measures both Cf of the extracted array by
+an AC run (1 V on one top plate, the current into its own bottom plate, every other port at ground): 7.7765 pF
+for a and 7.7695 pF for b, 1.0034 and 1.0025 of the 7.7500 pF that the eight units give by hand. A missed unit
+would read 0.875, and the measurement's test (`cf-missed-unit-*` in `tests/cells.test`) fails it on either side.
+The 7.0 fF between the two is the plate wiring's, and it costs CMRR: at the 30 tt samples the cmrr bench reads
+59.89 dB at its worst with the schematic array and 53.22 dB with the extracted one (`unbuilt:spec:cmrr`,
+`unbuilt:layout:cf_balance`).
 
 ## Limits of this release
 
@@ -516,10 +547,13 @@ offset_spread are in *Noise, CMRR, PSRR and offset*. `doc/budgets.md` has the ti
   the 1 ns clocked check `fullscale@CORNER` holds the residue to 2 µV.
 - The clocked checks run outside CI (`make check-integrator`): the steady-state and step checks and the
   warm-up at tt only, the full-scale residue check and the nine-charge linearity run at tt, ss_hot and ff_cold.
-- No cell of the integrator has a layout, so every row holds on the schematic only, and the area row is open.
+- The integrator tile is not drawn, so every row but the four margin rows holds on the schematic only, and
+  the area row is open.
+- The Cf array interleaves its capacitors in y only, and its two Cf differ by 7.0 fF in the extraction
+  (`unbuilt:layout:cf_balance`).
 - The noise bench runs cycles of 180 ns rather than the corner's frame, and CMRR misses its stretch row
   because of the unequal pre-charge switches (*Noise, CMRR, PSRR and offset*).
-- The 20 ns case of gate_settling misses by far (272.9 %, `unbuilt:spec:gate_settling`). The plan's analysis
+- The 20 ns case of gate_settling misses by far (328.4 %, `unbuilt:spec:gate_settling`). The plan's analysis
   expects it out of reach at 1 mA; no design change has been tried for it.
 - With every cell drawn, a linear projection puts op, openloop and loop at 1.2 times their CPU share and
   linearity at 1.08 times (`doc/budgets.md`,
