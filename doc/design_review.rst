@@ -550,11 +550,11 @@ wait for the tile.
 Status
 ------
 
-The project holds the ``input_pair`` and ``ota`` cells with their Magic generator, the layout rule check and
-four layout faults, the device tables with their lookup, accuracy test and swap fault, the sized OTA, and the
-integrator's schematics (SC-CMFB, Cf array, switches and top cell) with the op, openloop, loop, linearity,
-settling, noise, CMRR, PSRR and offset benches and the budget ledger. Findings R2, R4, R5, R6, R7, R8, R9, R10
-and R11, cases 1, 2 and 5 of the second review, the four findings of the device-table review, O1, O3, O4 and
-O5 of the OTA review, I1 of the integrator review, N2, N3 and N4 of the noise review and U1 and U2 of the
+The project holds the ``input_pair``, ``ota``, ``cf_array``, ``int_switches`` and ``sc_cmfb`` cells with their
+Magic generators, the layout rule check and five layout faults, the device tables with their lookup, accuracy
+test and swap fault, the sized OTA, and the integrator's schematics with the op, openloop, loop, linearity,
+settling, noise, CMRR, PSRR and offset benches and the budget ledger. Findings R2, R4, R5, R6, R7, R8, R9, R10,
+R11 and R12, cases 1, 2 and 5 of the second review, the four findings of the device-table review, O1, O3, O4 and
+O5 of the OTA review, I1 of the integrator review, N2, N3 and N4 of the noise review and U1, U2 and U3 of the
 fourth review are covered, and N1 is superseded by U1. R1, R3, I2, T1 and U4 are covered in part. The other
 findings have no test or run yet.

@@ -5,13 +5,10 @@ package require ortho::params
 package require ortho::sizer
 package require ortho::rows
 package require ortho::cf_layout
+package require ortho::integrator
 source [file join $env(ORTHO_ROOT) layout rows.tcl]
 
-set design [ortho::sizer::read_sizing $env(ORTHO_SIZING)]
-if {![dict exists $design parts cf]} {
-    error "the sizing $env(ORTHO_SIZING) has no parts cf"
-}
-set plan [ortho::cf_layout::plan [dict get $design parts cf]]
+set plan [ortho::integrator::layout_plan cf_array [ortho::sizer::read_sizing $env(ORTHO_SIZING)]]
 
 # Contacts go last: painting a metal over them could take their place.
 set layers {

@@ -7,11 +7,7 @@ package require ortho::integrator
 package require ortho::switch_layout
 source [file join $env(ORTHO_ROOT) layout rows.tcl]
 
-set design [ortho::sizer::read_sizing $env(ORTHO_SIZING)]
-if {![dict exists $design parts]} {
-    error "the sizing $env(ORTHO_SIZING) has no parts around the OTA"
-}
-set plan [ortho::switch_layout::plan [ortho::integrator::switches_cell [dict get $design parts]]]
+set plan [ortho::integrator::layout_plan int_switches [ortho::sizer::read_sizing $env(ORTHO_SIZING)]]
 set frame [ortho::switch_layout::frame $plan]
 lassign [ortho::switch_layout::estimate $plan] estimated
 

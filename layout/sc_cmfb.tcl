@@ -35,11 +35,7 @@ proc capacitor_cell {w l} {
     return $cell
 }
 
-set design [ortho::sizer::read_sizing $env(ORTHO_SIZING)]
-if {![dict exists $design parts]} {
-    error "the sizing $env(ORTHO_SIZING) has no parts around the OTA"
-}
-set plan [ortho::switch_layout::plan [ortho::integrator::sc_cmfb_cell [dict get $design parts]]]
+set plan [ortho::integrator::layout_plan sc_cmfb [ortho::sizer::read_sizing $env(ORTHO_SIZING)]]
 set frame [ortho::switch_layout::frame $plan]
 lassign [ortho::switch_layout::estimate $plan] estimated
 

@@ -120,6 +120,7 @@ same log; the unit tests are those that passed, beside the two listed misses. Th
 | 3b4f285 | notes of the drawn OTA | 31.3 | 1,181 | 273 | 689 |
 | 0796f37 | second read of the drawn OTA | 32.8 | 1,211 | 293 | 691 |
 | 174da5e | the repeatable noise bench and the refusals' tests | 40.3 | 1,476 | 378 | 737 |
+| 04895b2 | the Cf array, the switches and the SC-CMFB drawn, the loop bench on their extraction | 38.3 | 1,449 | 302 | 871 |
 
 The c7e125f run took 6 to 7 minutes longer than the runs before and after it on the same work, within the
 machine's spread. The 174da5e run shared the machine with `make refusals` on a third core. Its noise runs
