@@ -42,7 +42,6 @@ namespace eval ::ortho::sizer {
     variable row_height 10.53
     variable floorplans {}
 
-
     variable boltzmann 1.380649e-23
     variable curves
     array set curves {}

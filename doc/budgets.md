@@ -263,6 +263,12 @@ layout rule check (about 35 s, most of it the Magic run of one kit capacitor), a
 same tree took 12.7 minutes on eight cores, 58.7 CPU-minutes of user time by `time`, the spec group 554 s and
 the faults 208 s.
 
+`.ci/run` on a clean clone of 04895b2, pinned to two cores with an empty HOME, took 38.3 minutes: 24.2 in the
+spec group, 5.0 in the faults and 9.1 in the serial rest. Projected the same way as before, the serial 9.1
+minutes and half of the 63.3 CPU-minutes with every bench on these extractions give 40.8 minutes on 2 cores,
+before the tile's shield and wiring, its DRC, LVS and extraction and the W/2 fault; the longest single run is
+a noise run, 352 s at tt.
+
 ## Shares of the fourth review
 
 *Design review of the integrator plan*, section Fourth review, U4, sets the shares again from the projection of

@@ -186,8 +186,10 @@ Predicted figures of the same run (drawn form, with the wiring allowances):
 | DC gain with the pair's W cut to half (dB) | 67.5 | 67.3 | 67.4 |
 
 The drawn OTA takes 6,383 µm² (section Layout); the area model of rows of single fingers gave 12,125 µm² for
-the same sizing, and the block estimate is now 22,951 µm² (29,266 µm² with the old model) against the 40,000 µm²
-row. The W/2 cut leaves the predicted gain 1.3 to 1.5 dB above the dc_gain
+the same sizing, and the block estimate was then 22,951 µm² (29,266 µm² with the old model) against the 40,000 µm²
+row. With the Cf array drawn (*Integrator*, section Layout of the parts) it reads 20,846 µm², the OTA and the
+array's 12,568 µm² with the spec's 10 % for the SC-CMFB, the switches and the routing; the four drawn cells
+side by side take 22,660 µm². The W/2 cut leaves the predicted gain 1.3 to 1.5 dB above the dc_gain
 limit, so the planned fault would still escape; it stays listed.
 
 ## Prediction against simulation
