@@ -9,11 +9,11 @@ TABLES := build/tables/.built
 SIZING := build/integrator/sizing.tcl
 PAIR_PARAMS := build/integrator/input_pair.params
 
-.PHONY: all views size schematic layout tables check-layout check-tables check-ota check-integrator crossings extraction extraction-cells picture time-benches unit refusals signoff test clean
+.PHONY: all views size schematic noise-bench layout tables check-layout check-tables check-ota check-integrator crossings extraction extraction-cells extraction-tile picture time-benches unit refusals signoff test clean
 
 all: views signoff
 
-views: schematic layout
+views: schematic layout noise-bench
 
 $(TABLES): lib/tables.tcl signoff/integrator.limits.toml
 	bin/ortho-sizer tables --jobs $(JOBS)
@@ -30,10 +30,15 @@ $(SIZING): $(TABLES) spec/integrator.tcl signoff/integrator.limits.toml lib/size
 size: $(SIZING)
 
 # Written to build/xschem and build/benches and compared by signoff with the committed
-# xschem/ and benches/noise.sp
+# xschem/ and benches/noise.sp. The noise bench names the devices of the tile's
+# extraction, which signoff simulates, so it is written once the tile is drawn.
 schematic: $(SIZING)
 	bin/ortho-sizer schematic integrator --xschem build/xschem
-	bin/ortho-sizer bench noise
+
+noise-bench: schematic layout
+	rm -f build/extracted/integrator.spice
+	$(SIGNOFF) extract signoff/integrator.toml integrator
+	bin/ortho-sizer bench noise --netlist build/extracted/integrator.spice
 
 layout: $(SIZING)
 	bin/ortho-sizer layout input_pair --params $(PAIR_PARAMS)
@@ -41,12 +46,13 @@ layout: $(SIZING)
 	bin/ortho-sizer layout cf_array --sizing $(SIZING)
 	bin/ortho-sizer layout int_switches --sizing $(SIZING)
 	bin/ortho-sizer layout sc_cmfb --sizing $(SIZING)
+	bin/ortho-sizer layout integrator --sizing $(SIZING)
 
 # Every cell is checked before the target fails, so that one run reports them all
 check-layout: layout
 	status=0; \
 	$(PYTHON_EXE) layout/check_rules.py build/gds/input_pair.gds || status=1; \
-	for cell in ota cf_array int_switches sc_cmfb; do \
+	for cell in ota cf_array int_switches sc_cmfb integrator; do \
 		$(PYTHON_EXE) layout/check_rules.py build/gds/$$cell.gds --cell $$cell || status=1; \
 	done; \
 	exit $$status
@@ -98,6 +104,13 @@ extraction-cells: views
 	$(SIGNOFF) extract signoff/integrator.toml ota cf_array int_switches sc_cmfb
 	$(TCLSH) benches/checks/cells.tcl --jobs $(JOBS)
 
+# The shield's capacitance on each output of the extracted tile against its
+# hand figure, outside CI; writes doc/tile_extraction.md
+extraction-tile: views
+	rm -f build/extracted/*.spice
+	$(SIGNOFF) extract signoff/integrator.toml integrator
+	$(TCLSH) benches/checks/tile.tcl
+
 # The pictures of the layouts in doc/input_pair.md, doc/ota.md and doc/integrator.md
 picture: layout
 	$(PYTHON_EXE) doc/render_layout.py build/gds/input_pair.gds doc/input_pair.png --cell input_pair
@@ -105,6 +118,7 @@ picture: layout
 	for cell in cf_array int_switches sc_cmfb; do \
 		$(PYTHON_EXE) doc/render_layout.py build/gds/$$cell.gds doc/$${cell}_layout.png --cell $$cell --width 700 || exit 1; \
 	done
+	$(PYTHON_EXE) doc/render_layout.py build/gds/integrator.gds doc/integrator_layout.png --cell integrator --width 900
 
 # The tests read the tables, the sizing and the netlists
 unit: views

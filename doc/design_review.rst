@@ -54,9 +54,10 @@ Design review of the integrator plan
      - The fault has one entry, on spec:dc_gain, and the sizer predicts the W/2 gain at each corner. A
        predicted escape is still written and listed as a miss, with the design left as sized.
      - The sizer predicts the W/2 gain at each corner (``sized-half`` in ``tests/sizer.test``). It predicts
-       67.3 to 67.5 dB for the sizing of *Integrator OTA*, an escape at the 66 dB limit. The fault entry
-       waits for the integrator tile, on whose extraction the row will run, and stays pending as
-       ``unbuilt:review:R3``.
+       67.3 to 67.5 dB for the sizing of *Integrator OTA*, an escape at the 66 dB limit. The tile is drawn
+       and the gain rows run on its extraction; the fault entry, which halves the pair in the sizing of a
+       copy, rebuilds its schematic and layout and extracts its tile again, is not written yet and stays
+       pending as ``unbuilt:review:R3``.
    * - R4, phase margins taken only in integrate
      - high
      - In hold and reset csrc sits on the dump node, β rises from 0.86 to 0.96 or 1.0 and the load falls from
@@ -400,7 +401,10 @@ the Cf array, the sizer's sweep, the margins and the CACE datasheet.
        cell drawn puts op, openloop and loop at 1.2 times their share and linearity at 1.08 times, and CI at
        45 minutes with every other share spent at its budget. With the OTA drawn and extracted the benches
        run three to four times as long as on the schematic, 131.7 CPU-minutes against 70, and fingers 4 µm
-       wide halve that for the loop, op, openloop and linearity (*Budgets*, section The drawn OTA). Open as
+       wide halve that for the loop, op, openloop and linearity (*Budgets*, section The drawn OTA). The tile
+       is signed off with its wiring capacitance as well: with the wires' resistance one linearity run took
+       158 s and one openloop run 26 s at tt, against 55 s and 8 s with the capacitance alone (``signoff
+       sim``, one core, its extraction included; *Budgets*, section The tile). Open as
        ``unbuilt:review3:T1``.
    * - T2, solid Metal4 shield under the Cf array
      - high
@@ -408,8 +412,13 @@ the Cf array, the sizer's sweep, the margins and the CACE datasheet.
        are exempt under MIM.
      - vss stripes at most 30 µm wide with gaps of at least 0.6 µm, no clock line under a gap, and the
        shield's capacitance counted over 54 to 82 aF/µm².
-     - The Cf array is drawn with nothing below Metal5; the shield stripes come with the integrator tile
-       (``unbuilt:review3:T2``).
+     - The tile draws six vss stripes of at most 29.6 µm under the array with 0.6 µm gaps, each tied by
+       Via3. ``check_shield`` refuses a plan with a stripe past 30 µm, a gap under 0.6 µm or a clock route
+       under a gap (``shield-*`` in ``tests/tile_layout.test``), the layout rule check reads the same from
+       the drawn tile (``rules-tile-*`` in ``tests/check_rules.test``), the kit's deck passes the tile in
+       ``signoff run``, and the sizer counts 0.41 pF of shield on each output. The extracted capacitance
+       from each output to vss agrees with the hand figure within 4 % (``make extraction-tile``,
+       ``doc/tile_extraction.md``).
    * - T3, a search miss named as the topology's limit
      - medium
      - Thinning a role to eight options spread by area can drop the long devices that high gain needs, and a
@@ -544,17 +553,18 @@ wait for the tile.
        serial work left out.
      - New shares (noise 16), the W/2 fault on the gain row's corner copy, the cycles' step lengthened at
        the loss that trnoise has at 1 ns, and the tile's serial work in the ledger.
-     - The shares and the re-timed noise bench in ``doc/budgets.md``; the W/2 fault and the tile's serial
-       work wait for the tile (``unbuilt:review4:U4``).
+     - The shares and the re-timed noise bench in ``doc/budgets.md``, with the tile's layout, DRC, LVS and
+       extraction in its serial line and every bench timed on the tile's extraction (*Budgets*, section The
+       tile); the W/2 fault's rebuild and second extraction wait for its entry (``unbuilt:review4:U4``).
 
 Status
 ------
 
-The project holds the ``input_pair``, ``ota``, ``cf_array``, ``int_switches`` and ``sc_cmfb`` cells with their
-Magic generators, the layout rule check and five layout faults, the device tables with their lookup, accuracy
+The project holds the ``input_pair``, ``ota``, ``cf_array``, ``int_switches`` and ``sc_cmfb`` cells and the
+``integrator`` tile with their Magic generators, the layout rule check and five layout faults, the device tables with their lookup, accuracy
 test and swap fault, the sized OTA, and the integrator's schematics with the op, openloop, loop, linearity,
 settling, noise, CMRR, PSRR and offset benches and the budget ledger. Findings R2, R4, R5, R6, R7, R8, R9, R10,
 R11 and R12, cases 1, 2 and 5 of the second review, the four findings of the device-table review, O1, O3, O4 and
-O5 of the OTA review, I1 of the integrator review, N2, N3 and N4 of the noise review and U1, U2 and U3 of the
-fourth review are covered, and N1 is superseded by U1. R1, R3, I2, T1 and U4 are covered in part. The other
+O5 of the OTA review, I1 of the integrator review, T2 of the third review, N2, N3 and N4 of the noise review and
+U1, U2 and U3 of the fourth review are covered, and N1 is superseded by U1. R1, R3, I2, T1 and U4 are covered in part. The other
 findings have no test or run yet.

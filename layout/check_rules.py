@@ -26,9 +26,10 @@ TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
-LABELS = {METAL5: (67, 25), TOPMETAL1: (126, 25), TOPMETAL2: (134, 25)}
+LABELS = {METAL2: (10, 25), METAL3: (30, 25), METAL5: (67, 25), TOPMETAL1: (126, 25), TOPMETAL2: (134, 25)}
 
 ARRAY_CELL = "cf_array"
+TILE_CELL = "integrator"
 
 EXIT_FAIL = 1
 EXIT_UNREADABLE = 2
@@ -36,6 +37,16 @@ EXIT_UNREADABLE = 2
 PROBE_STEP = 0.02  # um into the diffusion beside a gate
 CENTROID_LIMIT = Fraction(5, 1000)  # um
 STRIP_REACH = Fraction(2)  # um from a side of the units to its dummy strip
+
+# Shield under the Cf array: Metal4 wider than 30 um needs slits (Slt.c), wide
+# Metal4 lines stand 0.6 um apart (M4.f), and the gaps take a few per cent
+STRIPE_MOST = 30.0  # um
+GAP_LEAST = 0.6  # um
+COVER_LEAST = 0.97  # of the array's outline
+SHIELD_NET = "vss"
+# Nets of the tile that switch with the phases, as labelled in its top cell
+CLOCK_NETS = ("rst", "trk", "cm1", "cm2", "xsw_trk_b", "xsw_run", "xsw_ron", "xsw_nand_mid", "xsw_ron_b",
+              "xsw_rst_d", "xsw_rst_b", "xsw_nor_mid")
 
 
 class Unreadable(Exception):
@@ -115,6 +126,7 @@ class Flat:
         iterator = db.RecursiveShapeIterator(self.layout, self.cell, [])
         l2n = db.LayoutToNetlist(iterator)
         conductors = {}
+        self.conductors = conductors
         for spec in (ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5,
                      MIM, VMIM, TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2):
             index = self.layout.find_layer(*spec)
@@ -156,6 +168,9 @@ class Flat:
                 l2n.connect(conductors[spec], l2n.make_text_layer(index, str(label_spec)))
         l2n.extract_netlist()
         return l2n
+
+    def conductor(self, spec):
+        return self.conductors[spec]
 
     def net_at(self, layer, x, y):
         net = self.l2n.probe_net(layer, db.DPoint(x, y))
@@ -516,6 +531,64 @@ def check_capacitors(flat, cell_name):
                     f"of the four sides of the units, {counted(len(dummies), 'dummy', 'dummies')}"]
 
 
+def check_shield(flat, outline):
+    """Faults of the Metal4 shield under the Cf array of the tile, and what was found."""
+    faults = []
+    region = db.Region(outline)
+    index = flat.layout.find_layer(*METAL4)
+    metal4 = db.Region() if index is None else db.Region(flat.cell.begin_shapes_rec(index)).merged()
+    stripes = metal4 & region
+    if stripes.is_empty():
+        return ["shield: no Metal4 under the Cf array"], []
+    most = round(STRIPE_MOST / flat.dbu)
+    index = flat.layout.find_layer(*VIA3)
+    via3 = db.Region() if index is None else db.Region(flat.cell.begin_shapes_rec(index))
+    shield_nets = set()
+    pieces = sorted(stripes.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+    for number, polygon in enumerate(pieces, start=1):
+        box = polygon.bbox()
+        if not polygon.is_box():
+            faults.append(f"shield: stripe {number} is not a rectangle ({flat.where(box)})")
+        if min(box.width(), box.height()) > most:
+            faults.append(f"shield: stripe {number} is {flat.um(min(box.width(), box.height())):.2f} um wide, "
+                          f"over {STRIPE_MOST:.0f} um ({flat.where(box)})")
+        if db.Region(polygon).interacting(via3).is_empty():
+            faults.append(f"shield: stripe {number} has no Via3 to tie it down ({flat.where(box)})")
+        x, y = inner_point(polygon)
+        shield_nets.add(flat.l2n.probe_net(flat.conductor(METAL4), db.Point(round(x), round(y))))
+    for pair in stripes.space_check(round(GAP_LEAST / flat.dbu)).each():
+        faults.append(f"shield: gap under {GAP_LEAST} um at {flat.where(pair.bbox())}")
+    cover = stripes.area() / region.area()
+    if cover < COVER_LEAST:
+        faults.append(f"shield: covers {cover:.1%} of the array's outline, under {COVER_LEAST:.0%}")
+    names = sorted({net.name or "unnamed" for net in shield_nets if net is not None})
+    if len(names) != 1 or SHIELD_NET not in names[0].split(","):
+        faults.append(f"shield: stripes on {', '.join(names) or 'no net'}, not on {SHIELD_NET} alone")
+
+    # A clock's wiring or gates under a gap couple through it to the bottom plates
+    gaps = region - stripes
+    circuit = flat.l2n.netlist().top_circuit()
+    named = {}
+    for net in (circuit.each_net() if circuit else []):
+        for name in (net.name or "").split(","):
+            named[name] = net
+    clocks = 0
+    for name in CLOCK_NETS:
+        net = named.get(name)
+        if net is None:
+            faults.append(f"shield: clock net {name} is not labelled in the tile")
+            continue
+        clocks += 1
+        for spec in (GATPOLY, METAL1, METAL2, METAL3):
+            under = flat.l2n.shapes_of_net(net, flat.conductor(spec), True) & gaps
+            if not under.is_empty():
+                faults.append(f"shield: clock net {name} under a gap at {flat.where(under.bbox())}")
+                break
+    return faults, [f"{counted(len(pieces), 'shield stripe')} on {SHIELD_NET} covering {cover:.1%} of the array, "
+                    f"each at most {STRIPE_MOST:.0f} um wide and tied by Via3, gaps of at least {GAP_LEAST} um, "
+                    f"{counted(clocks, 'clock net')} clear of the gaps"]
+
+
 def check_transistors(flat):
     loose = enclose(flat)
     faults = check_loose(flat, loose)
@@ -532,6 +605,12 @@ def check_transistors(flat):
 def check(path, cell_name):
     """Faults of a cell, and what it passed."""
     layout, cell = load(path, cell_name)
+    outline = None
+    if cell_name == TILE_CELL:
+        arrays = [instance.bbox() for instance in cell.each_inst() if instance.cell.name == ARRAY_CELL]
+        if len(arrays) != 1:
+            return [f"the tile holds {len(arrays)} instances of {ARRAY_CELL}, not one"], []
+        outline = arrays[0]
     flat = Flat(layout, cell)
     has_mim = not flat.regions[MIM].is_empty()
     if cell_name == ARRAY_CELL and not has_mim:
@@ -545,6 +624,10 @@ def check(path, cell_name):
         passed += summary
     if has_mim:
         found, summary = check_capacitors(flat, cell_name)
+        faults += found
+        passed += summary
+    if outline is not None:
+        found, summary = check_shield(flat, outline)
         faults += found
         passed += summary
     return faults, passed
@@ -563,7 +646,9 @@ def main(argv=None):
                     "the others are units grouped into capacitors by their top and bottom nets, numbered by "
                     f"their lowest unit. In {ARRAY_CELL}: exactly two capacitors of equal unit count and MIM "
                     f"area, centroids within {float(CENTROID_LIMIT)} um, and a dummy strip within "
-                    f"{float(STRIP_REACH)} um along each side of the units.")
+                    f"{float(STRIP_REACH)} um along each side of the units. In {TILE_CELL}: Metal4 stripes on {SHIELD_NET} under "
+                    f"the array, each at most {STRIPE_MOST:.0f} um wide with a Via3, {GAP_LEAST} um apart, covering "
+                    f"{COVER_LEAST:.0%} of it, and no clock net's gate or wiring under a gap.")
     parser.add_argument("layout", help="GDS file")
     parser.add_argument("--cell", default="input_pair")
     args = parser.parse_args(argv)

@@ -387,6 +387,38 @@ proc ::ortho::cf_layout::plan {cf} {
 }
 
 # FIGURES
+# Metal5 area (um2) of each capacitor's bottom plates with their dummy strips:
+# {bottom_a area bottom_b area}. Strips of one net that cross count once.
+proc ::ortho::cf_layout::plate_areas {plan} {
+    set result [dict create]
+    foreach net {bottom_a bottom_b} {
+        set boxes {}
+        foreach shape [dict get $plan shapes] {
+            if {[dict get $shape layer] eq "metal5" && [dict get $shape net] eq $net} {
+                lappend boxes [dict get $shape box]
+            }
+        }
+        set area 0.0
+        foreach box $boxes {
+            lassign $box x0 y0 x1 y1
+            set area [expr {$area + ($x1 - $x0) * ($y1 - $y0)}]
+        }
+        for {set i 0} {$i < [llength $boxes]} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < [llength $boxes]} {incr j} {
+                lassign [lindex $boxes $i] ax0 ay0 ax1 ay1
+                lassign [lindex $boxes $j] bx0 by0 bx1 by1
+                set w [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
+                set h [expr {min($ay1, $by1) - max($ay0, $by0)}]
+                if {$w > 0 && $h > 0} {
+                    set area [expr {$area - $w * $h}]
+                }
+            }
+        }
+        dict set result $net $area
+    }
+    return $result
+}
+
 proc ::ortho::cf_layout::centroids {plan} {
     set sums {a {0.0 0.0 0.0} b {0.0 0.0 0.0}}
     foreach item [dict get $plan shapes] {

@@ -8,6 +8,7 @@ package require ortho::pair
 package require ortho::runs
 package require ortho::cf_layout
 package require ortho::switch_layout
+package require ortho::tile_layout
 
 namespace eval ::ortho::integrator {
     namespace export parts cells states
@@ -212,7 +213,7 @@ proc ::ortho::integrator::corner_loads {design spec figures corner} {
         gm_cmfb [expr {[dict get $sink gm] * $share}] \
         pole [dict get $figures fold_pole_hz] \
         rout [dict get $figures rout] \
-        out_cap [expr {[dict get $corner cload] + [dict get $spec cout_extra] + [dict get $cascn cdb]
+        out_cap [expr {[dict get $corner cload] + [ortho::sizer::output_extra $spec] + [dict get $cascn cdb]
             + [dict get $cascn cgd] + [dict get $cascp cdb] + [dict get $cascp cgd]}] \
         input_cap [dict get $pair cgg] \
         input_cm_cap [dict get $pair cgd] \
@@ -316,7 +317,7 @@ proc ::ortho::integrator::assess {design spec limits sets parts} {
     set figures_by_corner [loop_figures $design $spec $sets $per_finger $fingers $sense $available]
 
     # SCHEMATIC FORM
-    set bare [dict merge $spec [dict create cvg_extra 0.0 cout_extra 0.0]]
+    set bare [dict merge $spec [dict create cvg_extra 0.0 cout_extra 0.0 shield_area_cap 0.0]]
     set bare_sets {}
     foreach item $sets {
         set corner [lindex $item 1]
@@ -344,7 +345,12 @@ proc ::ortho::integrator::assess {design spec limits sets parts} {
     }
     set values [lmap {name result} $figures_by_corner {dict get $result residue_uv}]
     lappend rows [ortho::sizer::worst_row reset_residue $values max [expr {[residue_limit $spec $bounds] * 1e6}]]
-    return [dict create rows $rows figures $figures_by_corner schematic $schematic]
+
+    # TILE
+    set area [dict get [ortho::tile_layout::plan [tile_cells $design $parts]] area]
+    lappend rows [ortho::sizer::worst_row area [list $area] max \
+        [expr {[dict get $bounds area max] * (1 - [dict get $margins area])}]]
+    return [dict create rows $rows figures $figures_by_corner schematic $schematic area $area]
 }
 
 # Charge gain of the drawn Cf units at the corner's cap, less the error of the
@@ -607,6 +613,9 @@ proc ::ortho::integrator::report {result} {
         set sum [expr {$sum + $area}]
     }
     lappend lines [format "  %-14s %9.0f um2" "all four" $sum]
+    set tile [ortho::tile_layout::plan [tile_cells $design $parts]]
+    lappend lines [format "  %-14s %9.0f um2, %.2f x %.2f um, the Cf array over the other three" \
+        "integrator" [dict get $tile area] [dict get $tile width] [dict get $tile height]]
     return [join $lines \n]
 }
 
@@ -734,7 +743,7 @@ proc ::ortho::integrator::drawn {cell} {
     return $cell
 }
 
-# Plan of one drawn cell around the OTA, checked before Magic runs
+# Plan of one drawn cell around the OTA, or of the tile, checked before Magic runs
 proc ::ortho::integrator::layout_plan {name design} {
     if {![dict exists $design parts]} {
         error "the sizing has no parts around the OTA (ortho-sizer size integrator writes them)"
@@ -744,8 +753,56 @@ proc ::ortho::integrator::layout_plan {name design} {
         cf_array {return [ortho::cf_layout::plan [dict get $parts cf]]}
         int_switches {return [ortho::switch_layout::plan [switches_cell $parts]]}
         sc_cmfb {return [ortho::switch_layout::plan [sc_cmfb_cell $parts]]}
-        default {error "no layout plan for cell '$name' (known: cf_array, int_switches, sc_cmfb)"}
+        integrator {
+            set plan [ortho::tile_layout::plan [tile_cells $design $parts]]
+            set faults [ortho::tile_layout::check_shield [dict get $plan stripes] [dict get $plan clock_routes] \
+                [dict get $plan region]]
+            if {[llength $faults]} {
+                error "the shield's stripe plan fails: [join $faults {; }]"
+            }
+            return $plan
+        }
+        default {error "no layout plan for cell '$name' (known: cf_array, int_switches, sc_cmfb, integrator)"}
     }
+}
+
+# Tile nets of an instance's ports in the integrator
+proc ::ortho::integrator::tile_pins {instance} {
+    foreach item [dict get [integrator_cell] instances] {
+        if {[dict get $item name] eq $instance} {
+            return [dict get $item pins]
+        }
+    }
+    error "the integrator has no instance $instance"
+}
+
+# The cells as the tile places them: outline, spine and tile nets of each
+proc ::ortho::integrator::tile_cells {design parts} {
+    lassign [ortho::sizer::floorplan $design] ota_plan ota_area ota_width ota_height
+    set first [lindex [dict get $ota_plan groups] 0]
+    set cells [dict create ota [dict create width $ota_width height $ota_height \
+        bottom [expr {-[ortho::ota_layout::outside [dict get $first kind]]}] \
+        lines [ortho::ota_layout::spine_lines $ota_plan] pins [tile_pins XOTA]]]
+    foreach {name instance cell} [list int_switches XSW [switches_cell $parts] sc_cmfb XCMFB [sc_cmfb_cell $parts]] {
+        set plan [ortho::switch_layout::plan $cell]
+        set frame [ortho::switch_layout::frame $plan]
+        lassign [dict get $frame outline] left bottom right top
+        set pins [dict create]
+        foreach port [dict get $cell ports] {
+            dict set pins [lindex $port 0] [dict get [tile_pins $instance] [lindex $port 0]]
+        }
+        set item [dict create width [expr {$right - $left}] height [expr {$top - $bottom}] bottom $bottom \
+            lines [ortho::switch_layout::spine_lines $plan] pins $pins]
+        if {[llength [dict get $frame capacitors]]} {
+            set lowest [lmap cap [dict get $frame capacitors] {dict get $cap y}]
+            set mim_y [tcl::mathfunc::min {*}$lowest]
+            dict set item caps_low [expr {$mim_y - [ortho::switch_layout::plate pad_low]}]
+            dict set item plates_low [expr {$mim_y - [ortho::switch_layout::plate island_low]}]
+        }
+        dict set cells $name $item
+    }
+    dict set cells cf_array [dict create plan [ortho::cf_layout::plan [dict get $parts cf]] pins [tile_pins XCF]]
+    return $cells
 }
 
 # Estimated area of each drawn cell around the OTA (um2): {cell area ...}

@@ -12,7 +12,7 @@ namespace eval ::ortho::sizer {
     namespace export read_spec size
 
     variable scalars {
-        vocm_fraction vicm_fraction ibias vdd_low cap_bcs cf zero_vd pulse cvg_extra cout_extra
+        vocm_fraction vicm_fraction ibias vdd_low cap_bcs cf zero_vd pulse cvg_extra cout_extra shield_area_cap
         cmfb_share bias_branches survivors cf_units block_overhead
         switch_ratio cmfb_divider reset_residue nonoverlap delay_l preset_match
     }
@@ -356,7 +356,28 @@ proc ::ortho::sizer::row_area {fingers l} {
 
 # Both Cf as their array draws them, the unit count fixed by the spec
 proc ::ortho::sizer::cf_area {spec} {
-    return [dict get [ortho::cf_layout::choose [dict get $spec cf_units] [dict get $spec cf]] area]
+    return [dict get [cf_choice $spec] area]
+}
+
+proc ::ortho::sizer::cf_choice {spec} {
+    variable cf_choices
+    set key [list [dict get $spec cf_units] [dict get $spec cf]]
+    if {![info exists cf_choices] || ![dict exists $cf_choices $key]} {
+        dict set cf_choices $key [ortho::cf_layout::choose {*}$key]
+    }
+    return [dict get $cf_choices $key]
+}
+
+# Load on each output beyond the devices and Cf: the wiring allowance and the
+# Metal4 shield under the array's bottom plates, over the plates' whole Metal5
+# (the shield's gaps take under 2 % of it)
+proc ::ortho::sizer::output_extra {spec} {
+    if {[dict get $spec shield_area_cap] == 0.0} {
+        return [dict get $spec cout_extra]
+    }
+    set plates [ortho::cf_layout::plate_areas [ortho::cf_layout::plan [cf_choice $spec]]]
+    set largest [tcl::mathfunc::max {*}[dict values $plates]]
+    return [expr {[dict get $spec cout_extra] + $largest * [dict get $spec shield_area_cap]}]
 }
 
 # Block estimate: OTA rows and Cf arrays, with a share for SC-CMFB, switches and top-level routing
@@ -609,7 +630,7 @@ proc ::ortho::sizer::corner_figures {design spec corner {form drawn}} {
     set cf [dict get $state cf]
     set cin [expr {[dict get $pair cgg] + [dict get $spec cvg_extra]}]
     set junctions [expr {[dict get $op_cascn cdb] + [dict get $op_cascn cgd] + [dict get $op_cascp cdb] + [dict get $op_cascp cgd]}]
-    set cload [expr {[dict get $corner cload] + [dict get $spec cout_extra] + $junctions}]
+    set cload [expr {[dict get $corner cload] + [output_extra $spec] + $junctions}]
     set fold_cap [expr {[dict get $op_cascn cgg] - [dict get $op_cascn cgd] + [dict get $op_cascn csb]
         + [dict get $op_sink cdb] + [dict get $op_sink cgd] + [dict get $pair cdb] + [dict get $pair cgd]}]
     set pole [expr {[dict get $op_cascn gm] / $fold_cap}]
@@ -1022,7 +1043,7 @@ proc ::ortho::sizer::half_bounds {spec corners pair sink cascn currents fold} {
         set fold_cap [expr {[dict get $c cgg] - [dict get $c cgd] + [dict get $c csb]
             + [dict get $s cdb] + [dict get $s cgd] + [dict get $p cdb] + [dict get $p cgd]}]
         set pole [expr {[dict get $c gm] / $fold_cap}]
-        set load [expr {[dict get $corner cload] + [dict get $spec cout_extra] + [dict get $c cdb] + [dict get $c cgd]}]
+        set load [expr {[dict get $corner cload] + [output_extra $spec] + [dict get $c cdb] + [dict get $c cgd]}]
         set least_margin [expr {min($least_margin, [phase_margin [dict get $p gm] 1.0 $load $pole])}]
     }
     return [list [decibel $worst] $least_margin]
@@ -1649,7 +1670,11 @@ proc ::ortho::sizer::size_once {spec limits parts open} {
             lappend halved [dict get $corner name] [expr {[lindex $figures 0] eq "fail" ? "fail" : [dict get $figures gain_db]}]
         }
         dict set design area_um2 [area $design]
-        dict set design block_area_um2 [block_area $design $spec]
+        if {$parts ne "" && [dict exists $around area]} {
+            dict set design block_area_um2 [dict get $around area]
+        } else {
+            dict set design block_area_um2 [block_area $design $spec]
+        }
         return [dict create design $design rows $rows sets $sets schematic $schematic half_gain $halved \
             crossings $crossed evaluated $evaluated refused $refused]
     }
@@ -1665,6 +1690,10 @@ proc ::ortho::sizer::check {design spec limits parts} {
     set around ""
     if {[meets $rows] && $parts ne ""} {
         set around [{*}$parts $design $spec $limits $sets]
+        # the tile's area, once the parts are drawn, stands in for the search's estimate
+        if {[lsearch -exact -index 0 [dict get $around rows] area] >= 0} {
+            set rows [lsearch -all -inline -not -exact -index 0 $rows area]
+        }
         lappend rows {*}[dict get $around rows]
     }
     return [dict create pass [meets $rows] rows $rows sets $sets around $around]
@@ -1922,6 +1951,9 @@ proc ::ortho::sizer::read_sizing {path} {
     }
     if {[$interp eval {info exists actual}]} {
         dict set design actual [$interp eval {set actual}]
+    }
+    if {[$interp eval {info exists block_area_um2}]} {
+        dict set design block_area_um2 [$interp eval {set block_area_um2}]
     }
     interp delete $interp
     foreach role {pair tail sink cascn cascp source} {

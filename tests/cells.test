@@ -130,4 +130,20 @@ test cell-areas-gds {the sizer's area of each drawn cell is within 1 % of its ou
     set faults
 } -result {}
 
+test tile-area-gds {the sizer's block area is within 1 % of the drawn tile's outline} -body {
+    package require ortho::sizer
+    set design [ortho::sizer::read_sizing [file join $root build integrator sizing.tcl]]
+    set gds [file join $root build gds integrator.gds]
+    if {![file exists $gds]} {
+        error "$gds is missing: generate the layouts first"
+    }
+    lassign [run $python -c $outline_script $gds integrator] status output
+    if {$status != 0} {
+        error "the outline of $gds can't be read: $output"
+    }
+    lassign $output width height
+    set drawn [expr {$width * $height}]
+    expr {abs([dict get $design block_area_um2] - $drawn) <= 0.01 * $drawn}
+} -result 1
+
 cleanupTests

@@ -426,4 +426,62 @@ test rules-no-array {the pair's layout holds no Cf array} -body {
     run $python $check $clean --cell cf_array
 } -match glob -result {2 {layout rules: FAIL cf_array: * has no cell cf_array*}}
 
+# SHIELD OF THE TILE
+# The drawn tile, and copies with one damage to its Metal4 stripes or their ties
+set tile [file join $root build gds integrator.gds]
+set shield_damage [file join $root tests damage_shield.py]
+file mkdir [file join $scratch shield]
+
+proc check_shield {name args} {
+    set target [file join $::scratch shield $name.gds]
+    lassign [run $::python $::shield_damage $::tile $target {*}$args] status output
+    if {$status != 0} {
+        error "shield damage $args failed: $output"
+    }
+    run $::python $::check $target --cell integrator
+}
+
+test rules-tile-clean {the drawn tile passes with its shield} -body {
+    run $python $check $tile --cell integrator
+} -match glob -result {0 {layout rules: PASS integrator, *6 shield stripes on vss covering 97.8% of the array, each at most 30 um wide and tied by Via3, gaps of at least 0.6 um, 12 clock nets clear of the gaps}}
+
+test rules-tile-no-stripe {the tile without its narrowest stripe fails on the cover} -body {
+    check_shield no_stripe no_stripe --stripe 6
+} -match glob -result {1 {layout rules: integrator: shield: covers 90.*% of the array's outline, under 97%
+layout rules: FAIL integrator, 1 fault(s)}}
+
+test rules-tile-joined {two stripes joined across their gap make one past 30 um} -body {
+    check_shield joined join --stripe 1
+} -result {1 {layout rules: integrator: shield: stripe 1 is 59.81 um wide, over 30 um (x 4.39 to 64.20, y 2.29 to 116.21 um)
+layout rules: FAIL integrator, 1 fault(s)}}
+
+test rules-tile-narrow-gap {a gap 10 nm under 0.6 um fails} -body {
+    check_shield narrow_gap narrow_gap --stripe 1 --width 0.01
+} -match glob -result {1 {layout rules: integrator: shield: gap under 0.6 um at x 34.0? to 34.59, y 2.29 to 116.21 um
+layout rules: FAIL integrator, 1 fault(s)}}
+
+test rules-tile-untied {a stripe without its Via3 fails, and its net is not vss} -body {
+    check_shield untied untied --stripe 2
+} -result {1 {layout rules: integrator: shield: stripe 2 has no Via3 to tie it down (x 34.59 to 64.20, y 2.29 to 116.21 um)
+layout rules: integrator: shield: stripes on unnamed, vss, not on vss alone
+layout rules: FAIL integrator, 2 fault(s)}}
+
+test rules-tile-clock-gap {a gap cut across the switches puts their clock nets under it} -body {
+    lassign [check_shield cut cut --stripe 5 --at 90 50] status output
+    list $status [regexp {clock net rst under a gap} $output] [regexp {clock net xsw_ron_b under a gap} $output] \
+        [regexp {clock net trk under a gap} $output]
+} -result {1 1 1 1}
+
+test rules-tile-no-array {a tile without its Cf array instance fails} -body {
+    set target [file join $scratch shield no_array.gds]
+    lassign [run $python -c "import klayout.db as db, sys
+ly = db.Layout(); ly.read(sys.argv\[1\]); top = ly.cell('integrator')
+for instance in list(top.each_inst()):
+    if instance.cell.name == 'cf_array':
+        instance.delete()
+ly.write(sys.argv\[2\])" $tile $target] status output
+    run $python $check $target --cell integrator
+} -result {1 {layout rules: integrator: the tile holds 0 instances of cf_array, not one
+layout rules: FAIL integrator, 1 fault(s)}}
+
 cleanupTests

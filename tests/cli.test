@@ -13,7 +13,13 @@ test cli-unknown-command {an unknown command fails with a hint} -body {
 
 test cli-unknown-cell {a cell without a generator fails} -body {
     run $sizer layout nocell
-} -result {1 {ortho-sizer: no layout generator for cell 'nocell' (known: input_pair, ota, cf_array, int_switches, sc_cmfb)}}
+} -result {1 {ortho-sizer: no layout generator for cell 'nocell' (known: input_pair, ota, cf_array, int_switches, sc_cmfb, integrator)}}
+
+test cli-tile-without-cells {the tile refuses to draw without the drawn cells, and leaves no GDS} -body {
+    set build [file join $scratch empty_build]
+    file delete -force $build
+    list {*}[run $sizer layout integrator --build $build] [file exists [file join $build gds integrator.gds]]
+} -match glob -result {1 {ortho-sizer: the tile needs the drawn ota in */empty_build/layout (ortho-sizer layout ota)} 0}
 
 test cli-unknown-option {an unknown option fails} -body {
     run $sizer layout input_pair --colour red

@@ -113,8 +113,8 @@ test deck-cycles-unknown {cycle sources of another kind fail} -body {
     ortho::noise::deck [ortho::noise::groups [small_devices] xdut] netlist.spice trrandom4
 } -returnCodes error -result {cycle sources 'trrandom4' are neither trrandom nor trnoise}
 
-test deck-committed {the committed noise bench is the one the built netlist gives} -body {
-    set netlist build/netlist/integrator.spice
+test deck-committed {the committed noise bench is the one the extracted tile gives} -body {
+    set netlist build/extracted/integrator.spice
     set cells [ortho::noise::subckts [ortho::params::read_text [file join $root $netlist] netlist]]
     set groups [ortho::noise::groups [ortho::noise::devices $cells integrator xdut $ortho::noise::ports] xdut]
     expr {[ortho::noise::deck $groups $netlist] eq [ortho::params::read_text [file join $root benches noise.sp] deck]}
@@ -543,9 +543,11 @@ test weighted-band-hand {the bench's weighted .noise of the tt hold window again
         [expr {abs($bench * sqrt(2.0) / $hand - 1.0) < 0.02}] [expr {abs($bench / sqrt(2.0) / $hand - 1.0) < 0.02}]
 } -result {157.4 1 0 0 0 0}
 
+# The budget is of a run on the schematic, so the sizer's figure is its schematic form, without
+# the wiring allowances and the shield
 test ota-hand {the OTA's share of .noise in hold against the sizer's figure, within 20 %} -body {
     set sizing [ortho::sizer::read_sizing [file join $root build integrator sizing.tcl]]
-    set predicted [dict get $sizing predicted tt hold_noise_mv]
+    set predicted [dict get $sizing predicted_schematic tt hold_noise_mv]
     set budget [split [string trim [ortho::params::read_text [file join $noise_cases tt.budget] budget]] \n]
     set power 0.0
     foreach line [lrange $budget 1 end] {

@@ -8,7 +8,7 @@
 # BENCH is op, openloop, loop, linearity, settling, settling_20n (the settling
 # bench at the 20 ns gate of the gate_settling row), noise, cmrr, psrr or offset;
 # all of them by default. The noise bench names the devices of its netlist, so
-# with extracted cells its deck is written again from the netlists as included.
+# its deck is written again for each form from the netlists as included.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 lappend auto_path [file join $root lib]
@@ -88,8 +88,8 @@ if {[catch {
             }
             set folder [file join $root build runs timing ${bench}_$form]
             set source $path
-            if {$bench eq "noise" && $form eq "extracted"} {
-                set source [noise_deck $included [file join $root build runs timing noise_extracted.sp]]
+            if {$bench eq "noise"} {
+                set source [noise_deck $included [file join $root build runs timing noise_$form.sp]]
             }
             ortho::runs::prepare $folder [ortho::compare::deck $source $corner $included]
             lappend seconds [timed_run $folder $replaced]

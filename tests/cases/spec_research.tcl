@@ -20,6 +20,7 @@ set block_overhead 0.10         ;# SC-CMFB, switches and top-level routing, shar
 # PARASITICS OUTSIDE THE OTA
 set cvg_extra 0.1e-12           ;# switches and wiring on each virtual ground
 set cout_extra 0.1e-12          ;# wiring on each output, beyond the SC-CMFB capacitors
+set shield_area_cap 68e-18      ;# Metal4 to Metal5 under the Cf plates, F/um2 (SG13G2 Process Specification, section 2.17, typical)
 
 # SWITCHES AND SC-CMFB
 set switch_ratio 8              ;# input switch pole over the hold crossover

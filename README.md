@@ -62,7 +62,7 @@ The tool itself is `bin/ortho-sizer`, and `bin/ortho-sizer help` lists its comma
 | `ortho-sizer bench noise [--cycles trnoise]` | writes the noise bench from the integrator netlist, one noise source for each group of fingers: trnoise in its static windows, trrandom in its cycles (or trnoise, for the check outside sign-off) |
 | `ortho-sizer layout input_pair --params FILE` | draws the input pair from a parameter file |
 | `ortho-sizer layout ota --sizing FILE` | draws the OTA of a sizing, the input pair placed on top |
-| `ortho-sizer layout CELL --sizing FILE` | draws `cf_array`, `int_switches` or `sc_cmfb` of a sizing |
+| `ortho-sizer layout CELL --sizing FILE` | draws `cf_array`, `int_switches` or `sc_cmfb` of a sizing, or the `integrator` tile from the four drawn cells |
 
 `make check-ota` runs the op, openloop and loop benches at every corner and compares them with the sizing.
 `make check-integrator` runs the clocked transient from uncharged capacitors, its DC-aided hold point and the
@@ -84,8 +84,11 @@ writes the shift of each figure to `doc/extraction.md`. It runs outside CI.
 the schematic, with the extracted OTA and with all four extracted, measures both Cf of the extracted array
 against their units by hand, and runs cmrr at the 30 tt samples with the schematic and the extracted array; it
 writes `doc/cells_extraction.md` and runs outside CI.
-`make check-layout` runs the layout rule check on the input pair, the OTA, the Cf array, the switches and the
-SC-CMFB, and `make picture` draws the pictures of their layouts in `doc/`.
+`make extraction-tile` extracts the integrator tile and compares the capacitance from each output to vss with
+the hand figure of its bottom plates over the shield's stripes; it writes `doc/tile_extraction.md` and runs
+outside CI.
+`make check-layout` runs the layout rule check on the input pair, the OTA, the Cf array, the switches, the
+SC-CMFB and the tile with its shield, and `make picture` draws the pictures of their layouts in `doc/`.
 `make JOBS=N` sets how many ngspice runs go side by side (default: the cores of the machine).
 
 ## Folders
@@ -93,11 +96,11 @@ SC-CMFB, and `make picture` draws the pictures of their layouts in `doc/`.
 | folder | holds |
 |---|---|
 | `bin/` | the `ortho-sizer` entry script |
-| `lib/` | Tcl packages: parameter files, finger plans of rows, the floorplans of the pair, the OTA, the Cf array and the switch cells, tables, crossings, lookup, runs, sizer, OTA and integrator cells, loop margins, xschem |
+| `lib/` | Tcl packages: parameter files, finger plans of rows, the floorplans of the pair, the OTA, the Cf array, the switch cells and the tile, tables, crossings, lookup, runs, sizer, OTA and integrator cells, loop margins, xschem |
 | `spec/` | design choices the sizer reads beside the locked limits |
 | `xschem/` | schematics and symbols written by the sizer, compared by signoff with those just built |
-| `benches/` | plain ngspice testbenches that signoff runs; `benches/checks/` holds the check decks of `make check-integrator` and the scripts of `make crossings`, `make extraction` and `make time-benches` |
-| `layout/` | Magic Tcl generators (the row generator, the input pair, the OTA, the Cf array, the switches and the SC-CMFB) and the layout rule check |
+| `benches/` | plain ngspice testbenches that signoff runs; `benches/checks/` holds the check decks of `make check-integrator` and the scripts of `make crossings`, `make extraction`, `make extraction-cells`, `make extraction-tile` and `make time-benches` |
+| `layout/` | Magic Tcl generators (the row generator, the input pair, the OTA, the Cf array, the switches, the SC-CMFB and the integrator tile) and the layout rule check |
 | `signoff/` | `integrator.toml`, the locked limits copy and the pending list |
 | `tests/` | tcltest files, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
 | `doc/` | design notes, the design review table and run reports |

@@ -269,6 +269,56 @@ minutes and half of the 63.3 CPU-minutes with every bench on these extractions g
 before the tile's shield and wiring, its DRC, LVS and extraction and the W/2 fault; the longest single run is
 a noise run, 352 s at tt.
 
+## The tile
+
+The integrator tile is drawn (*Integrator*, section Tile), so every bench that instantiates the integrator
+runs on the tile's extraction, and the noise bench's deck is written from it. The tile is signed off with its
+wiring capacitance only (`parasitics = "c"`). `signoff sim signoff/integrator.toml BENCH --corner tt
+--samples 0` ran one run of each bench at tt, one bench a core side by side, on the tree committed as TILE;
+each time holds the tile's extraction of about 3.5 s (`benches/checks/time.tcl` cannot time the tile, since
+its decks probe the schematic's inner nets by their hierarchical names, which signoff maps and ngspice alone
+does not). The wires' resistance was timed the same way on the tile of the sizing before (two-finger input
+switches):
+
+| bench | runs in signoff | four cells extracted, 04895b2 (s) | tile, C only (s) | tile with R (s) |
+|---|---|---|---|---|
+| op | 33 | 1.93 | 5.35 | |
+| openloop | 33 | 5.86 | 8.64 | 26.1 |
+| loop | 33 | 24.68 | 53.12 | |
+| linearity | 33 | 37.81 | 40.93 | 158.5 |
+| settling, both gates | 6 | 12.00 | 13.06 | |
+| noise | 3 | 352.34 | 341.01 | |
+| cmrr | 30 | 4.41 | 6.29 | |
+| psrr | 30 | 1.48 | 6.60 | |
+| offset | 30 | 2.33 | 6.00 | |
+
+With the wires' resistance a linearity run takes four times the one with capacitance only, 87 CPU-minutes
+for its 33 runs alone, so the resistance waits (`unbuilt:review3:T1`). The loop bench still wires the four
+cells itself and does not see the tile; it takes twice as long as at 04895b2 because every one of its 29
+operating points now goes through gmin stepping on the cells' extractions, against 9 of the 33 runs at
+87508ce. Its start point was set for the sizing before, whose input and feedback switches had two fingers;
+on the schematic the same deck needs no gmin stepping (28.5 s). The short benches take 3 to 4 s more than the
+figures of 04895b2, about the extraction that each `signoff sim` makes.
+
+The full `signoff run` on the same tree took 18.7 minutes on six cores, the spec group 857 s and the faults
+266 s. Its run folders give each bench's CPU time as the time from a run's deck to the end of its log:
+
+| share | budget (CPU-min) | four cells extracted, 04895b2 | the tile's signoff run |
+|---|---|---|---|
+| op, openloop, loop | 24 | 19.6 | 33.4 |
+| linearity | 26 | 20.8 | 19.8 |
+| noise | 16 | 17.6 | 17.9 |
+| cmrr, psrr, offset | 6 | 4.1 | 4.7 |
+| settling | 2 | 1.2 | 1.4 |
+| all | 74 | 63.3 | 77.2 |
+
+The loop bench puts op, openloop and loop 9.4 CPU-minutes over their share and everything over the 74; the
+noise bench sits 1.9 over its 16. The serial line grows by the tile's layout (1.6 s of Magic), its DRC, LVS
+and extraction (11, 3 and 3 s for all six cells in signoff's log, the tile's share of each a few seconds),
+the tile's extraction and the noise deck in `make views` (about 5 s), and the 34 new unit tests of the tile's
+plan, the shield check, the shield's capacitance and the tile's outline. Projected as before, the serial
+9.1 minutes of 04895b2 and half of the 77.2 CPU-minutes give 47.7 minutes on 2 cores, before the W/2 fault.
+
 ## Shares of the fourth review
 
 *Design review of the integrator plan*, section Fourth review, U4, sets the shares again from the projection of

@@ -406,7 +406,7 @@ layout` printed them, and the sizer's estimate of each equals the drawn outline 
 | cell | outline (µm) | area (µm²) | contents |
 |---|---|---|---|
 | cf_array | 110.32 × 113.92 | 12,567.7 | both Cf, 8 units a side of 25.36 µm, 4 rows of 4, dummy strips |
-| int_switches | 32.52 × 61.63 | 2,004.2 | track, dump, input, feedback and pre-charge switches, phase logic; 33 devices and 32 dummies |
+| int_switches | 32.52 × 61.63 | 2,004.2 | track, dump, input, feedback and pre-charge switches, phase logic; 29 devices and 32 dummies |
 | sc_cmfb | 45.90 × 37.13 | 1,704.3 | four 7 µm cap_cmim, eight refresh switches and 16 dummies |
 
 ### Cf array
@@ -475,42 +475,118 @@ both through Via4, a Metal4 pad and Via3), the N side's drops mirror the P side'
 runs the same length. Metal4 holds only the eight pads of 0.5 × 1.3 µm, none under the MIM. Every net is
 reached on its Metal3 line at the left.
 
+## Tile
+
+`ortho-sizer layout integrator` places the four drawn cells into the `integrator` tile
+(`layout/integrator.tcl`), and `make layout` draws it last. Its floorplan comes from `lib/tile_layout.tcl`,
+which also gives the sizer its block area: the tile of this sizing is 119.10 × 131.30 µm (15,638 µm²), and
+the drawn outline equals the plan's (`tile-outline` in `tests/tile_layout.test`, `tile-area-gds` in
+`tests/cells.test`).
+
+![integrator tile](integrator_layout.png)
+
+We place the OTA at the left and the SC-CMFB over the switches at the right, all three on a channel of
+Metal2 tracks along the bottom, and the Cf array in MIM over the lot with its lower left corner at the
+channel's. The array's 110.32 × 113.92 µm cover every device of the OTA but the input pair's top 9.3 µm, every
+device of the switches, and the SC-CMFB's switches. The SC-CMFB is placed so that its capacitor row clears the
+array's top edge by 1.8 µm of Metal5, since MIM is one layer; that row, the pair's top and the top plates'
+stacks set the tile's height, and the array with its two side stacks sets the width. One substrate ring on vss
+closes the tile.
+
+| where (µm from the tile's lower left) | what |
+|---|---|
+| x 4.89 to 63.00, y 15.69 to 125.54 | OTA, its spine of Metal3 lines at its left edge |
+| x 63.40 to 64.40 | gutter with the vg_p and vg_n lines from the top-plate stacks down to the channel |
+| x 71.30 to 103.82, y 15.69 to 77.32 | int_switches |
+| x 64.80 to 110.70, y 91.88 to 129.01 | sc_cmfb, its capacitors above y 117.46 |
+| x 4.39 to 114.71, y 2.29 to 116.21 | cf_array, over the shield |
+| y 2.29 to 14.69 | channel: vss and vdd on 2 µm tracks, then one 0.3 µm track for each other net |
+
+Every spine line of a cell that leaves it drops in Metal3 to its track in the channel. The sc_cmfb's lines
+drop past the switches' left edge, the gutter's lines come down between the OTA and the sc_cmfb, and the
+bottom plates leave through a Metal5 tab from each side strip to a stack (Via4, a Metal4 pad, Via3, Via2)
+onto the out_p track at the left and the out_n track at the right. The top plates leave up their TopMetal2
+straps past the array's top edge, each through TopVia2, TopMetal1, TopVia1, Metal5, Via4, Metal4 and Via3
+to a Metal3 jog into the gutter; the b stack sits 1 µm below the a stack and its gutter line left of a's, so
+the jogs never cross.
+
+The shield is six Metal4 stripes on vss under the array, with 0.6 µm gaps. Two stripes of 29.6 µm stand
+over the OTA and the gutter for the array's full height, since the OTA carries no clock. Right of them, three
+stripes stand over the channel and the switches up to y 89.58: the first cut lies over the switches' vrst_p
+and vrst_n lines, left of their first clock line (rst), and the second just past the switches' right edge, so
+the switches' clock tracks and gates sit under one 25.5 µm stripe. A horizontal cut at y 89.58 to 90.18 lies
+in the free space between the switches and the SC-CMFB, and the sixth stripe covers the SC-CMFB's switches up
+to the array's top edge (26.0 µm high). The clock inputs never enter the channel: rst and trk drop from the
+switches straight to the tile's bottom edge, cm1 and cm2 rise from the SC-CMFB's spine to its top edge. Each
+lower stripe is tied to the vss track by a stack of Via2 and Via3 away from every drop, the upper one by a
+Via3 onto the SC-CMFB's vss drop. `ortho::tile_layout::check_shield` refuses a plan with a stripe over
+30 µm wide both ways, a gap under 0.6 µm, or a clock route under a gap (the routes are the switches' cell
+right of its port lines, the SC-CMFB's switches and the four clock lines to the edges), and the layout rule
+check reads the same from the drawn tile (every stripe at most 30 µm wide, tied by Via3 and on vss, gaps of
+0.6 µm, at least 97 % of the array covered, and no gate or wire of the twelve clock nets under a gap).
+
+Ports and probed nets:
+
+| net | reached at |
+|---|---|
+| vss, vdd, out_p, out_n, ibias, vocm, in_p, in_n, vrst_p, vrst_n | their tracks at the tile's left edge, Metal2 |
+| rst, trk | their Metal3 lines at the bottom edge, x 79.15 and 79.85 |
+| cm1, cm2 | their Metal3 lines at the top edge, x 68.45 and 69.15 |
+| vg_p, vg_n, amp_p, amp_n, vcmfb | labelled on their tracks, 2 µm in from the left edge |
+| the OTA's fold_n, fold_p, tail, drop_p, drop_n, vbt, vbp, vcn, vcp | labelled xota_NET in the top cell at their lines' tops |
+| the switches' trk_b, run, ron, nand_mid, ron_b, rst_d, rst_b, nor_mid | labelled xsw_NET likewise |
+| the SC-CMFB's top_p, top_n, gate_p, gate_n | labelled xcmfb_NET likewise |
+
+The shield adds about 0.41 pF to each output by the plates' Metal5 area at 68 aF/µm² (SG13G2 Process
+Specification, section 2.17, typical), and the sizer counts it in the output load with the wiring
+allowance. That moved the hold crossover down and let the input and feedback switches drop from two fingers
+to one. `make extraction-tile` compares the capacitance from each output to vss in the extracted tile with
+the hand figure of the plates over the stripes (`doc/tile_extraction.md`).
+
 ## Sign-off
 
-The Cf array, the switches and the SC-CMFB are drawn, and the loop bench wires them itself around the OTA, so
-the four margin rows run on extracted netlists: the OTA with its wiring capacitance, the other three cells
-with the wires' resistance. Every other bench instantiates the integrator, which has no layout yet, and runs
-on its schematic. `signoff run signoff/integrator.toml` on the tree committed as 04895b2 (before its pending
-list dropped the four margin rows, which it asked for; 12.7 minutes on eight cores) gave:
+The integrator tile is drawn, so every bench that instantiates the integrator runs on its extraction: the
+whole tile with its wiring capacitance, the shield and the Cf plates included (`parasitics = "c"`; with the
+wires' resistance one linearity run took three times as long, *Budgets*, section The tile). The loop bench
+wires the OTA, the SC-CMFB, the Cf array and the switches itself, so the four margin rows run on their own
+extractions (the OTA with its wiring capacitance, the other three with the wires' resistance). The noise
+bench is written from the tile's extraction (`make views` runs `signoff extract` and then `ortho-sizer bench
+noise` on it), since it names the devices that it simulates. `signoff run signoff/integrator.toml` on the
+tree committed as TILE (before its pending list dropped the thirteen rows that it asked to drop; 18.7 minutes
+on six cores) gave:
 
 | row | where | netlist | worst | limit |
 |---|---|---|---|---|
-| supply_current | 30 tt samples | schematic | 0.375 mA | at most 1.0 mA |
-| dc_gain | 30 tt samples | schematic | 68.94 dB (68.94 to 69.78) | at least 66 dB |
-| diff_phase_margin | 30 tt samples | extracted | 67.54° (67.54 to 70.11) | at least 55° |
-| cm_phase_margin | 30 tt samples | extracted | 81.94° (81.94 to 82.34) | at least 50° |
-| nonlinearity | 30 tt samples | schematic | 0.0022 % (0.00022 to 0.0022) | at most 0.25 % |
-| charge_gain | 30 tt samples | schematic | 257.89 to 258.03 mV/pC | 219 to 297 mV/pC |
-| zero_level | 30 tt samples | schematic | −1.0164 V (−1.0164 to −0.9897) | −1.05 to −0.95 V |
-| supply_current_corners | tt, ss_hot, ff_cold | schematic | 0.356 mA (ff_cold) | at most 1.0 mA |
-| dc_gain_corners | tt, ss_hot, ff_cold | schematic | 69.29 dB (ss_hot) | at least 66 dB |
-| diff_phase_margin_corners | tt, ss_hot, ff_cold | extracted | 68.05° (ss_hot) | at least 55° |
-| cm_phase_margin_corners | tt, ss_hot, ff_cold | extracted | 81.53° (ff_cold) | at least 50° |
-| nonlinearity_corners | tt, ss_hot, ff_cold | schematic | 0.0040 % (ff_cold) | at most 0.25 % |
-| charge_gain_corners | tt, ss_hot, ff_cold | schematic | 234.54 to 286.55 mV/pC | 219 to 297 mV/pC |
-| zero_level_corners | tt, ss_hot, ff_cold | schematic | −1.0043 V (ff_cold) | −1.05 to −0.95 V |
-| hold_noise | tt, ss_hot, ff_cold | schematic | 0.175 mV (ss_hot; 0.136 to 0.175) | at most 2.0 mV |
-| noise_method | tt, ss_hot, ff_cold | schematic | 0.928 (tt; 0.928 to 1.038) | 0.85 to 1.15 |
-| gate_settling (stretch) | tt, ss_hot, ff_cold at 20 ns and 440 ns | schematic | 328.4 % (ss_hot, 20 ns) | at most 0.2 % |
-| cmrr (stretch) | 30 tt samples | schematic | 59.89 dB (59.89 to 89.33) | at least 80 dB |
-| psrr (stretch) | 30 tt samples | schematic | 60.68 dB (60.68 to 79.93) | at least 60 dB |
-| offset_spread (stretch) | 30 tt samples | schematic | 8.50 mV, mean + 3 sigma | at most 5 mV |
+| supply_current | 30 tt samples | tile | 0.363 mA (0.311 to 0.363) | at most 1.0 mA |
+| dc_gain | 30 tt samples | tile | 68.94 dB (68.94 to 69.79) | at least 66 dB |
+| diff_phase_margin | 30 tt samples | cells | 63.39° (63.39 to 66.21) | at least 55° |
+| cm_phase_margin | 30 tt samples | cells | 81.90° (81.90 to 82.30) | at least 50° |
+| nonlinearity | 30 tt samples | tile | 0.0027 % (0.00073 to 0.0027) | at most 0.25 % |
+| charge_gain | 30 tt samples | tile | 256.97 to 257.06 mV/pC | 219 to 297 mV/pC |
+| zero_level | 30 tt samples | tile | −1.0325 V (−1.0325 to −1.0111) | −1.05 to −0.95 V |
+| supply_current_corners | tt, ss_hot, ff_cold | tile | 0.356 mA (ff_cold) | at most 1.0 mA |
+| dc_gain_corners | tt, ss_hot, ff_cold | tile | 69.29 dB (ss_hot) | at least 66 dB |
+| diff_phase_margin_corners | tt, ss_hot, ff_cold | cells | 63.21° (ss_hot) | at least 55° |
+| cm_phase_margin_corners | tt, ss_hot, ff_cold | cells | 81.49° (ff_cold) | at least 50° |
+| nonlinearity_corners | tt, ss_hot, ff_cold | tile | 0.0054 % (ff_cold) | at most 0.25 % |
+| charge_gain_corners | tt, ss_hot, ff_cold | tile | 233.76 to 285.38 mV/pC | 219 to 297 mV/pC |
+| zero_level_corners | tt, ss_hot, ff_cold | tile | −1.0283 V (ff_cold) | −1.05 to −0.95 V |
+| hold_noise | tt, ss_hot, ff_cold | tile | 0.187 mV (ss_hot; 0.131 to 0.187) | at most 2.0 mV |
+| noise_method | tt, ss_hot, ff_cold | tile | 0.947 (ff_cold; 0.947 to 1.031) | 0.85 to 1.15 |
+| area | the tile's outline | tile | 15,638 µm² | at most 40,000 µm² |
+| gate_settling (stretch) | tt, ss_hot, ff_cold at 20 ns and 440 ns | tile | 263.8 % (ss_hot, 20 ns) | at most 0.2 % |
+| cmrr (stretch) | 30 tt samples | tile | 49.29 dB (49.29 to 50.89) | at least 80 dB |
+| psrr (stretch) | 30 tt samples | tile | 62.70 dB (62.70 to 69.06) | at least 60 dB |
+| offset_spread (stretch) | 30 tt samples | tile | 7.05 mV, mean + 3 sigma | at most 5 mV |
 
-DRC, LVS and pex passed for all five drawn cells, and the six faults were caught, among them
-`cf_array_no_dummy_strips`. signoff runs a row with samples at the tt samples only, so the `_corners` copies in
-`signoff/integrator.toml` hold the same figures at every corner. hold_noise, noise_method and the stretch rows
-cmrr, psrr and offset_spread are in *Noise, CMRR, PSRR and offset*. `doc/budgets.md` has the time of each
-bench.
+Every binding row is met. DRC, LVS and pex passed for all six drawn cells, the tile among them, and the six
+faults were caught. The zero level now sits 17.5 mV inside its lower limit at the worst sample, against 33.6
+mV on the schematic at 04895b2; the drawn switches move it, as the extraction of the three cells showed below,
+and the sizer does not model that shift. The DM margin fell from 67.54° to 63.39° because the input and
+feedback switches now take one finger (section Tile). CMRR falls from 59.89 dB on the schematic to 49.29 dB
+on the tile, mostly the 7.0 fF between the drawn array's two Cf (`unbuilt:layout:cf_balance`). signoff runs
+a row with samples at the tt samples only, so the `_corners` copies in `signoff/integrator.toml` hold the
+same figures at every corner. `doc/budgets.md` has the time of each bench.
 
 ### Extraction shift of the three cells
 
@@ -547,8 +623,10 @@ The 7.0 fF between the two is the plate wiring's, and it costs CMRR: at the 30 t
   the 1 ns clocked check `fullscale@CORNER` holds the residue to 2 µV.
 - The clocked checks run outside CI (`make check-integrator`): the steady-state and step checks and the
   warm-up at tt only, the full-scale residue check and the nine-charge linearity run at tt, ss_hot and ff_cold.
-- The integrator tile is not drawn, so every row but the four margin rows holds on the schematic only, and
-  the area row is open.
+- The tile is signed off with its wiring capacitance only, as the OTA is (`unbuilt:review3:T1`), and the W/2
+  fault has no entry yet (`unbuilt:fault:input_pair_w_half`).
+- The loop bench still wires the four cells itself and sees neither the shield nor the tile's wiring between
+  them.
 - The Cf array interleaves its capacitors in y only, and its two Cf differ by 7.0 fF in the extraction
   (`unbuilt:layout:cf_balance`).
 - The noise bench runs cycles of 180 ns rather than the corner's frame, and CMRR misses its stretch row

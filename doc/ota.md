@@ -52,7 +52,7 @@ corners as they do on silicon.
 | output current | min(I_tail/2, I_branch) at the worst corner against qfs over the 200 ns pulse, plus cload times the output slope |
 | hold noise | white and 1/f input noise of pair, sink and source over the hold bandwidth, from the frame rate up, referred out by 1/β (the OTA's part only) |
 | area | each row of fingers with its two end dummies takes ((fingers + 2) × (L + 1.37 µm) + 9.9 µm) × 10.53 µm, fitted to the input pair as signoff measures it (706.46 µm² for two rows of 8 + 2 at L 1 µm, 1230.1 µm² for two rows of 24 + 2 at L 0.5 µm) |
-| block area | OTA rows plus both Cf as arrays of 10 µm cap_cmim units at an 11.8 µm pitch (52 a side), plus 10 % for SC-CMFB, switches and routing, held under the area row less 5 % |
+| block area | in the search, the OTA's outline plus both Cf as their array draws them, plus 10 % for SC-CMFB, switches and routing; once the parts are sized, the integrator tile's outline (*Integrator*, section Tile); either held under the area row less 5 % |
 | W/2 gain | the chosen design with the pair's fingers halved at the same current |
 
 The rows are judged with the fingers as drawn (the kit's `pre_layout=0`) and with the wiring allowances of the
@@ -185,11 +185,17 @@ Predicted figures of the same run (drawn form, with the wiring allowances):
 | supply current (mA) | 0.341 | 0.331 | 0.355 |
 | DC gain with the pair's W cut to half (dB) | 67.5 | 67.3 | 67.4 |
 
+The sizing of this release (`ortho-sizer size integrator` with the shield in the output load, *Integrator*,
+section Tile) keeps every role above and predicts a DM margin in hold of 71.2, 70.4 and 71.7°, a CM margin
+in hold of 83.2, 83.4 and 82.7° and an OTA output noise in hold of 0.120, 0.132 and 0.106 mV at tt, ss_hot
+and ff_cold; the 0.41 pF of shield on each output lowers the crossover.
+
 The drawn OTA takes 6,383 µm² (section Layout); the area model of rows of single fingers gave 12,125 µm² for
 the same sizing, and the block estimate was then 22,951 µm² (29,266 µm² with the old model) against the 40,000 µm²
-row. With the Cf array drawn (*Integrator*, section Layout of the parts) it reads 20,846 µm², the OTA and the
+row. With the Cf array drawn (*Integrator*, section Layout of the parts) it read 20,846 µm², the OTA and the
 array's 12,568 µm² with the spec's 10 % for the SC-CMFB, the switches and the routing; the four drawn cells
-side by side take 22,660 µm². The W/2 cut leaves the predicted gain 1.3 to 1.5 dB above the dc_gain
+side by side take 22,660 µm². With the tile drawn (*Integrator*, section Tile) the block area is the tile's
+outline, 15,638 µm², since the OTA, the switches and the SC-CMFB's switches sit under the array. The W/2 cut leaves the predicted gain 1.3 to 1.5 dB above the dc_gain
 limit, so the planned fault would still escape; it stays listed.
 
 ## Prediction against simulation
@@ -228,7 +234,10 @@ crossovers within 1.1, the margins within 10° and the second pole within 1.5.
 Gain, swing gains and supply current hold within 1.06, and every crossover but two groups within 1.1. The DM
 crossover in the three reset states reads 0.853 to 0.901 at tt and ss_hot, and the CM crossover in integrate
 0.899 at ff_cold, just past the factor; both are listed misses of `predicted-simulated-loops`. Neither state
-binds a margin (the reset margins are above 115°). With the body effect left out (`side_gain` with body 0)
+binds a margin (the reset margins are above 115°). With this release's sizing, whose input and feedback
+switches take one finger (section Sized design), `predicted-simulated-loops` reads the DM crossover in the
+reset states at 0.849 to 0.898 at tt and ss_hot, and the CM crossover at ff_cold at 0.879 to 0.908 in
+reset_cm2, integrate and hold; the listed miss carries those figures. With the body effect left out (`side_gain` with body 0)
 the same design reads 2.0 to 2.3 dB lower (67.1 to 67.6 dB), about the error of the gain of 5e1e4ed. Before the schematic's gate capacitances
 were in the prediction, the second pole read 0.85 and the crossovers 0.82 to 0.90.
 
