@@ -274,7 +274,7 @@ a noise run, 352 s at tt.
 The integrator tile is drawn (*Integrator*, section Tile), so every bench that instantiates the integrator
 runs on the tile's extraction, and the noise bench's deck is written from it. The tile is signed off with its
 wiring capacitance only (`parasitics = "c"`). `signoff sim signoff/integrator.toml BENCH --corner tt
---samples 0` ran one run of each bench at tt, one bench a core side by side, on the tree committed as TILE;
+--samples 0` ran one run of each bench at tt, one bench a core side by side, on the tree committed as 098ab00;
 each time holds the tile's extraction of about 3.5 s (`benches/checks/time.tcl` cannot time the tile, since
 its decks probe the schematic's inner nets by their hierarchical names, which signoff maps and ngspice alone
 does not). The wires' resistance was timed the same way on the tile of the sizing before (two-finger input

@@ -552,8 +552,8 @@ wires the OTA, the SC-CMFB, the Cf array and the switches itself, so the four ma
 extractions (the OTA with its wiring capacitance, the other three with the wires' resistance). The noise
 bench is written from the tile's extraction (`make views` runs `signoff extract` and then `ortho-sizer bench
 noise` on it), since it names the devices that it simulates. `signoff run signoff/integrator.toml` on the
-tree committed as TILE (before its pending list dropped the thirteen rows that it asked to drop; 18.7 minutes
-on six cores) gave:
+tree that 098ab00 commits, but for its pending list, which still held the thirteen rows that the run asked to
+drop, and five unit tests corrected after it (18.7 minutes on six cores), gave:
 
 | row | where | netlist | worst | limit |
 |---|---|---|---|---|

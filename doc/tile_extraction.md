@@ -1,15 +1,17 @@
 # Shield capacitance of the extracted tile
 
 `make extraction-tile` (`benches/checks/tile.tcl`) extracted the integrator tile with `signoff extract`
-and compared the capacitance from each output to vss with the shield's hand figure, at commit 87508ce with changes to Makefile, bin/ortho-sizer, lib/cf_layout.tcl, lib/integrator.tcl, lib/pkgIndex.tcl, lib/sizer.tcl, signoff/integrator.toml, spec/integrator.tcl, tests/cases/spec_research.tcl, tests/cases/spec_sweep.tcl not yet committed.
+and compared the capacitance from each output to vss with the shield's hand figure, at commit 1419d6a.
 This file is written by that script; it is not edited by hand.
 
 The hand figure is the overlap of the output's bottom plates (Metal5) with the shield's stripes at
-68 aF/um2 (Metal4 to Metal5, SG13G2 Process Specification, section 2.17, typical), and the plates'
-edges over a stripe at 49.5 aF/um, which the specification does not list and the kit's Magic extraction
-rules give. The extraction also holds the outputs' tracks and lines to vss, so the ratio sits a little
-above 1. The stripe that covers least of an output holds 3.0 % of the overlap of out_n, so a stripe missing or
-left off vss moves its output past the 4 % limit; a factor of 2 in either figure does too.
+68 aF/um2 (Metal4 to Metal5, SG13G2 Process Specification, section 2.17, typical), with the plates' edges
+over a stripe at 49.5 aF/um and the stripes' edges under a plate at 42.0 aF/um. The specification lists no
+fringe, so those two come from the kit's Magic extraction rules. The extraction also holds the outputs'
+tracks and lines to vss, so the ratio sits a little above 1, and the limit is 5 %: a factor of 2 in either
+figure fails it by far. The stripe that covers least of an output holds 3.0 % of the overlap of out_n,
+which this limit would not see; the layout rule check fails a tile whose stripes cover under 97 % of the
+array or any stripe without its Via3 (`rules-tile-*` in `tests/check_rules.test`).
 
 ```
 output    overlap um2  plate edge um  stripe edge um   hand fF  extracted fF   ratio  verdict
