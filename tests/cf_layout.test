@@ -313,4 +313,22 @@ test cf-estimate-gds {the estimate is within 1 % of the outline of build/gds/cf_
     set faults
 } -result {}
 
+# SHIELD LOAD
+# Two rows of 105.04 x 26.56 um and two strips of 2.34 um along 110.98 and 107.38 um,
+# less their 2.34 um square corner: 6,085.21 um2 by hand on either side
+test cf-plate-areas {the Metal5 area of each capacitor's bottom plates against the hand sum} -body {
+    set areas [ortho::cf_layout::plate_areas [ortho::cf_layout::plan $eight]]
+    set hand [expr {2 * 105.04 * 26.56 + 2.34 * 110.98 + 107.38 * 2.34 - 2.34 * 2.34}]
+    list [close_to [dict get $areas bottom_a] $hand] [close_to [dict get $areas bottom_b] $hand] [format %.2f $hand]
+} -result {1 1 6085.21}
+
+test cf-shield-load {the sizer's load beyond the devices is the wiring allowance and the shield under one side's plates} -body {
+    package require ortho::sizer
+    set spec [ortho::sizer::read_spec [file join $root spec integrator.tcl]]
+    set shielded [ortho::sizer::output_extra $spec]
+    dict set spec shield_area_cap 0.0
+    list [format %.4e $shielded] [format %.4e [ortho::sizer::output_extra $spec]] \
+        [format %.4e [expr {0.1e-12 + 6085.2116 * 68e-18}]]
+} -result {5.1379e-13 1.0000e-13 5.1379e-13}
+
 cleanupTests

@@ -580,10 +580,12 @@ drop, and five unit tests corrected after it (18.7 minutes on six cores), gave:
 | offset_spread (stretch) | 30 tt samples | tile | 7.05 mV, mean + 3 sigma | at most 5 mV |
 
 Every binding row is met. DRC, LVS and pex passed for all six drawn cells, the tile among them, and the six
-faults were caught. The zero level now sits 17.5 mV inside its lower limit at the worst sample, against 33.6
+faults were caught. The tile is not marked finished in the configuration (no `density = true`), so the kit's
+density rules, Metal4's among them, did not run on it. The zero level now sits 17.5 mV inside its lower limit at the worst sample, against 33.6
 mV on the schematic at 04895b2; the drawn switches move it, as the extraction of the three cells showed below,
-and the sizer does not model that shift. The DM margin fell from 67.54° to 63.39° because the input and
-feedback switches now take one finger (section Tile). CMRR falls from 59.89 dB on the schematic to 49.29 dB
+and the sizer does not model that shift. The DM margin fell from 67.54° to 63.39°, while the sizer predicts a
+rise to 71.2° in hold; the input and feedback switches, now of one finger (section Tile), are the only change in
+what the loop bench simulates. CMRR falls from 59.89 dB on the schematic to 49.29 dB
 on the tile, mostly the 7.0 fF between the drawn array's two Cf (`unbuilt:layout:cf_balance`). signoff runs
 a row with samples at the tt samples only, so the `_corners` copies in `signoff/integrator.toml` hold the
 same figures at every corner. `doc/budgets.md` has the time of each bench.
