@@ -25,7 +25,8 @@ namespace eval ::ortho::tile_layout {
         gutter_gap    0.40
         plate_gap     1.80
         vg_rise       5.30
-        vg_step       1.00
+        vg_step       6.00
+        topmetal2_gap 2.00
         label_h       1.00
         tie_drop      0.60
     }
@@ -194,29 +195,47 @@ proc ::ortho::tile_layout::plan {cells} {
     }
 
     # STACKS
-    # The bottom plates leave through their side strips' Metal5, the top plates
-    # up their TopMetal2 straps past the array's top edge, b below a, and down
-    # the gutter between the OTA and the SC-CMFB.
+    # The bottom plates leave through their side strips' Metal5. The top plates
+    # leave up their TopMetal2 straps past the array's top edge, each turning
+    # in TopMetal2 to a stack over its gutter line between the OTA and the
+    # SC-CMFB. The strap that turns lower must not pass the other strap's
+    # column on its way, which rises past it to the upper turn.
     set stacks [list \
         [dict create net [dict get $array_pins bottom_a] kind side x $out_p_x y [dict get $track_y [dict get $array_pins bottom_a]] \
             edge $array_x] \
         [dict create net [dict get $array_pins bottom_b] kind side x $out_n_x y [dict get $track_y [dict get $array_pins bottom_b]] \
             edge [expr {$array_x + $array_w}]]]
-    set vg_b [expr {$array_top + [rule vg_rise]}]
-    set vg_a [expr {$vg_b + [rule vg_step]}]
-    foreach cap {b a} y [list $vg_b $vg_a] {
+    set turns [dict create]
+    foreach cap {a b} {
         lassign [dict get $array straps $cap] sx0 sy0 sx1 sy1
         set net [dict get $array_pins top_$cap]
-        lappend stacks [dict create net $net kind strap x [expr {$array_x + ($sx0 + $sx1) / 2.0}] y $y \
+        dict set turns $cap [dict create net $net x [expr {$array_x + ($sx0 + $sx1) / 2.0}] \
             strap [list [expr {$array_x + $sx0}] $array_top [expr {$array_x + $sx1}]] gutter [dict get $gutter $net]]
     }
-    if {[dict get $gutter [dict get $array_pins top_a]] < [dict get $gutter [dict get $array_pins top_b]]} {
-        error "the a strap's gutter line must lie right of the b strap's, or their jogs cross"
+    set order {}
+    foreach {lower upper} {a b b a} {
+        lassign [dict get $turns $lower strap] lx0 ly0 lx1
+        set gutter_x [dict get $turns $lower gutter]
+        set from [expr {min($lx0, $gutter_x - 1.0)}]
+        set to [expr {max($lx1, $gutter_x + 1.0)}]
+        lassign [dict get $turns $upper strap] ux0 uy0 ux1
+        if {$ux1 + [rule topmetal2_gap] <= $from || $ux0 - [rule topmetal2_gap] >= $to} {
+            set order [list $lower $upper]
+            break
+        }
+    }
+    if {$order eq ""} {
+        error "each top plate's turn to its gutter line passes the other strap's column, so the two cross"
+    }
+    set vg_low [expr {$array_top + [rule vg_rise]}]
+    set vg_high [expr {$vg_low + [rule vg_step]}]
+    foreach cap $order y [list $vg_low $vg_high] {
+        lappend stacks [dict merge [dict get $turns $cap] [dict create kind strap y $y]]
     }
 
     # HEIGHT
     set top_inner [expr {max($ota_y + [dict get $ota height] + [dict get $ota bottom],
-        $cmfb_y + [dict get $cmfb height] + [dict get $cmfb bottom], $vg_a + [rule vg_step])}]
+        $cmfb_y + [dict get $cmfb height] + [dict get $cmfb bottom], $vg_high + 1.0)}]
     set height [expr {$top_inner + [rule ring_gap] + $ring_w + $oxide}]
 
     # SHIELD
@@ -453,9 +472,10 @@ proc ::ortho::tile_layout::check_shield {stripes clock_routes region} {
 
 # Shapes {layer box} of a stack as the generator paints them. A side stack
 # rises from its track through Via2, Via3 and Via4 to a Metal5 tab that joins
-# the array's side strip; a strap stack drops from the TopMetal2 strap
-# through TopVia2, TopMetal1, TopVia1, Metal5, Via4, Metal4 and Via3 to a
-# Metal3 jog into the gutter. The vias sit apart so that none stacks on another.
+# the array's side strip; a strap stack turns from the TopMetal2 strap to its
+# gutter line and drops there through TopVia2, TopMetal1, TopVia1, Metal5, Via4,
+# Metal4 and Via3 onto the line's top. The vias sit apart so that none stacks
+# on another.
 proc ::ortho::tile_layout::stack_shapes {stack} {
     set half [expr {[ortho::rows::rule via] / 2.0}]
     set line [expr {[ortho::rows::rule line_w] / 2.0}]
@@ -475,17 +495,17 @@ proc ::ortho::tile_layout::stack_shapes {stack} {
         return $shapes
     }
     lassign [dict get $stack strap] sx0 sy0 sx1
-    set gutter [dict get $stack gutter]
-    set jog [expr {$y - 4.45}]
+    set x [dict get $stack gutter]
     set top [expr {0.62 / 2.0}]
     lappend shapes \
         [list m7 [list $sx0 $sy0 $sx1 [expr {$y + 1.0}]]] \
-        [list m6 [list $sx0 [expr {$y - 3.2}] $sx1 [expr {$y + 1.0}]]] \
+        [list m7 [list [expr {min($sx0, $x - 1.0)}] [expr {$y - 1.0}] [expr {max($sx1, $x + 1.0)}] [expr {$y + 1.0}]]] \
+        [list m6 [list [expr {$x - 1.0}] [expr {$y - 3.2}] [expr {$x + 1.0}] [expr {$y + 1.0}]]] \
         [list m5 [list [expr {$x - 0.55}] [expr {$y - 4.2}] [expr {$x + 0.55}] [expr {$y - 1.9}]]] \
         [list m4 [list [expr {$x - 0.25}] [expr {$y - 4.7}] [expr {$x + 0.25}] [expr {$y - 3.45}]]] \
-        [list m3 [list [expr {$x - $half}] [expr {$jog - $line}] [expr {$gutter + $line}] [expr {$jog + $line}]]] \
-        [list via6 [list $sx0 [expr {$y - 1.0}] $sx1 [expr {$y + 1.0}]]] \
-        [{*}$via via5 $x [expr {$y - 2.4}] $top] [{*}$via via4 $x [expr {$y - 3.75}] $half] [{*}$via via3 $x $jog $half]
+        [list via6 [list [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]]] \
+        [{*}$via via5 $x [expr {$y - 2.4}] $top] [{*}$via via4 $x [expr {$y - 3.75}] $half] \
+        [{*}$via via3 $x [expr {$y - 4.45}] $half]
     return $shapes
 }
 

@@ -121,6 +121,34 @@ test tile-plan-missing-cell {a tile without its Cf array is refused} -body {
     ortho::tile_layout::plan [dict remove [ortho::integrator::tile_cells $design [dict get $design parts]] cf_array]
 } -returnCodes error -result {the tile needs the cell cf_array}
 
+# TOP-PLATE STACKS
+# The strap that turns lower must keep 2 um of TopMetal2 from the other strap's column
+proc turns {ota_width} {
+    set design [ortho::sizer::read_sizing $::sizing_file]
+    set cells [ortho::integrator::tile_cells $design [dict get $design parts]]
+    dict set cells ota width $ota_width
+    set plan [ortho::tile_layout::plan $cells]
+    set result {}
+    foreach stack [dict get $plan stacks] {
+        if {[dict get $stack kind] eq "strap"} {
+            lappend result [dict get $stack net] [format %.2f [expr {[dict get $stack y] - [lindex [dict get $plan region] 3]}]]
+        }
+    }
+    return $result
+}
+
+test tile-turns-right {with the gutter right of both straps the right strap (b, vg_p) turns lower} -body {
+    turns 58.11
+} -result {vg_p 5.30 vg_n 11.30}
+
+test tile-turns-left {with the gutter over the left strap the left strap (a, vg_n) turns lower} -body {
+    turns 51.60
+} -result {vg_n 5.30 vg_p 11.30}
+
+test tile-turns-crossing {with the gutter between the straps either turn would cross the other strap} -body {
+    turns 54.50
+} -returnCodes error -result {each top plate's turn to its gutter line passes the other strap's column, so the two cross}
+
 # THE DRAWN TILE
 test tile-outline {the drawn tile's outline is the plan's} -body {
     set plan [ortho::integrator::layout_plan integrator [ortho::sizer::read_sizing $sizing_file]]

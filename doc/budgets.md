@@ -294,11 +294,17 @@ switches):
 
 With the wires' resistance a linearity run takes four times the one with capacitance only, 87 CPU-minutes
 for its 33 runs alone, so the resistance waits (`unbuilt:review3:T1`). The loop bench still wires the four
-cells itself and does not see the tile, yet it takes twice as long as at 04895b2, and we have not found why.
-In the signoff run every one of its 33 runs went through gmin stepping on the cells' extractions (9 of 33 at
-87508ce), but a direct ngspice run of its tt deck that needed no gmin stepping still took 50 to 57 s, and the
-same deck on the schematic took 28.5 s. The cells' extractions hold about as many elements as at 04895b2
-(498 resistors against 514); the sizing's one-finger input and feedback switches are the change between. The short benches take 3 to 4 s more than the
+cells itself and does not see the tile, yet it takes twice as long as at 04895b2. In the signoff run every
+one of its 33 runs went through gmin stepping on the cells' extractions (9 of 33 at 87508ce), and a direct
+ngspice run of its tt deck without any gmin stepping still took 50 to 57 s, its 29 operating points, not its
+AC sweeps, taking the time (58 s with every AC sweep replaced by an operating point). The first operating
+point at tt took 67 Newton iterations with every cell's schematic, 65 and 66 with the extracted OTA or
+SC-CMFB alone in place of its schematic, 415 with the extracted switches alone and 1,606, through true gmin
+stepping, with the extracted Cf array alone; all four extracted, 349. The Cf array's extraction holds a node,
+`untied_substrate`, that reaches nothing but capacitors (the array has no tap), so it floats at DC; with that
+node put on ground in a copy of the deck, the same operating point took 64 iterations. Why the extracted
+switches take 415 is not known yet, nor why the loop ran at twice the speed at 04895b2 with the same Cf array;
+the one-finger input and feedback switches of this sizing are the change between. The short benches take 3 to 4 s more than the
 figures of 04895b2, about the extraction that each `signoff sim` makes.
 
 The full `signoff run` on the same tree took 18.7 minutes on six cores, the spec group 857 s and the faults
@@ -316,7 +322,7 @@ The full `signoff run` on the same tree took 18.7 minutes on six cores, the spec
 The loop bench puts op, openloop and loop 9.4 CPU-minutes over their share and everything over the 74; the
 noise bench sits 1.9 over its 16. The serial line grows by the tile's layout (1.6 s of Magic), its DRC, LVS
 and extraction (11, 3 and 3 s for all six cells in signoff's log, the tile's share of each a few seconds),
-the tile's extraction and the noise deck in `make views` (about 5 s), and the 36 new unit tests of the tile's
+the tile's extraction and the noise deck in `make views` (about 5 s), and the 39 new unit tests of the tile's
 plan, the shield check, the shield's capacitance and load, and the tile's outline. Projected as before, the serial
 9.1 minutes of 04895b2 and half of the 77.2 CPU-minutes give 47.7 minutes on 2 cores, before the W/2 fault.
 

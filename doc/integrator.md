@@ -506,9 +506,14 @@ Every spine line of a cell that leaves it drops in Metal3 to its track in the ch
 drop past the switches' left edge, the gutter's lines come down between the OTA and the sc_cmfb, and the
 bottom plates leave through a Metal5 tab from each side strip to a stack (Via4, a Metal4 pad, Via3, Via2)
 onto the out_p track at the left and the out_n track at the right. The top plates leave up their TopMetal2
-straps past the array's top edge, each through TopVia2, TopMetal1, TopVia1, Metal5, Via4, Metal4 and Via3
-to a Metal3 jog into the gutter; the b stack sits 1 µm below the a stack and its gutter line left of a's, so
-the jogs never cross.
+straps past the array's top edge, each turning in TopMetal2 to its gutter line and dropping there through
+TopVia2, TopMetal1, TopVia1, Metal5, Via4, Metal4 and Via3 onto the line's top. The strap that turns lower,
+5.3 µm above the array, is the one whose turn keeps 2 µm of TopMetal2 from the other strap's column; the other
+turns 6 µm higher, over the first one's end. With this OTA the gutter lies right of both straps and b turns
+first; a narrower OTA puts the gutter over strap a, and a turns first, and a gutter between the two straps is
+refused (`tile-turns-*` in `tests/tile_layout.test`). A first drawing ran Metal3 jogs from the straps to the
+gutter, which crossed the SC-CMFB's spine and the other top plate once the OTA was narrower, as a trial with
+the input pair at half its fingers showed.
 
 The shield is six Metal4 stripes on vss under the array, with 0.6 µm gaps. Two stripes of 29.6 µm stand
 over the OTA and the gutter for the array's full height, since the OTA carries no clock. Right of them, three
