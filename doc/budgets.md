@@ -121,6 +121,8 @@ same log; the unit tests are those that passed, beside the two listed misses. Th
 | 0796f37 | second read of the drawn OTA | 32.8 | 1,211 | 293 | 691 |
 | 174da5e | the repeatable noise bench and the refusals' tests | 40.3 | 1,476 | 378 | 737 |
 | 04895b2 | the Cf array, the switches and the SC-CMFB drawn, the loop bench on their extraction | 38.3 | 1,449 | 302 | 871 |
+| 87508ce | notes of the drawn cells (the other six cores busy with other runs) | 55.3 | 2,122 | 439 | 871 |
+| fa9e639 | the integrator tile, every bench but the loop bench on its extraction | 54.3 | 2,199 | 396 | 911 |
 
 The c7e125f run took 6 to 7 minutes longer than the runs before and after it on the same work, within the
 machine's spread. The 174da5e run shared the machine with `make refusals` on a third core. Its noise runs
@@ -325,6 +327,10 @@ and extraction (11, 3 and 3 s for all six cells in signoff's log, the tile's sha
 the tile's extraction and the noise deck in `make views` (about 5 s), and the 39 new unit tests of the tile's
 plan, the shield check, the shield's capacitance and load, and the tile's outline. Projected as before, the serial
 9.1 minutes of 04895b2 and half of the 77.2 CPU-minutes give 47.7 minutes on 2 cores, before the W/2 fault.
+`.ci/run` on a clean clone of fa9e639, pinned to two cores with an empty HOME, took 54.3 minutes: 36.7 in the
+spec group, 6.6 in the faults and 11.0 in the serial rest, 6.6 minutes over the projection and 5.7 under the
+60. The spec group took 1.5 times its 1,449 s at 04895b2, so the loop bench's slow operating points are the
+first place to save time before the W/2 fault's rebuild and second extraction are added.
 
 ## Shares of the fourth review
 
