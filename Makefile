@@ -9,11 +9,11 @@ TABLES := build/tables/.built
 SIZING := build/integrator/sizing.tcl
 PAIR_PARAMS := build/integrator/input_pair.params
 
-.PHONY: all views size schematic noise-bench layout tables check-layout check-tables check-ota check-integrator crossings extraction extraction-cells extraction-tile picture time-benches unit refusals signoff test clean
+.PHONY: all views size schematic noise-bench loop-bench layout tables check-layout check-tables check-ota check-integrator crossings extraction extraction-cells extraction-tile picture time-benches unit refusals signoff test clean
 
 all: views signoff
 
-views: schematic layout noise-bench
+views: schematic layout noise-bench loop-bench
 
 $(TABLES): lib/tables.tcl signoff/integrator.limits.toml
 	bin/ortho-sizer tables --jobs $(JOBS)
@@ -40,6 +40,12 @@ noise-bench: schematic layout
 	$(SIGNOFF) extract signoff/integrator.toml integrator
 	bin/ortho-sizer bench noise --netlist build/extracted/integrator.spice
 
+# The loop bench wires the cells itself; what the tile adds between them goes into
+# its deck from the extractions of the tile and of the four cells.
+loop-bench: noise-bench
+	$(SIGNOFF) extract signoff/integrator.toml ota cf_array int_switches sc_cmfb
+	bin/ortho-sizer bench loop --netlist build/extracted/integrator.spice --cells build/extracted
+
 layout: $(SIZING)
 	bin/ortho-sizer layout input_pair --params $(PAIR_PARAMS)
 	bin/ortho-sizer layout ota --sizing $(SIZING)
@@ -63,18 +69,19 @@ check-tables: $(TABLES)
 check-ota: schematic
 	bin/ortho-sizer compare integrator --jobs $(JOBS)
 
-# Clocked transient from uncharged capacitors, its DC-aided hold point, the step response,
+# Clocked transient from uncharged capacitors, its DC-aided hold point, the step response
+# of the schematic and of the extracted tile,
 # the full-scale residue, nine charges of the linearity bench and its warm-up, the
 # sampled noise of the pre-charge and track switches alone, the noise cycles in the frame
 # of the limits and with trnoise sources, and the planted doubling of the pre-charge sources
-check-integrator: schematic
+check-integrator: views
 	bin/ortho-sizer bench noise --cycles trnoise --out build/benches/noise_trnoise.sp
 	rm -rf build/planted
 	mkdir -p build/planted
 	cp -r bin lib build/planted/
 	patch -d build/planted -p1 < tests/cases/noise/precharge_doubled.patch
 	build/planted/bin/ortho-sizer bench noise --out build/planted/noise.sp
-	JOBS=$(JOBS) $(TCLSH) benches/checks/run.tcl clocked hold_point step fullscale@tt fullscale@ss_hot fullscale@ff_cold \
+	JOBS=$(JOBS) $(TCLSH) benches/checks/run.tcl clocked hold_point step step_tile fullscale@tt fullscale@ss_hot fullscale@ff_cold \
 		linearity9@tt linearity9@ss_hot linearity9@ff_cold warmup@tt ktc@tt ktc_track@tt frames@ss_hot \
 		trnoise_cycles@tt precharge_doubled@tt
 
@@ -89,11 +96,12 @@ time-benches: views
 	$(SIGNOFF) extract signoff/integrator.toml ota
 	$(TCLSH) benches/checks/time.tcl
 
-# op, openloop and loop at every corner on the schematic and with the extracted
-# OTA, outside CI; writes doc/extraction.md
+# op, openloop and loop at every corner on the schematic and on the extracted tile
+# (the loop bench on the extracted cells with the tile's wiring), outside CI;
+# writes doc/extraction.md
 extraction: views
 	rm -f build/extracted/*.spice
-	$(SIGNOFF) extract signoff/integrator.toml ota
+	$(SIGNOFF) extract signoff/integrator.toml integrator ota cf_array int_switches sc_cmfb
 	$(TCLSH) benches/checks/extraction.tcl --jobs $(JOBS)
 
 # loop and linearity at tt with the extracted cells around the OTA, the extracted

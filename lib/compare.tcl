@@ -5,6 +5,7 @@ package require ortho::params
 package require ortho::tables
 package require ortho::margin
 package require ortho::cf_layout
+package require ortho::loop_wiring
 
 namespace eval ::ortho::compare {
     namespace export deck run within
@@ -63,6 +64,22 @@ proc ::ortho::compare::deck {bench corner netlists {supply ""} {settings {}} {se
         lappend lines ".include [file normalize $netlist]"
     }
     return [join [concat $lines $body] \n]
+}
+
+# A deck on the schematic's cells alone, without the tile's wiring that the loop
+# bench carries, as the prediction in the schematic's form has none
+proc ::ortho::compare::without_wiring {text} {
+    if {[string first $ortho::loop_wiring::begin $text] < 0} {
+        return $text
+    }
+    return [ortho::loop_wiring::splice $text [ortho::loop_wiring::empty]]
+}
+
+# Inner nets of the integrator's cells as the extracted tile labels them in its
+# top cell: xdut.xota.tail is xdut.xota_tail
+proc ::ortho::compare::tile_names {text} {
+    regsub -all {(xdut\.x[a-z0-9]+)\.} $text {\1_} text
+    return $text
 }
 
 # The prediction of a sizing under the load that the schematic holds: without
@@ -132,7 +149,14 @@ proc ::ortho::compare::run {predicted limits_path benches netlists runs jobs {re
         set name [dict get $corner name]
         foreach bench {op openloop loop} {
             set folder [file join $runs $name $bench]
-            ortho::runs::prepare $folder [deck [file join $benches $bench.sp] $corner $netlists]
+            set text [deck [file join $benches $bench.sp] $corner $netlists]
+            if {[llength $replaced] == 0} {
+                set text [without_wiring $text]
+            }
+            if {"integrator" in $replaced} {
+                set text [tile_names $text]
+            }
+            ortho::runs::prepare $folder $text
             lappend folders $folder
         }
 

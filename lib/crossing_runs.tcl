@@ -39,7 +39,8 @@ proc ::ortho::crossing_runs::prepare {crossings benches root netlists runs} {
     foreach crossing $crossings {
         dict for {bench item} $benches {
             set folder [file join $runs [dict get $crossing name] $bench]
-            set deck [ortho::compare::deck [file join $root [dict get $item deck]] $crossing $netlists]
+            set deck [ortho::compare::without_wiring \
+                [ortho::compare::deck [file join $root [dict get $item deck]] $crossing $netlists]]
             ortho::runs::prepare $folder $deck
             lappend plan [list $crossing $bench $folder]
         }

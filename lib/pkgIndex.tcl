@@ -22,3 +22,4 @@ package ifneeded ortho::ota_layout 1.0 [list source [file join $dir ota_layout.t
 package ifneeded ortho::cf_layout 1.0 [list source [file join $dir cf_layout.tcl]]
 package ifneeded ortho::switch_layout 1.0 [list source [file join $dir switch_layout.tcl]]
 package ifneeded ortho::tile_layout 1.0 [list source [file join $dir tile_layout.tcl]]
+package ifneeded ortho::loop_wiring 1.0 [list source [file join $dir loop_wiring.tcl]]

@@ -257,6 +257,10 @@ test report-degrees {a margin row is reported in degrees} -body {
     lindex [split [ortho::compare::report {{tt pm_dm_hold_zero 70.6 67.2 -3.4 1 deg}}] \n] 1
 } -match glob -result {tt*pm_dm_hold_zero*-3.400  within 10 deg}
 
+test tile-names {inner nets of the cells take the tile's labels, the tile's own nets stay} -body {
+    ortho::compare::tile_names "let tail = v(xdut.xota.tail)\n.nodeset v(xdut.vcmfb)=0.84 v(xota.fold_p)=0.36"
+} -result "let tail = v(xdut.xota_tail)\n.nodeset v(xdut.vcmfb)=0.84 v(xota.fold_p)=0.36"
+
 # PREDICTION AGAINST SIMULATION
 # op, openloop and loop at each corner on the built netlists, and openloop at the
 # three swing points at 3.0 V, against the prediction in the schematic's form;

@@ -101,10 +101,11 @@ if {[catch {
             set text [ortho::compare::deck $path [lindex $corners $index] [list [file join $netlists integrator.spice]] "" $settings]
         } else {
             set text [ortho::params::read_text $path "check deck"]
-            if {![regexp -line {^\.include build/netlist/} $text]} {
-                error "check deck $name.sp includes no netlist of build/netlist"
+            if {![regexp -line {^\.include build/(netlist|extracted)/} $text]} {
+                error "check deck $name.sp includes no netlist of build/netlist or build/extracted"
             }
             regsub -all -line {^\.include build/netlist/} $text ".include $netlists/" text
+            regsub -all -line {^\.include build/extracted/} $text ".include [file join $root build extracted]/" text
         }
         set folder [file join $root build runs checks [string map {@ _} $item]]
         ortho::runs::prepare $folder $text

@@ -196,6 +196,31 @@ The loop bench at tt on this release's netlist, from the run of `ortho-sizer com
 | hold_zero | 70.7° | 54.0 MHz | 80.3° | 34.7 MHz |
 | hold_full | 70.7° | 54.0 MHz | 80.3° | 34.7 MHz |
 
+### Tile wiring
+
+The tile's extraction holds what the cells' own extractions do not: the Metal4 shield under the Cf plates,
+the routing between the cells and the coupling of nets that sit side by side. Because the loop bench wires the
+cells itself, `make loop-bench` (run by `make views`) writes that difference into the deck's block between
+`* TILE WIRING` and `* END OF TILE WIRING`. `ortho-sizer bench loop` reads the tile's extraction and the four
+cells' extractions, names every net as the bench does (a tile label `xota_fold_p` is `xota.fold_p`, the OTA
+side `a_p` of the probe is the tile's `out_p`, and the array's `untied_substrate` is vss), and writes one
+capacitor for each pair of nets where the tile holds at least 0.01 fF more than the cells. A pair that the cells
+hold more of by up to 1 fF is left out and counted; more than that stops the command, because the nets were
+matched wrongly. The committed deck must equal the one just written, which signoff checks as it does the noise
+bench.
+
+On the tile of this release the block holds 196 capacitors and 1,389.5 fF. Each output gains 396 to 400 fF
+to vss, mostly the shield less the array's own 59 fF to the substrate, and 28 fF between the two outputs. The
+virtual grounds gain 18 and 22 fF to vss and 24 fF between them, and the OTA inputs 10 to 13 fF to vss. The
+cells hold 0.76 fF more than the tile over all their pairs, the largest 0.17 fF (`ibias` to `xota.vbt`). The
+runs that compare the sizer's prediction in the schematic's form with a simulation of the schematic leave the
+block out (`ortho-sizer compare integrator`, the crossings), since that prediction carries no wiring either.
+
+With the block, the least DM margin at tt rose from 64.46° (hold_zero, at 65.5 MHz before it was written)
+to 68.97° at 47.9 MHz, and the CM margin from 82.07° to 83.39° (`signoff sim signoff/integrator.toml loop
+--samples 0` on the tree of this change). At ss_hot and ff_cold the DM margin reads 67.48° and 70.12°,
+the CM margin 83.62° and 82.88°.
+
 Hold is the worst state for both loops: csrc is on the dump node, so the virtual grounds carry only Cf, the
 switches and the OTA gates. Reset is the mildest, because Cf hangs on the outputs through the pre-charge
 switches. The refresh capacitor in cm2 raises the CM loop gain but adds as much load, so the CM margin moves by
@@ -264,6 +289,26 @@ overshoots less than a second-order loop of the same margin, so the step reading
 degrees high. A factor of two in the loop gain would move the margin by about 15°, and a loop of the wrong
 sense would not settle at all. Both runs are those of this release's netlist (`make check-integrator` and the
 comparison below).
+
+The extracted tile cannot be opened, so `benches/checks/step_tile.sp` puts a charge of 3.885 fC on each virtual
+ground (antiphase, a pulse of 100 ps area) in hold at zero charge, tt, with the same aids on the tile's
+labelled nets. Cf takes it, and Vd steps by the charge over Cf with the closed loop's overshoot, after a kick
+of the opposite sign that Cf couples onto the outputs at once. A charge into the OTA gates instead first
+charges their own capacitance through the input switch and overshot by 75 % in a trial, which says nothing of
+the margin. One run (`tclsh benches/checks/run.tcl step_tile`, in `make check-integrator`, on the tree of this
+change) gave:
+
+| method | hold_zero, tt |
+|---|---|
+| loop-gain probe, `benches/loop.sp` with the tile wiring, extracted cells | 68.97° at 47.9 MHz |
+| loop-gain probe without the tile wiring | 64.46° at 65.5 MHz |
+| step of the extracted tile, overshoot 2.01 %, second-order reading | 68.97° |
+| Vd step against 2 × 3.885 fC / 7.77 pF = 1.000 mV by hand | 0.998 mV |
+
+The step of the tile agrees with the probe that carries the tile's wiring to the printed digit, closer than
+its second-order reading can claim, and lies 4.5° from the probe without the wiring, so the step can tell the
+two apart. A pulse of 110 ps area in a first trial gave a 1.0985 mV step, the factor 1.1 of the charge, which
+checks the Cf that the step sees.
 
 ## Prediction against simulation
 
