@@ -9,7 +9,7 @@ TABLES := build/tables/.built
 SIZING := build/integrator/sizing.tcl
 PAIR_PARAMS := build/integrator/input_pair.params
 
-.PHONY: all views size schematic noise-bench loop-bench layout tables check-layout check-tables check-ota check-integrator crossings extraction extraction-cells extraction-tile picture time-benches unit refusals signoff test clean
+.PHONY: all views size schematic noise-bench loop-bench layout tables check-layout check-tables check-ota check-integrator crossings extraction extraction-cells extraction-tile tile-figures picture time-benches unit refusals signoff test clean
 
 all: views signoff
 
@@ -75,6 +75,7 @@ check-ota: schematic
 # sampled noise of the pre-charge and track switches alone, the noise cycles in the frame
 # of the limits and with trnoise sources, and the planted doubling of the pre-charge sources
 check-integrator: views
+	bin/ortho-sizer bench noise --out build/benches/noise_schematic.sp
 	bin/ortho-sizer bench noise --cycles trnoise --out build/benches/noise_trnoise.sp
 	rm -rf build/planted
 	mkdir -p build/planted
@@ -118,6 +119,12 @@ extraction-tile: views
 	rm -f build/extracted/*.spice
 	$(SIGNOFF) extract signoff/integrator.toml integrator
 	$(TCLSH) benches/checks/tile.tcl
+
+# The linearity figures of signoff against a plain ngspice run of its deck, and the
+# reset noise on the extracted tile against kT/C of the drawn Cf, at tt, outside CI;
+# writes doc/tile_figures.md
+tile-figures: views
+	JOBS=$(JOBS) $(TCLSH) benches/checks/figures.tcl
 
 # The pictures of the layouts in doc/input_pair.md, doc/ota.md and doc/integrator.md
 picture: layout

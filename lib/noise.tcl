@@ -983,3 +983,70 @@ proc ::ortho::noise::report {folder} {
     lappend lines [format "hold_noise_mv = %.5f" [expr {$hold * 1e3}]]
     return $lines
 }
+
+# DECK AGAINST NETLIST
+# Groups a written deck names, in order, as the lines it wrote for them
+proc ::ortho::noise::deck_groups {text} {
+    set result {}
+    set previous ""
+    foreach line [split $text \n] {
+        if {[regexp {^\.param use(\d+)=1$} $line -> index] && [string match "\\* *: * x *, drain *" $previous]} {
+            if {$index != [llength $result] + 1} {
+                error "the deck's source $index follows [llength $result] groups"
+            }
+            lappend result [string range $previous 2 end]
+        }
+        set previous $line
+    }
+    return $result
+}
+
+# A deck's use<K> settings mean nothing on a netlist whose groups differ from
+# those it was written from, so the two lists must be the same
+proc ::ortho::noise::check_deck_groups {text groups deck netlist} {
+    set written [deck_groups $text]
+    set expected [lmap group $groups {
+        dict with group {}
+        format "%s: %d x %s, drain %s, gate %s, source %s" $name [llength $devices] $model $d $g $s
+    }]
+    if {[llength $written] != [llength $expected]} {
+        error "$deck holds [llength $written] noise groups, $netlist [llength $expected]: it was written from another netlist"
+    }
+    foreach line $written other $expected {
+        if {$line ne $other} {
+            error "$deck has group '$line' where $netlist has '$other': it was written from another netlist"
+        }
+    }
+}
+
+# use<K> settings of the noise bench that leave only the groups named, or the
+# groups whose channel joins one of the pairs of nets
+proc ::ortho::noise::keep_settings {groups names {channels {}}} {
+    set found {}
+    set settings {}
+    set index 0
+    foreach group $groups {
+        incr index
+        set name [dict get $group name]
+        set channel [lsort [lmap net [list [dict get $group d] [dict get $group s]] {regsub {__.*$} $net ""}]]
+        set pair [lsearch -inline -exact [lmap pair $channels {lsort $pair}] $channel]
+        if {$name in $names} {
+            lappend found $name
+        } elseif {$pair ne ""} {
+            lappend found $pair
+        } else {
+            lappend settings use$index 0
+        }
+    }
+    foreach name $names {
+        if {$name ni $found} {
+            error "the integrator netlist has no device group $name"
+        }
+    }
+    foreach pair $channels {
+        if {[lsort $pair] ni $found} {
+            error "the integrator netlist has no device group between [join $pair { and }]"
+        }
+    }
+    return $settings
+}

@@ -23,3 +23,4 @@ package ifneeded ortho::cf_layout 1.0 [list source [file join $dir cf_layout.tcl
 package ifneeded ortho::switch_layout 1.0 [list source [file join $dir switch_layout.tcl]]
 package ifneeded ortho::tile_layout 1.0 [list source [file join $dir tile_layout.tcl]]
 package ifneeded ortho::loop_wiring 1.0 [list source [file join $dir loop_wiring.tcl]]
+package ifneeded ortho::tile_figures 1.0 [list source [file join $dir tile_figures.tcl]]

@@ -20,12 +20,17 @@ package require ortho::noise
 # ktc: the noise bench with the sources of the pre-charge switches alone, for the
 # sampled reset noise on Cf against kT/C; sixty cycles and short static windows.
 # ktc_track: the same with the sources of the track switches alone.
+# ktc_tile: ktc on the tile's extraction, the pre-charge switches found by the nets
+# of their channels, since the extracted devices carry no names of the schematic.
 # frames: the noise bench's 30 cycles in the frame of the limits (500 ns reset with
 # the SC-CMFB refresh clocked, 440 ns gate, 1 us hold) against its short cycles.
 # trnoise_cycles: the deck with trnoise sources in the cycles, against the
 # trrandom cycles of the sign-off deck.
 # precharge_doubled: the deck of the planted noise patch, whose static reset
 # window must leave the method row's limits; two cycles only.
+# A form runs on the schematic unless it names the extracted netlist. The committed
+# noise bench is written from the extraction, so the schematic forms of the noise
+# bench take the deck that make check-integrator writes from the schematic.
 set forms {
     linearity9 {deck linearity settings {frames 10 warm 1 uncharged 0
         charge_1 0.5 charge_2 0 charge_3 0.75 charge_4 0.25 charge_5 0.125
@@ -33,34 +38,13 @@ set forms {
     warmup {deck linearity settings {frames 8 warm 0 uncharged 1
         charge_1 0 charge_2 0 charge_3 0 charge_4 0 charge_5 0.5
         charge_6 0 charge_7 1 charge_8 0}}
-    ktc {deck noise settings {cycles 60 warm 1 static_hold 0.3u static_reset 0.3u} keep {xsw.xprep xsw.xpren}}
-    ktc_track {deck noise settings {cycles 60 warm 1 static_hold 0.3u static_reset 0.3u} keep {xsw.xtrkp xsw.xtrkn}}
-    frames {deck noise settings {cycle_reset 500n cycle_gate 440n cycle_hold 1u refresh 1 static_hold 0.3u static_reset 0.3u}}
+    ktc {deck build/benches/noise_schematic settings {cycles 60 warm 1 static_hold 0.3u static_reset 0.3u} keep {xsw.xprep xsw.xpren}}
+    ktc_track {deck build/benches/noise_schematic settings {cycles 60 warm 1 static_hold 0.3u static_reset 0.3u} keep {xsw.xtrkp xsw.xtrkn}}
+    ktc_tile {deck noise netlist extracted settings {cycles 60 warm 1 static_hold 0.3u static_reset 0.3u}
+        channels {{xdut.vg_p vrst_p} {xdut.vg_n vrst_n}}}
+    frames {deck build/benches/noise_schematic settings {cycle_reset 500n cycle_gate 440n cycle_hold 1u refresh 1 static_hold 0.3u static_reset 0.3u}}
     trnoise_cycles {deck build/benches/noise_trnoise settings {static_hold 0.3u static_reset 0.3u}}
     precharge_doubled {deck build/planted/noise settings {cycles 2 warm 0}}
-}
-
-# use<K> settings of the noise bench that leave only the named groups' sources
-proc keep_settings {netlist names} {
-    set groups [dict get [ortho::noise::netlist_groups [ortho::params::read_text $netlist "integrator netlist"]] groups]
-    set found {}
-    set settings {}
-    set index 0
-    foreach group $groups {
-        incr index
-        set name [dict get $group name]
-        if {$name in $names} {
-            lappend found $name
-        } else {
-            lappend settings use$index 0
-        }
-    }
-    foreach name $names {
-        if {$name ni $found} {
-            error "the integrator netlist has no device group $name"
-        }
-    }
-    return $settings
 }
 
 if {[llength $argv] == 0} {
@@ -69,6 +53,7 @@ if {[llength $argv] == 0} {
 }
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
 set netlists [file join $root build netlist]
+set extracted [file join $root build extracted]
 set limits [file join $root signoff integrator.limits.toml]
 
 if {[catch {
@@ -77,6 +62,7 @@ if {[catch {
         lassign [split $item @] name corner_name
         set path [file join $here $name.sp]
         set settings {}
+        set integrator [file join $netlists integrator.spice]
         if {[dict exists $forms $name]} {
             if {$corner_name eq ""} {
                 error "$name is a form of a bench and needs a corner: $name@CORNER"
@@ -88,8 +74,28 @@ if {[catch {
                 set path [file join [file dirname $here] $deck.sp]
             }
             set settings [dict get $forms $name settings]
-            if {[dict exists $forms $name keep]} {
-                lappend settings {*}[keep_settings [file join $netlists integrator.spice] [dict get $forms $name keep]]
+            if {[dict exists $forms $name netlist]} {
+                if {[dict get $forms $name netlist] ne "extracted"} {
+                    error "form $name names netlist '[dict get $forms $name netlist]', not extracted"
+                }
+                set integrator [file join $extracted integrator.spice]
+                if {![file exists $integrator]} {
+                    error "$integrator is missing (signoff extract signoff/integrator.toml integrator)"
+                }
+            }
+
+            # NOISE SOURCES
+            # The deck's use<K> follow the groups it was written from, so they must be
+            # the groups of the netlist that the run includes.
+            set bench [ortho::params::read_text $path "bench deck"]
+            if {[regexp -line {^\* Written by ortho-sizer bench noise} $bench]} {
+                set groups [dict get [ortho::noise::netlist_groups [ortho::params::read_text $integrator "integrator netlist"]] groups]
+                ortho::noise::check_deck_groups $bench $groups $path $integrator
+                set names [expr {[dict exists $forms $name keep] ? [dict get $forms $name keep] : {}}]
+                set channels [expr {[dict exists $forms $name channels] ? [dict get $forms $name channels] : {}}]
+                if {[llength $names] || [llength $channels]} {
+                    lappend settings {*}[ortho::noise::keep_settings $groups $names $channels]
+                }
             }
         }
         if {$corner_name ne ""} {
@@ -98,7 +104,7 @@ if {[catch {
             if {$index < 0} {
                 error "no corner $corner_name in $limits"
             }
-            set text [ortho::compare::deck $path [lindex $corners $index] [list [file join $netlists integrator.spice]] "" $settings]
+            set text [ortho::compare::deck $path [lindex $corners $index] [list $integrator] "" $settings]
         } else {
             set text [ortho::params::read_text $path "check deck"]
             if {![regexp -line {^\.include build/(netlist|extracted)/} $text]} {

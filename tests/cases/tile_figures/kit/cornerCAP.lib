@@ -1,0 +1,14 @@
+* capacitor corners, the lines that the check reads
+.LIB cap_typ
+.param cap_carea = 1.5E-15
+.param cap_cpara  = 1.0
+
+.include capacitors_mod.lib
+.ENDL cap_typ
+
+.LIB cap_wcs
+.param cap_carea = 1.1*1.5E-15
+.param cap_cpara  = 1.1
+
+.include capacitors_mod.lib
+.ENDL cap_wcs

@@ -87,6 +87,9 @@ writes `doc/cells_extraction.md` and runs outside CI.
 `make extraction-tile` extracts the integrator tile and compares the capacitance from each output to vss with
 the hand figure of its bottom plates over the shield's stripes; it writes `doc/tile_extraction.md` and runs
 outside CI.
+`make tile-figures` compares the linearity figures of signoff on the extracted tile with a plain ngspice run of
+the same deck and netlist, and the reset noise of the pre-charge switches on the tile with kT/C of the drawn
+Cf, both at tt; it writes `doc/tile_figures.md` and runs outside CI (about 6 minutes on two cores after the views).
 `make check-layout` runs the layout rule check on the input pair, the OTA, the Cf array, the switches, the
 SC-CMFB and the tile with its shield, and `make picture` draws the pictures of their layouts in `doc/`.
 `make JOBS=N` sets how many ngspice runs go side by side (default: the cores of the machine).
@@ -99,7 +102,7 @@ SC-CMFB and the tile with its shield, and `make picture` draws the pictures of t
 | `lib/` | Tcl packages: parameter files, finger plans of rows, the floorplans of the pair, the OTA, the Cf array, the switch cells and the tile, tables, crossings, lookup, runs, sizer, OTA and integrator cells, loop margins, xschem |
 | `spec/` | design choices the sizer reads beside the locked limits |
 | `xschem/` | schematics and symbols written by the sizer, compared by signoff with those just built |
-| `benches/` | plain ngspice testbenches that signoff runs; `benches/checks/` holds the check decks of `make check-integrator` and the scripts of `make crossings`, `make extraction`, `make extraction-cells`, `make extraction-tile` and `make time-benches` |
+| `benches/` | plain ngspice testbenches that signoff runs; `benches/checks/` holds the check decks of `make check-integrator` and the scripts of `make crossings`, `make extraction`, `make extraction-cells`, `make extraction-tile`, `make tile-figures` and `make time-benches` |
 | `layout/` | Magic Tcl generators (the row generator, the input pair, the OTA, the Cf array, the switches, the SC-CMFB and the integrator tile) and the layout rule check |
 | `signoff/` | `integrator.toml`, the locked limits copy and the pending list |
 | `tests/` | tcltest files, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |

@@ -152,7 +152,8 @@ noise across Cf. The far plate sits on the OTA output, which the OTA holds in un
 1/gm1, so only the share R/(R + 1/gm1) of kT/Cf appears across Cf. By hand, with the sizer's resistances of
 the two switches, gm1 and Cf = 7.732 pF at tt (sizing of the integrator OTA note), the differential held noise
 is 22.5 µV; with the far plate held ideally it would be sqrt(2 kT/Cf) = 32.7 µV. The run gave 19.9 µV
-(`tests/cases/noise/ktc_tt.post`), 0.88 of the hand figure.
+(`tests/cases/noise/ktc_tt.post`), 0.88 of the hand figure. The same check on the tile's extraction, with the
+Cf drawn there, is in *Linearity and reset noise of the extracted tile*.
 
 **kT/C of the track switch.** `ktc_track@tt` keeps the sources of the two track switches alone, 60 cycles.
 When a track switch opens, csrc keeps the noise that the switch put across it, and the charge that went through
