@@ -436,12 +436,14 @@ the Cf array, the sizer's sweep, the margins and the CACE datasheet.
        costs anything, and the sizer has no tables at ss −40 °C or ff 85 °C to mend a crossing.
      - Each margin is model error plus extraction shift plus tt sample spread; prediction and simulation under
        the same load; tables at ss −40 °C and ff 85 °C.
-     - In part: the margins are model error plus tt spread plus the extraction shift of the drawn OTA
-       (*Integrator OTA*, section Margins; *Extraction shift*), and the comparison is made against a
-       prediction in the schematic's form, without wiring allowances. The tables at ss −40 °C and ff 85 °C
-       are built, and the sizer judges every crossing with the margins (``sized-crossings`` in
-       ``tests/sizer.test``). The tt spread on the extracted OTA and the crossings on it are open as
-       ``unbuilt:review3:T4``.
+     - In part: the margins are model error plus tt spread plus the extraction shift of the whole tile, or
+       of the drawn OTA with the wires' resistance where that is worse (*Integrator OTA*, section Margins;
+       *Extraction shift*, ``make extraction``). The comparison runs the schematic without the loop bench's
+       tile wiring against a prediction in the schematic's form without wiring allowances, so both hold the
+       same load. The tables at ss −40 °C and ff 85 °C are built, and the sizer judges every crossing with
+       the margins (``sized-crossings`` in ``tests/sizer.test``). The tt spread on the extracted tile is
+       measured (0.51 dB, 0.89°, 0.12°, 6.5 %) but not yet in the margins, and the crossings run on the
+       schematic only (``unbuilt:review3:T4``).
    * - T5, the CACE datasheet from a second extraction
      - medium
      - cace 2.13 extracts the layout itself whenever its netlist is older than the layout, so its figures need

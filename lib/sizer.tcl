@@ -1616,7 +1616,14 @@ proc ::ortho::sizer::size_once {spec limits parts open} {
             lappend refused "bias: $message"
             continue
         }
-        set verdict [check $design $spec $limits $parts]
+        # A tile that cannot be drawn around it refuses this candidate too
+        if {[catch {check $design $spec $limits $parts} verdict options]} {
+            if {[lrange [dict get $options -errorcode] 0 1] ne {ORTHO TILE}} {
+                return -options $options $verdict
+            }
+            lappend refused "tile: $verdict"
+            continue
+        }
         set rows [dict get $verdict rows]
         if {![dict get $verdict pass]} {
             lappend refused [failing $rows]

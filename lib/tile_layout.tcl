@@ -164,7 +164,7 @@ proc ::ortho::tile_layout::plan {cells} {
     set cmfb_bottom [expr {$cmfb_y + [dict get $cmfb bottom]}]
     if {$cmfb_bottom < $switches_top + 2 * $gap_least + [rule tie_drop] + 0.5} {
         error [format "the SC-CMFB's bottom (%.2f um) sits on the switches' top (%.2f um): no room for the shield's cut" \
-            $cmfb_bottom $switches_top]
+            $cmfb_bottom $switches_top] {} {ORTHO TILE}
     }
     set places [dict create \
         ota [list $ota_x $ota_y] int_switches [list $switches_x $switches_y] \
@@ -225,7 +225,7 @@ proc ::ortho::tile_layout::plan {cells} {
         }
     }
     if {$order eq ""} {
-        error "each top plate's turn to its gutter line passes the other strap's column, so the two cross"
+        error "each top plate's turn to its gutter line passes the other strap's column, so the two cross" {} {ORTHO TILE}
     }
     set vg_low [expr {$array_top + [rule vg_rise]}]
     set vg_high [expr {$vg_low + [rule vg_step]}]
@@ -285,7 +285,7 @@ proc ::ortho::tile_layout::plan {cells} {
             set x [expr {$x + 0.5}]
         }
         if {$x > $x1 - 0.5} {
-            error [format "no place on the vss track for the tie of the stripe at x %.2f to %.2f um" $x0 $x1]
+            error [format "no place on the vss track for the tie of the stripe at x %.2f to %.2f um" $x0 $x1] {} {ORTHO TILE}
         }
         lappend ties [dict create kind track x $x y $vss_y]
     }

@@ -64,8 +64,8 @@ set margins {
     supply_current    0.06
     dc_gain           1.1
     swing_gain        0.5
-    diff_phase_margin 6.0
-    cm_phase_margin   3.9
+    diff_phase_margin 5.1
+    cm_phase_margin   2.9
     output_current    0.25
     hold_noise        0.5
     headroom          0.05

@@ -629,6 +629,24 @@ test crossings-refuse {a sizing whose every candidate fails a crossing names the
     ortho::sizer::size $spec $starved
 } -returnCodes error -match glob -result {*crossings: headroom at ss_cold_1v8_bcs:*}
 
+# A tile that cannot be drawn refuses its candidate; any other failure of the
+# parts stops the sizing as it is
+proc tile_refused {design spec limits sets} {
+    error "no room for the test's tile" {} {ORTHO TILE}
+}
+
+proc parts_broken {design spec limits sets} {
+    error "the test's parts are broken"
+}
+
+test tile-refuse {a sizing whose every candidate's tile cannot be drawn names the tile} -body {
+    ortho::sizer::size $spec $limits tile_refused
+} -returnCodes error -match glob -result {*tile: no room for the test's tile*}
+
+test tile-other-failure {a failure of the parts that is not the tile's stops the sizing unchanged} -body {
+    ortho::sizer::size $spec $limits parts_broken
+} -returnCodes error -result {the test's parts are broken}
+
 # COMMAND
 test cli-size-missing-spec {size with a missing specification exits 1 with a message} -body {
     run $sizer size integrator --spec [file join $scratch nospec.tcl]

@@ -60,13 +60,14 @@ The tool itself is `bin/ortho-sizer`, and `bin/ortho-sizer help` lists its comma
 | `ortho-sizer schematic integrator` | writes every cell of the integrator as xschem schematics and symbols and netlists them |
 | `ortho-sizer compare integrator` | runs op, openloop and loop at each corner against the prediction |
 | `ortho-sizer bench noise [--cycles trnoise]` | writes the noise bench from the integrator netlist, one noise source for each group of fingers: trnoise in its static windows, trrandom in its cycles (or trnoise, for the check outside sign-off) |
+| `ortho-sizer bench loop` | writes into the loop bench the capacitance that the tile's extraction adds between the four cells that the bench wires itself |
 | `ortho-sizer layout input_pair --params FILE` | draws the input pair from a parameter file |
 | `ortho-sizer layout ota --sizing FILE` | draws the OTA of a sizing, the input pair placed on top |
 | `ortho-sizer layout CELL --sizing FILE` | draws `cf_array`, `int_switches` or `sc_cmfb` of a sizing, or the `integrator` tile from the four drawn cells |
 
 `make check-ota` runs the op, openloop and loop benches at every corner and compares them with the sizing.
 `make check-integrator` runs the clocked transient from uncharged capacitors, its DC-aided hold point and the
-step response at tt, the full-scale residue and nine charges of the linearity bench at tt, ss_hot and ff_cold,
+step response at tt on the schematic and on the extracted tile, the full-scale residue and nine charges of the linearity bench at tt, ss_hot and ff_cold,
 the linearity bench's warm-up from uncharged capacitors at tt, the noise bench with the pre-charge switches'
 sources alone and with the track switches' alone at tt, its cycles with trnoise sources at tt, the planted
 doubling of the pre-charge sources at tt, and the noise bench's cycles in the frame of the limits at ss_hot
@@ -78,8 +79,8 @@ requires the tests that guard it to fail, about 15 minutes of one core.
 capacitor ranges on the schematic and writes their table with the sizer's predictions to `doc/crossings.md`.
 It runs outside CI.
 `make time-benches` times one run of each bench at tt, on the schematic and with the extracted OTA.
-`make extraction` runs op, openloop and loop at every corner on the schematic and with the extracted OTA and
-writes the shift of each figure to `doc/extraction.md`. It runs outside CI.
+`make extraction` runs op, openloop and loop at every corner on the schematic and on the extracted tile (the
+loop bench on the four extracted cells with the tile's wiring) and writes the shift of each figure to `doc/extraction.md`. It runs outside CI.
 `make extraction-cells` extracts the OTA and the three cells around it and runs loop and linearity at tt on
 the schematic, with the extracted OTA and with all four extracted, measures both Cf of the extracted array
 against their units by hand, and runs cmrr at the 30 tt samples with the schematic and the extracted array; it

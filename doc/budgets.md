@@ -332,6 +332,45 @@ spec group, 6.6 in the faults and 11.0 in the serial rest, 6.6 minutes over the 
 60. The spec group took 1.5 times its 1,449 s at 04895b2, so the loop bench's slow operating points are the
 first place to save time before the W/2 fault's rebuild and second extraction are added.
 
+## The tile's wiring in the loop bench
+
+`.ci/run` on a clean clone of 74e9429, pinned to two cores with an empty HOME on a quiet machine, took about 37
+minutes: the spec group 1,519 s and the faults 326 s, against 2,199 s and 396 s for fa9e639 on a machine that
+ran other work beside it. The loop bench ran faster there too. A plain `signoff sim` of it at tt took 29 s
+alone, against 50 to 57 s in the ledger above, and its cells now reach the Cf array's `untied_substrate` node
+only through the 1 mΩ resistor to ground that the extraction writes (`Rsubstrate`, beside a 1e15 Ω
+`Rfloat0`), so it no longer floats. Why the same deck took twice as long before was not traced further.
+
+With the tile's wiring in the loop bench (196 capacitors, section *Integrator*, Tile wiring), the signoff run
+of 19ae02c on six cores took 14.3 minutes, the spec group 676 s and the faults 169 s. Its run folders give each
+bench's CPU time as the time from a run's deck to the end of its post script:
+
+| bench | runs | CPU-min | mean run (s) |
+|---|---|---|---|
+| op | 33 | 1.25 | 2.3 |
+| openloop | 33 | 1.55 | 2.8 |
+| loop | 33 | 24.05 | 43.7 |
+| linearity | 33 | 15.88 | 28.9 |
+| noise | 3 | 14.76 | 295.1 |
+| settling, both gates | 6 | 0.92 | 9.2 |
+| cmrr | 30 | 1.48 | 3.0 |
+| psrr | 30 | 0.86 | 1.7 |
+| offset | 30 | 0.85 | 1.7 |
+| all | | 61.6 | |
+
+| share | budget (CPU-min) | this run |
+|---|---|---|
+| op, openloop, loop | 24 | 26.9 |
+| linearity | 26 | 15.9 |
+| noise | 16 | 14.8 |
+| cmrr, psrr, offset | 6 | 3.2 |
+| settling | 2 | 0.9 |
+| all | 74 | 61.6 |
+
+Six runs side by side on six cores slow each run, so these are upper figures for two cores. The loop bench
+puts op, openloop and loop 2.9 CPU-minutes over their share, and every other share holds. The serial line gains
+the cells' extraction and the tile wiring in `make views` (about 3 s) and the new unit tests.
+
 ## Shares of the fourth review
 
 *Design review of the integrator plan*, section Fourth review, U4, sets the shares again from the projection of

@@ -598,47 +598,49 @@ the hand figure of the plates over the stripes (`doc/tile_extraction.md`).
 The integrator tile is drawn, so every bench that instantiates the integrator runs on its extraction: the
 whole tile with its wiring capacitance, the shield and the Cf plates included (`parasitics = "c"`; with the
 wires' resistance one linearity run took three times as long, *Budgets*, section The tile). The loop bench
-wires the OTA, the SC-CMFB, the Cf array and the switches itself, so the four margin rows run on their own
-extractions (the OTA with its wiring capacitance, the other three with the wires' resistance). The noise
-bench is written from the tile's extraction (`make views` runs `signoff extract` and then `ortho-sizer bench
-noise` on it), since it names the devices that it simulates. `signoff run signoff/integrator.toml` on the
-tree that 098ab00 commits, but for its pending list, which still held the thirteen rows that the run asked to
-drop, and five unit tests corrected after it (18.7 minutes on six cores), gave:
+wires the OTA, the SC-CMFB, the Cf array and the switches itself on their own extractions (the OTA with its
+wiring capacitance, the other three with the wires' resistance) and adds the tile's wiring between them
+(section Tile wiring), so the four margin rows see the tile's load too. The noise bench is written from the
+tile's extraction (`make views` runs `signoff extract` and then `ortho-sizer bench noise` on it), since it
+names the devices that it simulates. `signoff run signoff/integrator.toml` on 19ae02c with the margins of the
+commit after it, which leave the sizing as it was (14.3 minutes on six cores), gave:
 
 | row | where | netlist | worst | limit |
 |---|---|---|---|---|
 | supply_current | 30 tt samples | tile | 0.363 mA (0.311 to 0.363) | at most 1.0 mA |
 | dc_gain | 30 tt samples | tile | 68.94 dB (68.94 to 69.79) | at least 66 dB |
-| diff_phase_margin | 30 tt samples | cells | 63.39° (63.39 to 66.21) | at least 55° |
-| cm_phase_margin | 30 tt samples | cells | 81.90° (81.90 to 82.30) | at least 50° |
-| nonlinearity | 30 tt samples | tile | 0.0027 % (0.00073 to 0.0027) | at most 0.25 % |
+| diff_phase_margin | 30 tt samples | cells and tile wiring | 68.08° (68.08 to 70.40) | at least 55° |
+| cm_phase_margin | 30 tt samples | cells and tile wiring | 83.27° (83.27 to 83.60) | at least 50° |
+| nonlinearity | 30 tt samples | tile | 0.0031 % (0.00056 to 0.0031) | at most 0.25 % |
 | charge_gain | 30 tt samples | tile | 256.97 to 257.06 mV/pC | 219 to 297 mV/pC |
 | zero_level | 30 tt samples | tile | −1.0325 V (−1.0325 to −1.0111) | −1.05 to −0.95 V |
 | supply_current_corners | tt, ss_hot, ff_cold | tile | 0.356 mA (ff_cold) | at most 1.0 mA |
 | dc_gain_corners | tt, ss_hot, ff_cold | tile | 69.29 dB (ss_hot) | at least 66 dB |
-| diff_phase_margin_corners | tt, ss_hot, ff_cold | cells | 63.21° (ss_hot) | at least 55° |
-| cm_phase_margin_corners | tt, ss_hot, ff_cold | cells | 81.49° (ff_cold) | at least 50° |
-| nonlinearity_corners | tt, ss_hot, ff_cold | tile | 0.0054 % (ff_cold) | at most 0.25 % |
-| charge_gain_corners | tt, ss_hot, ff_cold | tile | 233.76 to 285.38 mV/pC | 219 to 297 mV/pC |
-| zero_level_corners | tt, ss_hot, ff_cold | tile | −1.0283 V (ff_cold) | −1.05 to −0.95 V |
+| diff_phase_margin_corners | tt, ss_hot, ff_cold | cells and tile wiring | 67.48° (ss_hot) | at least 55° |
+| cm_phase_margin_corners | tt, ss_hot, ff_cold | cells and tile wiring | 82.88° (ff_cold) | at least 50° |
+| nonlinearity_corners | tt, ss_hot, ff_cold | tile | 0.0032 % (ff_cold) | at most 0.25 % |
+| charge_gain_corners | tt, ss_hot, ff_cold | tile | 233.76 to 285.37 mV/pC | 219 to 297 mV/pC |
+| zero_level_corners | tt, ss_hot, ff_cold | tile | −1.0282 V (ff_cold) | −1.05 to −0.95 V |
 | hold_noise | tt, ss_hot, ff_cold | tile | 0.187 mV (ss_hot; 0.131 to 0.187) | at most 2.0 mV |
-| noise_method | tt, ss_hot, ff_cold | tile | 0.947 (ff_cold; 0.947 to 1.031) | 0.85 to 1.15 |
+| noise_method | tt, ss_hot, ff_cold | tile | 0.915 (tt; 0.915 to 0.968) | 0.85 to 1.15 |
 | area | the tile's outline | tile | 15,638 µm² | at most 40,000 µm² |
 | gate_settling (stretch) | tt, ss_hot, ff_cold at 20 ns and 440 ns | tile | 263.8 % (ss_hot, 20 ns) | at most 0.2 % |
-| cmrr (stretch) | 30 tt samples | tile | 49.29 dB (49.29 to 50.89) | at least 80 dB |
-| psrr (stretch) | 30 tt samples | tile | 62.70 dB (62.70 to 69.06) | at least 60 dB |
+| cmrr (stretch) | 30 tt samples | tile | 49.07 dB (49.07 to 50.62) | at least 80 dB |
+| psrr (stretch) | 30 tt samples | tile | 62.74 dB (62.74 to 69.06) | at least 60 dB |
 | offset_spread (stretch) | 30 tt samples | tile | 7.05 mV, mean + 3 sigma | at most 5 mV |
 
 Every binding row is met. DRC, LVS and pex passed for all six drawn cells, the tile among them, and the six
-faults were caught. The tile is not marked finished in the configuration (no `density = true`), so the kit's
-density rules, Metal4's among them, did not run on it. The zero level now sits 17.5 mV inside its lower limit at the worst sample, against 33.6
-mV on the schematic at 04895b2; the drawn switches move it, as the extraction of the three cells showed below,
-and the sizer does not model that shift. The DM margin fell from 67.54° to 63.39°, while the sizer predicts a
-rise to 71.2° in hold; the input and feedback switches, now of one finger (section Tile), are the only change in
-what the loop bench simulates. CMRR falls from 59.89 dB on the schematic to 49.29 dB
-on the tile, mostly the 7.0 fF between the drawn array's two Cf (`unbuilt:layout:cf_balance`). signoff runs
-a row with samples at the tt samples only, so the `_corners` copies in `signoff/integrator.toml` hold the
-same figures at every corner. `doc/budgets.md` has the time of each bench.
+faults of that tree were caught. The tile is not marked finished in the configuration (no `density = true`), so
+the kit's density rules, Metal4's among them, did not run on it. The zero level sits 17.5 mV inside its lower
+limit at the worst sample, against 33.6 mV on the schematic at 04895b2; the drawn switches move it, as the
+extraction of the three cells showed below, and the sizer does not model that shift. With the tile's wiring the
+least DM margin rose from 63.39° (the signoff run of 098ab00, without it) to 68.08°, against the sizer's 71.2°
+in hold. CMRR falls from 59.89 dB on the schematic to 49.07 dB on the tile, mostly the 7.0 fF between the drawn
+array's two Cf (`unbuilt:layout:cf_balance`). signoff runs a row with samples at the tt samples only, so the
+`_corners` copies in `signoff/integrator.toml` hold the same figures at every corner. `doc/budgets.md` has the
+time of each bench. The linearity figures of signoff at tt agree with a plain ngspice run of the same deck and
+netlist to the printed digit, and the reset noise of the pre-charge switches on the tile with kT/C of the drawn
+Cf within 7 % (*Tile figures*).
 
 ### Extraction shift of the three cells
 
@@ -668,8 +670,8 @@ The 7.0 fF between the two is the plate wiring's, and it costs CMRR: at the 30 t
 - The output common mode of the clocked circuit sits 24 mV above the DC-aided point of the static benches
   (`unbuilt:review:R1`). Vd, `vcmfb` and the virtual grounds agree within 3 mV. The linearity and settling
   benches clock one warm frame after that point, which brings it within 0.4 mV.
-- The second method for the margin reads a step overshoot of 0.04 % with second-order relations, which
-  are only approximate for this loop.
+- The second method for the margin reads a step overshoot (0.04 % on the schematic, 2.0 % on the tile) with
+  second-order relations, which are only approximate for this loop.
 - The residue model leaves out the common-mode current through Cf as the pre-charge opens. The linearity
   bench counts the zero-charge frame after qfs in its rows, but at its 10 ns steps it resolves about 14 µV;
   the 1 ns clocked check `fullscale@CORNER` holds the residue to 2 µV.
@@ -677,8 +679,9 @@ The 7.0 fF between the two is the plate wiring's, and it costs CMRR: at the 30 t
   warm-up at tt only, the full-scale residue check and the nine-charge linearity run at tt, ss_hot and ff_cold.
 - The tile is signed off with its wiring capacitance only, as the OTA is (`unbuilt:review3:T1`), and the W/2
   fault has no entry yet (`unbuilt:fault:input_pair_w_half`).
-- The loop bench still wires the four cells itself and sees neither the shield nor the tile's wiring between
-  them.
+- The loop bench wires the four cells itself and adds the tile's wiring as capacitors taken from the two
+  extractions. Couplings inside a cell that the tile changes are counted only as their difference, and the
+  wires' resistance between the cells is left out.
 - The Cf array interleaves its capacitors in y only, and its two Cf differ by 7.0 fF in the extraction
   (`unbuilt:layout:cf_balance`).
 - The noise bench runs cycles of 180 ns rather than the corner's frame, and CMRR misses its stretch row

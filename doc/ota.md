@@ -105,25 +105,34 @@ The message names each row that no design met, with the best value seen, and end
 ## Margins
 
 Each margin in `spec/integrator.tcl` is the model error, plus the spread over the 30 tt samples, plus the
-shift from the schematic to the extracted netlist. The extraction shift is now that of the drawn OTA, the
-input pair inside it, with the other cells as schematics, and each column takes the worse of its two forms:
-with the wiring's capacitance only, as signoff simulates it (*Extraction shift*, run at cd9d3b3), and with
-the wires' resistance too (*Extraction shift* as committed at dd96cc4, run at 4ed6c68). The model error and
-the sample spread come from two sizings with the model of this release: an intermediate one with the
-margins of 5e1e4ed before the mirrors and the schematic's gate capacitances were modelled (not committed),
-and the committed one. Each column takes the worse of the two. The spread was measured on the schematic and
-has not been measured again on the extracted OTA.
+shift from the schematic to the extracted netlist. The extraction shift is now that of the whole tile, and each
+column takes the worse of two forms. The first is the tile with its wiring capacitance, as signoff simulates
+it: op and openloop on the tile's extraction, loop on the four extracted cells with the tile's wiring
+(*Extraction shift*, `make extraction` on the tree of this change). The second is the drawn OTA with the wires'
+resistance (*Extraction shift* as committed at dd96cc4, run at 4ed6c68), since the tile has not been simulated
+with its resistance (*Budgets*, section The tile). The model error comes from two sizings with the model of
+this release, an intermediate one (not committed) and the committed one, and the spread from the schematic.
 
 | figure | model error | tt sample spread | extraction shift | sum | margin |
 |---|---|---|---|---|---|
-| DC gain (dB) | 0.47 (intermediate, ss_hot, prediction low); 0.14 (committed, tt, prediction high) | 0.39 (intermediate, openloop, sample 19) | 0.24 (with resistance, tt and ff_cold; 0.01 capacitance only) | 1.10 | 1.1 |
-| DM phase margin (°) | 2.36 (intermediate, integrate at ss_hot); 1.39 (committed) | 0.62 (intermediate, loop, sample 28) | 2.68 (capacitance only, hold at ss_hot; 2.10 with resistance) | 5.66 | 6 |
-| CM phase margin (°) | 1.40 (intermediate); 1.98 (committed) | 0.17 (intermediate, loop, sample 14) | 1.72 (capacitance only, hold at ff_cold; 0.70 with resistance) | 3.87 | 3.9 |
-| supply current (share) | 6.6 % before the mirrors were modelled; 0.3 % after (committed, ff_cold) | 4.75 % (intermediate, op, sample 11) | 0.5 % (with resistance, ff_cold, extracted higher; 0.0 % capacitance only) | 5.55 % | 0.06 |
+| DC gain (dB) | 0.47 (intermediate, ss_hot, prediction low); 0.14 (committed, tt, prediction high) | 0.39 (intermediate, openloop, sample 19) | 0.24 (OTA with resistance, tt and ff_cold; 0.00 on the tile) | 1.10 | 1.1 |
+| DM phase margin (°) | 2.36 (intermediate, integrate at ss_hot); 1.39 (committed) | 0.62 (intermediate, loop, sample 28) | 2.10 (OTA with resistance; the tile raises it by 5.48 to 6.27) | 5.08 | 5.1 |
+| CM phase margin (°) | 1.40 (intermediate); 1.98 (committed) | 0.17 (intermediate, loop, sample 14) | 0.70 (OTA with resistance; the tile raises it by 0.26 to 0.63) | 2.85 | 2.9 |
+| supply current (share) | 6.6 % before the mirrors were modelled; 0.3 % after (committed, ff_cold) | 4.75 % (intermediate, op, sample 11) | 0.5 % (OTA with resistance, ff_cold; 0.0 % on the tile) | 5.55 % | 0.06 |
 
-The drawn OTA raised the gain margin from 0.9 to 1.1 dB and the CM margin from 2.5 to 3.9°; neither row
-binds, and the sizing is the same. The DM margin keeps 6°. With only the input pair drawn, the shifts had
-been 0.01 dB, 2.77° and +0.4°.
+The tile's wiring loads the outputs, so the crossovers fall and both margins rise on the tile, while the gain
+and the supply current do not move with capacitance alone. The DM margin falls from 6° to 5.1° and the CM
+margin from 3.9° to 2.9°. Neither row binds, and the sizing is the same.
+
+The spread over the tt samples on the extracted tile is wider than the schematic's in three columns. The
+signoff run on the tree of this change reads 0.51 dB of gain (tt 69.45 dB, sample 4 at 68.94 dB), 0.89° of
+DM margin (68.97°, sample 10 at 68.08°), 0.12° of CM margin and 6.5 % of supply current (0.341 mA, sample 25 at
+0.363 mA). With these spreads the margins would be 1.3 dB, 5.4°, 2.9° and 0.08, and the sizer then takes
+another design, a pair of 100 µA a side and a tile of 15,757 µm² (0.8 % more), although the tile meets every
+row by at least 2.9 dB and 13° on its extraction. The rule keeps the schematic's spread for now
+(`unbuilt:review3:T4`). A trial of those margins also found that a candidate whose tile could not be drawn
+stopped the sizing. Such a candidate is now refused and the next one taken (`tile-refuse` in
+`tests/sizer.test`).
 
 The other margins are not set by this rule yet, and are kept:
 
