@@ -21,6 +21,25 @@ test cli-tile-without-cells {the tile refuses to draw without the drawn cells, a
     list {*}[run $sizer layout integrator --build $build] [file exists [file join $build gds integrator.gds]]
 } -match glob -result {1 {ortho-sizer: the tile needs the drawn ota in */empty_build/layout (ortho-sizer layout ota)} 0}
 
+# A stray Metal4 box far outside the tile marks the stale tile
+test cli-tile-over-stale {a tile drawn again keeps nothing of the last one} -body {
+    set build [file join $scratch stale_tile]
+    file delete -force $build
+    file mkdir [file join $build layout]
+    foreach path [glob -directory [file join $root build layout] *.mag] {
+        if {[file tail $path] ne "integrator.mag"} {
+            file copy $path [file join $build layout]
+        }
+    }
+    write_case [file join stale_tile layout integrator.mag] \
+        "magic\ntech ihp-sg13g2\nmagscale 1 2\ntimestamp 0\n<< metal4 >>\nrect 60000 60000 60200 60200\n<< end >>\n"
+    lassign [run $sizer layout integrator --sizing [file join $root build integrator sizing.tcl] --build $build] status output
+    set channel [open [file join $build layout integrator.mag] r]
+    set text [read $channel]
+    close $channel
+    list $status [string match "*rect 60000 60000 60200 60200*" $text]
+} -result {0 0}
+
 test cli-unknown-option {an unknown option fails} -body {
     run $sizer layout input_pair --colour red
 } -result {1 {ortho-sizer: unknown option '--colour'}}
