@@ -526,7 +526,10 @@ reached on its Metal3 line at the left.
 (`layout/integrator.tcl`), and `make layout` draws it last. Its floorplan comes from `lib/tile_layout.tcl`,
 which also gives the sizer its block area: the tile of this sizing is 119.10 × 131.30 µm (15,638 µm²), and
 the drawn outline equals the plan's (`tile-outline` in `tests/tile_layout.test`, `tile-area-gds` in
-`tests/cells.test`).
+`tests/cells.test`). The generator reads the drawn cells from `build/layout`, where the last tile also lies,
+so `ortho-sizer layout integrator` deletes that tile first. Magic would otherwise load it and draw the new tile
+over it, which kept the old tile's shapes, bridged the shield's stripes and shorted the ports together
+once the OTA changed size (`cli-tile-over-stale` in `tests/cli.test`).
 
 ![integrator tile](integrator_layout.png)
 
@@ -642,6 +645,22 @@ time of each bench. The linearity figures of signoff at tt agree with a plain ng
 netlist to the printed digit, and the reset noise of the pre-charge switches on the tile with kT/C of the drawn
 Cf within 7 % (*Tile figures*).
 
+### W/2 fault
+
+The fault `input_pair_w_half` halves the input pair in the sizing that `ortho-sizer size` writes, at the same
+currents, and rounds down to the multiple of four that the pair's two rows need (24 fingers a side against 52).
+Its build draws the schematic and the layout again and extracts the tile, and then dc_gain_corners runs on
+that extraction. `signoff run signoff/integrator.toml --only faults` on the tree committed as 09a8f5e gave:
+
+| corner | simulated, 24 fingers | predicted, 26 fingers |
+|---|---|---|
+| tt | 67.04 dB | 67.5 dB |
+| ss_hot | 66.94 dB | 67.3 dB |
+| ff_cold | 67.08 dB | 67.4 dB |
+
+The row holds at every corner, so the fault escapes, as the sizer predicted. We leave the design as sized,
+and the escape is listed as `integrator:faults:input_pair_w_half`.
+
 ### Extraction shift of the three cells
 
 `make extraction-cells` (`benches/checks/cells.tcl`) ran loop and linearity at tt on the schematic, with the
@@ -677,8 +696,8 @@ The 7.0 fF between the two is the plate wiring's, and it costs CMRR: at the 30 t
   the 1 ns clocked check `fullscale@CORNER` holds the residue to 2 µV.
 - The clocked checks run outside CI (`make check-integrator`): the steady-state and step checks and the
   warm-up at tt only, the full-scale residue check and the nine-charge linearity run at tt, ss_hot and ff_cold.
-- The tile is signed off with its wiring capacitance only, as the OTA is (`unbuilt:review3:T1`), and the W/2
-  fault has no entry yet (`unbuilt:fault:input_pair_w_half`).
+- The tile is signed off with its wiring capacitance only, as the OTA is (`unbuilt:review3:T1`).
+- The W/2 fault escapes with 66.94 dB at ss_hot against the 66 dB limit (`integrator:faults:input_pair_w_half`).
 - The loop bench wires the four cells itself and adds the tile's wiring as capacitors taken from the two
   extractions. Couplings inside a cell that the tile changes are counted only as their difference, and the
   wires' resistance between the cells is left out.
