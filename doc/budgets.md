@@ -371,6 +371,11 @@ Six runs side by side on six cores slow each run, so these are upper figures for
 puts op, openloop and loop 2.9 CPU-minutes over their share, and every other share holds. The serial line gains
 the cells' extraction and the tile wiring in `make views` (about 3 s) and the new unit tests.
 
+The W/2 fault's three openloop runs took 7.0 s, inside its share of 1 CPU-minute. Its build is serial: the
+patch and `make views` in the fault's copy took 63.3 s, 57.9 s of them the sizer's search, and a second
+`signoff extract` of the cut tile 2.0 s (faults run of the fault's own commit before it was taken into main, on
+two cores).
+
 ## Shares of the fourth review
 
 *Design review of the integrator plan*, section Fourth review, U4, sets the shares again from the projection of

@@ -2,7 +2,7 @@
 
 Signoff simulates every bench but the loop bench on the extraction of the integrator tile, with the wiring's
 capacitance only. We check two of those simulations at tt. The runs below were made
-at commit 78f9e60. This note is written by `benches/checks/figures.tcl` (`make tile-figures`)
+at commit 656bcd2. This note is written by `benches/checks/figures.tcl` (`make tile-figures`)
 and is not edited by hand.
 
 ## Linearity against a plain run
