@@ -56,8 +56,8 @@ Design review of the integrator plan
      - The sizer predicts the W/2 gain at each corner (``sized-half`` in ``tests/sizer.test``). It predicts
        67.3 to 67.5 dB for the sizing of *Integrator OTA*, an escape at the 66 dB limit. The fault
        ``input_pair_w_half`` on dc_gain_corners halves the pair in the sizing of a copy, draws its schematic
-       and layout again and extracts its tile. It read 66.94 to 67.08 dB at the corners in the faults run of
-       09a8f5e (*Integrator*, section W/2 fault), an escape listed as ``integrator:faults:input_pair_w_half``.
+       and layout again and extracts its tile. It read 66.94 to 67.08 dB at the corners in the signoff run of
+       b4af342 (*Integrator*, section W/2 fault), an escape listed as ``integrator:faults:input_pair_w_half``.
    * - R4, phase margins taken only in integrate
      - high
      - In hold and reset csrc sits on the dump node, β rises from 0.86 to 0.96 or 1.0 and the load falls from

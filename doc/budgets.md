@@ -374,7 +374,9 @@ the cells' extraction and the tile wiring in `make views` (about 3 s) and the ne
 The W/2 fault's three openloop runs took 7.0 s, inside its share of 1 CPU-minute. Its build is serial: the
 patch and `make views` in the fault's copy took 63.3 s, 57.9 s of them the sizer's search, and a second
 `signoff extract` of the cut tile 2.0 s (faults run of the fault's own commit before it was taken into main, on
-two cores).
+two cores). In the whole signoff run of b4af342 on six cores its build took 81 s and its three runs 14 s, beside
+the other six faults. That run gave SIGNOFF OPEN, its one open item the escape of this fault, with every other
+check passed (spec group 666 s, faults 216 s).
 
 ## Shares of the fourth review
 

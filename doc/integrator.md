@@ -650,7 +650,7 @@ Cf within 7 % (*Tile figures*).
 The fault `input_pair_w_half` halves the input pair in the sizing that `ortho-sizer size` writes, at the same
 currents, and rounds down to the multiple of four that the pair's two rows need (24 fingers a side against 52).
 Its build draws the schematic and the layout again and extracts the tile, and then dc_gain_corners runs on
-that extraction. `signoff run signoff/integrator.toml --only faults` on the tree committed as 09a8f5e gave:
+that extraction. `signoff run signoff/integrator.toml` on b4af342 gave the same figures as a faults run of the entry before it was taken into main:
 
 | corner | simulated, 24 fingers | predicted, 26 fingers |
 |---|---|---|
