@@ -520,18 +520,18 @@ proc missing_paths {deck netlist} {
     return [lsort -unique $missing]
 }
 
-test bench-paths {every inner node that a bench names exists in the integrator netlist, the tile's extraction for the noise bench} -body {
+test bench-paths {every inner node that a bench names exists in the integrator netlist, the tile's extraction for the noise bench and the tile's step} -body {
     set schematic [ortho::params::read_text [file join $root build netlist integrator.spice] "netlist"]
     set extracted [ortho::params::read_text [file join $root build extracted integrator.spice] "netlist"]
     set result {}
     foreach path [concat [glob [file join $root benches *.sp]] [glob [file join $root benches checks *.sp]]] {
         set deck [ortho::params::read_text $path "bench"]
-        set netlist [expr {$path eq [file join $root benches noise.sp] ? $extracted : $schematic}]
+        set netlist [expr {[file tail $path] in {noise.sp step_tile.sp} ? $extracted : $schematic}]
         lappend result [list [file tail $path] [llength [bench_paths $deck]] [missing_paths $deck $netlist] \
             [llength [bench_devices $deck]] [missing_devices $deck $netlist]]
     }
     lsort -index 0 $result
-} -result {{clocked.sp 3 {} 0 {}} {cmrr.sp 3 {} 0 {}} {fullscale.sp 0 {} 0 {}} {hold_point.sp 3 {} 0 {}} {linearity.sp 3 {} 0 {}} {loop.sp 21 {} 0 {}} {noise.sp 26 {} 415 {}} {offset.sp 5 {} 0 {}} {op.sp 4 {} 0 {}} {openloop.sp 5 {} 0 {}} {psrr.sp 3 {} 0 {}} {settling.sp 3 {} 0 {}} {step.sp 0 {} 0 {}}}
+} -result {{clocked.sp 3 {} 0 {}} {cmrr.sp 3 {} 0 {}} {fullscale.sp 0 {} 0 {}} {hold_point.sp 3 {} 0 {}} {linearity.sp 3 {} 0 {}} {loop.sp 21 {} 0 {}} {noise.sp 26 {} 415 {}} {offset.sp 5 {} 0 {}} {op.sp 4 {} 0 {}} {openloop.sp 5 {} 0 {}} {psrr.sp 3 {} 0 {}} {settling.sp 3 {} 0 {}} {step.sp 0 {} 0 {}} {step_tile.sp 3 {} 0 {}}}
 
 test bench-devices-planted {a renamed finger, a finger of the wrong model and a missing cell are found} -body {
     set netlist ".subckt ota a b\nXP a b fold tail pair\nXN1 a b fold fold sg13_hv_nmos w=1u\n.ends\n.subckt pair g d f s\nXA1 d g s s sg13_hv_pmos w=1u\n.ends\n"
