@@ -557,8 +557,9 @@ wait for the tile.
        the loss that trnoise has at 1 ns, and the tile's serial work in the ledger.
      - The shares and the re-timed noise bench in ``doc/budgets.md``, with the tile's layout, DRC, LVS and
        extraction in its serial line and every bench timed on the tile's extraction (*Budgets*, section The
-       tile). The W/2 fault's entry is written, and its rebuild, second extraction and three openloop runs
-       wait for their CI time in the ledger (``unbuilt:review4:U4``).
+       tile), and the W/2 fault's build, second extraction and three openloop runs in the CI of 0576bbc on
+       two cores: every bench inside its share (54.7 of 75 CPU-minutes) and CI green in 41.2 minutes
+       (*Budgets*, section The tile's wiring in the loop bench).
 
 Status
 ------
@@ -569,5 +570,5 @@ test and swap fault, the W/2 fault on the gain row's corner copy, the sized OTA,
 settling, noise, CMRR, PSRR and offset benches and the budget ledger. Findings R2, R3, R4, R5, R6, R7, R8, R9, R10,
 R11 and R12, cases 1, 2 and 5 of the second review, the four findings of the device-table review, O1, O3, O4 and
 O5 of the OTA review, I1 of the integrator review, T2 of the third review, N2, N3 and N4 of the noise review and
-U1, U2 and U3 of the fourth review are covered, and N1 is superseded by U1. R1, I2, T1 and U4 are covered in part. The other
+U1, U2, U3 and U4 of the fourth review are covered, and N1 is superseded by U1. R1, I2 and T1 are covered in part. The other
 findings have no test or run yet.

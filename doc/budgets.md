@@ -378,6 +378,24 @@ two cores). In the whole signoff run of b4af342 on six cores its build took 81 s
 the other six faults. That run gave SIGNOFF OPEN, its one open item the escape of this fault, with every other
 check passed (spec group 666 s, faults 216 s).
 
+`.ci/run` on a clean clone of 0576bbc, pinned to two cores with an empty HOME, was green in 41.2 minutes
+(2,470 s), its signoff run ending SIGNOFF OPEN with the W/2 fault's escape as the one open item. The spec group
+took 1,656 s and the faults 292 s, the W/2 fault's build 73 s and its three runs 10 s of them. Its run folders
+give the benches' CPU time on two cores:
+
+| share | budget (CPU-min) | CI of 0576bbc |
+|---|---|---|
+| op, openloop, loop | 24 | 23.4 |
+| linearity | 26 | 13.8 |
+| noise | 16 | 12.9 |
+| cmrr, psrr, offset | 6 | 3.4 |
+| settling | 2 | 1.0 |
+| W/2 fault, three runs | 1 | 0.2 |
+| all | 75 | 54.7 |
+
+Every bench stays inside its share on two cores, the loop bench with the tile's wiring included, and CI ends
+18.8 minutes inside its 60, with the W/2 fault's serial build and second extraction in it.
+
 ## Shares of the fourth review
 
 *Design review of the integrator plan*, section Fourth review, U4, sets the shares again from the projection of
@@ -411,7 +429,7 @@ Every built bench stays inside its share. The plan's projection of 21.5 CPU-minu
 drawn assumed the wires' resistance, which sign-off leaves out under `unbuilt:review3:T1`. With the
 capacitance only, the OTA, which holds 428 of the integrator's 469 MOS devices, costs the noise bench 1.03
 times, so every cell drawn is projected near 14 CPU-minutes. The tile's serial work and the W/2 fault are
-not counted yet (`unbuilt:review4:U4`).
+counted in section The tile's wiring in the loop bench.
 
 ## What shortened the benches
 
